@@ -1,0 +1,38 @@
+# ============================================================================
+# Makefile  daily calls for the Laitune VCO
+# ============================================================================
+CONFIG ?= signoff/laitune.toml
+CORNER ?= tt
+BAND   ?= lo
+VTUNE  ?= 0.6
+JOBS   ?= 8
+
+band_sel = $(if $(filter hi,$(BAND)),1,$(if $(filter lo,$(BAND)),0,$(error BAND must be lo or hi)))
+
+.PHONY: sim tune-curve core-iv test test-meas signoff layout extract model-fit pn-estimate crossings
+
+# ---------------------------------------------------------------- benches
+sim:
+	signoff sim $(CONFIG) sim --corner $(CORNER) --at vtune_v=$(VTUNE) --at band_sel=$(band_sel)
+
+tune-curve:
+	signoff sim $(CONFIG) tune_$(BAND) --corner $(CORNER)
+
+core-iv:
+	signoff sim $(CONFIG) core_iv --corner $(CORNER)
+
+# ---------------------------------------------------------------- tests
+test: test-meas signoff
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+test-meas:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run $(CONFIG) -j $(JOBS)
+
+# ---------------------------------------------------------------- not built yet
+layout extract model-fit pn-estimate crossings:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 2

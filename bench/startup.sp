@@ -1,0 +1,34 @@
+* Laitune startup: EN edge with a 1 mV differential imbalance, low band, vtune 1.1 V
+.include fixture.sp
+
+v_supply vdd_src   0 {vdd}
+v_en     en_src    0 pulse(0 {vdd} 1n 100p 100p 1 2)
+v_band   band_src  0 0
+v_tune   vtune_src 0 1.1
+
+* Imbalance
+* A differential charge of 1 mV times the tank's differential capacitance
+* (2.52 pF planned at this point), injected at the EN edge through two
+* minimum MIMs from opposite pulses. An .ic across the coil is not used
+* because it would start a coil current as well.
+.param kick_sign = 1
+.param c_tank    = 2.52p
+.param c_kick    = {1.5e-15*1.14*1.14 + 40e-18*4*1.14}
+.param v_kick    = {kick_sign*1m*c_tank/c_kick}
+v_kick_p kick_p 0 pulse(0 {v_kick} 1n 100p 100p 1 2)
+v_kick_n kick_n 0 pulse(0 {-v_kick} 1n 100p 100p 1 2)
+x_kick_p kick_p tank_p cap_cmim w=1.14u l=1.14u
+x_kick_n kick_n tank_n cap_cmim w=1.14u l=1.14u
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 150n 0 5p
+wrdata startup_pos.dat v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(en_src) v(vdd) v(x_vco.xcore.xvar.gate_p) v(x_vco.xcore.xvar.gate_n) v(vtune)
+alterparam kick_sign = -1
+reset
+tran 5p 150n 0 5p
+wrdata startup_neg.dat v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(en_src) v(vdd) v(x_vco.xcore.xvar.gate_p) v(x_vco.xcore.xvar.gate_n) v(vtune)
+.endc
+.end

@@ -1,0 +1,656 @@
+# ============================================================================
+# meas.test  tcltest cases for laitune::meas and post.tcl
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set testDirectory [file dirname [file normalize [info script]]]
+set projectDirectory [file dirname $testDirectory]
+set caseDirectory [file join $testDirectory cases]
+set postScript [file join $projectDirectory meas post.tcl]
+
+lappend auto_path [file join $projectDirectory meas]
+package require laitune::meas
+source [file join $caseDirectory make_cases.tcl]
+source $postScript
+
+namespace eval ::meas {
+    namespace path ::laitune::meas
+}
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    laitune_meas_[pid]]
+file mkdir $scratch
+
+proc case {name} {
+    file join $::caseDirectory $name
+}
+
+proc scratch_file {name content} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $content
+    close $channel
+    return $path
+}
+
+# Expected result is {value tolerance}
+proc near {expected actual} {
+    lassign $expected value tolerance
+    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
+}
+customMatch near near
+
+# Figures against {name value tolerance ...}. Returns the misses.
+proc misses {figures expected} {
+    set result {}
+    foreach {name value tolerance} $expected {
+        if {![dict exists $figures $name]} {
+            lappend result "$name missing"
+        } elseif {abs([dict get $figures $name] - $value) > $tolerance} {
+            lappend result "$name = [dict get $figures $name], expected $value"
+        }
+    }
+    return $result
+}
+
+proc differential {data} {
+    meas::difference [dict get $data v(tank_p)] [dict get $data v(tank_n)]
+}
+
+proc run_post {bench directory} {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $directory
+    set ::env(SIGNOFF_VDD) 1.2
+    set code [catch {
+        exec [info nameofexecutable] $::postScript $bench 2>@1
+    } output options]
+    if {$code} {
+        set code [lindex [dict get $options -errorcode] end]
+    }
+    unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
+    array set ::env $saved
+    list $code $output
+}
+
+set pi [expr {acos(-1)}]
+set sine [meas::read_wrdata [case sine.dat]]
+set sineTime [dict get $sine time]
+set sineSignal [differential $sine]
+
+# ---------------------------------------------------------------------------
+# Reading wrdata files
+# ---------------------------------------------------------------------------
+
+test meas-1.1 {header names the columns} -body {
+    list [dict keys $sine] [expr {[llength $sineTime] > 2000}]
+} -result {time v(tank_p) v(tank_n) 1}
+
+test meas-1.2 {first row is read as numbers} -body {
+    lmap name {time v(tank_p) v(tank_n)} {
+        format %.6f [lindex [dict get $sine $name] 0]
+    }
+} -result {0.000000 0.688656 0.511344}
+
+test meas-1.3 {missing file fails} -body {
+    meas::read_wrdata [case nothing_here.dat]
+} -returnCodes error -match glob -result {*does not exist}
+
+test meas-1.4 {empty file fails} -body {
+    meas::read_wrdata [scratch_file empty.dat ""]
+} -returnCodes error -match glob -result {*is empty}
+
+test meas-1.5 {file without header fails} -body {
+    meas::read_wrdata [case no_header.dat]
+} -returnCodes error -match glob -result {*has no header line*}
+
+test meas-1.6 {row cut mid-line fails} -body {
+    meas::read_wrdata [case truncated.dat]
+} -returnCodes error -match glob -result {*truncated*}
+
+test meas-1.7 {row with a missing field fails} -body {
+    meas::read_wrdata [case short_row.dat]
+} -returnCodes error -match glob -result {*line 12 has 2 fields, the header names 3*}
+
+test meas-1.8 {non-numeric field fails} -body {
+    meas::read_wrdata [case non_numeric.dat]
+} -returnCodes error -match glob -result {*'nan', which is not a number}
+
+test meas-1.9 {missing requested column fails} -body {
+    meas::read_wrdata [case sine.dat] {time v(tank_p) v(clk_p)}
+} -returnCodes error -match glob -result {*has no column v(clk_p)*}
+
+test meas-1.10 {column lookup of a missing name fails} -body {
+    meas::column $sine v(vtune_src)
+} -returnCodes error -match glob -result {column: no column v(vtune_src)*}
+
+test meas-1.11 {header without rows fails} -body {
+    meas::read_wrdata [scratch_file header_only.dat " time  v(a) \n"]
+} -returnCodes error -match glob -result {*no data rows}
+
+test meas-1.12 {time running backwards fails} -body {
+    meas::read_wrdata [scratch_file backwards.dat \
+        " time v(a)\n 0.0 1.0\n 2.0e-12 1.0\n 1.0e-12 1.0\n"]
+} -returnCodes error -match glob -result {*runs backwards at data row 3}
+
+# ---------------------------------------------------------------------------
+# Crossings and stepped sources
+# ---------------------------------------------------------------------------
+
+# sine.dat holds 0.6 sin(2 pi f t + 0.3) at f = 2.437 GHz
+test meas-2.1 {first rising crossing of the sine} -body {
+    lindex [meas::crossings $sineTime $sineSignal rising] 0
+} -match near -result [list [expr {(2 * $pi - 0.3) / (2 * $pi * 2.437e9)}] 0.05e-12]
+
+test meas-2.2 {first falling crossing of the sine} -body {
+    lindex [meas::crossings $sineTime $sineSignal falling] 0
+} -match near -result [list [expr {($pi - 0.3) / (2 * $pi * 2.437e9)}] 0.05e-12]
+
+# sin + 0.5 rises through zero at 11/12 of a period and falls at 7/12
+test meas-2.3 {edges of an offset sine are not swapped} -setup {
+    set data [cases::sine 2.437e9 1.0 5e-9 24 0.0]
+    set signal [lmap s [differential $data] {expr {$s + 0.5}}]
+    set time [dict get $data time]
+} -body {
+    set period [expr {1 / 2.437e9}]
+    list [expr {abs([lindex [meas::crossings $time $signal rising] 0] - 11 * $period / 12) < 0.1e-12}] \
+         [expr {abs([lindex [meas::crossings $time $signal falling] 0] - 7 * $period / 12) < 0.1e-12}]
+} -result {1 1}
+
+test meas-2.4 {crossing at a level} -setup {
+    set data [cases::sine 2.437e9 1.0 5e-9 24 0.0]
+} -body {
+    lindex [meas::crossings [dict get $data time] [differential $data] rising 0.5] 0
+} -match near -result [list [expr {1 / 2.437e9 / 12}] 0.1e-12]
+
+test meas-2.5 {unknown edge fails} -body {
+    meas::crossings {0 1} {-1 1} both
+} -returnCodes error -match glob -result {*rising or falling*}
+
+test meas-2.6 {segments of a stepped source, edges left out} -setup {
+    set data [cases::stepped {v(vtune_src)} {
+        {20e-9 {0.1} 2.4e9 0.5} {20e-9 {0.6} 2.4e9 0.5} {20e-9 {1.1} 2.4e9 0.5}
+    } 10]
+} -body {
+    set result {}
+    foreach segment [meas::segments [dict get $data time] [dict get $data v(vtune_src)]] {
+        lassign $segment t_start t_end value
+        lappend result [format "%.3f %.0f %.0f" $value \
+            [expr {ceil($t_start * 1e9)}] [expr {floor($t_end * 1e9)}]]
+    }
+    set result
+} -result {{0.100 0 19} {0.600 21 39} {1.100 41 59}}
+
+test meas-2.7 {segments of two sources stepping apart} -setup {
+    set data [cases::stepped {v(vdd_src) v(band_src)} {
+        {20e-9 {1.17 0.0} 2.4e9 0.5} {20e-9 {1.23 0.0} 2.4e9 0.5}
+        {20e-9 {1.23 1.2} 2.4e9 0.5} {20e-9 {1.17 1.2} 2.4e9 0.5}
+    } 10]
+} -body {
+    lmap segment [meas::segments_multi [dict get $data time] \
+            [list [dict get $data v(vdd_src)] [dict get $data v(band_src)]]] {
+        lmap value [lindex $segment 2] {format %.2f $value}
+    }
+} -result {{1.17 0.00} {1.23 0.00} {1.23 1.20} {1.17 1.20}}
+
+test meas-2.8 {slow ramp gives no segment} -setup {
+    set time [cases::grid 0.0 10e-9 50e-12]
+    set ramp [cases::pwl $time {0.0 0.0 10e-9 1.0}]
+} -body {
+    meas::segments $time $ramp
+} -result {}
+
+# ---------------------------------------------------------------------------
+# Settled frequency
+# ---------------------------------------------------------------------------
+
+test meas-3.1 {sine frequency, non-uniform steps} -body {
+    meas::settled_frequency $sineTime $sineSignal 0 45e-9
+} -match near -result {2.437e9 0.1e6}
+
+test meas-3.2 {sine holds the fine-step tolerance} -body {
+    meas::settled_frequency $sineTime $sineSignal 0 45e-9 50 0.05e6
+} -match near -result {2.437e9 0.05e6}
+
+test meas-3.3 {offset sine, no edge mix-up} -setup {
+    set data [cases::sine 2.437e9 1.0 45e-9 24 0.0]
+    set signal [lmap s [differential $data] {expr {$s + 0.5}}]
+} -body {
+    meas::settled_frequency [dict get $data time] $signal 0 45e-9
+} -match near -result {2.437e9 0.1e6}
+
+test meas-3.4 {chirp of 4 MHz across the windows fails} -setup {
+    cases::seed 11
+    set time [cases::grid 0.0 45e-9 17e-12]
+    set signal [cases::oscillation $time {t {expr {2.437e9 + 4e6 * $t / 41e-9}}} {t {expr 0.6}}]
+} -body {
+    meas::settled_frequency $time $signal 0 45e-9
+} -returnCodes error -match glob -result {settled_frequency: not settled*}
+
+test meas-3.5 {slow chirp passes with the later window} -setup {
+    cases::seed 12
+    set time [cases::grid 0.0 45e-9 17e-12]
+    set signal [cases::oscillation $time {t {expr {2.437e9 + 0.4e6 * $t / 41e-9}}} {t {expr 0.6}}]
+    set edges [meas::crossings $time $signal]
+    set middle [expr {([lindex $edges end] + [lindex $edges end-50]) / 2}]
+} -body {
+    meas::settled_frequency $time $signal 0 45e-9
+} -match near -result [list [expr {2.437e9 + 0.4e6 * $middle / 41e-9}] 0.02e6]
+
+test meas-3.6 {fewer than 100 periods fails} -body {
+    meas::settled_frequency $sineTime $sineSignal 0 20e-9
+} -returnCodes error -match glob -result {*48 periods*100 needed}
+
+test meas-3.7 {shorter windows on request} -body {
+    meas::settled_frequency $sineTime $sineSignal 0 20e-9 20
+} -match near -result {2.437e9 0.1e6}
+
+test meas-3.8 {spurious zero crossing fails} -setup {
+    set signal $sineSignal
+    set index [expr {[llength $signal] - 300}]
+    while {[lindex $signal $index] < 0.55} {
+        incr index
+    }
+    lset signal $index -0.1
+} -body {
+    meas::settled_frequency $sineTime $signal 0 45e-9
+} -returnCodes error -match glob -result {*irregular zero crossings*}
+
+# ---------------------------------------------------------------------------
+# Amplitude
+# ---------------------------------------------------------------------------
+
+test meas-4.1 {sine amplitude is the peak, not peak to peak} -body {
+    meas::amplitude $sineTime $sineSignal 0 45e-9
+} -match near -result {0.6 0.5e-3}
+
+test meas-4.2 {amplitude over the last 50 periods} -setup {
+    cases::seed 13
+    set time [cases::grid 0.0 45e-9 17e-12]
+    set signal [cases::oscillation $time {t {expr 2.437e9}} \
+        {t {expr {$t < 20e-9 ? 0.3 : 0.5}}}]
+} -body {
+    meas::amplitude $time $signal 0 45e-9
+} -match near -result {0.5 0.5e-3}
+
+test meas-4.3 {short span of 20 periods} -body {
+    meas::amplitude $sineTime $sineSignal 10e-9 19e-9
+} -match near -result {0.6 0.5e-3}
+
+test meas-4.4 {fewer than 10 periods fails} -body {
+    meas::amplitude $sineTime $sineSignal 10e-9 13e-9
+} -returnCodes error -match glob -result {*periods*10 needed}
+
+# ---------------------------------------------------------------------------
+# Start-up
+# ---------------------------------------------------------------------------
+
+test meas-5.1 {t90 of a known growth} -setup {
+    set data [cases::enable_run {}]
+} -body {
+    meas::envelope_t90 [dict get $data time] [differential $data] 2e-9
+} -match near -result [list [cases::growth_t90 1e-3 0.6 3.6e8] 20e-12]
+
+test meas-5.2 {t50 of the same growth} -setup {
+    set data [cases::enable_run {sign -1}]
+} -body {
+    meas::envelope_t90 [dict get $data time] [differential $data] 2e-9 0.5
+} -match near -result [list [cases::growth_t90 1e-3 0.6 3.6e8 0.5] 20e-12]
+
+test meas-5.3 {decaying imbalance fails} -setup {
+    set data [cases::enable_run {sigma -7.7e8}]
+} -body {
+    meas::envelope_t90 [dict get $data time] [differential $data] 2e-9
+} -returnCodes error -match glob -result {envelope_t90: no growth*}
+
+test meas-5.4 {oscillation already running at the edge fails} -setup {
+    set data [cases::enable_run {start 0.6}]
+} -body {
+    meas::envelope_t90 [dict get $data time] [differential $data] 2e-9
+} -returnCodes error -match glob -result {envelope_t90: no start-up seen*}
+
+test meas-5.5 {run ending while the envelope grows fails} -setup {
+    set data [cases::enable_run {sigma 1.2e8}]
+} -body {
+    meas::envelope_t90 [dict get $data time] [differential $data] 2e-9
+} -returnCodes error -match glob -result {envelope_t90: amplitude still moving*}
+
+# ---------------------------------------------------------------------------
+# Clocks
+# ---------------------------------------------------------------------------
+
+test meas-6.1 {clock reaches full swing at a known period} -setup {
+    set data [cases::enable_run {clock_p 20}]
+} -body {
+    meas::clock_full_swing_time [dict get $data time] [dict get $data v(clk_p)] 2e-9 1.196
+} -match near -result [list [expr {20 / 2.437e9}] 1e-12]
+
+test meas-6.2 {clock short of full swing fails} -setup {
+    set data [cases::enable_run {swing_p 0.9}]
+} -body {
+    meas::clock_full_swing_time [dict get $data time] [dict get $data v(clk_p)] 2e-9 1.196
+} -returnCodes error -match glob -result {*never settles*}
+
+test meas-6.3 {clock swing of a steady clock} -setup {
+    set data [cases::clock [lrepeat 30 1.14] 2.437e9 1.2]
+} -body {
+    meas::clock_swing_pct [dict get $data time] [dict get $data v(clk)] 0 [lindex [dict get $data time] end] 1.2
+} -match near -result {95.0 0.01}
+
+test meas-6.4 {smallest period of the last 20, low period early} -setup {
+    set swings [lrepeat 32 1.14]
+    lset swings 12 1.0
+    set data [cases::clock $swings 2.437e9 1.2]
+} -body {
+    meas::clock_swing_pct [dict get $data time] [dict get $data v(clk)] 0 [lindex [dict get $data time] end] 1.2
+} -match near -result {83.333 0.01}
+
+test meas-6.5 {smallest period of the last 20, low period last} -setup {
+    set swings [lrepeat 32 1.14]
+    lset swings 31 1.0
+    set data [cases::clock $swings 2.437e9 1.2]
+} -body {
+    meas::clock_swing_pct [dict get $data time] [dict get $data v(clk)] 0 [lindex [dict get $data time] end] 1.2
+} -match near -result {83.333 0.01}
+
+test meas-6.6 {low period before the last 20 is not counted} -setup {
+    set swings [lrepeat 32 1.14]
+    lset swings 5 1.0
+    set data [cases::clock $swings 2.437e9 1.2]
+} -body {
+    meas::clock_swing_pct [dict get $data time] [dict get $data v(clk)] 0 [lindex [dict get $data time] end] 1.2
+} -match near -result {95.0 0.01}
+
+test meas-6.7 {fewer than 20 clock periods fails} -setup {
+    set data [cases::clock [lrepeat 15 1.14] 2.437e9 1.2]
+} -body {
+    meas::clock_swing_pct [dict get $data time] [dict get $data v(clk)] 0 [lindex [dict get $data time] end] 1.2
+} -returnCodes error -match glob -result {*20 needed}
+
+# ---------------------------------------------------------------------------
+# Levels
+# ---------------------------------------------------------------------------
+
+test meas-7.1 {trapezoidal mean of a ramp, span ends between samples} -setup {
+    cases::seed 21
+    set time [cases::grid 0.0 4e-9 37e-12]
+    set ramp [lmap t $time {expr {$t * 1e9}}]
+} -body {
+    meas::average $time $ramp 1.01e-9 3.01e-9
+} -match near -result {2.01 1e-9}
+
+test meas-7.2 {mean outside the data fails} -body {
+    meas::average {0 1e-9 2e-9} {1 1 1} 1e-9 3e-9
+} -returnCodes error -match glob -result {*outside the data*}
+
+test meas-7.3 {largest magnitude, negative peak} -body {
+    meas::peak_abs {0 1 2 3 4} {0.2 -1.7 1.5 -0.4 0.3}
+} -result 1.7
+
+test meas-7.4 {largest magnitude inside a window} -body {
+    meas::peak_abs {0 1 2 3 4} {0.2 -1.7 1.5 -0.4 0.3} 2 4
+} -result 1.5
+
+test meas-7.5 {no samples in the window fails} -body {
+    meas::peak_abs {0 1 2 3 4} {0.2 -1.7 1.5 -0.4 0.3} 2.2 2.8
+} -returnCodes error -match glob -result {*no samples*}
+
+# ---------------------------------------------------------------------------
+# Figures from several points
+# ---------------------------------------------------------------------------
+
+test meas-8.1 {peak KVCO, steep interval at low vtune} -body {
+    meas::kvco_peak {0.1 0.6 1.1} {2.67e9 2.40e9 2.38e9}
+} -match near -result {540e6 1}
+
+test meas-8.2 {peak KVCO, steep interval at high vtune} -body {
+    meas::kvco_peak {0.1 0.6 1.1} {2.67e9 2.65e9 2.38e9}
+} -match near -result {540e6 1}
+
+test meas-8.3 {peak KVCO of points out of order} -body {
+    meas::kvco_peak {1.1 0.1 0.6} {2.38e9 2.67e9 2.65e9}
+} -match near -result {540e6 1}
+
+test meas-8.4 {peak KVCO of one point fails} -body {
+    meas::kvco_peak {0.1} {2.67e9}
+} -returnCodes error -match glob -result {*at least 2 needed}
+
+test meas-8.5 {peak KVCO of unequal lists fails} -body {
+    meas::kvco_peak {0.1 0.6} {2.67e9 2.6e9 2.5e9}
+} -returnCodes error -match glob -result {*2 vtune values against 3*}
+
+test meas-8.6 {peak KVCO with a repeated vtune fails} -body {
+    meas::kvco_peak {0.1 0.6 0.6} {2.67e9 2.6e9 2.5e9}
+} -returnCodes error -match glob -result {*two points at vtune 0.6*}
+
+test meas-8.7 {band overlap} -body {
+    meas::overlap 2.47e9 2.38e9 2.67e9
+} -match near -result {90e6 1}
+
+# The two-point overlap would read 2.67 - 2.24 GHz here and pass
+test meas-8.8 {swapped bands fail} -body {
+    meas::overlap 2.67e9 2.24e9 2.47e9
+} -returnCodes error -match glob -result {overlap: bands reversed*}
+
+test meas-8.9 {pushing is a magnitude} -body {
+    meas::pushing 2.4012e9 1.17 2.4000e9 1.23
+} -match near -result {20e6 1}
+
+test meas-8.10 {pushing at one supply fails} -body {
+    meas::pushing 2.4012e9 1.2 2.4000e9 1.2
+} -returnCodes error -match glob -result {*both points at 1.2 V}
+
+test meas-8.11 {largest and smallest in both orders} -body {
+    list [meas::largest {3 7}] [meas::largest {7 3}] \
+         [meas::smallest {3 7}] [meas::smallest {7 3}]
+} -result {7 7 3 3}
+
+test meas-8.12 {largest of nothing fails} -body {
+    meas::largest {}
+} -returnCodes error -match glob -result {*no values}
+
+# ---------------------------------------------------------------------------
+# Bench figures from waveforms in memory
+# ---------------------------------------------------------------------------
+
+proc sim_run {options} {
+    dict create sim.dat [cases::enable_run [dict merge {stop 80e-9 settle 30e-9} $options]]
+}
+
+test meas-9.1 {sim figures, weaker clock on clk_n} -body {
+    set figures [laitune::post::figures sim [sim_run {swing_p 1.14 swing_n 1.10}] 1.2]
+    misses $figures [list \
+        freq_ghz        2.437 0.1e-3 \
+        amp_v           0.6   0.5e-3 \
+        t_start_ns      [expr {[cases::growth_t90 1e-3 0.6 3.6e8] * 1e9}] 0.02 \
+        clock_swing_pct [expr {100 * 1.10 / 1.196}] 0.01 \
+        idd_ma          3.7   1e-6]
+} -result {}
+
+test meas-9.2 {sim figures, weaker clock on clk_p} -body {
+    set figures [laitune::post::figures sim [sim_run {swing_p 1.10 swing_n 1.14}] 1.2]
+    misses $figures [list clock_swing_pct [expr {100 * 1.10 / 1.196}] 0.01]
+} -result {}
+
+test meas-9.3 {sim without a settle mark takes the later half} -body {
+    set datasets [sim_run {}]
+    dict unset datasets sim.dat v(settle_mark)
+    misses [laitune::post::figures sim $datasets 1.2] {freq_ghz 2.437 0.1e-3 amp_v 0.6 0.5e-3}
+} -result {}
+
+test meas-9.4 {supply current flowing out fails} -body {
+    laitune::post::figures sim [sim_run {current -3.7e-3}] 1.2
+} -returnCodes error -match glob -result {*check the meter's polarity*}
+
+proc startup_runs {positive negative} {
+    dict create \
+        startup_pos.dat [cases::enable_run [dict merge {sign 1 seed 3} $positive]] \
+        startup_neg.dat [cases::enable_run [dict merge {sign -1 seed 4} $negative]]
+}
+
+test meas-9.5 {startup takes the slower sign, positive slower} -body {
+    set figures [laitune::post::figures startup \
+        [startup_runs {sigma 3.0e8} {sigma 3.6e8}] 1.2]
+    misses $figures [list t90_ns [expr {[cases::growth_t90 1e-3 0.6 3.0e8] * 1e9}] 0.02]
+} -result {}
+
+test meas-9.6 {startup takes the slower sign, negative slower} -body {
+    set figures [laitune::post::figures startup \
+        [startup_runs {sigma 3.6e8} {sigma 3.0e8}] 1.2]
+    misses $figures [list t90_ns [expr {[cases::growth_t90 1e-3 0.6 3.0e8] * 1e9}] 0.02]
+} -result {}
+
+test meas-9.7 {startup takes the later clock, clk_n of the positive run} -body {
+    set figures [laitune::post::figures startup [startup_runs \
+        {clock_p 20 clock_n 25 gate_p 0.5 gate_n 0.4} \
+        {clock_p 22 clock_n 18 gate_p 0.45 gate_n 0.3}] 1.2]
+    misses $figures [list clock_ns [expr {25 / 2.437}] 1e-3 varactor_vgs_peak_v 1.6 5e-3]
+} -result {}
+
+test meas-9.8 {startup takes the later clock, clk_p of the negative run} -body {
+    set figures [laitune::post::figures startup [startup_runs \
+        {clock_p 18 clock_n 22 gate_p 0.3 gate_n 0.45} \
+        {clock_p 25 clock_n 20 gate_p 0.4 gate_n 0.55}] 1.2]
+    misses $figures [list clock_ns [expr {25 / 2.437}] 1e-3 varactor_vgs_peak_v 1.65 5e-3]
+} -result {}
+
+proc tune_run {steps} {
+    dict create tune_hi.dat [cases::stepped {v(vtune_src)} $steps 16]
+}
+
+test meas-9.9 {tune figures, smallest amplitude at low vtune} -body {
+    set figures [laitune::post::figures tune_hi [tune_run {
+        {46e-9 {0.1} 2.67e9 0.50} {46e-9 {0.6} 2.45e9 0.58} {46e-9 {1.1} 2.38e9 0.62}
+    }] 1.2]
+    misses $figures {
+        f_top_ghz 2.67 0.1e-3  f_bottom_ghz 2.38 0.1e-3  kvco_peak_mhz_v 440 0.5
+        amp_min_v 0.50 0.5e-3  f_ghz_at_0p60 2.45 0.1e-3
+    }
+} -result {}
+
+test meas-9.10 {tune figures, downward sweep, smallest amplitude at high vtune} -body {
+    set figures [laitune::post::figures tune_hi [tune_run {
+        {50e-9 {1.1} 2.38e9 0.50} {46e-9 {0.6} 2.45e9 0.58} {46e-9 {0.1} 2.67e9 0.62}
+    }] 1.2]
+    misses $figures {
+        f_top_ghz 2.67 0.1e-3  f_bottom_ghz 2.38 0.1e-3  kvco_peak_mhz_v 440 0.5
+        amp_min_v 0.50 0.5e-3  f_ghz_at_1p10 2.38 0.1e-3
+    }
+} -result {}
+
+test meas-9.11 {tune step names at 25 mV resolution} -body {
+    lmap vtune {0.1 0.625 1.1 0.575} {laitune::post::point_name $vtune}
+} -result {0p10 0p625 1p10 0p575}
+
+proc overlap_run {steps} {
+    dict create overlap.dat [cases::stepped {v(vtune_src) v(band_src)} $steps 16]
+}
+
+# A short continuation step at 0.6 V sits between the points
+test meas-9.12 {overlap points found by value in any order} -body {
+    set figures [laitune::post::figures overlap [overlap_run {
+        {46e-9 {1.1 1.2} 2.38e9 0.6} {10e-9 {0.6 1.2} 2.50e9 0.6}
+        {46e-9 {0.1 1.2} 2.67e9 0.6} {46e-9 {0.1 0.0} 2.47e9 0.6}
+    }] 1.2]
+    misses $figures {
+        overlap_mhz 90 0.1  f_lo_top_ghz 2.47 0.1e-3
+        f_hi_bottom_ghz 2.38 0.1e-3  f_hi_top_ghz 2.67 0.1e-3
+    }
+} -result {}
+
+test meas-9.13 {overlap with a point missing fails} -body {
+    laitune::post::figures overlap [overlap_run {
+        {46e-9 {1.1 1.2} 2.38e9 0.6} {46e-9 {0.1 0.0} 2.47e9 0.6}
+    }] 1.2
+} -returnCodes error -match glob -result {no step at band hi, vtune 0.1 V}
+
+test meas-9.14 {overlap with the band bit reversed fails} -body {
+    laitune::post::figures overlap [overlap_run {
+        {46e-9 {0.1 0.0} 2.67e9 0.6} {46e-9 {1.1 1.2} 2.24e9 0.6}
+        {46e-9 {0.1 1.2} 2.47e9 0.6}
+    }] 1.2
+} -returnCodes error -match glob -result {overlap: bands reversed*}
+
+# Per band, a coarse pair 60 mV apart and a fine pair 10 mV apart
+proc push_run {lo_coarse lo_fine hi_coarse hi_fine} {
+    set steps {}
+    foreach band {0.0 1.2} frequency {2.40e9 2.55e9} coarse [list $lo_coarse $hi_coarse] \
+            fine [list $lo_fine $hi_fine] {
+        foreach {supply slope} [list 1.17 $coarse 1.23 $coarse 1.14 $fine 1.15 $fine] {
+            lappend steps [list 45e-9 [list $supply $band] \
+                [expr {$frequency - $slope * ($supply - 1.2)}] 0.6]
+        }
+    }
+    dict create push.dat [cases::stepped {v(vdd_src) v(band_src)} $steps 20]
+}
+
+test meas-9.15 {pushing takes the worst pair, fine pair of the low band} -body {
+    set figures [laitune::post::figures push [push_run 20e6 35e6 10e6 25e6] 1.2]
+    misses $figures {
+        pushing_mhz_v 35 0.5  pushing_lo_mhz_v 35 0.5  pushing_hi_mhz_v 25 0.5
+    }
+} -result {}
+
+test meas-9.16 {pushing takes the worst pair, coarse pair of the high band} -body {
+    set figures [laitune::post::figures push [push_run 25e6 10e6 35e6 20e6] 1.2]
+    misses $figures {
+        pushing_mhz_v 35 0.5  pushing_lo_mhz_v 25 0.5  pushing_hi_mhz_v 35 0.5
+    }
+} -result {}
+
+test meas-9.17 {pushing with an unpaired supply step fails} -body {
+    laitune::post::figures push [dict create push.dat [cases::stepped {v(vdd_src) v(band_src)} {
+        {45e-9 {1.17 0.0} 2.40e9 0.6} {45e-9 {1.23 0.0} 2.40e9 0.6}
+        {45e-9 {1.17 1.2} 2.55e9 0.6}
+    } 20]] 1.2
+} -returnCodes error -match glob -result {band hi has 1 supply steps*}
+
+test meas-9.18 {unknown bench fails} -body {
+    laitune::post::figures nokit {} 1.2
+} -returnCodes error -match glob -result {unknown bench nokit*}
+
+# ---------------------------------------------------------------------------
+# post.tcl from the command line
+# ---------------------------------------------------------------------------
+
+test meas-10.1 {tune file end to end} -body {
+    lassign [run_post tune_lo $caseDirectory] code output
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    list $code [dict keys $figures] [misses $figures {
+        f_bottom_ghz 2.24 0.1e-3  f_top_ghz 2.47 0.1e-3  kvco_peak_mhz_v 280 0.5
+        amp_min_v 0.55 0.5e-3  f_ghz_at_0p10 2.47 0.1e-3  f_ghz_at_0p60 2.38 0.1e-3
+        f_ghz_at_1p10 2.24 0.1e-3
+    }]
+} -result {0 {f_bottom_ghz f_top_ghz kvco_peak_mhz_v amp_min_v f_ghz_at_0p10 f_ghz_at_0p60 f_ghz_at_1p10} {}}
+
+test meas-10.2 {truncated tune file exits 1} -setup {
+    file mkdir [file join $scratch truncated]
+    file copy -force [case truncated.dat] [file join $scratch truncated tune_lo.dat]
+} -body {
+    run_post tune_lo [file join $scratch truncated]
+} -match glob -result {1 {post.tcl tune_lo: *truncated*}}
+
+test meas-10.3 {missing tune file exits 1} -setup {
+    file mkdir [file join $scratch nothing]
+} -body {
+    run_post tune_hi [file join $scratch nothing]
+} -match glob -result {1 {post.tcl tune_hi: *does not exist}}
+
+test meas-10.4 {unknown bench exits 1} -body {
+    run_post nokit $caseDirectory
+} -match glob -result {1 {post.tcl nokit: unknown bench*}}
+
+file delete -force $scratch
+cleanupTests
