@@ -25,10 +25,14 @@ x_kick_n kick_n tank_n cap_cmim w=1.14u l=1.14u
 set wr_singlescale
 set wr_vecnames
 tran 5p 150n 0 5p
-wrdata startup_pos.dat v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(en_src) v(vdd) v(x_vco.xcore.xvar.gate_p) v(x_vco.xcore.xvar.gate_n) v(vtune)
+let vg_p = v(x_vco.xcore.xvar.gate_p)
+let vg_n = v(x_vco.xcore.xvar.gate_n)
+wrdata startup_pos.dat v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)
 alterparam kick_sign = -1
 reset
 tran 5p 150n 0 5p
-wrdata startup_neg.dat v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(en_src) v(vdd) v(x_vco.xcore.xvar.gate_p) v(x_vco.xcore.xvar.gate_n) v(vtune)
+let vg_p = v(x_vco.xcore.xvar.gate_p)
+let vg_n = v(x_vco.xcore.xvar.gate_n)
+wrdata startup_neg.dat v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)
 .endc
 .end
