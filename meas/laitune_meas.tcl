@@ -8,20 +8,16 @@ namespace eval ::laitune::meas {
     namespace export read_wrdata column difference segments segments_multi \
         crossings settled_frequency amplitude envelope_t90 \
         clock_full_swing_time clock_swing_pct average peak_abs kvco_peak \
-        overlap pushing largest smallest
-
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+        kvco_merged overlap pushing largest smallest
 }
 
 # ---------------------------------------------------------------------------
 # wrdata files
 # ---------------------------------------------------------------------------
 
-# Lines starting with # are skipped, so that generated test inputs can carry
-# a note. ngspice never writes them.
+# Note lines (#) are taken before the header only, so that generated test
+# inputs can say where they come from. ngspice never writes them.
 proc ::laitune::meas::read_wrdata {file {required {}}} {
-    variable number
-
     if {![file isfile $file]} {
         error "read_wrdata: $file does not exist"
     }
@@ -40,58 +36,67 @@ proc ::laitune::meas::read_wrdata {file {required {}}} {
         error "read_wrdata: $file is truncated (the last line has no end)"
     }
 
-    set names {}
-    set rows 0
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
+    # header
+    set lines [split [string range $text 0 end-1] \n]
+    set first 0
+    foreach line $lines {
         set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
-            continue
+        if {$trimmed ne "" && [string index $trimmed 0] ne "#"} {
+            break
         }
+        incr first
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines $first]]
+    if {[string is double -strict [lindex $names 0]]} {
+        error "read_wrdata: $file has no header line\
+               (line [expr {$first + 1}] holds numbers)"
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "read_wrdata: $file repeats a column name in its header"
+    }
+    set width [llength $names]
+    set body [lrange $lines $first+1 end]
 
-        # header
-        if {$names eq {}} {
-            set names [regexp -all -inline {\S+} $trimmed]
-            if {[regexp "^$number\$" [lindex $names 0]]} {
-                error "read_wrdata: $file has no header line\
-                       (line $lineNumber holds numbers)"
-            }
-            if {[llength [lsort -unique $names]] != [llength $names]} {
-                error "read_wrdata: $file repeats a column name in its header"
-            }
-            set width [llength $names]
-            set pattern "^$number\$"
-            for {set index 0} {$index < $width} {incr index} {
-                set column($index) {}
-            }
-            continue
-        }
+    # Rows may hold digits, signs, points, exponents and blanks only. This
+    # one pass shuts out nan, inf and hex, which Tcl would read as numbers.
+    set text [join $body \n]
+    if {[regexp -indices {[^-+.0-9eE \t\r\n]} $text where]} {
+        set row [regexp -all {\n} [string range $text 0 [lindex $where 0]]]
+        set field [lsearch -inline -regexp \
+            [regexp -all -inline {\S+} [lindex $body $row]] {[^-+.0-9eE]}]
+        error "read_wrdata: $file line [expr {$first + $row + 2}] holds\
+               '$field', which is not a number"
+    }
 
-        # data row
-        set fields [regexp -all -inline {\S+} $trimmed]
-        if {[llength $fields] != $width} {
-            error "read_wrdata: $file line $lineNumber has [llength $fields]\
+    # data rows
+    set rows {}
+    set lineNumber [expr {$first + 1}]
+    foreach line $body {
+        incr lineNumber
+        if {[llength $line] != $width} {
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            error "read_wrdata: $file line $lineNumber has [llength $line]\
                    fields, the header names $width (truncated file?)"
         }
-        set index 0
-        foreach field $fields {
-            if {![regexp $pattern $field]} {
-                error "read_wrdata: $file line $lineNumber holds\
-                       '$field', which is not a number"
-            }
-            lappend column($index) $field
-            incr index
+        if {[catch {::tcl::mathop::+ {*}$line}]} {
+            set field [lsearch -inline -not -regexp $line \
+                {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}]
+            error "read_wrdata: $file line $lineNumber holds\
+                   '$field', which is not a number"
         }
-        incr rows
+        lappend rows $line
     }
-    if {$rows == 0} {
+    if {[llength $rows] == 0} {
         error "read_wrdata: $file has a header but no data rows"
     }
 
     set data [dict create]
-    for {set index 0} {$index < $width} {incr index} {
-        dict set data [lindex $names $index] $column($index)
+    set index 0
+    foreach name $names {
+        dict set data $name [lmap row $rows {lindex $row $index}]
+        incr index
     }
 
     # time must not run backwards
@@ -107,13 +112,31 @@ proc ::laitune::meas::read_wrdata {file {required {}}} {
         }
     }
 
+    # Names as ngspice stores them are taken for the asked ones as well
+    # (tank_p for v(tank_p), v_meter#branch for i(v_meter)).
     foreach name $required {
-        if {![dict exists $data $name]} {
-            error "read_wrdata: $file has no column $name\
-                   (it holds: [join $names {, }])"
+        if {[dict exists $data $name]} {
+            continue
         }
+        set alias [Alias $name]
+        if {$alias ne "" && [dict exists $data $alias]} {
+            dict set data $name [dict get $data $alias]
+            continue
+        }
+        error "read_wrdata: $file has no column $name\
+               (it holds: [join $names {, }])"
     }
     return $data
+}
+
+proc ::laitune::meas::Alias {name} {
+    if {[regexp {^v\(([^(),]+)\)$} $name -> node]} {
+        return $node
+    }
+    if {[regexp {^i\(([^(),]+)\)$} $name -> source]} {
+        return $source#branch
+    }
+    return ""
 }
 
 proc ::laitune::meas::column {data name} {
@@ -348,7 +371,10 @@ proc ::laitune::meas::CheckPeriods {caller edges} {
 # ---------------------------------------------------------------------------
 
 # A run ends as soon as any column leaves the band of its own values. Runs
-# shorter than min_duration lie on the source edges and are dropped.
+# shorter than min_duration lie on the source edges and are dropped. The
+# value is read at the middle sample of the run, because the samples at
+# either end can sit on an edge inside the band and pull a mean off by half
+# the tolerance, which is 5% of a 10 mV supply step.
 proc ::laitune::meas::segments_multi {time columns {tolerance 1e-3} {min_duration 1e-9}} {
     CheckLengths segments_multi $time {*}$columns
     if {[llength $columns] == 0} {
@@ -392,8 +418,9 @@ proc ::laitune::meas::segments_multi {time columns {tolerance 1e-3} {min_duratio
         set t_start [lindex $time $start]
         set t_end [lindex $time $index-1]
         if {$t_end - $t_start >= $min_duration} {
+            set middle [expr {($start + $index - 1) / 2}]
             lappend result [list $t_start $t_end \
-                [lmap lo $low hi $high {expr {($lo + $hi) / 2.0}}]]
+                [lmap values $columns {lindex $values $middle}]]
         }
         if {$index < $count} {
             set start $index
@@ -516,16 +543,17 @@ proc ::laitune::meas::envelope_t90 {time signal t_edge {fraction 0.9}} {
     lassign [Slice envelope_t90 $time $signal $t_edge [lindex $time end]] times values
     set t_last [lindex $times end]
     set final [amplitude $times $values $t_edge $t_last]
-    if {$final < 0.02} {
+    if {$final < 0.05} {
         error [format "envelope_t90: no growth, the final amplitude is %.4g V\
-               (20 mV needed)" $final]
+               (50 mV needed)" $final]
     }
 
-    # start-up seen
+    # growth seen
     set early [peak_abs $times $values $t_edge [expr {$t_edge + 1e-9}]]
-    if {$early > 0.5 * $final} {
-        error [format "envelope_t90: no start-up seen, the envelope is %.4g V\
-               within 1 ns of the edge against a final %.4g V" $early $final]
+    if {$final < 10.0 * $early} {
+        error [format "envelope_t90: no growth, the envelope is %.4g V\
+               within 1 ns of the edge and %.4g V at the end (10 times\
+               needed)" $early $final]
     }
 
     # final amplitude steady
@@ -596,8 +624,10 @@ proc ::laitune::meas::clock_full_swing_time {time clk t_edge vdd {fraction 0.8}}
     expr {[lindex $edges $start] - $t_edge}
 }
 
-# Periods are cut where the clock crosses its own mean, so that a clock
-# that misses the mid-rail still gets a figure.
+# The smallest swing of any full period in the span is taken, so that one
+# weak period is not hidden by the others. Periods are cut where the clock
+# crosses its own mean, so a clock that misses the mid-rail still gets a
+# figure.
 proc ::laitune::meas::clock_swing_pct {time clk t_start t_end vdd} {
     lassign [Slice clock_swing_pct $time $clk $t_start $t_end] times values
     set level [average $times $values [lindex $times 0] [lindex $times end]]
@@ -607,7 +637,6 @@ proc ::laitune::meas::clock_swing_pct {time clk t_start t_end vdd} {
         error "clock_swing_pct: $periods clock periods from $t_start to\
                $t_end s, 20 needed"
     }
-    set edges [lrange $edges end-20 end]
     expr {100.0 * [smallest [PeriodSwings $times $values $edges]] / $vdd}
 }
 
@@ -686,13 +715,78 @@ proc ::laitune::meas::kvco_peak {vtune_list freq_list} {
     largest $slopes
 }
 
-# With the band bit reversed, the two-point overlap reads large and
-# positive, so the top of the high band is checked as well.
+# Points are {vtune frequency}. The fine pass must refine the steepest
+# coarse interval, or the peak may lie where only coarse points are. An
+# interval whose coarse slope is within the settling resolution of the
+# steepest counts as steepest, because the bench steers from a rougher
+# count. Slopes are taken within each pass, so no interval mixes two runs.
+proc ::laitune::meas::kvco_merged {coarse fine {resolution_hz 0.5e6} {window 5e-3}} {
+    foreach name {coarse fine} {
+        set points [set $name]
+        if {[llength $points] < 2} {
+            error "kvco_merged: [llength $points] $name points, at least 2 needed"
+        }
+        set $name [lsort -real -index 0 $points]
+    }
+
+    # coarse intervals
+    set slopes {}
+    foreach low [lrange $coarse 0 end-1] high [lrange $coarse 1 end] {
+        lassign $low v0 f0
+        lassign $high v1 f1
+        if {$v1 - $v0 < $window} {
+            error "kvco_merged: two coarse points at vtune $v0 V"
+        }
+        lappend slopes [expr {abs(($f1 - $f0) / ($v1 - $v0))}]
+    }
+    set steepest [lsearch -exact -real $slopes [largest $slopes]]
+
+    # interval of the fine pass
+    set fine_low [lindex $fine 0 0]
+    set fine_high [lindex $fine end 0]
+    set refined -1
+    for {set index 0} {$index < [llength $slopes]} {incr index} {
+        if {abs($fine_low - [lindex $coarse $index 0]) <= $window
+                && abs($fine_high - [lindex $coarse $index+1 0]) <= $window} {
+            set refined $index
+        }
+    }
+    if {$refined < 0} {
+        error [format "kvco_merged: the fine points from %.4g to %.4g V do\
+               not span one coarse interval" $fine_low $fine_high]
+    }
+    set width [expr {[lindex $coarse $steepest+1 0] - [lindex $coarse $steepest 0]}]
+    set margin [expr {2.0 * $resolution_hz / $width}]
+    if {[lindex $slopes $refined] < [lindex $slopes $steepest] - $margin} {
+        error [format "kvco_merged: the fine points refine %.4g to %.4g V\
+               (%.1f MHz/V), but the steepest coarse interval is %.4g to\
+               %.4g V (%.1f MHz/V)" \
+               [lindex $coarse $refined 0] [lindex $coarse $refined+1 0] \
+               [expr {[lindex $slopes $refined] / 1e6}] \
+               [lindex $coarse $steepest 0] [lindex $coarse $steepest+1 0] \
+               [expr {[lindex $slopes $steepest] / 1e6}]]
+    }
+
+    # merged curve
+    set result [lreplace $slopes $refined $refined]
+    lappend result [kvco_peak [lmap point $fine {lindex $point 0}] \
+                              [lmap point $fine {lindex $point 1}]]
+    largest $result
+}
+
+# Points are A (low band, vtune 0.1 V), B (high band, 1.1 V) and C (high
+# band, 0.1 V). With the band bit reversed, A - B reads large and positive,
+# so C must lie above A. C must also lie above B, or vtune does not tune.
 proc ::laitune::meas::overlap {f_lo_at_0p1 f_hi_at_1p1 f_hi_at_0p1} {
     if {!($f_hi_at_0p1 > $f_lo_at_0p1)} {
         error [format "overlap: bands reversed, the high band tops out at\
                %.6f GHz, not above the low band's %.6f GHz" \
                [expr {$f_hi_at_0p1 / 1e9}] [expr {$f_lo_at_0p1 / 1e9}]]
+    }
+    if {!($f_hi_at_0p1 > $f_hi_at_1p1)} {
+        error [format "overlap: tuning reversed, the high band reads %.6f GHz\
+               at vtune 0.1 V and %.6f GHz at 1.1 V" \
+               [expr {$f_hi_at_0p1 / 1e9}] [expr {$f_hi_at_1p1 / 1e9}]]
     }
     expr {$f_lo_at_0p1 - $f_hi_at_1p1}
 }

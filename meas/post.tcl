@@ -10,50 +10,68 @@ namespace eval ::laitune::post {
     namespace path ::laitune::meas
 
     variable tank    {v(tank_p) v(tank_n)}
-    variable startup {v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(en_src) v(vdd)
-                      v(vg_p) v(vg_n) v(vtune_int)}
+    variable clocks  {v(clk_p) v(clk_n)}
 
-    # bench    files                              figures          extra columns
-    variable benches [dict create \
-        sim      [list {sim.dat}                         FiguresSim     {v(clk_p) v(clk_n) v(en_src) v(vdd) i(v_meter)}] \
-        tune_lo  [list {tune_lo.dat}                     FiguresTune    {v(vtune_src)}] \
-        tune_hi  [list {tune_hi.dat}                     FiguresTune    {v(vtune_src)}] \
-        overlap  [list {overlap.dat}                     FiguresOverlap {v(vtune_src) v(band_src)}] \
-        startup  [list {startup_pos.dat startup_neg.dat} FiguresStartup {v(clk_p) v(clk_n) v(en_src) v(vdd) v(vg_p) v(vg_n) v(vtune_int)}] \
-        push     [list {push.dat}                        FiguresPush    {v(vdd_src) v(band_src)}] \
-    ]
+    # bench    procedure       file             columns after the tank pair
+    variable benches {
+        sim      FiguresSim      sim.dat          {v(clk_p) v(clk_n) v(en_src) v(vdd) i(v_meter) v(settle_mark)}
+        tune_lo  FiguresTune     tune_coarse.dat  {v(vtune_src)}
+        tune_lo  FiguresTune     tune_fine.dat    {v(vtune_src)}
+        tune_hi  FiguresTune     tune_coarse.dat  {v(vtune_src)}
+        tune_hi  FiguresTune     tune_fine.dat    {v(vtune_src)}
+        overlap  FiguresOverlap  overlap.dat      {v(vtune_src) v(band_src)}
+        startup  FiguresStartup  startup_pos.dat  {v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)}
+        startup  FiguresStartup  startup_neg.dat  {v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)}
+        push     FiguresPush     push.dat         {v(vdd_src) v(band_src)}
+    }
 
-    variable fine_step      0.02
-    variable coarse_hz      0.5e6
-    variable fine_hz        0.05e6
-    variable point_window   5e-3
+    variable coarse_hz     0.5e6
+    variable fine_hz       0.05e6
+    variable point_window  5e-3
+    variable supply_window 0.05
 }
 
 # ---------------------------------------------------------------------------
 # Shared steps
 # ---------------------------------------------------------------------------
 
+proc ::laitune::post::known {bench} {
+    variable benches
+    set names [lsort -unique [lmap {name procedure file columns} $benches {set name}]]
+    if {$bench ni $names} {
+        error "unknown bench $bench (known: [join $names {, }])"
+    }
+}
+
 proc ::laitune::post::load {bench directory} {
     variable benches
     variable tank
-    if {![dict exists $benches $bench]} {
-        error "unknown bench $bench (known: [join [dict keys $benches] {, }])"
-    }
-    lassign [dict get $benches $bench] files procedure extra
+    known $bench
     set datasets [dict create]
-    foreach file $files {
-        dict set datasets $file [read_wrdata [file join $directory $file] \
-            [list time {*}$tank {*}$extra]]
+    foreach {name procedure file columns} $benches {
+        if {$name eq $bench} {
+            dict set datasets $file [read_wrdata [file join $directory $file] \
+                [list time {*}$tank {*}$columns]]
+        }
     }
     return $datasets
 }
 
 proc ::laitune::post::figures {bench datasets vdd} {
     variable benches
-    if {![dict exists $benches $bench]} {
-        error "unknown bench $bench (known: [join [dict keys $benches] {, }])"
+    known $bench
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "the corner supply is '$vdd', not a voltage (SIGNOFF_VDD)"
     }
-    [lindex [dict get $benches $bench] 1] $datasets $vdd
+    foreach {name procedure file columns} $benches {
+        if {$name eq $bench} {
+            if {![dict exists $datasets $file]} {
+                error "no data for $file"
+            }
+            set figures $procedure
+        }
+    }
+    $figures $datasets $vdd
 }
 
 proc ::laitune::post::differential {data} {
@@ -76,10 +94,31 @@ proc ::laitune::post::enable_edge {data} {
     lindex $edges 0
 }
 
-proc ::laitune::post::measure {time signal segment {tolerance_hz 0.5e6}} {
-    lassign $segment t_start t_end
-    list [settled_frequency $time $signal $t_start $t_end 50 $tolerance_hz] \
-         [amplitude $time $signal $t_start $t_end]
+# The corner supply must match the run, because clock swings are taken
+# against it.
+proc ::laitune::post::check_supply {data t_start t_end vdd} {
+    variable supply_window
+    set supply [average [column $data time] [column $data v(vdd)] $t_start $t_end]
+    if {abs($supply - $vdd) > $supply_window} {
+        error [format "SIGNOFF_VDD is %.4g V, but v(vdd) averages %.4g V" $vdd $supply]
+    }
+}
+
+# Settled frequency and amplitude of every hold segment, as {vtune f amp}
+proc ::laitune::post::tune_points {data} {
+    set time [column $data time]
+    set signal [differential $data]
+    set points {}
+    foreach segment [segments $time [column $data v(vtune_src)]] {
+        lassign $segment t_start t_end vtune
+        lappend points [list $vtune \
+            [settled_frequency $time $signal $t_start $t_end] \
+            [amplitude $time $signal $t_start $t_end]]
+    }
+    if {[llength $points] < 2} {
+        error "[llength $points] vtune steps found, at least 2 needed"
+    }
+    lsort -real -index 0 $points
 }
 
 proc ::laitune::post::point_name {vtune} {
@@ -98,40 +137,38 @@ proc ::laitune::post::band_of {band_value vdd} {
 # Benches
 # ---------------------------------------------------------------------------
 
-# Without a settle mark the later half of the run after EN is taken. The
-# settled frequency rejects it when it has not settled.
 proc ::laitune::post::FiguresSim {datasets vdd} {
+    variable clocks
     set data [dict get $datasets sim.dat]
     set time [column $data time]
     set signal [differential $data]
     set edge [enable_edge $data]
 
     # settled span
-    if {[dict exists $data v(settle_mark)]} {
-        set marked [lmap segment [segments $time [column $data v(settle_mark)] 0.1] {
-            if {[lindex $segment 2] < 0.5} continue
-            set segment
-        }]
-        if {[llength $marked] == 0} {
-            error "v(settle_mark) never reaches 1"
+    set mark [column $data v(settle_mark)]
+    set rises [crossings $time $mark rising 0.5]
+    if {[llength $rises] == 0} {
+        error "v(settle_mark) never reaches 1"
+    }
+    set t_start [lindex $rises 0]
+    set t_end [lindex $time end]
+    foreach t $time value $mark {
+        if {$t > $t_start && $value < 0.5} {
+            error "v(settle_mark) falls back at [format %.4g $t] s"
         }
-        lassign [lindex $marked end] t_start t_end
-    } else {
-        set t_end [lindex $time end]
-        set t_start [expr {($edge + $t_end) / 2.0}]
     }
+    check_supply $data $t_start $t_end $vdd
 
-    lassign [measure $time $signal [list $t_start $t_end]] frequency amplitude
+    set frequency [settled_frequency $time $signal $t_start $t_end]
+    set amplitude [amplitude $time $signal $t_start $t_end]
     set t90 [envelope_t90 $time $signal $edge]
-    set supply [average $time [column $data v(vdd)] $t_start $t_end]
-    set swing [smallest [lmap clock {v(clk_p) v(clk_n)} {
-        clock_swing_pct $time [column $data $clock] $t_start $t_end $supply
+    set swing [smallest [lmap clock $clocks {
+        clock_swing_pct $time [column $data $clock] $t_start $t_end $vdd
     }]]
-    set current [average $time [column $data i(v_meter)] $t_start $t_end]
-    if {$current <= 0} {
-        error "mean i(v_meter) is $current A, so current flows out of the\
-               IP (check the meter's polarity)"
-    }
+
+    # The meter reads positive into vdd. The magnitude is taken, so that
+    # the figure does not hang on the sign convention.
+    set current [expr {abs([average $time [column $data i(v_meter)] $t_start $t_end])}]
 
     list freq_ghz        [expr {$frequency / 1e9}] \
          amp_v           $amplitude \
@@ -141,40 +178,44 @@ proc ::laitune::post::FiguresSim {datasets vdd} {
 }
 
 proc ::laitune::post::FiguresTune {datasets vdd} {
-    set data [lindex [dict values $datasets] 0]
-    set time [column $data time]
-    set signal [differential $data]
+    variable point_window
+    set coarse [tune_points [dict get $datasets tune_coarse.dat]]
+    set fine [tune_points [dict get $datasets tune_fine.dat]]
 
-    set points {}
-    foreach segment [segments $time [column $data v(vtune_src)]] {
-        lappend points [list [lindex $segment 2] {*}[measure $time $signal $segment]]
-    }
-    if {[llength $points] < 2} {
-        error "[llength $points] vtune steps found, at least 2 needed"
-    }
-    set points [lsort -real -index 0 $points]
-    set vtunes [lmap point $points {lindex $point 0}]
-    set frequencies [lmap point $points {lindex $point 1}]
+    set kvco [kvco_merged [lmap point $coarse {lrange $point 0 1}] \
+                          [lmap point $fine {lrange $point 0 1}]]
+    set amplitudes [lmap point [concat $coarse $fine] {lindex $point 2}]
 
     set result [list \
-        f_bottom_ghz    [expr {[lindex $frequencies end] / 1e9}] \
-        f_top_ghz       [expr {[lindex $frequencies 0] / 1e9}] \
-        kvco_peak_mhz_v [expr {[kvco_peak $vtunes $frequencies] / 1e6}] \
-        amp_min_v       [smallest [lmap point $points {lindex $point 2}]]]
-    foreach point $points {
+        f_bottom_ghz    [expr {[lindex $coarse end 1] / 1e9}] \
+        f_top_ghz       [expr {[lindex $coarse 0 1] / 1e9}] \
+        kvco_peak_mhz_v [expr {$kvco / 1e6}] \
+        amp_min_v       [smallest $amplitudes]]
+
+    # curve, fine points between the coarse ones
+    set curve $coarse
+    foreach point $fine {
+        set shared 0
+        foreach known $coarse {
+            if {abs([lindex $known 0] - [lindex $point 0]) <= $point_window} {
+                set shared 1
+            }
+        }
+        if {!$shared} {
+            lappend curve $point
+        }
+    }
+    foreach point [lsort -real -index 0 $curve] {
         lappend result f_ghz_at_[point_name [lindex $point 0]] \
             [expr {[lindex $point 1] / 1e9}]
     }
     return $result
 }
 
-# Only the three named points are measured. Other steps may be the
-# continuation between them and need not settle.
+# Only the three named points are measured. Other steps, such as the
+# source edges between them, need not settle.
 proc ::laitune::post::FiguresOverlap {datasets vdd} {
     variable point_window
-    if {$vdd eq {}} {
-        error "SIGNOFF_VDD is not set, so the band level is unknown"
-    }
     set data [dict get $datasets overlap.dat]
     set time [column $data time]
     set signal [differential $data]
@@ -216,6 +257,7 @@ proc ::laitune::post::FiguresOverlap {datasets vdd} {
 }
 
 proc ::laitune::post::FiguresStartup {datasets vdd} {
+    variable clocks
     set t90 {}
     set clock {}
     set gate {}
@@ -223,28 +265,29 @@ proc ::laitune::post::FiguresStartup {datasets vdd} {
         set data [dict get $datasets $file]
         set time [column $data time]
         set edge [enable_edge $data]
+        check_supply $data $edge [lindex $time end] $vdd
         lappend t90 [envelope_t90 $time [differential $data] $edge]
 
-        set supply [average $time [column $data v(vdd)] $edge [lindex $time end]]
-        foreach name {v(clk_p) v(clk_n)} {
-            lappend clock [clock_full_swing_time $time [column $data $name] $edge $supply]
-        }
+        # both clocks at full swing
+        lappend clock [largest [lmap name $clocks {
+            clock_full_swing_time $time [column $data $name] $edge $vdd
+        }]]
 
-        set well [column $data v(vtune_int)]
-        foreach name {v(vg_p) v(vg_n)} {
-            lappend gate [peak_abs $time [difference [column $data $name] $well]]
+        set well [column $data v(vtune)]
+        foreach name {vg_p vg_n} {
+            lappend gate [peak_abs $time [difference $well [column $data $name]]]
         }
     }
 
-    list t90_ns              [expr {[largest $t90] * 1e9}] \
-         clock_ns            [expr {[largest $clock] * 1e9}] \
-         varactor_vgs_peak_v [largest $gate]
+    list t90_ns     [expr {[largest $t90] * 1e9}] \
+         clock_ns   [expr {[largest $clock] * 1e9}] \
+         vgs_peak_v [largest $gate]
 }
 
-# Steps of one band pair up in time order. A pair 10 mV apart moves the
-# frequency by well under 1 MHz, so it is held to the tighter settling.
+# Each band holds the supply points b, a and f, in that order. The pair a
+# and f lies 10 mV apart and moves the frequency by well under 1 MHz, so
+# both are held to the tighter settling.
 proc ::laitune::post::FiguresPush {datasets vdd} {
-    variable fine_step
     variable coarse_hz
     variable fine_hz
     set data [dict get $datasets push.dat]
@@ -256,28 +299,29 @@ proc ::laitune::post::FiguresPush {datasets vdd} {
             [list [column $data v(vdd_src)] [column $data v(band_src)]]] {
         lassign $segment t_start t_end values
         lassign $values supply band_value
-        dict lappend steps [band_of $band_value $supply] \
-            [list $t_start $t_end $supply]
+        dict lappend steps [band_of $band_value $vdd] [list $t_start $t_end $supply]
     }
 
     set result {}
     set worst {}
     foreach band {lo hi} {
-        set bandSteps [dict get $steps $band]
-        if {[llength $bandSteps] == 0 || [llength $bandSteps] % 2} {
-            error "band $band has [llength $bandSteps] supply steps, an even\
-                   number of at least 2 is needed"
+        set points [dict get $steps $band]
+        if {[llength $points] != 3} {
+            error "band $band has [llength $points] supply steps, 3 needed (b, a, f)"
         }
-        set slopes {}
-        foreach {first second} $bandSteps {
-            set v1 [lindex $first 2]
-            set v2 [lindex $second 2]
-            set tolerance [expr {abs($v2 - $v1) < $fine_step ? $fine_hz : $coarse_hz}]
-            set f1 [settled_frequency $time $signal {*}[lrange $first 0 1] 50 $tolerance]
-            set f2 [settled_frequency $time $signal {*}[lrange $second 0 1] 50 $tolerance]
-            lappend slopes [pushing $f1 $v1 $f2 $v2]
+        lassign $points b a f
+        set vb [lindex $b 2]
+        set va [lindex $a 2]
+        set vf [lindex $f 2]
+        if {!(abs($vf - $va) < abs($vb - $va))} {
+            error [format "band %s: supply points b, a, f read %.4g, %.4g and\
+                   %.4g V, so f does not lie nearest a" $band $vb $va $vf]
         }
-        lappend worst [largest $slopes]
+        set fb [settled_frequency $time $signal {*}[lrange $b 0 1] 50 $coarse_hz]
+        set fa [settled_frequency $time $signal {*}[lrange $a 0 1] 50 $fine_hz]
+        set ff [settled_frequency $time $signal {*}[lrange $f 0 1] 50 $fine_hz]
+        set slopes [list [pushing $fb $vb $fa $va] [pushing $fa $va $ff $vf]]
+        lappend worst {*}$slopes
         lappend result pushing_${band}_mhz_v [expr {[largest $slopes] / 1e6}]
     }
     linsert $result 0 pushing_mhz_v [expr {[largest $worst] / 1e6}]
@@ -296,13 +340,20 @@ proc ::laitune::post::main {arguments} {
     }
     set bench [lindex $arguments 0]
     try {
-        if {![info exists ::env(SIGNOFF_DIR)]} {
-            error "SIGNOFF_DIR is not set"
+        known $bench
+        foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+            if {![info exists ::env($name)]} {
+                error "$name is not set"
+            }
         }
-        set vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : ""}]
         set lines {}
-        foreach {name value} [figures $bench [load $bench $::env(SIGNOFF_DIR)] $vdd] {
-            lappend lines [format "%s = %.7g" $name $value]
+        foreach {name value} [figures $bench [load $bench $::env(SIGNOFF_DIR)] \
+                $::env(SIGNOFF_VDD)] {
+            set line [format "%s = %.7g" $name $value]
+            if {[regexp -nocase {nan|inf} $value]} {
+                error "$name came out as $value"
+            }
+            lappend lines $line
         }
     } on error message {
         puts stderr "post.tcl $bench: $message"

@@ -17,7 +17,7 @@ source [file join $caseDirectory make_cases.tcl]
 source $postScript
 
 namespace eval ::meas {
-    namespace path ::laitune::meas
+    namespace import ::laitune::meas::*
 }
 
 # ---------------------------------------------------------------------------
@@ -65,19 +65,45 @@ proc differential {data} {
     meas::difference [dict get $data v(tank_p)] [dict get $data v(tank_n)]
 }
 
-proc run_post {bench directory} {
+# Runs post.tcl as the sign-off tool does, returns {exit stdout stderr}
+proc run_post {bench directory {vdd 1.2}} {
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) $directory
-    set ::env(SIGNOFF_VDD) 1.2
+    set ::env(SIGNOFF_VDD) $vdd
+    set printed [file join $::scratch post_stdout.txt]
+    set errors [file join $::scratch post_stderr.txt]
     set code [catch {
-        exec [info nameofexecutable] $::postScript $bench 2>@1
-    } output options]
+        exec [info nameofexecutable] $::postScript $bench > $printed 2> $errors
+    } result options]
     if {$code} {
         set code [lindex [dict get $options -errorcode] end]
     }
+    foreach file [list $printed $errors] name {output message} {
+        set channel [open $file]
+        set $name [string trim [read $channel]]
+        close $channel
+    }
     unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
     array set ::env $saved
-    list $code $output
+    list $code $output $message
+}
+
+proc parse_figures {output} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# A fresh SIGNOFF_DIR for one end-to-end run
+proc run_folder {name} {
+    set directory [file join $::scratch $name]
+    file delete -force $directory
+    file mkdir $directory
+    return $directory
 }
 
 set pi [expr {acos(-1)}]
@@ -91,7 +117,7 @@ set sineSignal [differential $sine]
 
 test meas-1.1 {header names the columns} -body {
     list [dict keys $sine] [expr {[llength $sineTime] > 2000}]
-} -result {time v(tank_p) v(tank_n) 1}
+} -result {{time v(tank_p) v(tank_n)} 1}
 
 test meas-1.2 {first row is read as numbers} -body {
     lmap name {time v(tank_p) v(tank_n)} {
@@ -186,7 +212,7 @@ test meas-2.6 {segments of a stepped source, edges left out} -setup {
             [expr {ceil($t_start * 1e9)}] [expr {floor($t_end * 1e9)}]]
     }
     set result
-} -result {{0.100 0 19} {0.600 21 39} {1.100 41 59}}
+} -result {{0.100 0 19} {0.600 21 39} {1.100 41 60}}
 
 test meas-2.7 {segments of two sources stepping apart} -setup {
     set data [cases::stepped {v(vdd_src) v(band_src)} {
@@ -234,6 +260,7 @@ test meas-3.4 {chirp of 4 MHz across the windows fails} -setup {
     meas::settled_frequency $time $signal 0 45e-9
 } -returnCodes error -match glob -result {settled_frequency: not settled*}
 
+# The later window reads the chirp at its own middle
 test meas-3.5 {slow chirp passes with the later window} -setup {
     cases::seed 12
     set time [cases::grid 0.0 45e-9 17e-12]
@@ -241,12 +268,12 @@ test meas-3.5 {slow chirp passes with the later window} -setup {
     set edges [meas::crossings $time $signal]
     set middle [expr {([lindex $edges end] + [lindex $edges end-50]) / 2}]
 } -body {
-    meas::settled_frequency $time $signal 0 45e-9
-} -match near -result [list [expr {2.437e9 + 0.4e6 * $middle / 41e-9}] 0.02e6]
+    expr {[meas::settled_frequency $time $signal 0 45e-9] - 0.4e6 * $middle / 41e-9}
+} -match near -result {2.437e9 0.02e6}
 
 test meas-3.6 {fewer than 100 periods fails} -body {
     meas::settled_frequency $sineTime $sineSignal 0 20e-9
-} -returnCodes error -match glob -result {*48 periods*100 needed}
+} -returnCodes error -match glob -result {*47 periods*100 needed}
 
 test meas-3.7 {shorter windows on request} -body {
     meas::settled_frequency $sineTime $sineSignal 0 20e-9 20
@@ -314,7 +341,7 @@ test meas-5.4 {oscillation already running at the edge fails} -setup {
     set data [cases::enable_run {start 0.6}]
 } -body {
     meas::envelope_t90 [dict get $data time] [differential $data] 2e-9
-} -returnCodes error -match glob -result {envelope_t90: no start-up seen*}
+} -returnCodes error -match glob -result {envelope_t90: no growth, the envelope is*}
 
 test meas-5.5 {run ending while the envelope grows fails} -setup {
     set data [cases::enable_run {sigma 1.2e8}]
@@ -360,12 +387,20 @@ test meas-6.5 {smallest period of the last 20, low period last} -setup {
     meas::clock_swing_pct [dict get $data time] [dict get $data v(clk)] 0 [lindex [dict get $data time] end] 1.2
 } -match near -result {83.333 0.01}
 
-test meas-6.6 {low period before the last 20 is not counted} -setup {
+test meas-6.6 {low period early in the span is counted} -setup {
     set swings [lrepeat 32 1.14]
     lset swings 5 1.0
     set data [cases::clock $swings 2.437e9 1.2]
 } -body {
     meas::clock_swing_pct [dict get $data time] [dict get $data v(clk)] 0 [lindex [dict get $data time] end] 1.2
+} -match near -result {83.333 0.01}
+
+test meas-6.8 {low period before the span is not counted} -setup {
+    set swings [lrepeat 32 1.14]
+    lset swings 2 1.0
+    set data [cases::clock $swings 2.437e9 1.2]
+} -body {
+    meas::clock_swing_pct [dict get $data time] [dict get $data v(clk)] [expr {5 / 2.437e9}] [lindex [dict get $data time] end] 1.2
 } -match near -result {95.0 0.01}
 
 test meas-6.7 {fewer than 20 clock periods fails} -setup {
@@ -456,6 +491,46 @@ test meas-8.12 {largest of nothing fails} -body {
     meas::largest {}
 } -returnCodes error -match glob -result {*no values}
 
+test meas-8.13 {merged KVCO, fine peak above the coarse slope} -body {
+    meas::kvco_merged {{0.1 2.67e9} {0.2 2.62e9} {0.3 2.60e9}} \
+        {{0.1 2.67e9} {0.125 2.665e9} {0.15 2.65e9} {0.175 2.635e9} {0.2 2.62e9}}
+} -match near -result {600e6 1}
+
+test meas-8.14 {merged KVCO of a downward sweep} -body {
+    meas::kvco_merged {{0.3 2.60e9} {0.2 2.62e9} {0.1 2.67e9}} \
+        {{0.2 2.62e9} {0.175 2.635e9} {0.15 2.65e9} {0.125 2.665e9} {0.1 2.67e9}}
+} -match near -result {600e6 1}
+
+test meas-8.15 {merged KVCO, fine pass off the steepest interval fails} -body {
+    meas::kvco_merged {{0.1 2.67e9} {0.2 2.64e9} {0.3 2.60e9}} \
+        {{0.1 2.67e9} {0.125 2.66e9} {0.15 2.655e9} {0.175 2.65e9} {0.2 2.64e9}}
+} -returnCodes error -match glob -result {kvco_merged: the fine points refine 0.1 to 0.2 V*steepest coarse interval is 0.2 to 0.3 V*}
+
+test meas-8.16 {merged KVCO, steepest interval at high vtune} -body {
+    meas::kvco_merged {{0.1 2.67e9} {0.2 2.66e9} {0.3 2.62e9}} \
+        {{0.2 2.66e9} {0.225 2.65e9} {0.25 2.64e9} {0.275 2.625e9} {0.3 2.62e9}}
+} -match near -result {600e6 1}
+
+test meas-8.17 {merged KVCO, fine pass off the coarse grid fails} -body {
+    meas::kvco_merged {{0.1 2.67e9} {0.2 2.64e9} {0.3 2.60e9}} \
+        {{0.22 2.63e9} {0.245 2.62e9} {0.27 2.61e9}}
+} -returnCodes error -match glob -result {*do not span one coarse interval}
+
+# The coarse interval outside the fine pass is 5 MHz/V steeper, within the
+# 10 MHz/V that two 0.5 MHz windows allow, and its own slope is taken
+test meas-8.18 {merged KVCO, near tie within the settling resolution passes} -body {
+    meas::kvco_merged {{0.1 2.67e9} {0.2 2.63e9} {0.3 2.5895e9}} \
+        {{0.1 2.67e9} {0.15 2.65e9} {0.2 2.63e9}}
+} -match near -result {405e6 1}
+
+test meas-8.19 {overlap with the high band tuning upward fails} -body {
+    meas::overlap 2.30e9 2.60e9 2.50e9
+} -returnCodes error -match glob -result {overlap: tuning reversed*}
+
+test meas-8.20 {negative overlap is a figure, not a failure} -body {
+    meas::overlap 2.47e9 2.50e9 2.67e9
+} -match near -result {-30e6 1}
+
 # ---------------------------------------------------------------------------
 # Bench figures from waveforms in memory
 # ---------------------------------------------------------------------------
@@ -470,24 +545,33 @@ test meas-9.1 {sim figures, weaker clock on clk_n} -body {
         freq_ghz        2.437 0.1e-3 \
         amp_v           0.6   0.5e-3 \
         t_start_ns      [expr {[cases::growth_t90 1e-3 0.6 3.6e8] * 1e9}] 0.02 \
-        clock_swing_pct [expr {100 * 1.10 / 1.196}] 0.01 \
+        clock_swing_pct [expr {100 * 1.10 / 1.2}] 0.01 \
         idd_ma          3.7   1e-6]
 } -result {}
 
 test meas-9.2 {sim figures, weaker clock on clk_p} -body {
     set figures [laitune::post::figures sim [sim_run {swing_p 1.10 swing_n 1.14}] 1.2]
-    misses $figures [list clock_swing_pct [expr {100 * 1.10 / 1.196}] 0.01]
+    misses $figures [list clock_swing_pct [expr {100 * 1.10 / 1.2}] 0.01]
 } -result {}
 
-test meas-9.3 {sim without a settle mark takes the later half} -body {
+test meas-9.3 {sim without a settle mark fails} -body {
     set datasets [sim_run {}]
     dict unset datasets sim.dat v(settle_mark)
-    misses [laitune::post::figures sim $datasets 1.2] {freq_ghz 2.437 0.1e-3 amp_v 0.6 0.5e-3}
+    laitune::post::figures sim $datasets 1.2
+} -returnCodes error -match glob -result {column: no column v(settle_mark)*}
+
+test meas-9.4 {supply current is a magnitude} -body {
+    misses [laitune::post::figures sim [sim_run {current -3.7e-3}] 1.2] {idd_ma 3.7 1e-6}
 } -result {}
 
-test meas-9.4 {supply current flowing out fails} -body {
-    laitune::post::figures sim [sim_run {current -3.7e-3}] 1.2
-} -returnCodes error -match glob -result {*check the meter's polarity*}
+test meas-9.19 {sim at the wrong corner supply fails} -body {
+    laitune::post::figures sim [sim_run {}] 1.26
+} -returnCodes error -match glob -result {SIGNOFF_VDD is 1.26 V, but v(vdd) averages 1.196 V}
+
+test meas-9.20 {clock swing is taken against the corner supply} -body {
+    set figures [laitune::post::figures sim [sim_run {vdd 1.14 swing_p 1.10 swing_n 1.10}] 1.14]
+    misses $figures [list clock_swing_pct [expr {100 * 1.10 / 1.14}] 0.01]
+} -result {}
 
 proc startup_runs {positive negative} {
     dict create \
@@ -507,40 +591,57 @@ test meas-9.6 {startup takes the slower sign, negative slower} -body {
     misses $figures [list t90_ns [expr {[cases::growth_t90 1e-3 0.6 3.0e8] * 1e9}] 0.02]
 } -result {}
 
-test meas-9.7 {startup takes the later clock, clk_n of the positive run} -body {
+test meas-9.7 {startup takes the later clock and larger gate, positive run} -body {
     set figures [laitune::post::figures startup [startup_runs \
         {clock_p 20 clock_n 25 gate_p 0.5 gate_n 0.4} \
         {clock_p 22 clock_n 18 gate_p 0.45 gate_n 0.3}] 1.2]
-    misses $figures [list clock_ns [expr {25 / 2.437}] 1e-3 varactor_vgs_peak_v 1.6 5e-3]
+    misses $figures [list clock_ns [expr {25 / 2.437}] 1e-3 vgs_peak_v 1.6 5e-3]
 } -result {}
 
-test meas-9.8 {startup takes the later clock, clk_p of the negative run} -body {
+test meas-9.8 {startup takes the later clock and larger gate, negative run} -body {
     set figures [laitune::post::figures startup [startup_runs \
         {clock_p 18 clock_n 22 gate_p 0.3 gate_n 0.45} \
         {clock_p 25 clock_n 20 gate_p 0.4 gate_n 0.55}] 1.2]
-    misses $figures [list clock_ns [expr {25 / 2.437}] 1e-3 varactor_vgs_peak_v 1.65 5e-3]
+    misses $figures [list clock_ns [expr {25 / 2.437}] 1e-3 vgs_peak_v 1.65 5e-3]
 } -result {}
 
-proc tune_run {steps} {
-    dict create tune_hi.dat [cases::stepped {v(vtune_src)} $steps 16]
+test meas-9.21 {startup with one sign that never grows fails} -body {
+    laitune::post::figures startup [startup_runs {} {sigma -7.7e8}] 1.2
+} -returnCodes error -match glob -result {envelope_t90: no growth*}
+
+# Coarse and fine passes as {vtune frequency amplitude} steps
+proc tune_run {coarse fine} {
+    set result [dict create]
+    foreach file {tune_coarse.dat tune_fine.dat} points [list $coarse $fine] seed {1 2} {
+        set steps [lmap point $points {
+            lassign $point vtune frequency amplitude
+            list 46e-9 [list $vtune] $frequency $amplitude
+        }]
+        dict set result $file [cases::stepped {v(vtune_src)} $steps 12 $seed]
+    }
+    return $result
 }
 
 test meas-9.9 {tune figures, smallest amplitude at low vtune} -body {
     set figures [laitune::post::figures tune_hi [tune_run {
-        {46e-9 {0.1} 2.67e9 0.50} {46e-9 {0.6} 2.45e9 0.58} {46e-9 {1.1} 2.38e9 0.62}
+        {0.1 2.67e9 0.50} {0.6 2.45e9 0.58} {1.1 2.38e9 0.62}
+    } {
+        {0.1 2.67e9 0.51} {0.35 2.55e9 0.55} {0.6 2.45e9 0.58}
     }] 1.2]
     misses $figures {
-        f_top_ghz 2.67 0.1e-3  f_bottom_ghz 2.38 0.1e-3  kvco_peak_mhz_v 440 0.5
-        amp_min_v 0.50 0.5e-3  f_ghz_at_0p60 2.45 0.1e-3
+        f_top_ghz 2.67 0.1e-3  f_bottom_ghz 2.38 0.1e-3  kvco_peak_mhz_v 480 0.5
+        amp_min_v 0.50 0.5e-3  f_ghz_at_0p35 2.55 0.1e-3  f_ghz_at_0p60 2.45 0.1e-3
     }
 } -result {}
 
-test meas-9.10 {tune figures, downward sweep, smallest amplitude at high vtune} -body {
+test meas-9.10 {tune figures, smallest amplitude at high vtune, fine pass} -body {
     set figures [laitune::post::figures tune_hi [tune_run {
-        {50e-9 {1.1} 2.38e9 0.50} {46e-9 {0.6} 2.45e9 0.58} {46e-9 {0.1} 2.67e9 0.62}
+        {1.1 2.38e9 0.58} {0.6 2.45e9 0.58} {0.1 2.67e9 0.62}
+    } {
+        {0.1 2.67e9 0.60} {0.35 2.55e9 0.50} {0.6 2.45e9 0.57}
     }] 1.2]
     misses $figures {
-        f_top_ghz 2.67 0.1e-3  f_bottom_ghz 2.38 0.1e-3  kvco_peak_mhz_v 440 0.5
+        f_top_ghz 2.67 0.1e-3  f_bottom_ghz 2.38 0.1e-3  kvco_peak_mhz_v 480 0.5
         amp_min_v 0.50 0.5e-3  f_ghz_at_1p10 2.38 0.1e-3
     }
 } -result {}
@@ -548,6 +649,14 @@ test meas-9.10 {tune figures, downward sweep, smallest amplitude at high vtune} 
 test meas-9.11 {tune step names at 25 mV resolution} -body {
     lmap vtune {0.1 0.625 1.1 0.575} {laitune::post::point_name $vtune}
 } -result {0p10 0p625 1p10 0p575}
+
+test meas-9.22 {tune with the fine pass off the steepest interval fails} -body {
+    laitune::post::figures tune_lo [tune_run {
+        {0.1 2.47e9 0.6} {0.6 2.40e9 0.6} {1.1 2.24e9 0.6}
+    } {
+        {0.1 2.47e9 0.6} {0.35 2.44e9 0.6} {0.6 2.40e9 0.6}
+    }] 1.2
+} -returnCodes error -match glob -result {kvco_merged: the fine points refine 0.1 to 0.6 V*}
 
 proc overlap_run {steps} {
     dict create overlap.dat [cases::stepped {v(vtune_src) v(band_src)} $steps 16]
@@ -578,39 +687,36 @@ test meas-9.14 {overlap with the band bit reversed fails} -body {
     }] 1.2
 } -returnCodes error -match glob -result {overlap: bands reversed*}
 
-# Per band, a coarse pair 60 mV apart and a fine pair 10 mV apart
 proc push_run {lo_coarse lo_fine hi_coarse hi_fine} {
-    set steps {}
-    foreach band {0.0 1.2} frequency {2.40e9 2.55e9} coarse [list $lo_coarse $hi_coarse] \
-            fine [list $lo_fine $hi_fine] {
-        foreach {supply slope} [list 1.17 $coarse 1.23 $coarse 1.14 $fine 1.15 $fine] {
-            lappend steps [list 45e-9 [list $supply $band] \
-                [expr {$frequency - $slope * ($supply - 1.2)}] 0.6]
-        }
-    }
-    dict create push.dat [cases::stepped {v(vdd_src) v(band_src)} $steps 20]
+    dict create push.dat [cases::stepped {v(vdd_src) v(band_src)} \
+        [cases::push_steps $lo_coarse $lo_fine $hi_coarse $hi_fine] 20]
 }
 
-test meas-9.15 {pushing takes the worst pair, fine pair of the low band} -body {
-    set figures [laitune::post::figures push [push_run 20e6 35e6 10e6 25e6] 1.2]
+test meas-9.15 {pushing takes the worst slope, fine pair of the low band} -body {
+    set figures [laitune::post::figures push [push_run 20e6 35e6 10e6 -25e6] 1.2]
     misses $figures {
         pushing_mhz_v 35 0.5  pushing_lo_mhz_v 35 0.5  pushing_hi_mhz_v 25 0.5
     }
 } -result {}
 
-test meas-9.16 {pushing takes the worst pair, coarse pair of the high band} -body {
-    set figures [laitune::post::figures push [push_run 25e6 10e6 35e6 20e6] 1.2]
+test meas-9.16 {pushing takes the worst slope, coarse pair of the high band} -body {
+    set figures [laitune::post::figures push [push_run -25e6 10e6 35e6 20e6] 1.2]
     misses $figures {
         pushing_mhz_v 35 0.5  pushing_lo_mhz_v 25 0.5  pushing_hi_mhz_v 35 0.5
     }
 } -result {}
 
-test meas-9.17 {pushing with an unpaired supply step fails} -body {
-    laitune::post::figures push [dict create push.dat [cases::stepped {v(vdd_src) v(band_src)} {
-        {45e-9 {1.17 0.0} 2.40e9 0.6} {45e-9 {1.23 0.0} 2.40e9 0.6}
-        {45e-9 {1.17 1.2} 2.55e9 0.6}
-    } 20]] 1.2
-} -returnCodes error -match glob -result {band hi has 1 supply steps*}
+test meas-9.17 {pushing with a supply point missing fails} -body {
+    laitune::post::figures push [dict create push.dat [cases::stepped {v(vdd_src) v(band_src)} \
+        [lrange [cases::push_steps 20e6 20e6 20e6 20e6] 0 end-1] 20]] 1.2
+} -returnCodes error -match glob -result {band hi has 2 supply steps, 3 needed*}
+
+test meas-9.23 {pushing with an unsettled fine point fails} -body {
+    set steps [cases::push_steps 20e6 20e6 20e6 20e6]
+    lset steps 2 end+1 [expr {0.3e6 / 45e-9}]
+    laitune::post::figures push [dict create push.dat \
+        [cases::stepped {v(vdd_src) v(band_src)} $steps 20]] 1.2
+} -returnCodes error -match glob -result {settled_frequency: not settled*0.050 allowed)}
 
 test meas-9.18 {unknown bench fails} -body {
     laitune::post::figures nokit {} 1.2
@@ -620,37 +726,159 @@ test meas-9.18 {unknown bench fails} -body {
 # post.tcl from the command line
 # ---------------------------------------------------------------------------
 
-test meas-10.1 {tune file end to end} -body {
-    lassign [run_post tune_lo $caseDirectory] code output
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    list $code [dict keys $figures] [misses $figures {
-        f_bottom_ghz 2.24 0.1e-3  f_top_ghz 2.47 0.1e-3  kvco_peak_mhz_v 280 0.5
-        amp_min_v 0.55 0.5e-3  f_ghz_at_0p10 2.47 0.1e-3  f_ghz_at_0p60 2.38 0.1e-3
-        f_ghz_at_1p10 2.24 0.1e-3
-    }]
-} -result {0 {f_bottom_ghz f_top_ghz kvco_peak_mhz_v amp_min_v f_ghz_at_0p10 f_ghz_at_0p60 f_ghz_at_1p10} {}}
-
-test meas-10.2 {truncated tune file exits 1} -setup {
-    file mkdir [file join $scratch truncated]
-    file copy -force [case truncated.dat] [file join $scratch truncated tune_lo.dat]
+test meas-10.1 {sim end to end} -setup {
+    cases::sim_file [run_folder sim] {swing_n 1.10}
 } -body {
-    run_post tune_lo [file join $scratch truncated]
-} -match glob -result {1 {post.tcl tune_lo: *truncated*}}
+    lassign [run_post sim [file join $scratch sim]] code output message
+    set figures [parse_figures $output]
+    list $code [dict keys $figures] $message [misses $figures [list \
+        freq_ghz 2.437 0.1e-3  amp_v 0.6 0.5e-3  idd_ma 3.7 1e-6 \
+        clock_swing_pct [expr {100 * 1.10 / 1.2}] 0.01 \
+        t_start_ns [expr {[cases::growth_t90 1e-3 0.6 3.6e8] * 1e9}] 0.02]]
+} -result {0 {freq_ghz amp_v t_start_ns clock_swing_pct idd_ma} {} {}}
 
-test meas-10.3 {missing tune file exits 1} -setup {
-    file mkdir [file join $scratch nothing]
+proc expected_kvco {band fine_start} {
+    set slopes {}
+    set previous {}
+    for {set k 0} {$k <= 10} {incr k} {
+        set vtune [expr {0.1 + 0.1 * $k}]
+        if {$previous ne {} && abs($previous - $fine_start) > 1e-6} {
+            lappend slopes [expr {abs([cases::tune_frequency $band $vtune]
+                - [cases::tune_frequency $band $previous]) / 0.1}]
+        }
+        set previous $vtune
+    }
+    for {set k 1} {$k <= 4} {incr k} {
+        set vtune [expr {$fine_start + 0.025 * $k}]
+        lappend slopes [expr {abs([cases::tune_frequency $band $vtune]
+            - [cases::tune_frequency $band [expr {$vtune - 0.025}]]) / 0.025}]
+    }
+    tcl::mathfunc::max {*}$slopes
+}
+
+test meas-10.2 {tune_lo end to end} -setup {
+    cases::tune_files [run_folder tune_lo] lo 0.6
+} -body {
+    lassign [run_post tune_lo [file join $scratch tune_lo]] code output message
+    set figures [parse_figures $output]
+    list $code [llength [dict keys $figures]] $message [misses $figures [list \
+        f_bottom_ghz [expr {[cases::tune_frequency lo 1.1] / 1e9}] 0.1e-3 \
+        f_top_ghz [expr {[cases::tune_frequency lo 0.1] / 1e9}] 0.1e-3 \
+        kvco_peak_mhz_v [expr {[expected_kvco lo 0.6] / 1e6}] 1.0 \
+        amp_min_v [cases::tune_amplitude 1.1] 1e-3 \
+        f_ghz_at_0p625 [expr {[cases::tune_frequency lo 0.625] / 1e9}] 0.1e-3]]
+} -result {0 18 {} {}}
+
+test meas-10.3 {tune_hi end to end} -setup {
+    cases::tune_files [run_folder tune_hi] hi 0.6
+} -body {
+    lassign [run_post tune_hi [file join $scratch tune_hi]] code output message
+    set figures [parse_figures $output]
+    list $code $message [misses $figures [list \
+        f_top_ghz [expr {[cases::tune_frequency hi 0.1] / 1e9}] 0.1e-3 \
+        kvco_peak_mhz_v [expr {[expected_kvco hi 0.6] / 1e6}] 1.0]]
+} -result {0 {} {}}
+
+test meas-10.4 {tune with an unsettled fine point exits 1, no figures} -setup {
+    cases::tune_files [run_folder tune_chirp] lo 0.6 4e6
+} -body {
+    run_post tune_lo [file join $scratch tune_chirp]
+} -match glob -result {1 {} {post.tcl tune_lo: settled_frequency: not settled*}}
+
+test meas-10.5 {tune with the fine pass off the steepest interval exits 1} -setup {
+    cases::tune_files [run_folder tune_off] lo 0.3
+} -body {
+    run_post tune_lo [file join $scratch tune_off]
+} -match glob -result {1 {} {post.tcl tune_lo: kvco_merged: the fine points refine 0.3 to 0.4 V*}}
+
+test meas-10.6 {overlap end to end} -setup {
+    cases::overlap_file [run_folder overlap] 2.47e9 2.44e9 2.67e9
+} -body {
+    lassign [run_post overlap [file join $scratch overlap]] code output message
+    list $code $message [misses [parse_figures $output] {
+        overlap_mhz 30 0.1  f_lo_top_ghz 2.47 0.1e-3
+        f_hi_bottom_ghz 2.44 0.1e-3  f_hi_top_ghz 2.67 0.1e-3
+    }]
+} -result {0 {} {}}
+
+test meas-10.7 {overlap with the band bit reversed exits 1, no figures} -setup {
+    cases::overlap_file [run_folder overlap_swapped] 2.67e9 2.24e9 2.47e9
+} -body {
+    run_post overlap [file join $scratch overlap_swapped]
+} -match glob -result {1 {} {post.tcl overlap: overlap: bands reversed*}}
+
+test meas-10.8 {startup end to end} -setup {
+    cases::startup_files [run_folder startup] {sigma 3.6e8 clock_n 24 gate_p 0.45} \
+        {sigma 3.0e8 clock_p 21 gate_n 0.52}
+} -body {
+    lassign [run_post startup [file join $scratch startup]] code output message
+    set figures [parse_figures $output]
+    list $code [dict keys $figures] $message [misses $figures [list \
+        t90_ns [expr {[cases::growth_t90 1e-3 0.6 3.0e8] * 1e9}] 0.02 \
+        clock_ns [expr {24 / 2.437}] 1e-3  vgs_peak_v 1.62 5e-3]]
+} -result {0 {t90_ns clock_ns vgs_peak_v} {} {}}
+
+test meas-10.9 {startup with a missing sign exits 1} -setup {
+    cases::startup_files [run_folder startup_half] {} {}
+    file delete [file join $scratch startup_half startup_neg.dat]
+} -body {
+    run_post startup [file join $scratch startup_half]
+} -match glob -result {1 {} {post.tcl startup: read_wrdata: *startup_neg.dat does not exist}}
+
+test meas-10.10 {push end to end} -setup {
+    cases::push_file [run_folder push] 20e6 -30e6 40e6 10e6
+} -body {
+    lassign [run_post push [file join $scratch push]] code output message
+    set figures [parse_figures $output]
+    list $code [dict keys $figures] $message [misses $figures {
+        pushing_mhz_v 40 0.5  pushing_lo_mhz_v 30 0.5  pushing_hi_mhz_v 40 0.5
+    }]
+} -result {0 {pushing_mhz_v pushing_lo_mhz_v pushing_hi_mhz_v} {} {}}
+
+test meas-10.11 {truncated file exits 1, no figures} -setup {
+    file copy -force [case truncated.dat] [file join [run_folder truncated] push.dat]
+} -body {
+    run_post push [file join $scratch truncated]
+} -match glob -result {1 {} {post.tcl push: *truncated*}}
+
+test meas-10.12 {missing tune file exits 1} -setup {
+    run_folder nothing
 } -body {
     run_post tune_hi [file join $scratch nothing]
-} -match glob -result {1 {post.tcl tune_hi: *does not exist}}
+} -match glob -result {1 {} {post.tcl tune_hi: *tune_coarse.dat does not exist}}
 
-test meas-10.4 {unknown bench exits 1} -body {
+test meas-10.13 {unknown bench exits 1} -body {
     run_post nokit $caseDirectory
-} -match glob -result {1 {post.tcl nokit: unknown bench*}}
+} -match glob -result {1 {} {post.tcl nokit: unknown bench*}}
+
+test meas-10.14 {garbled line exits 1, no figures} -setup {
+    set directory [run_folder garbled]
+    cases::sim_file $directory {}
+    set channel [open [file join $directory sim.dat]]
+    set lines [split [read $channel] \n]
+    close $channel
+    lset lines 500 [string map {e- e-NaN} [lindex $lines 500]]
+    set channel [open [file join $directory sim.dat] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+} -body {
+    run_post sim $directory
+} -match glob -result {1 {} {post.tcl sim: read_wrdata: *line 501 holds '*NaN*', which is not a number}}
+
+test meas-10.15 {missing column exits 1} -setup {
+    set directory [run_folder no_meter]
+    cases::save $directory sim.dat [cases::pick [cases::enable_run {stop 80e-9}] {
+        v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(en_src) v(vdd) v(settle_mark)
+    }]
+} -body {
+    run_post sim $directory
+} -match glob -result {1 {} {post.tcl sim: read_wrdata: *has no column i(v_meter)*}}
+
+test meas-10.16 {missing corner supply exits 1} -setup {
+    cases::overlap_file [run_folder no_vdd] 2.47e9 2.44e9 2.67e9
+} -body {
+    run_post overlap [file join $scratch no_vdd] {}
+} -match glob -result {1 {} {post.tcl overlap: the corner supply is '', not a voltage*}}
 
 file delete -force $scratch
 cleanupTests

@@ -110,9 +110,10 @@ proc ::cases::sine {frequency amplitude t_stop points_per_period {phase 0.3} {se
     tank [dict create time $times] $signal
 }
 
-# Steps are {duration {source values} frequency amplitude}. Every source
-# moves with a 100 ps edge at the start of a step, and the frequency then
-# settles from 4 MHz high with a 0.5 ns time constant.
+# Steps are {duration {source values} frequency amplitude ?chirp?}. Every
+# source moves with a 100 ps edge at the start of a step, and the frequency
+# then settles from 4 MHz high with a 0.5 ns time constant. A chirp (Hz/s)
+# keeps the frequency moving through the step.
 proc ::cases::stepped {names steps points_per_period {seed 1}} {
     variable edge
     variable offset
@@ -141,10 +142,14 @@ proc ::cases::stepped {names steps points_per_period {seed 1}} {
         while {$index < [llength $steps] - 1 && $t >= [lindex $starts $index+1]} {
             incr index
         }
-        lassign [lindex $steps $index] duration values frequency amplitude
+        lassign [lindex $steps $index] duration values frequency amplitude chirp
+        if {$chirp eq {}} {
+            set chirp 0.0
+        }
         set start [lindex $starts $index]
         set middle [expr {($t + $previous) / 2.0}]
-        set f [expr {$frequency + $offset * exp(-max(0.0, $middle - $start) / $tau)}]
+        set f [expr {$frequency + $offset * exp(-max(0.0, $middle - $start) / $tau)
+                     + $chirp * max(0.0, $middle - $start)}]
         set phase [expr {$phase + 2 * $pi * $f * ($t - $previous)}]
         lappend signal [expr {$amplitude * sin($phase)}]
         set previous $t
@@ -173,7 +178,7 @@ proc ::cases::stepped {names steps points_per_period {seed 1}} {
 #   clock_p clock_n     periods after EN before the clock is full swing
 #   swing_p swing_n     full clock swing (V)
 #   vdd current         supply node (V) and meter current (A)
-#   gate_p gate_n       varactor gate peak below ground (V), vtune_int at 1.1 V
+#   gate_p gate_n       varactor gate peak below ground (V), v(vtune) at 1.1 V
 #   settle              time at which v(settle_mark) steps to 1 (s)
 proc ::cases::enable_run {options} {
     variable pi
@@ -215,8 +220,8 @@ proc ::cases::enable_run {options} {
         [expr {$settle + 100e-12}] 1.0 $stop 1.0]]
 
     # varactor gates
-    dict set data v(vtune_int) [lmap t $times {expr {1.1}}]
-    foreach name {v(vg_p) v(vg_n)} peak [list $gate_p $gate_n] {
+    dict set data v(vtune) [lmap t $times {expr {1.1}}]
+    foreach name {vg_p vg_n} peak [list $gate_p $gate_n] {
         dict set data $name [lmap t $times {
             expr {$t <= $edge ? 0.0 : -$peak * exp(-($t - $edge) / 5e-9)}
         }]
@@ -274,9 +279,104 @@ proc ::cases::head {data rows} {
     dict map {name values} $data {lrange $values 0 $rows-1}
 }
 
-proc ::cases::tune_steps {} {
-    list {45.5e-9 {0.1} 2.47e9 0.62} {47.0e-9 {0.6} 2.38e9 0.58} {50.0e-9 {1.1} 2.24e9 0.55}
+# ---------------------------------------------------------------------------
+# Bench files
+# ---------------------------------------------------------------------------
+
+proc ::cases::pick {data names} {
+    set result [dict create time [dict get $data time]]
+    foreach name $names {
+        dict set result $name [dict get $data $name]
+    }
+    return $result
 }
+
+proc ::cases::save {directory name data} {
+    set channel [open [file join $directory $name] w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel [text $data]
+    close $channel
+}
+
+proc ::cases::sim_file {directory options} {
+    set data [enable_run [dict merge {stop 80e-9 settle 30e-9} $options]]
+    save $directory sim.dat [pick $data {
+        v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(en_src) v(vdd) i(v_meter) v(settle_mark)
+    }]
+}
+
+proc ::cases::startup_files {directory positive negative} {
+    foreach name {startup_pos.dat startup_neg.dat} sign {1 -1} seed {3 4} \
+            options [list $positive $negative] {
+        set data [enable_run [dict merge [list sign $sign seed $seed] $options]]
+        save $directory $name [pick $data {
+            v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)
+        }]
+    }
+}
+
+# Tuning curve with its steepest slope (667 MHz/V) at 0.62 V
+proc ::cases::tune_frequency {band vtune} {
+    set centre [expr {$band eq "hi" ? 2.555e9 : 2.355e9}]
+    expr {$centre - 0.12e9 * tanh(($vtune - 0.62) / 0.18)}
+}
+
+proc ::cases::tune_amplitude {vtune} {
+    expr {0.62 - 0.08 * $vtune}
+}
+
+# Coarse pass 0.1 to 1.1 V, fine pass of five points 25 mV apart from
+# fine_start. Segments are shorter than the bench's, 48 ns each. A chirp
+# (Hz over the segment) leaves the last fine point unsettled.
+proc ::cases::tune_files {directory band fine_start {chirp 0.0}} {
+    set steps {}
+    for {set k 0} {$k <= 10} {incr k} {
+        set vtune [expr {0.1 + 0.1 * $k}]
+        lappend steps [list 48e-9 [list $vtune] [tune_frequency $band $vtune] \
+            [tune_amplitude $vtune]]
+    }
+    save $directory tune_coarse.dat [stepped {v(vtune_src)} $steps 12 7]
+
+    set steps {}
+    for {set k 0} {$k <= 4} {incr k} {
+        set vtune [expr {$fine_start + 0.025 * $k}]
+        lappend steps [list 48e-9 [list $vtune] [tune_frequency $band $vtune] \
+            [tune_amplitude $vtune]]
+    }
+    lset steps end end+1 [expr {$chirp / 48e-9}]
+    save $directory tune_fine.dat [stepped {v(vtune_src)} $steps 12 8]
+}
+
+proc ::cases::overlap_file {directory f_lo_top f_hi_bottom f_hi_top} {
+    save $directory overlap.dat [stepped {v(vtune_src) v(band_src)} [list \
+        [list 46e-9 {0.1 0.0} $f_lo_top    0.6] \
+        [list 46e-9 {1.1 1.2} $f_hi_bottom 0.6] \
+        [list 46e-9 {0.1 1.2} $f_hi_top    0.6]] 12 9]
+}
+
+# Slopes are df/dV (Hz/V) of the b-a and a-f pairs in each band, at the
+# typical supply points b 1.20 V, a 1.17 V and f 1.18 V
+proc ::cases::push_steps {lo_coarse lo_fine hi_coarse hi_fine} {
+    set steps {}
+    foreach band {0.0 1.17} centre {2.40e9 2.55e9} coarse [list $lo_coarse $hi_coarse] \
+            fine [list $lo_fine $hi_fine] {
+        set fb [expr {$centre + $coarse * (1.20 - 1.17)}]
+        set ff [expr {$centre + $fine * (1.18 - 1.17)}]
+        lappend steps [list 45e-9 [list 1.20 $band] $fb     0.6] \
+                      [list 45e-9 [list 1.17 $band] $centre 0.6] \
+                      [list 45e-9 [list 1.18 $band] $ff     0.6]
+    }
+    return $steps
+}
+
+proc ::cases::push_file {directory lo_coarse lo_fine hi_coarse hi_fine} {
+    save $directory push.dat [stepped {v(vdd_src) v(band_src)} \
+        [push_steps $lo_coarse $lo_fine $hi_coarse $hi_fine] 20 10]
+}
+
+# ---------------------------------------------------------------------------
+# Committed cases
+# ---------------------------------------------------------------------------
 
 proc ::cases::make {} {
     set compact {%.8e %.6e %.6e %.6e}
@@ -285,13 +385,9 @@ proc ::cases::make {} {
     set sine [sine 2.437e9 0.6 45e-9 24]
     write sine.dat [text $sine]
 
-    # post.tcl end to end
-    set tune [stepped {v(vtune_src)} [tune_steps] 8]
-    write tune_lo.dat [text $tune $compact]
-
     # garbled inputs
-    set short [head $tune 40]
-    set cut [text $short $compact]
+    set tune [stepped {v(vtune_src)} {{10e-9 {0.1} 2.47e9 0.62}} 8]
+    set cut [text [head $tune 40] $compact]
     write truncated.dat [string range $cut 0 end-20]
 
     set lines [split [text [head $sine 20]] \n]
