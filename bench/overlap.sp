@@ -5,16 +5,17 @@ v_supply vdd_src 0 {vdd}
 v_en     en_src  0 pulse(0 {vdd} 1n 100p 100p 1 2)
 
 * Three points by continuation
-* Low band at 0.1 V for 200 ns, high band at 1.1 V, then high band at 0.1 V,
-* 150 ns each. The third point shows which band is which.
-v_band   band_src  0 pwl(0 0 200n 0 200.1n {vdd} 500n {vdd})
-v_tune   vtune_src 0 pwl(0 0.1 200n 0.1 200.1n 1.1 350n 1.1 350.1n 0.1 500n 0.1)
+* Low band at 0.1 V for 350 ns, long enough for the varactor gates to
+* recover from the common-mode step at EN. Then high band at 1.1 V and high
+* band at 0.1 V, 150 ns each. The third point shows which band is which.
+v_band   band_src  0 pwl(0 0 350n 0 350.1n {vdd} 650n {vdd})
+v_tune   vtune_src 0 pwl(0 0.1 350n 0.1 350.1n 1.1 500n 1.1 500.1n 0.1 650n 0.1)
 
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 500n 0 5p
+tran 5p 650n 0 5p
 wrdata overlap.dat v(tank_p) v(tank_n) v(vtune_src) v(band_src)
 .endc
 .end

@@ -9,24 +9,25 @@ v_en     en_src   0 pulse(0 {vdd} 1n 100p 100p 1 2)
 v_band   band_src 0 {band_sel*vdd}
 
 * Sweep source
-* Segment k holds one vtune point: 200 ns for the first, for start-up, and
-* 120 ns for the others, over five vtune and gate-bias time constants. The
-* coarse pass steps 0.1 V from 0.1 to 1.1 V. The fine pass steps 0.025 V
-* across one coarse interval, starting at vfine.
+* Segment k holds one vtune point: 350 ns for the first and 120 ns for the
+* others. The first is long because the varactor gates recover from the
+* common-mode step at EN with a time constant near 70 ns. The coarse pass
+* steps 0.1 V from 0.1 to 1.1 V. The fine pass steps 0.025 V across one
+* coarse interval, starting at vfine.
 .param coarse = 1
 .func vseg(k) {coarse*(0.1 + 0.1*k) + (1 - coarse)*(vfine + 0.025*min(k, 4))}
-v_tune vtune_src 0 pwl(0 {vseg(0)} 200n {vseg(0)}
-+ 200.1n  {vseg(1)}  320n  {vseg(1)}  320.1n  {vseg(2)}  440n  {vseg(2)}
-+ 440.1n  {vseg(3)}  560n  {vseg(3)}  560.1n  {vseg(4)}  680n  {vseg(4)}
-+ 680.1n  {vseg(5)}  800n  {vseg(5)}  800.1n  {vseg(6)}  920n  {vseg(6)}
-+ 920.1n  {vseg(7)}  1040n {vseg(7)}  1040.1n {vseg(8)}  1160n {vseg(8)}
-+ 1160.1n {vseg(9)}  1280n {vseg(9)}  1280.1n {vseg(10)} 1400n {vseg(10)})
+v_tune vtune_src 0 pwl(0 {vseg(0)} 350n {vseg(0)}
++ 350.1n  {vseg(1)}  470n  {vseg(1)}  470.1n  {vseg(2)}  590n  {vseg(2)}
++ 590.1n  {vseg(3)}  710n  {vseg(3)}  710.1n  {vseg(4)}  830n  {vseg(4)}
++ 830.1n  {vseg(5)}  950n  {vseg(5)}  950.1n  {vseg(6)}  1070n  {vseg(6)}
++ 1070.1n  {vseg(7)}  1190n {vseg(7)}  1190.1n {vseg(8)}  1310n {vseg(8)}
++ 1310.1n {vseg(9)}  1430n {vseg(9)}  1430.1n {vseg(10)} 1550n {vseg(10)})
 
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 1400n 0 5p
+tran 5p 1550n 0 5p
 wrdata tune_coarse.dat v(tank_p) v(tank_n) v(vtune_src)
 
 * Steepest coarse interval
@@ -36,7 +37,7 @@ let vd = v(tank_p) - v(tank_n)
 let fk = vector(11)
 let k = 0
 while k < 11
-  let td = 158n + 120n*k
+  let td = 308n + 120n*k
   meas tran ta when vd=0 rise=1 td=$&td
   meas tran tb when vd=0 rise=41 td=$&td
   let fk[k] = 40/(tb-ta)
@@ -59,6 +60,6 @@ let vstart = 0.1*kbest
 alterparam vfine = $&vstart
 alterparam coarse = 0
 reset
-tran 5p 680n 0 5p
+tran 5p 830n 0 5p
 wrdata tune_fine.dat v(tank_p) v(tank_n) v(vtune_src)
 .endc
