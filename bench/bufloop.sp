@@ -3,11 +3,9 @@
 * bufloop.sp  phase margin of the buffer self-bias loop
 * ============================================================================
 * The loop is cut between the first-stage input (gate) and output (first).
-* Neither node is a pin, so each is driven in its own copy of the buffer
-* through 1 F from an AC source: x_forward gives first/gate with the gate
-* held, x_return gives gate/first with the output held. Every other node of
-* both copies keeps its real load, and the DC bias is untouched because the
-* capacitors are open at DC. The product is the loop gain at that cut.
+* Neither is a pin, so each is held through 1 F from an AC source in its own
+* copy of the buffer: x_forward gives first/gate and x_return gives
+* gate/first. The capacitors are open at DC and leave the bias untouched.
 
 * ---------------------------------------------------------------- supply and pins
 v_supply  vdd_src 0       {vdd}

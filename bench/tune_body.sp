@@ -9,25 +9,27 @@ v_en     en_src   0 pulse(0 {vdd} 1n 100p 100p 1 2)
 v_band   band_src 0 {band_sel*vdd}
 
 * Sweep source
-* Segment k holds one vtune point: 350 ns for the first and 120 ns for the
-* others. The first is long because the varactor gates recover from the
-* common-mode step at EN with a time constant near 70 ns. The coarse pass
-* steps 0.1 V from 0.1 to 1.1 V. The fine pass steps 0.025 V across one
-* coarse interval, starting at vfine.
+* Segment k holds one vtune point. The first is held 350 ns because the
+* varactor gates recover from the common-mode step at EN with a time
+* constant near 60 ns. A coarse step of 0.1 V is then held 200 ns and a fine
+* step of 0.025 V 120 ns, which leaves less than 0.5 MHz of drift between
+* the two measuring windows at the steepest point.
 .param coarse = 1
+.param hold = {coarse*200n + (1 - coarse)*120n}
 .func vseg(k) {coarse*(0.1 + 0.1*k) + (1 - coarse)*(vfine + 0.025*min(k, 4))}
-v_tune vtune_src 0 pwl(0 {vseg(0)} 350n {vseg(0)}
-+ 350.1n  {vseg(1)}  470n  {vseg(1)}  470.1n  {vseg(2)}  590n  {vseg(2)}
-+ 590.1n  {vseg(3)}  710n  {vseg(3)}  710.1n  {vseg(4)}  830n  {vseg(4)}
-+ 830.1n  {vseg(5)}  950n  {vseg(5)}  950.1n  {vseg(6)}  1070n  {vseg(6)}
-+ 1070.1n  {vseg(7)}  1190n {vseg(7)}  1190.1n {vseg(8)}  1310n {vseg(8)}
-+ 1310.1n {vseg(9)}  1430n {vseg(9)}  1430.1n {vseg(10)} 1550n {vseg(10)})
+.func tseg(k) {350n + hold*k}
+v_tune vtune_src 0 pwl(0 {vseg(0)} {tseg(0)} {vseg(0)}
++ {tseg(0)+0.1n} {vseg(1)}  {tseg(1)}  {vseg(1)}  {tseg(1)+0.1n} {vseg(2)}  {tseg(2)}  {vseg(2)}
++ {tseg(2)+0.1n} {vseg(3)}  {tseg(3)}  {vseg(3)}  {tseg(3)+0.1n} {vseg(4)}  {tseg(4)}  {vseg(4)}
++ {tseg(4)+0.1n} {vseg(5)}  {tseg(5)}  {vseg(5)}  {tseg(5)+0.1n} {vseg(6)}  {tseg(6)}  {vseg(6)}
++ {tseg(6)+0.1n} {vseg(7)}  {tseg(7)}  {vseg(7)}  {tseg(7)+0.1n} {vseg(8)}  {tseg(8)}  {vseg(8)}
++ {tseg(8)+0.1n} {vseg(9)}  {tseg(9)}  {vseg(9)}  {tseg(9)+0.1n} {vseg(10)} {tseg(10)} {vseg(10)})
 
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 1550n 0 5p
+tran 5p 2350n 0 5p
 wrdata tune_coarse.dat v(tank_p) v(tank_n) v(vtune_src)
 
 * Steepest coarse interval
@@ -37,7 +39,7 @@ let vd = v(tank_p) - v(tank_n)
 let fk = vector(11)
 let k = 0
 while k < 11
-  let td = 308n + 120n*k
+  let td = 308n + 200n*k
   meas tran ta when vd=0 rise=1 td=$&td
   meas tran tb when vd=0 rise=41 td=$&td
   let fk[k] = 40/(tb-ta)

@@ -25,7 +25,6 @@ xvl_n vtune gate_n vtune vtune sg13_lv_pmos w=98u  l=0.75u ng=49  pre_layout=0
 xrb_p gate_p vss vss rppd w=1u l=20u           ; 5.2 kohm, tau about 60 ns with Cc
 xrb_n gate_n vss vss rppd w=1u l=20u
 
-* Fixed capacitance
-xfix tank_p tank_n cap_cmim w=9.2u l=9.2u      ; 0.13 pF, sets C_min
+
 
 .ends laitune_varactor

@@ -46,17 +46,19 @@ echo "t_on_ns = $&t_on_ns"
 echo "ioff_ua = $&ioff_ua"
 
 * ---------------------------------------------------------------- output curve
-dc v_drain_on 0 0.4 2m
+dc v_drain_on 0 0.6 2m
 let i_on = -i(v_drain_on)*1e3
 meas dc i_80  find i_on at=0.08
 meas dc i_100 find i_on at=0.1
 meas dc i_300 find i_on at=0.3
+meas dc i_500 find i_on at=0.5
 let i_sat = 0.95*i_300
 meas dc v_sat when i_on=i_sat cross=1
 let vds_sat_mv = v_sat*1e3
 echo "itail_80mv_ma = $&i_80"
 echo "itail_100mv_ma = $&i_100"
 echo "itail_300mv_ma = $&i_300"
+echo "itail_500mv_ma = $&i_500"
 echo "vds_sat_mv = $&vds_sat_mv"
 .endc
 .end
