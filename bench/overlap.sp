@@ -5,11 +5,13 @@ v_supply vdd_src 0 {vdd}
 v_en     en_src  0 pulse(0 {vdd} 1n 100p 100p 1 2)
 
 * Three points by continuation
-* Low band at 0.1 V for 350 ns, long enough for the varactor gates to
-* recover from the common-mode step at EN. Then high band at 1.1 V and high
-* band at 0.1 V, 150 ns each. The third point shows which band is which.
-v_band   band_src  0 pwl(0 0 350n 0 350.1n {vdd} 650n {vdd})
-v_tune   vtune_src 0 pwl(0 0.1 350n 0.1 350.1n 1.1 500n 1.1 500.1n 0.1 650n 0.1)
+* High band at 0.1 V for 350 ns, long enough for the varactor gates to
+* recover from the common-mode step at EN. Then low band at 0.1 V and high
+* band at 1.1 V, 150 ns each. The large vtune step is taken last because
+* it ends where the tuning is flat, so it settles in 150 ns. The high band
+* at 0.1 V shows which band is which.
+v_band   band_src  0 pwl(0 {vdd} 350n {vdd} 350.1n 0 500n 0 500.1n {vdd} 650n {vdd})
+v_tune   vtune_src 0 pwl(0 0.1 500n 0.1 500.1n 1.1 650n 1.1)
 
 .option method=gear reltol=1e-4
 .control

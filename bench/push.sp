@@ -11,13 +11,15 @@
 .param vpush_f = {vdd > 1.21 ? vdd - 0.01 : vpush_a + 0.01}
 
 * Each band: b, a, f, then the same in the other band
-* 350 ns for the first point, for the gate bias to recover from EN, 150 ns
-* for the first point of the second band and 100 ns for the others.
-v_supply vdd_src 0 pwl(0 {vpush_b} 350n {vpush_b} 350.1n {vpush_a} 450n {vpush_a}
-+ 450.1n {vpush_f} 550n {vpush_f} 550.1n {vpush_b} 700n {vpush_b}
-+ 700.1n {vpush_a} 800n {vpush_a} 800.1n {vpush_f} 900n {vpush_f})
+* A supply step moves the tank common mode, and the varactor gates follow
+* it and recover with a time constant near 70 ns. The a and f points must
+* settle to 0.05 MHz, so they are held 400 and 260 ns. The first b point
+* also covers start-up.
+v_supply vdd_src 0 pwl(0 {vpush_b} 450n {vpush_b} 450.1n {vpush_a} 850n {vpush_a}
++ 850.1n {vpush_f} 1110n {vpush_f} 1110.1n {vpush_b} 1360n {vpush_b}
++ 1360.1n {vpush_a} 1760n {vpush_a} 1760.1n {vpush_f} 2020n {vpush_f})
 v_en     en_src    0 pulse(0 {min(vpush_a, vpush_b)} 1n 100p 100p 1 2)
-v_band   band_src  0 pwl(0 0 550n 0 550.1n {min(vpush_a, vpush_b)} 900n {min(vpush_a, vpush_b)})
+v_band   band_src  0 pwl(0 0 1110n 0 1110.1n {min(vpush_a, vpush_b)} 2020n {min(vpush_a, vpush_b)})
 v_tune   vtune_src 0 0.6
 
 * Short fixed step
@@ -27,7 +29,7 @@ v_tune   vtune_src 0 0.6
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 900n 0 2p
+tran 2p 2020n 0 2p
 wrdata push.dat v(tank_p) v(tank_n) v(vdd_src) v(band_src)
 .endc
 .end
