@@ -6,10 +6,11 @@ CORNER ?= tt
 BAND   ?= lo
 VTUNE  ?= 0.6
 JOBS   ?= 8
+BLOCK  ?= tail
 
 band_sel = $(if $(filter hi,$(BAND)),1,$(if $(filter lo,$(BAND)),0,$(error BAND must be lo or hi)))
 
-.PHONY: sim tune-curve core-iv test test-meas signoff layout extract model-fit pn-estimate crossings
+.PHONY: sim tune-curve core-iv block test test-meas signoff layout extract model-fit pn-estimate crossings
 
 # ---------------------------------------------------------------- benches
 sim:
@@ -20,6 +21,10 @@ tune-curve:
 
 core-iv:
 	signoff sim $(CONFIG) core_iv --corner $(CORNER)
+
+# BLOCK is tail, buffer, varactor_cv or band_switch
+block:
+	signoff sim bench/blocks/blocks.toml $(BLOCK) --corner $(CORNER) --out build/blocks
 
 # ---------------------------------------------------------------- tests
 test: test-meas signoff

@@ -12,8 +12,8 @@ xi2p  node_bias   switch_gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; loaded 
 xi2n  node_bias   switch_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Switched capacitors
-xcm_p node_p tank_p cap_cmim w=21u l=21u                          ; 0.66 pF, sets the 0.29 pF step
-xcm_n node_n tank_n cap_cmim w=21u l=21u
+xcm_p node_p tank_p cap_cmim w=22.5u l=22.5u                          ; 0.76 pF, a 0.33 pF step takes the low band below 2.36 GHz at ss
+xcm_n node_n tank_n cap_cmim w=22.5u l=22.5u
 xsw   node_p switch_gate node_n vss sg13_lv_nmos w=200u l=0.13u ng=100  ; 3.3 ohm on, Q above 30
 
 * Node bias

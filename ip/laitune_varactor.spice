@@ -4,8 +4,8 @@
 .subckt laitune_varactor tank_p tank_n vtune vss
 
 * Coupling capacitors
-* Cc is five times the varactor's top capacitance so that the gate carries
-* most of the tank swing, which widens the large-signal C-V. The bottom
+* Cc is four to five times the varactor's top capacitance so that the gate
+* carries most of the tank swing, which widens the large-signal C-V. The bottom
 * plates face the tank to keep their substrate capacitance off the gates.
 xcc_p1 gate_p tank_p cap_cmim w=57u l=57u      ; 4.9 pF, two per side under the 5625 um^2 limit
 xcc_p2 gate_p tank_p cap_cmim w=57u l=57u
@@ -16,15 +16,13 @@ xcc_n2 gate_n tank_n cap_cmim w=57u l=57u
 * Short and long segments share one gate. The halo raises |Vth| by about
 * 50 mV at L = 0.18 um, which spreads the turn-on, while the long segment
 * keeps a high C ratio.
-xvs_p vtune gate_p vtune vtune sg13_lv_pmos w=756u l=0.18u ng=378 pre_layout=0   ; 2 um fingers, most of the swing
-xvl_p vtune gate_p vtune vtune sg13_lv_pmos w=98u  l=0.75u ng=49  pre_layout=0   ; low-Vth segment
-xvs_n vtune gate_n vtune vtune sg13_lv_pmos w=756u l=0.18u ng=378 pre_layout=0
-xvl_n vtune gate_n vtune vtune sg13_lv_pmos w=98u  l=0.75u ng=49  pre_layout=0
+xvs_p vtune gate_p vtune vtune sg13_lv_pmos w=870u l=0.18u ng=435 pre_layout=0   ; 2 um fingers, most of the swing
+xvl_p vtune gate_p vtune vtune sg13_lv_pmos w=112u l=0.75u ng=56  pre_layout=0   ; low-Vth segment
+xvs_n vtune gate_n vtune vtune sg13_lv_pmos w=870u l=0.18u ng=435 pre_layout=0
+xvl_n vtune gate_n vtune vtune sg13_lv_pmos w=112u l=0.75u ng=56  pre_layout=0
 
 * Gate bias
-xrb_p gate_p vss vss rppd w=1u l=20u           ; 5.2 kohm, tau about 60 ns with Cc
+xrb_p gate_p vss vss rppd w=1u l=20u           ; 5.2 kohm, tau near 70 ns with Cc
 xrb_n gate_n vss vss rppd w=1u l=20u
-
-
 
 .ends laitune_varactor
