@@ -13,13 +13,13 @@
 * Each band: b, a, f, then the same in the other band
 * A supply step moves the tank common mode, and the varactor gates follow
 * it and recover with a time constant near 70 ns. The a and f points must
-* settle to 0.05 MHz, so they are held 400 and 260 ns. The first b point
+* settle to 0.05 MHz, so they are held 450 and 320 ns. The first b point
 * also covers start-up.
-v_supply vdd_src 0 pwl(0 {vpush_b} 450n {vpush_b} 450.1n {vpush_a} 850n {vpush_a}
-+ 850.1n {vpush_f} 1110n {vpush_f} 1110.1n {vpush_b} 1360n {vpush_b}
-+ 1360.1n {vpush_a} 1760n {vpush_a} 1760.1n {vpush_f} 2020n {vpush_f})
+v_supply vdd_src 0 pwl(0 {vpush_b} 450n {vpush_b} 450.1n {vpush_a} 900n {vpush_a}
++ 900.1n {vpush_f} 1220n {vpush_f} 1220.1n {vpush_b} 1470n {vpush_b}
++ 1470.1n {vpush_a} 1920n {vpush_a} 1920.1n {vpush_f} 2240n {vpush_f})
 v_en     en_src    0 pulse(0 {min(vpush_a, vpush_b)} 1n 100p 100p 1 2)
-v_band   band_src  0 pwl(0 0 1110n 0 1110.1n {min(vpush_a, vpush_b)} 2020n {min(vpush_a, vpush_b)})
+v_band   band_src  0 pwl(0 0 1220n 0 1220.1n {min(vpush_a, vpush_b)} 2240n {min(vpush_a, vpush_b)})
 v_tune   vtune_src 0 0.6
 
 * Short fixed step
@@ -29,7 +29,7 @@ v_tune   vtune_src 0 0.6
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 2020n 0 2p
+tran 2p 2240n 0 2p
 wrdata push.dat v(tank_p) v(tank_n) v(vdd_src) v(band_src)
 .endc
 .end

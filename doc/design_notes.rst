@@ -40,13 +40,22 @@ block, because the stack V_GS,n + |V_GS,p| must leave the tail 80 mV.
      - tail at 103 mV, but 1.21 pF differential core capacitance at tt
      - too much fixed capacitance for the 2.67 GHz band top
      - NMOS narrowed to 250 µm
-   * - NMOS 250 µm / 0.35 µm, PMOS 450 µm / 0.13 µm (kept)
+   * - NMOS 250 µm / 0.35 µm, PMOS 450 µm / 0.13 µm
      - 2.01 mA, tail at 0.104 V, stack 1.034 V, gm_n + gm_p = 36.4 mS
+       (first tail, 1:50)
+     - met the headroom, but 1.10 pF of small-signal differential
+       capacitance at tt left the band top at ff at 2.465 GHz (section 6)
+     - narrowed to 210 µm / 380 µm
+   * - NMOS 210 µm / 0.35 µm, PMOS 380 µm / 0.13 µm (kept)
+     - 2.09 mA, tail at 0.084 V, stack 1.054 V (tail 1:52)
      - none
      - none
 
-The kept core gives the figures below in ``signoff sim signoff/laitune.toml
-core_iv`` with the first tail (1:50).
+Note that W hardly moves the headroom, because the pairs run near weak
+inversion where V_GS changes by only n·U_T·ln of the width ratio. L is the
+lever, and W is set by the fixed capacitance. The kept core gives the
+figures below in ``signoff sim signoff/laitune.toml core_iv`` (zero
+differential input, tail 1:52).
 
 .. list-table:: The table below gives the core operating point by corner.
    :header-rows: 1
@@ -57,25 +66,25 @@ core_iv`` with the first tail (1:50).
      - Stack (V)
      - gm_n + gm_p (mS)
    * - tt
-     - 2.55
-     - 0.299
-     - 0.898
-     - 35.9
+     - 2.70
+     - 0.272
+     - 0.926
+     - 35.3
    * - ss
-     - 2.01
-     - 0.104
-     - 1.034
-     - 36.4
+     - 2.09
+     - 0.084
+     - 1.054
+     - 35.2
    * - ff
-     - 2.99
-     - 0.495
-     - 0.762
-     - 35.1
+     - 3.17
+     - 0.462
+     - 0.795
+     - 34.7
    * - ss_hot
-     - 2.54
-     - 0.304
-     - 0.953
-     - 31.8
+     - 2.69
+     - 0.273
+     - 0.984
+     - 31.3
 
 3. Varactor
 ===========
@@ -178,6 +187,14 @@ varactor device at pre_layout=0).
      - each supply step moves the tank common mode and the gates recover
        slowly
      - holds of 450, 400 and 260 ns for the b, a and f points
+   * - push at ss_hot
+     - 0.053 MHz apart against 0.05 MHz
+     - the same recovery, slower at 85 °C
+     - a and f points held 450 and 320 ns
+   * - overlap at ss_hot
+     - 0.56 MHz apart at the high band at 1.1 V after 150 ns
+     - the curve is not flat at 1.1 V when hot
+     - that point held 250 ns
 
 6. Frequency plan
 =================
@@ -209,3 +226,33 @@ because ss is cold with cap bcs and ff is hot with cap wcs.
      - 2.561 GHz at ff, but 2.365 GHz at ss, overlap 65 MHz at ff
      - the low band no longer reaches down far enough at ss
      - band MIM raised from 21 to 22.5 µm to move the low band down
+
+7. Supply pushing
+=================
+
+The push bench misses the 60 MHz/V limit. A higher supply lowers the
+frequency in both bands, and the slope is steepest at ss, where the 10 mV
+step from 1.14 V gives the largest figure.
+
+.. list-table:: The table below lists the pushing attempts.
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause
+     - Fix
+   * - Core 250 / 450 µm (first full ``signoff run``)
+     - 79.3 MHz/V at tt, 125.9 at ss, 52.0 at ff, 59.0 at ss_hot
+     - not isolated. The tail sits 80 to 100 mV above ground at ss, where
+       its current still rises with V_DS, and the tank amplitude follows.
+       This is the suspect, not yet shown by a run
+     - none yet
+   * - Core 210 / 380 µm (second whole ``signoff run``, ss_hot from
+       ``signoff sim``)
+     - 69.8 MHz/V at tt, 114.9 at ss, 44.9 at ff, 48.9 at ss_hot
+     - as above
+     - none yet, the row stays pending
+
+The next attempts are a longer tail output device, which raises its output
+resistance in weak inversion, and a run that holds the tail current
+constant with the supply to separate its share from that of the junctions.

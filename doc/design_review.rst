@@ -28,8 +28,8 @@ unless the entry says otherwise.
      - ss, 1.14 V, −40 °C with a small minimum-length core leaves the tail in
        triode, 1.3 to 1.7 mA and 0.35 to 0.45 V of amplitude
      - Blocks amplitude, start-up and pushing at ss
-     - Pairs sized at ss first with ``core_iv``. NMOS 250 µm / 0.35 µm, PMOS
-       450 µm / 0.13 µm, 80 mV or more for the tail
+     - Pairs sized at ss first with ``core_iv``. NMOS 210 µm / 0.35 µm, PMOS
+       380 µm / 0.13 µm, 84 mV for the tail at 2.09 mA
      - ``core_iv`` at ss (section 2 of the design notes), amplitude and
        startup rows at ss
    * - DR-2
@@ -50,8 +50,8 @@ unless the entry says otherwise.
      - Two varactor segments of different L share one gate, and the
        coupling capacitor is five times the varactor so that the gate sees
        most of the swing
-     - kvco_lo and kvco_hi at every corner (still pending, see the
-       design notes)
+     - kvco_lo and kvco_hi at every corner, at most 492 MHz/V (ss, high
+       band)
    * - DR-5
      - The mirror gate charges for 20 to 29 ns while the 1 mV imbalance
        decays, and a DC ``.ic`` starts a coil current
@@ -67,7 +67,8 @@ unless the entry says otherwise.
      - Risks coverage, overlap, kvco and model rows
      - Frequencies only from two agreeing 50-cycle windows. Tune benches
        sweep by continuation and the first point of every bench is held
-       350 ns
+       350 ns, every later hold is long enough for the gate bias to
+       recover
      - tcltest chirp case, every frequency row
    * - DR-7
      - Model with missing core, buffer and wiring capacitance reads 12% off
@@ -77,7 +78,7 @@ unless the entry says otherwise.
    * - DR-8
      - Low band at 1.1 V leaves R_p at 193 Ω and the start-up ratio at 2.2
      - Costs margin
-     - gm_n + gm_p is 36 mS at ss from ``core_iv``
+     - gm_n + gm_p is 35 mS at ss from ``core_iv``
      - amplitude and startup rows, ``core_iv``
    * - DR-9
      - The gate-bias resistors add −111 to −114 dBc/Hz outside the estimate
@@ -90,7 +91,8 @@ unless the entry says otherwise.
      - Reliability
      - The startup bench prints the peak |V_GS| of both varactor halves for
        both imbalance signs
-     - startup bench figure vgs_peak_v at every corner
+     - startup bench figure vgs_peak_v at every corner, at most 1.548 V
+       (ss_hot)
    * - DR-11
      - Hundreds of separate varactor devices slow the extracted tune bench
      - Risks CI time
@@ -123,9 +125,11 @@ what was done about it.
    * - R2-2
      - Tuning is steepest at ff with cap bcs and −40 °C, a crossing that no
        tune bench visits
-     - The tune benches are to be run at that crossing with the kvco limit
-       held there
-     - listed in signoff/pending (``make crossings``)
+     - tune_hi and tune_lo were run once at ff, cap bcs, −40 °C and
+       1.14 V on the schematic. ``make crossings`` is to repeat them there
+       with the kvco limit held
+     - recorded run (section 6 of the design notes), ``make crossings``
+       listed in signoff/pending
    * - R2-3
      - A 60 mV pushing step averages away the tail's steep slope at 1.14 V
      - The push bench adds a third supply point 10 mV from the corner's
