@@ -247,12 +247,23 @@ step from 1.14 V gives the largest figure.
        its current still rises with V_DS, and the tank amplitude follows.
        This is the suspect, not yet shown by a run
      - none yet
-   * - Core 210 / 380 µm (second whole ``signoff run``, ss_hot from
-       ``signoff sim``)
-     - 69.8 MHz/V at tt, 114.9 at ss, 44.9 at ff, 48.9 at ss_hot
+   * - Core 210 / 380 µm, a and f held 450 and 320 ns (whole
+       ``signoff run`` in CI)
+     - 70.7 MHz/V at tt, 116.2 at ss, 45.8 at ff, 48.9 at ss_hot
      - as above
      - none yet, the row stays pending
 
 The next attempts are a longer tail output device, which raises its output
 resistance in weak inversion, and a run that holds the tail current
 constant with the supply to separate its share from that of the junctions.
+
+8. Steepest-tuning crossing
+===========================
+
+Tuning is expected to be steepest at ff with cap bcs, −40 °C and 1.14 V,
+which no locked corner visits. Both tune benches were run there once on the
+schematic with ``signoff sim`` and a private corner, outside CI. The high
+band gave 459.7 MHz/V peak KVCO (2.361 to 2.617 GHz, amplitude at least
+0.856 V) and the low band 405.2 MHz/V (2.235 to 2.455 GHz, amplitude at
+least 0.822 V), both within the 700 MHz/V limit. ``make crossings``, which
+is to repeat these runs with the limit held, is not built yet.

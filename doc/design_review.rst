@@ -128,7 +128,7 @@ what was done about it.
      - tune_hi and tune_lo were run once at ff, cap bcs, −40 °C and
        1.14 V on the schematic. ``make crossings`` is to repeat them there
        with the kvco limit held
-     - recorded run (section 6 of the design notes), ``make crossings``
+     - recorded run (section 8 of the design notes), ``make crossings``
        listed in signoff/pending
    * - R2-3
      - A 60 mV pushing step averages away the tail's steep slope at 1.14 V

@@ -48,16 +48,12 @@ The top level `laitune_vco` has the pins below.
 
 ## 3. Results
 
-The table below gives the worst figure of each specification row over the
+The table below gives each specification row at the
 corners tt, ss, ff and ss_hot. Every figure comes from the schematic
 (sg13_lv devices with junction areas from w and ng, estimated wire loads),
 because the core is not drawn yet, and was made by the
-whole `signoff run signoff/laitune.toml` of this design (1769 s on 8 cores).
-The pushing figures at tt, ss and ff come from that run, whose push bench
-held the a and f points 400 and 260 ns. At ss_hot those holds did not
-settle to 0.05 MHz, so the bench now holds them 450 and 320 ns, and the
-ss_hot figure comes from `signoff sim signoff/laitune.toml push --corner
-ss_hot` with the present bench. The
+whole `signoff run signoff/laitune.toml` that `.ci/run` calls, on a clean
+clone with 8 cores (1804 s for the run, 1882 s for `make test`). The
 tail-loop row is the project's own, and the gate-oxide figure is the
 startup bench's `vgs_peak_v`, held to the kit's 1.65 V.
 
@@ -76,7 +72,7 @@ startup bench's `vgs_peak_v`, held to the kit's 1.65 V.
 | EN to full-swing clock (ns) | ≤ 100 | 7.3 | 7.5 | 8.1 | 8.3 | met |
 | Buffer self-bias loop phase margin (deg) | ≥ 60 | 91.6 | 79.8 | 108.2 | 89.9 | met |
 | Tail reference loop phase margin (deg) | ≥ 60 | 62.0 | 62.6 | 66.8 | 64.6 | met |
-| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 69.8 | 114.9 | 44.9 | 48.9 | missed |
+| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 70.7 | 116.2 | 45.8 | 48.9 | missed |
 | Supply current at 1.2 V, 27 °C (mA) | ≤ 5 | 3.80 | | | | met |
 | Peak varactor gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.528 | 1.536 | 1.509 | 1.548 | met |
 | Model frequency against transistors (%) | ≤ 1 | | | | | not built |
