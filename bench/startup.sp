@@ -7,12 +7,14 @@ v_band   band_src  0 0
 v_tune   vtune_src 0 1.1
 
 * Imbalance
-* A differential charge of 1 mV times the tank's differential capacitance
-* (2.52 pF planned at this point), injected at the EN edge through two
-* minimum MIMs from opposite pulses. An .ic across the coil is not used
-* because it would start a coil current as well.
+* A differential charge of 1 mV times the tank's differential capacitance,
+* injected at the EN edge through two minimum MIMs from opposite pulses. An
+* .ic across the coil is not used because it would start a coil current as
+* well. The charge is sized on the least tank capacitance at this point over
+* the corners (2.28 pF at ss, from tune_lo), so the imbalance never exceeds
+* 1 mV and t90 errs slow.
 .param kick_sign = 1
-.param c_tank    = 2.52p
+.param c_tank    = 2.28p
 .param c_kick    = {1.5e-15*1.14*1.14 + 40e-18*4*1.14}
 .param v_kick    = {kick_sign*1m*c_tank/c_kick}
 v_kick_p kick_p 0 pulse(0 {v_kick} 1n 100p 100p 1 2)

@@ -191,6 +191,12 @@ varactor device at pre_layout=0).
      - 0.053 MHz apart against 0.05 MHz
      - the same recovery, slower at 85 °C
      - a and f points held 450 and 320 ns
+   * - startup
+     - the imbalance charge was sized on the planned 2.52 pF, which gave
+       about 1.1 mV on the 2.28 pF that the tank has at ss
+     - the plan's capacitance no longer held after the resizing
+     - charge sized on 2.28 pF, the least over the corners, so the
+       imbalance is at most 1 mV
    * - overlap at ss_hot
      - 0.56 MHz apart at the high band at 1.1 V after 150 ns
      - the curve is not flat at 1.1 V when hot

@@ -61,7 +61,8 @@ unless the entry says otherwise.
        both signs, and t90 fails without growth
      - startup row at every corner, tail block bench (t_on_ns), the tcltest
        no-growth case, and one startup run at tt with reltol 1e-5 that gave
-       t90 = 6.343 ns against 6.343 ns at 1e-4 (a change under 0.01%)
+       t90 = 6.343 ns against 6.343 ns at 1e-4 (a change under 0.01%, run
+       before the imbalance was resized to 2.28 pF)
    * - DR-6
      - A tune point started from a fresh operating point reads 10 to 55 MHz
        high while the gate bias recovers

@@ -68,8 +68,8 @@ startup bench's `vgs_peak_v`, held to the kit's 1.65 V.
 | Peak KVCO, high band (MHz/V) | ≤ 700 | 471 | 492 | 447 | 464 | met |
 | Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.845 | 0.880 | 0.798 | 0.871 | met |
 | Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.889 | 0.921 | 0.845 | 0.927 | met |
-| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 6.3 | 6.8 | 6.4 | 7.2 | met |
-| EN to full-swing clock (ns) | ≤ 100 | 7.3 | 7.5 | 8.1 | 8.3 | met |
+| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 6.4 | 6.9 | 6.4 | 7.2 | met |
+| EN to full-swing clock (ns) | ≤ 100 | 7.3 | 7.6 | 8.1 | 8.3 | met |
 | Buffer self-bias loop phase margin (deg) | ≥ 60 | 91.6 | 79.8 | 108.2 | 89.9 | met |
 | Tail reference loop phase margin (deg) | ≥ 60 | 62.0 | 62.6 | 66.8 | 64.6 | met |
 | Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 70.7 | 116.2 | 45.8 | 48.9 | missed |
