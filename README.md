@@ -53,7 +53,7 @@ corners tt, ss, ff and ss_hot. Every figure comes from the schematic
 (sg13_lv devices with junction areas from w and ng, estimated wire loads),
 because the core is not drawn yet, and was made by the
 whole `signoff run signoff/laitune.toml` that `.ci/run` calls, on a clean
-clone with 8 cores (1804 s for the run, 1882 s for `make test`). The
+clone with 8 cores (1872 s for the run, 1957 s for `make test`). The
 tail-loop row is the project's own, and the gate-oxide figure is the
 startup bench's `vgs_peak_v`, held to the kit's 1.65 V.
 
