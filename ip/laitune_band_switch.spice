@@ -6,15 +6,15 @@
 * Band decode
 * A high band pin opens the switch. The first inverter drives the switch
 * gate and the second drives the node bias.
-xi1p  switch_gate band        vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   ; static pin, small inverter
-xi1n  switch_gate band        vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xi2p  node_bias   switch_gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; loaded by the bias resistors only
-xi2n  node_bias   switch_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1p  switch_gate band        vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 ; static pin, small inverter
+xi1n  switch_gate band        vss vss sg13_lv_nmos w=2u l=0.13u ng=1 pre_layout=0
+xi2p  node_bias   switch_gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 pre_layout=0 ; loaded by the bias resistors only
+xi2n  node_bias   switch_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 pre_layout=0
 
 * Switched capacitors
 xcm_p node_p tank_p cap_cmim w=22.5u l=22.5u                          ; 0.76 pF, a 0.33 pF step takes the low band below 2.36 GHz at ss
 xcm_n node_n tank_n cap_cmim w=22.5u l=22.5u
-xsw   node_p switch_gate node_n vss sg13_lv_nmos w=200u l=0.13u ng=100  ; 3.3 ohm on, Q above 30
+xsw   node_p switch_gate node_n vss sg13_lv_nmos w=200u l=0.13u ng=100 pre_layout=0 ; 3.3 ohm on, Q above 30
 
 * Node bias
 * The nodes are held at vdd while the switch is open. This reverse-biases

@@ -7,10 +7,25 @@
 * Cc is four to five times the varactor's top capacitance so that the gate
 * carries most of the tank swing, which widens the large-signal C-V. The bottom
 * plates face the tank to keep their substrate capacitance off the gates.
-xcc_p1 gate_p tank_p cap_cmim w=57u l=57u      ; 4.9 pF, two per side under the 5625 um^2 limit
-xcc_p2 gate_p tank_p cap_cmim w=57u l=57u
-xcc_n1 gate_n tank_n cap_cmim w=57u l=57u
-xcc_n2 gate_n tank_n cap_cmim w=57u l=57u
+* Eight 28.5 um units per side, because the kit's MIM generator draws at
+* most 30 um on a side. The layout repeats the same unit, so the schematic
+* repeats it as separate instances too.
+xcc_p1 gate_p tank_p cap_cmim w=28.5u l=28.5u  ; 1.22 pF unit, 9.78 pF per side in all
+xcc_p2 gate_p tank_p cap_cmim w=28.5u l=28.5u
+xcc_p3 gate_p tank_p cap_cmim w=28.5u l=28.5u
+xcc_p4 gate_p tank_p cap_cmim w=28.5u l=28.5u
+xcc_p5 gate_p tank_p cap_cmim w=28.5u l=28.5u
+xcc_p6 gate_p tank_p cap_cmim w=28.5u l=28.5u
+xcc_p7 gate_p tank_p cap_cmim w=28.5u l=28.5u
+xcc_p8 gate_p tank_p cap_cmim w=28.5u l=28.5u
+xcc_n1 gate_n tank_n cap_cmim w=28.5u l=28.5u
+xcc_n2 gate_n tank_n cap_cmim w=28.5u l=28.5u
+xcc_n3 gate_n tank_n cap_cmim w=28.5u l=28.5u
+xcc_n4 gate_n tank_n cap_cmim w=28.5u l=28.5u
+xcc_n5 gate_n tank_n cap_cmim w=28.5u l=28.5u
+xcc_n6 gate_n tank_n cap_cmim w=28.5u l=28.5u
+xcc_n7 gate_n tank_n cap_cmim w=28.5u l=28.5u
+xcc_n8 gate_n tank_n cap_cmim w=28.5u l=28.5u
 
 * Varactor segments
 * Short and long segments share one gate. The halo raises |Vth| by about
