@@ -1,0 +1,61 @@
+# ============================================================================
+# runtimes.test  cases for the run-time sum
+# ============================================================================
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. scripts runtimes.tcl]
+
+# Made-up run folders
+proc make_run {folder start end} {
+    file mkdir $folder
+    close [open [file join $folder run.log.cmd] w]
+    file mtime [file join $folder run.log.cmd] $start
+    if {$end ne ""} {
+        close [open [file join $folder run.log] w]
+        file mtime [file join $folder run.log] $end
+    }
+}
+
+set scratch [makeDirectory runtimes_scratch]
+
+test runtimes-sum {two runs add up, the longer is named whichever comes first} -setup {
+    file delete -force $scratch
+    make_run [file join $scratch a tt] 1000 1040
+    make_run [file join $scratch b ss] 1000 1300
+} -body {
+    set figures [::laitune::runtimes::summary [::laitune::runtimes::collect $scratch]]
+    list [dict get $figures count] [dict get $figures total] \
+        [file tail [file dirname [dict get $figures longest]]] [dict get $figures longest_seconds]
+} -result {2 340 b 300}
+
+test runtimes-order {the longest is found in the other order too} -setup {
+    file delete -force $scratch
+    make_run [file join $scratch a tt] 1000 1300
+    make_run [file join $scratch b ss] 1000 1040
+} -body {
+    set figures [::laitune::runtimes::summary [::laitune::runtimes::collect $scratch]]
+    list [file tail [file dirname [dict get $figures longest]]] [dict get $figures longest_seconds]
+} -result {a 300}
+
+test runtimes-unfinished {a run without its log fails} -setup {
+    file delete -force $scratch
+    make_run [file join $scratch a tt] 1000 1040
+    make_run [file join $scratch b ss] 1000 ""
+} -body {
+    ::laitune::runtimes::collect $scratch
+} -returnCodes error -match glob -result {*never ended}
+
+test runtimes-empty {a folder with no run fails} -setup {
+    file delete -force $scratch
+    file mkdir $scratch
+} -body {
+    ::laitune::runtimes::collect $scratch
+} -returnCodes error -result "no ngspice run under $scratch"
+
+test runtimes-missing {a missing folder fails} -body {
+    ::laitune::runtimes::collect [file join $scratch absent]
+} -returnCodes error -match glob -result {no folder *}
+
+file delete -force $scratch
+cleanupTests
