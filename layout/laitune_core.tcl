@@ -1,0 +1,847 @@
+# ============================================================================
+# laitune_core.tcl  Magic script that draws the VCO core
+# ============================================================================
+# Run from build/layout with the kit's magicrc, for example
+#   magic -dnull -noconsole -rcfile $MAGICRC ../../layout/laitune_core.tcl
+
+set ip [file normalize [file join [file dirname [info script]] .. ip]]
+if {[info exists env(LAITUNE_IP)]} {set ip [file normalize $env(LAITUNE_IP)]}
+
+# ---------------------------------------------------------------- sizes
+# Device sizes are read from the schematic so that the drawing follows a
+# re-sizing in ip/. Each entry is file, instance.
+proc ipdev {file inst} {
+    global ip
+    set f [open [file join $ip $file]]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne $inst} continue
+        set size [dict create ng 1]
+        foreach word [lrange [lindex [split $line ";"] 0] 1 end] {
+            if {[regexp {^(w|l|ng)=([0-9.]+)u?$} $word -> key value]} {
+                dict set size $key $value
+            }
+        }
+        return $size
+    }
+    error "$inst not found in $file"
+}
+
+proc finger {file inst} {
+    set size [ipdev $file $inst]
+    set ng [dict get $size ng]
+    return [list [expr {[dict get $size w] / $ng}] [dict get $size l] $ng]
+}
+
+foreach {key file inst} {
+    mn   laitune_gm.spice          xmn_p
+    mp   laitune_gm.spice          xmp_p
+    mo   laitune_tail.spice        xmo
+    md   laitune_tail.spice        xmd
+    mc   laitune_tail.spice        xmc
+    mf   laitune_tail.spice        xmf
+    ms   laitune_tail.spice        xms
+    son  laitune_tail.spice        xson
+    soff laitune_tail.spice        xsoff
+    ti1p laitune_tail.spice        xi1p
+    ti1n laitune_tail.spice        xi1n
+    ti2p laitune_tail.spice        xi2p
+    ti2n laitune_tail.spice        xi2n
+    vs   laitune_varactor.spice    xvs_p
+    vl   laitune_varactor.spice    xvl_p
+    bi1p laitune_band_switch.spice xi1p
+    bi1n laitune_band_switch.spice xi1n
+    bi2p laitune_band_switch.spice xi2p
+    bi2n laitune_band_switch.spice xi2n
+    sw   laitune_band_switch.spice xsw
+    cc   laitune_varactor.spice    xcc_p1
+    cm   laitune_band_switch.spice xcm_p
+    ch   laitune_tail.spice        xch1
+    mb   laitune_tail.spice        xmb
+    pb   laitune_tail.spice        xpb
+    pd   laitune_tail.spice        xpd
+    mi   laitune_tail.spice        xmi
+    st   laitune_tail.spice        xst
+    rt   laitune_tail.spice        xrt
+    cf   laitune_varactor.spice    xcf_1
+    rdt  laitune_band_switch.spice xrd_t
+    rdb  laitune_band_switch.spice xrd_b
+    rv   laitune_varactor.spice    xrb_p
+    rb   laitune_band_switch.spice xrb_p
+} {
+    set size($key) [finger $file $inst]
+}
+
+# Split counts must divide the schematic's fingers exactly
+proc divide {key parts} {
+    global size
+    lassign $size($key) w l ng
+    if {$ng % $parts} {error "$key: $ng fingers do not split into $parts"}
+    return [list $w $l [expr {$ng / $parts}]]
+}
+
+# ---------------------------------------------------------------- geometry
+set track   0.8     ;# drop pitch, m3 drops are 0.4 wide
+set corridor 14.0   ;# centre corridor for the m5 spines
+set tankw   10.0    ;# TopMetal2 tank line width
+set tm1bus  5.0     ;# TopMetal1 tank bus width
+
+proc fmt {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc bbox {name} {
+    select cell $name
+    set b [box values]
+    select clear
+    return $b
+}
+
+# Place a generator cell with its lower-left corner at x y
+proc place {gen name x y params} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$params
+    select cell $name
+    move to [fmt $x]um [fmt $y]um
+    select clear
+    return [bbox $name]
+}
+
+# ---------------------------------------------------------------- devices
+# A MOS instance is a dict with its name, type, finger size, nets and an
+# extension of its m2 straps to the right, which gives small devices room
+# for their drops.
+proc mos {name type finger nets args} {
+    lassign $finger w l nf
+    set d [dict create name $name type $type w $w l $l nf $nf \
+               d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] \
+               b [lindex $nets 3] ext 0.0 dummy 0]
+    foreach {key value} $args {dict set d $key $value}
+    return $d
+}
+
+# A finger too short for two bands takes its drain strap to the left
+proc leftext {d} {expr {[dict get $d w] < 1.6 ? [dict get $d ext] : 0.0}}
+
+proc pitch {d} {expr {[dict get $d l] + 0.38}}
+proc devwidth {d} {expr {[dict get $d nf] * [pitch $d] + 1.94}}
+
+# Draw one MOS at lower-left x, top edge ytop; gate side top or bot
+proc drawmos {d x ytop gside} {
+    global placed
+    foreach key {name type w l nf} {set $key [dict get $d $key]}
+    set params [list w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 100]
+    # Gate contacts on both ends: with one end open the kit's deck finds
+    # the implant too close to the open gate end (pSD.i, pSD.j). The ring
+    # is tied on its left side through the band that shares its net.
+    lappend params topc 1 botc 1
+    if {$w >= 1.6} {lappend params viagl 100}
+    set tie [expr {[dict get $d b] eq [dict get $d s] ? "s" : ([dict get $d b] eq [dict get $d d] ? "d" : "")}]
+    set gen [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    place $gen $name $x 0 $params
+    lassign [bbox $name] x1 y1 x2 y2
+    set h [expr {$y2 - $y1}]
+    select cell $name
+    move to [fmt $x]um [fmt [expr {$ytop - $h}]]um
+    select clear
+    lassign [bbox $name] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set p [pitch $d]
+    set half [expr {$nf * $p / 2.0}]
+    set ext [dict get $d ext]
+
+    # source and drain bands on m2 over own vias
+    set hb [expr {min(1.2, ($w - 0.8) / 2.0)}]
+    if {$hb >= 0.4} {
+        set dband [list [expr {$cy - $w / 2.0 + 0.25}] [expr {$cy - $w / 2.0 + 0.25 + $hb}]]
+        set sband [list [expr {$cy + $w / 2.0 - 0.25 - $hb}] [expr {$cy + $w / 2.0 - 0.25}]]
+    } else {
+        set dband [list [expr {$cy - $w / 2.0 + 0.23}] [expr {$cy + $w / 2.0 - 0.23}]]
+        set sband $dband
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$cx + ($k - $nf / 2.0) * $p}]
+        set band [expr {$k % 2 ? $sband : $dband}]
+        rect via1 [expr {$xk - 0.1}] [lindex $band 0] [expr {$xk + 0.1}] [lindex $band 1]
+    }
+    set xa [expr {$cx - $half - 0.1}]
+    set xb [expr {$cx + $half + 0.1 + $ext}]
+    if {$hb >= 0.4} {
+        set xd [expr {$tie eq "d" ? $x1 + 0.3 : $xa}]
+        set xs [expr {$tie eq "s" ? $x1 + 0.3 : $xa + $p}]
+        rect m2 $xd [lindex $dband 0] $xb [lindex $dband 1]
+        rect m2 $xs [lindex $sband 0] $xb [lindex $sband 1]
+        set dx [list $xa $xb]
+        set sx [list [expr {$xa + $p}] $xb]
+    } else {
+        # narrow device: drain leaves to the left, source to the right
+        rect m2 [expr {$xa - $ext}] [lindex $dband 0] [expr {$xa + 0.2}] [lindex $dband 1]
+        rect m2 [expr {$xa + $p}] [lindex $sband 0] $xb [lindex $sband 1]
+        set dx [list [expr {$xa - $ext}] [expr {$xa + 0.2}]]
+        set sx [list [expr {$xa + $p}] $xb]
+    }
+
+    # gate rows
+    set gtop [expr {$cy + $w / 2.0 + 0.22}]
+    set gbot [expr {$cy - $w / 2.0 - 0.22}]
+    set gx [list [expr {$cx - $half}] [expr {$cx + $half + $ext}]]
+    rect m2 {*}[list [lindex $gx 0]] [expr {$gtop - 0.2}] [lindex $gx 1] [expr {$gtop + 0.2}]
+    rect m2 {*}[list [lindex $gx 0]] [expr {$gbot - 0.2}] [lindex $gx 1] [expr {$gbot + 0.2}]
+    set gy [expr {$gside eq "top" ? $gtop : $gbot}]
+
+    # dummies: every terminal on one strap
+    if {[dict get $d dummy]} {
+        rect m2 $xa [expr {$gbot - 0.2}] [expr {$xa + $p + 0.2}] [expr {$gtop + 0.2}]
+    }
+
+    set terms [dict create \
+        d [list [expr {([lindex $dband 0] + [lindex $dband 1]) / 2.0}] {*}$dx] \
+        s [list [expr {([lindex $sband 0] + [lindex $sband 1]) / 2.0}] {*}$sx] \
+        g [list $gy {*}$gx]]
+    dict set d terms $terms
+    dict set d box [list $x1 $y1 $x2 $y2]
+    lappend placed $d
+    return [expr {$x2 - $x1}]
+}
+
+# ---------------------------------------------------------------- channels
+# A channel is a stack of horizontal buses, top to bottom. Each bus is
+# net, layer (m4 or m6) and width. Buses span the centre column.
+proc channel {ytop buses {x0 {}} {x1 {}}} {
+    global bus xc0 xc1
+    if {$x0 eq ""} {set x0 $xc0; set x1 $xc1}
+    set y [expr {$ytop - 0.8}]
+    foreach {net layer width} $buses {
+        set yc [expr {$y - $width / 2.0}]
+        rect $layer $x0 [expr {$yc - $width / 2.0}] $x1 [expr {$yc + $width / 2.0}]
+        lappend bus($net) [list $yc $layer $width]
+        set y [expr {$y - $width - ($layer eq "m6" ? 2.0 : 0.8)}]
+    }
+    return $y
+}
+
+# The bus of a net in a channel between ylo and yhi
+proc findbus {net ylo yhi} {
+    global bus
+    if {![info exists bus($net)]} {return {}}
+    foreach b $bus($net) {
+        if {[lindex $b 0] > $ylo && [lindex $b 0] < $yhi} {return $b}
+    }
+    return {}
+}
+
+# m3 drop from a terminal row at yt to a bus at yb
+proc reach {x yt b} {
+    lassign $b yb layer width
+    rect m3 [expr {$x - 0.2}] [expr {min($yt, $yb) - 0.2}] [expr {$x + 0.2}] [expr {max($yt, $yb) + 0.2}]
+    square via2 $x $yt 0.2
+    square via3 $x $yb 0.2
+    if {$layer eq "m6"} {
+        square via4 $x $yb 0.2
+        square via5 $x $yb 0.4
+    }
+}
+
+# Drops for every placed device of a row between two channels
+proc wirerow {row yabove ybelow} {
+    global track
+    foreach d $row {
+        set terms [dict get $d terms]
+        foreach t [dict keys $terms] {
+            set net [dict get $d $t]
+            if {[dict get $d dummy] && $t ne "d"} continue
+            set up [findbus $net [lindex [dict get $d box] 3] $yabove]
+            set down [findbus $net $ybelow [lindex [dict get $d box] 1]]
+            if {$up ne ""} {
+                lappend jobs($d,1) [list $t $up]
+            } elseif {$down ne ""} {
+                lappend jobs($d,0) [list $t $down]
+            } else {
+                error "[dict get $d name]: no bus for $t ($net)"
+            }
+        }
+        # odd tracks go up and even tracks go down, so rows that share a
+        # channel never put two drops on one track
+        foreach dir {1 0} {
+            if {![info exists jobs($d,$dir)]} continue
+            set list $jobs($d,$dir)
+            set xlo 1e9
+            set xhi -1e9
+            set count {}
+            foreach job $list {
+                lassign [dict get $terms [lindex $job 0]] yt a b
+                set xlo [expr {min($xlo, $a + 0.25)}]
+                set xhi [expr {max($xhi, $b - 0.25)}]
+                lappend count 0
+            }
+            set k [expr {int(ceil($xlo / $track))}]
+            if {($k % 2) != $dir} {incr k}
+            set i 0
+            for {} {$k * $track <= $xhi} {incr k 2} {
+                set x [expr {$k * $track}]
+                for {set j 0} {$j < [llength $list]} {incr j} {
+                    set n [expr {($i + $j) % [llength $list]}]
+                    set job [lindex $list $n]
+                    lassign [dict get $terms [lindex $job 0]] yt a b
+                    if {$x >= $a + 0.25 && $x <= $b - 0.25} {
+                        reach $x $yt [lindex $job 1]
+                        lset count $n [expr {[lindex $count $n] + 1}]
+                        set i [expr {$n + 1}]
+                        break
+                    }
+                }
+            }
+            foreach job $list c $count {
+                if {$c == 0} {error "[dict get $d name]: no track for [lindex $job 0]"}
+            }
+            unset jobs($d,$dir)
+        }
+    }
+}
+
+# Place a row whose halves grow outward from x0 (left) and x1 (right)
+proc row {left right x0 x1 ytop ychan} {
+    global placed
+    set first [llength $placed]
+    set x $x0
+    foreach d $left {
+        set gside [expr {[findbus [dict get $d g] $ytop $ychan] ne "" ? "top" : "bot"}]
+        set ll [expr {$x - [dict get $d ext] - [devwidth $d]}]
+        drawmos $d $ll $ytop $gside
+        set x [expr {$ll - 1.0 - [leftext $d]}]
+    }
+    set x $x1
+    foreach d $right {
+        set gside [expr {[findbus [dict get $d g] $ytop $ychan] ne "" ? "top" : "bot"}]
+        set x [expr {$x + [leftext $d]}]
+        drawmos $d $x $ytop $gside
+        set x [expr {$x + [devwidth $d] + [dict get $d ext] + 1.0}]
+    }
+    set ybot $ytop
+    foreach d [lrange $placed $first end] {
+        set ybot [expr {min($ybot, [lindex [dict get $d box] 1])}]
+    }
+    return [list [lrange $placed $first end] $ybot]
+}
+
+# m5 spine joining every m4 bus of a net, from ytop down to ybot
+proc spine {net x {ytop {}} {ybot {}}} {
+    global bus
+    set ys {}
+    foreach b $bus($net) {
+        if {[lindex $b 1] eq "m4"} {lappend ys [lindex $b 0]}
+    }
+    if {$ytop eq ""} {set ytop [tcl::mathfunc::max {*}$ys]}
+    if {$ybot eq ""} {set ybot [tcl::mathfunc::min {*}$ys]}
+    rect m5 [expr {$x - 0.6}] [expr {$ybot - 0.6}] [expr {$x + 0.6}] [expr {$ytop + 0.6}]
+    foreach y $ys {
+        if {$y >= $ybot - 0.1 && $y <= $ytop + 0.1} {square via4 $x $y 0.3}
+    }
+}
+
+proc pin {net layer x y} {
+    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    label $net c $layer
+    select area label
+    port make
+    select clear
+}
+
+# ============================================================================
+# floorplan
+# ============================================================================
+load laitune_core -silent
+set placed {}
+
+set cx      130.0
+set xc0     [expr {$cx - 61.0}]
+set xc1     [expr {$cx + 61.0}]
+set ytop    200.0
+set cl      [expr {$cx - $corridor / 2.0 - 0.6}]
+set cr      [expr {$cx + $corridor / 2.0 + 0.6}]
+
+# tank lines on TopMetal2, one each side of the centre column
+set tankp [list [expr {$xc0 - 1.0 - $tankw}] [expr {$xc0 - 1.0}]]
+set tankn [list [expr {$xc1 + 1.0}] [expr {$xc1 + 1.0 + $tankw}]]
+
+# ---------------------------------------------------------------- gm pairs
+set mp [divide mp 2]
+set mn [divide mn 2]
+set pa  [list tank_p tank_n vdd vdd]
+set pb  [list tank_n tank_p vdd vdd]
+set na  [list tank_p tank_n tail vss]
+set nb  [list tank_n tank_p tail vss]
+set pdum [list vdd vdd vdd vdd]
+set ndum [list vss vss vss vss]
+lassign $mp w l nf
+set pd [list $w $l 4]
+lassign $mn w l nf
+set nd [list $w $l 4]
+
+set y $ytop
+set c0 $y
+set y [channel $y {vdd m4 3.0}]
+lassign [row \
+    [list [mos mpb1 p $mp $pb] [mos mpa1 p $mp $pa] [mos mpd1 p $pd $pdum dummy 1]] \
+    [list [mos mpb2 p $mp $pb] [mos mpa2 p $mp $pa] [mos mpd2 p $pd $pdum dummy 1]] \
+    $cl $cr $y $c0] pmrow ybot
+set c1 $ybot
+set y [channel [expr {$ybot - 0.4}] [list tank_p m6 $tm1bus tank_n m6 $tm1bus]]
+wirerow $pmrow $c0 $y
+
+set ya $c1
+lassign [row \
+    [list [mos mnb1 n $mn $nb] [mos mna1 n $mn $na] [mos mnd1 n $nd $ndum dummy 1]] \
+    [list [mos mnb2 n $mn $nb] [mos mna2 n $mn $na] [mos mnd2 n $nd $ndum dummy 1]] \
+    $cl $cr $y $ya] nmrow ybot
+set c2 $ybot
+set y [channel [expr {$ybot - 0.4}] {tail m4 3.0 vss m4 2.0 gate m4 1.0 ref m4 1.0 bias m4 1.0}]
+wirerow $nmrow $ya $y
+
+# ---------------------------------------------------------------- tail mirror
+# The output is four rows of two 25-finger halves. One reference finger
+# sits at the inner end of a half in every row, alternating sides.
+set mo [divide mo 8]
+set md [divide md 4]
+set out [list tail gate vss vss]
+set ref [list ref bias vss vss]
+for {set i 1} {$i <= 4} {incr i} {
+    set ya $c2
+    set refd [mos md$i n $md $ref ext 6.0]
+    set left  [list [mos mo${i}a n $mo $out]]
+    set right [list [mos mo${i}b n $mo $out]]
+    if {$i % 2} {set left [linsert $left 0 $refd]} else {set right [linsert $right 0 $refd]}
+    lassign [row $left $right $cl $cr $y $ya] trow ybot
+    set c2 $ybot
+    if {$i < 4} {
+        set y [channel [expr {$ybot - 0.4}] {vss m4 2.0 tail m4 3.0 gate m4 1.0 ref m4 1.0 bias m4 1.0}]
+    } else {
+        set y [channel [expr {$ybot - 0.4}] {vss m4 2.0 vdd m4 1.5 tail m4 1.5 gate m4 1.0 ref m4 1.0 bias m4 1.0}]
+    }
+    wirerow $trow $ya $y
+}
+
+# ---------------------------------------------------------------- tail bias and enable
+set ya $c2
+lassign [row \
+    [list [mos mc n $size(mc) {iref sense ref vss} ext 4.0] \
+          [mos mf n $size(mf) {vdd iref bias vss} ext 1.0] \
+          [mos ms n $size(ms) {bias bias vss vss}]] \
+    [list [mos son n $size(son) {bias en_on gate vss} ext 1.0] \
+          [mos soff n $size(soff) {gate en_b vss vss} ext 4.0] \
+          [mos st n $size(st) {track en_on tail vss} ext 4.0]] \
+    $cl $cr $y $ya] lrow ybot
+set c6 $ybot
+set y [channel [expr {$ybot - 0.4}] {iref m4 1.0 sense m4 1.0 en_on m4 1.0 en_b m4 1.0 track m4 1.0 bias m4 1.0 vss m4 2.0 vdd m4 1.5}]
+wirerow $lrow $ya $y
+
+set ya $c6
+lassign [row \
+    [list [mos ti2p p $size(ti2p) {en_on en_b vdd vdd} ext 4.0] \
+          [mos pb p $size(pb) {sense pbias vdd vdd} ext 4.0] \
+          [mos pd p $size(pd) {pbias pbias vdd vdd} ext 4.0] \
+          [mos mi n $size(mi) {pbias bias vss vss} ext 4.0]] \
+    [list [mos ti1n n $size(ti1n) {en_b en vss vss} ext 4.0] \
+          [mos ti2n n $size(ti2n) {en_on en_b vss vss} ext 4.0] \
+          [mos ti1p p $size(ti1p) {en_b en vdd vdd} ext 4.0] \
+          [mos mb n $size(mb) {sense sense track vss} ext 4.0]] \
+    $cl $cr $y $ya] lrow ybot
+set c7 $ybot
+set y [channel [expr {$ybot - 0.4}] {en m4 1.0 pbias m4 1.0 vss m4 2.0 vdd m4 1.5}]
+wirerow $lrow $ya $y
+
+# ---------------------------------------------------------------- band switch
+set sw [divide sw 2]
+set ya $c7
+lassign [row \
+    [list [mos sw1 n $sw {node_p switch_gate node_n vss}] \
+          [mos bi1n n $size(bi1n) {switch_gate band vss vss} ext 4.0] \
+          [mos bi1p p $size(bi1p) {switch_gate band vdd vdd} ext 4.0]] \
+    [list [mos sw2 n $sw {node_p switch_gate node_n vss}] \
+          [mos bi2n n $size(bi2n) {bias_drive switch_gate vss vss} ext 4.0] \
+          [mos bi2p p $size(bi2p) {bias_drive switch_gate vdd vdd} ext 4.0]] \
+    $cl $cr $y $ya] brow ybot
+set c8 $ybot
+set y [channel [expr {$ybot - 0.4}] {switch_gate m4 1.0 band m4 1.0 bias_drive m4 1.0 node_bias m4 1.0 node_p m4 1.0 node_n m4 1.0 vss m4 2.0 vdd m4 1.5}]
+wirerow $brow $ya $y
+set ycentre $y
+
+# ---------------------------------------------------------------- tank vias
+# Bottom plate to tank line: m5 under the line, a TopMetal1 island with
+# TopVia1 on its inner part and TopVia2 on its outer part. The two vias
+# are side by side because Magic cannot stack them.
+proc tankvia {xplate xline0 xline1 y0 y1} {
+    set dir [expr {$xline0 > $xplate ? 1 : -1}]
+    set xfar [expr {$dir > 0 ? $xline1 : $xline0}]
+    rect m5 $xplate $y0 $xfar $y1
+    set a [expr {$xplate + $dir * 1.0}]
+    rect m6 $a $y0 $xfar $y1
+    set v0 [expr {$xplate + $dir * 1.5}]
+    set v1 [expr {$xplate + $dir * 3.5}]
+    rect via5 [expr {min($v0, $v1)}] [expr {$y0 + 0.5}] [expr {max($v0, $v1)}] [expr {$y1 - 0.5}]
+    set t0 [expr {$xplate + $dir * 5.0}]
+    set t1 [expr {$xfar - $dir * 0.5}]
+    rect via6 [expr {min($t0, $t1)}] [expr {$y0 + 0.5}] [expr {max($t0, $t1)}] [expr {$y1 - 0.5}]
+}
+
+# Resistor guard ring: m2 stub from its right side to a track, then a drop
+proc ringtie {xright y up b} {
+    global track
+    set xs [expr {$xright - 0.46}]
+    set k [expr {int(ceil(($xs + 1.0) / $track))}]
+    if {$k % 2 != $up} {incr k}
+    rect m2 [expr {$xs - 0.15}] [expr {$y - 0.3}] [expr {$k * $track + 0.3}] [expr {$y + 0.3}]
+    reach [expr {$k * $track}] $y $b
+}
+
+# TopMetal1 plate strap down to an m4 bus at x y
+proc platestack {x y0 y} {
+    rect m6 [expr {$x - 1.5}] [expr {min($y0, $y) - 3.0}] [expr {$x + 1.5}] [expr {max($y0, $y) + 1.0}]
+    square via5 $x $y 0.5
+    square via4 $x $y 0.3
+}
+
+# ---------------------------------------------------------------- tank buses to lines
+foreach net {tank_p tank_n} line [list $tankp $tankn] far [list [lindex $tankp 0] [lindex $tankn 1]] {
+    set b [lindex $bus($net) 0]
+    set yb [lindex $b 0]
+    set half [expr {[lindex $b 2] / 2.0}]
+    set open [expr {$net eq "tank_p" ? $xc1 - 3.0 : $xc0}]
+    box values [fmt $open]um [fmt [expr {$yb - $half}]]um [fmt [expr {$open + 3.0}]]um [fmt [expr {$yb + $half}]]um
+    erase m6
+    rect m6 $far [expr {$yb - $half}] [expr {$net eq "tank_p" ? $xc0 : $xc1}] [expr {$yb + $half}]
+    rect via6 [expr {[lindex $line 0] + 0.5}] [expr {$yb - $half + 0.5}] [expr {[lindex $line 1] - 0.5}] [expr {$yb + $half - 0.5}]
+}
+
+# ---------------------------------------------------------------- varactor sides
+# Coupling capacitors in a 2 x 4 array beside each tank line, varactor
+# rows below. Gate and vtune spines run on m5 outside the array.
+lassign $size(cc) ccw ccl
+set vs [divide vs 5]
+set vl [divide vl 2]
+foreach side {p n} sign {1 -1} line [list $tankp $tankn] {
+    set inner [expr {$sign > 0 ? [lindex $line 0] - 1.0 : [lindex $line 1] + 1.0}]
+    set outer [expr {$inner - $sign * 60.0}]
+    set x0 [expr {min($inner, $outer)}]
+    place cap_cmim cc_$side $x0 0 [list w $ccw l $ccl nx 2 ny 4]
+    lassign [bbox cc_$side] bx0 by0 bx1 by1
+    set height [expr {$by1 - $by0}]
+    select cell cc_$side
+    move to [fmt $x0]um [fmt [expr {$ytop - $height}]]um
+    select clear
+    lassign [bbox cc_$side] bx0 by0 bx1 by1
+    set xm [expr {($bx0 + $bx1) / 2.0}]
+    rect m5 [expr {$xm - 0.4}] $by0 [expr {$xm + 0.4}] $by1
+    rect m6 [expr {$xm - 1.2}] $by0 [expr {$xm + 1.2}] $by1
+    tankvia $inner {*}$line $by0 $by1
+
+    # gate spine and vtune spine
+    set xg [expr {$outer - $sign * 4.4}]
+    set xv [expr {$outer - $sign * 7.4}]
+    set plate [expr {$outer + $sign * 0.8}]
+    rect m6 [expr {min($plate, $outer - $sign * 6.0)}] [expr {$by0 + 2.0}] [expr {max($plate, $outer - $sign * 6.0)}] [expr {$by0 + 10.0}]
+    square via5 $xg [expr {$by0 + 6.0}] 0.5
+
+    # varactor rows
+    set xa [expr {min($outer, $inner) - 8.5}]
+    set xb [expr {max($outer, $inner) + 8.5}]
+    if {$sign > 0} {set xb $inner} else {set xa $inner}
+    set y [expr {$by0 - 2.0}]
+    set yc $y
+    set y [channel $y [list gate_$side m4 1.0] $xa $xb]
+    set rows [concat [lrepeat 5 $vs] [lrepeat 2 $vl]]
+    set i 0
+    foreach finger $rows {
+        incr i
+        set d [mos v${side}$i p $finger [list vtune gate_$side vtune vtune]]
+        if {$sign > 0} {
+            lassign [row {} [list $d] 0 [expr {$outer + 1.0}] $y $yc] vrow ybot
+        } else {
+            lassign [row [list $d] {} [expr {$outer - 1.0}] 0 $y $yc] vrow ybot
+        }
+        set yc $ybot
+        set y [channel [expr {$ybot - 0.4}] [list vtune m4 1.0 gate_$side m4 1.0] $xa $xb]
+        wirerow $vrow $yc $y
+        set yc [expr {$y + 0.4}]
+    }
+
+    # gate bias resistor, returned to the vss rail below
+    lassign $size(rv) rw rl
+    set xr [expr {$outer + $sign * 20.0}]
+    place rppd rv_$side $xr 0 [list w $rw l $rl bar 0 viagr 100]
+    lassign [bbox rv_$side] rx0 ry0 rx1 ry1
+    select cell rv_$side
+    move to [fmt $xr]um [fmt [expr {$y - ($ry1 - $ry0) - 0.6}]]um
+    select clear
+    lassign [bbox rv_$side] rx0 ry0 rx1 ry1
+    set rvbox($side) [list $rx0 $ry0 $rx1 $ry1]
+    set spinex($side) [list $xg $xv]
+    set yvar($side) $y
+}
+
+# ---------------------------------------------------------------- band capacitors
+# Mirror-image MIMs under the tank lines, node bias resistors inside them
+lassign $size(cm) cmw cml
+lassign $size(rb) rbw rbl
+set ylow $ycentre
+foreach side {p n} sign {1 -1} line [list $tankp $tankn] {
+    set edge [expr {$sign > 0 ? $xc0 + 0.5 : $xc1 - 0.5}]
+    place cap_cmim cm_$side 0 0 [list w $cmw l $cml]
+    lassign [bbox cm_$side] bx0 by0 bx1 by1
+    set wide [expr {$bx1 - $bx0}]
+    set ll [expr {$sign > 0 ? $edge : $edge - $wide}]
+    select cell cm_$side
+    move to [fmt $ll]um [fmt [expr {$ycentre - 1.0 - ($by1 - $by0)}]]um
+    select clear
+    lassign [bbox cm_$side] bx0 by0 bx1 by1
+    tankvia [expr {$sign > 0 ? $bx0 : $bx1}] {*}$line $by0 $by1
+    set xs [expr {$sign > 0 ? $bx1 - 4.0 : $bx0 + 4.0}]
+    set nb [lindex [findbus node_$side -1e9 1e9] 0]
+    platestack $xs $by1 $nb
+    set ylow [expr {min($ylow, $by0)}]
+
+    # node bias resistor
+    set xr [expr {$sign > 0 ? $bx1 + 3.0 : $bx0 - 6.0}]
+    place rppd rb_$side $xr 0 [list w $rbw l $rbl bar 0 viagr 100]
+    lassign [bbox rb_$side] rx0 ry0 rx1 ry1
+    select cell rb_$side
+    move to [fmt $xr]um [fmt [expr {$ycentre - 1.0 - ($ry1 - $ry0)}]]um
+    select clear
+    lassign [bbox rb_$side] rx0 ry0 rx1 ry1
+    set ylow [expr {min($ylow, $ry0)}]
+    set xm [expr {($rx0 + $rx1) / 2.0}]
+    # both heads leave to the left, the ring is tied on its right side
+    set ktop [expr {int(floor(($xm - 1.0) / $track))}]
+    if {$ktop % 2 == 0} {incr ktop -1}
+    set x1 [expr {$ktop * $track}]
+    set x2 [expr {($ktop - 2) * $track}]
+    set top [expr {$ry1 - 0.46 - 0.7}]
+    set bot [expr {$ry0 + 0.46 + 0.7}]
+    rect m2 [expr {$x1 - 0.3}] [expr {$top - 0.3}] [expr {$xm + 0.3}] [expr {$top + 0.3}]
+    rect m2 [expr {$x2 - 0.3}] [expr {$bot - 0.3}] [expr {$xm + 0.3}] [expr {$bot + 0.3}]
+    reach $x1 $top [findbus node_$side -1e9 1e9]
+    reach $x2 $bot [findbus node_bias -1e9 1e9]
+    ringtie $rx1 [expr {($ry0 + $ry1) / 2.0}] 1 [findbus vss $ycentre $c8]
+}
+
+# ---------------------------------------------------------------- tank lines
+rect m7 {*}[list [lindex $tankp 0]] $ylow [lindex $tankp 1] $ytop
+rect m7 {*}[list [lindex $tankn 0]] $ylow [lindex $tankn 1] $ytop
+
+# ---------------------------------------------------------------- bottom rail
+set yrail [expr {min($ylow, [lindex $rvbox(p) 1]) - 1.0}]
+set xleft  [expr {[lindex $spinex(p) 1] - 1.5}]
+set xright [expr {[lindex $spinex(n) 1] + 1.5}]
+set ybottom [channel $yrail {vss m4 3.0 vdd m4 3.0 vtune m4 1.5} $xleft $xright]
+
+# ---------------------------------------------------------------- reference capacitors
+# One unit under each varactor bank, top plate strapped on TopMetal1 to
+# the iref bus in the centre column, bottom plate down to the vss rail
+lassign $size(ch) chw chl
+set yiref [lindex [findbus iref -1e9 1e9] 0]
+set yvss [lindex [lindex $bus(vss) end] 0]
+foreach name {ch1 ch2} sign {1 -1} line [list $tankp $tankn] {
+    place cap_cmim $name 0 0 [list w $chw l $chl]
+    lassign [bbox $name] bx0 by0 bx1 by1
+    set wide [expr {$bx1 - $bx0}]
+    set xch [expr {$sign > 0 ? [lindex $line 0] - 4.0 - $wide : [lindex $line 1] + 4.0}]
+    select cell $name
+    move to [fmt $xch]um [fmt [expr {$yvar(p) - 1.0 - ($by1 - $by0)}]]um
+    select clear
+    lassign [bbox $name] bx0 by0 bx1 by1
+    set cmtop [lindex [bbox cm_p] 3]
+    set ystrap [expr {max($by1 - 3.0, $cmtop + 2.0)}]
+    set xin  [expr {$sign > 0 ? $bx1 - 4.0 : $bx0 + 4.0}]
+    set xcol [expr {$sign > 0 ? $xc0 + 3.0 : $xc1 - 3.0}]
+    rect m6 [expr {min($xin, $xcol)}] $ystrap [expr {max($xin, $xcol)}] [expr {$by1 - 0.5}]
+    rect m6 [expr {$xcol - 1.5}] $ystrap [expr {$xcol + 1.5}] [expr {$yiref + 1.0}]
+    square via5 $xcol $yiref 0.5
+    square via4 $xcol $yiref 0.3
+    set xb [expr {$sign > 0 ? $bx0 + 4.0 : $bx1 - 4.0}]
+    rect m5 [expr {$xb - 2.0}] $yvss [expr {$xb + 2.0}] $by0
+    square via4 $xb $yvss 0.6
+}
+
+# ---------------------------------------------------------------- fixed capacitors
+# Beside the NMOS pair, one under each end of the tank buses. The p-side
+# unit's top plate joins the tank_n bus directly, the n-side unit's top
+# plate reaches the tank_p bus over a TopMetal2 bridge.
+lassign $size(cf) cfw cfl
+set bp [lindex $bus(tank_p) 0]
+set bn [lindex $bus(tank_n) 0]
+set ynb [expr {[lindex $bn 0] - [lindex $bn 2] / 2.0}]
+foreach name {cf2 cf1} sign {1 -1} line [list $tankp $tankn] {
+    place cap_cmim $name 0 0 [list w $cfw l $cfl]
+    lassign [bbox $name] bx0 by0 bx1 by1
+    set wide [expr {$bx1 - $bx0}]
+    set drop [expr {$sign > 0 ? 0.0 : 1.2}]
+    set xll [expr {$sign > 0 ? $xc0 + 0.3 : $xc1 - 0.3 - $wide}]
+    select cell $name
+    move to [fmt $xll]um [fmt [expr {$ynb - $drop - ($by1 - $by0)}]]um
+    select clear
+    lassign [bbox $name] bx0 by0 bx1 by1
+    foreach d $nmrow {
+        lassign [dict get $d box] dx0 dy0 dx1 dy1
+        if {$dx1 > $bx0 - 1.0 && $dx0 < $bx1 + 1.0} {error "$name overlaps [dict get $d name]"}
+    }
+    if {$sign > 0} {
+        rect m5 [lindex $line 1] $by0 $bx0 $by1
+        rect m6 [expr {$bx0 + 0.8}] [expr {$by1 - 2.0}] [expr {$bx1 - 0.8}] $ynb
+    } else {
+        rect m5 $bx1 $by0 [lindex $line 0] $by1
+        set xt [expr {$bx0 - 3.0}]
+        rect m6 [expr {$xt - 1.2}] [expr {$by1 - 4.0}] [expr {$bx0 + 2.0}] [expr {$by1 - 1.0}]
+        square via6 $xt [expr {$by1 - 2.5}] 1.0
+        set ypb [lindex $bp 0]
+        rect m7 [expr {$xt - 1.25}] [expr {$by1 - 3.75}] [expr {$xt + 1.25}] [expr {$ypb + 1.25}]
+        square via6 $xt $ypb 1.0
+    }
+}
+
+# ---------------------------------------------------------------- band bias divider
+# Long resistors lie under the bottom rail, one each side of the centre
+lassign $size(rdt) rdtw rdtl
+lassign $size(rdb) rdbw rdbl
+set yres [expr {$ybottom - 1.0}]
+set heads {}
+foreach name {rdt rdb} w [list $rdtw $rdbw] l [list $rdtl $rdbl] turn {270 90} {
+    place rppd $name 0 0 [list w $w l $l bar 0]
+    select cell $name
+    rotate $turn
+    select clear
+    lassign [bbox $name] bx0 by0 bx1 by1
+    set xll [expr {$name eq "rdt" ? $cx - 3.0 - ($bx1 - $bx0) : $cx + 3.0}]
+    select cell $name
+    move to [fmt $xll]um [fmt [expr {$yres - ($by1 - $by0)}]]um
+    select clear
+    lassign [bbox $name] bx0 by0 bx1 by1
+    set ym [expr {($by0 + $by1) / 2.0}]
+    set left  [expr {$bx0 + 0.46 + 0.7}]
+    set right [expr {$bx1 - 0.46 - 0.7}]
+    lappend heads $left $right
+}
+lassign $heads tleft tright bleft bright
+lassign $size(rt) rtw rtl
+place rppd rt 0 0 [list w $rtw l $rtl bar 0]
+select cell rt
+rotate 90
+select clear
+lassign [bbox rt] bx0 by0 bx1 by1
+select cell rt
+move to [fmt [expr {$bright + 4.0}]]um [fmt [expr {$yres - ($by1 - $by0)}]]um
+select clear
+lassign [bbox rt] bx0 by0 bx1 by1
+set rleft  [expr {$bx0 + 0.46 + 0.7}]
+set rright [expr {$bx1 - 0.46 - 0.7}]
+set ybot2 [channel [expr {$by0 - 0.6}] {node_bias m4 1.0 track m4 1.0} [expr {$tleft - 2.0}] [expr {$rleft + 2.0}]]
+set k [expr {int(floor($tright / $track))}]
+if {$k % 2 == 0} {incr k -1}
+foreach {xh xt b} [list \
+        $tright [expr {$k * $track}] [findbus bias_drive -1e9 1e9] \
+        $bleft  [expr {($k + 6) * $track}] [findbus node_bias $ycentre 1e9] \
+        $bleft  [expr {($k + 8) * $track}] [findbus node_bias -1e9 $yres] \
+        $tleft  [expr {$tleft + 1.0}] [findbus node_bias -1e9 $yres] \
+        $bright [expr {$bright - 1.0}] [findbus vss -1e9 [expr {$yrail + 1.0}]] \
+        $rleft  [expr {$rleft + 1.0}] [findbus track -1e9 $yres] \
+        $rright [expr {$rright - 1.0}] [findbus vss -1e9 [expr {$yrail + 1.0}]]] {
+    rect m2 [expr {min($xh, $xt) - 0.3}] [expr {$ym - 0.3}] [expr {max($xh, $xt) + 0.3}] [expr {$ym + 0.3}]
+    reach $xt $ym $b
+}
+set ybottom $ybot2
+spine track [expr {$cx + 6}]
+
+# ---------------------------------------------------------------- varactor resistors
+foreach side {p n} {
+    lassign $rvbox($side) rx0 ry0 rx1 ry1
+    set xm [expr {($rx0 + $rx1) / 2.0}]
+    set top [expr {$ry1 - 0.46 - 0.7}]
+    set bot [expr {$ry0 + 0.46 + 0.7}]
+    set k [expr {int(floor(($xm - 1.0) / $track))}]
+    rect m2 [expr {$k * $track - 0.3}] [expr {$top - 0.3}] [expr {$xm + 0.3}] [expr {$top + 0.3}]
+    rect m2 [expr {$k * $track - 0.3}] [expr {$bot - 0.3}] [expr {$xm + 0.3}] [expr {$bot + 0.3}]
+    reach [expr {$k * $track}] $top [lindex $bus(gate_$side) end]
+    reach [expr {$k * $track}] $bot [findbus vss -1e9 [expr {$yrail + 1.0}]]
+    ringtie $rx1 [expr {($ry0 + $ry1) / 2.0}] 0 [findbus vss -1e9 [expr {$yrail + 1.0}]]
+}
+
+# ---------------------------------------------------------------- spines
+foreach net {vdd tail gate ref bias vss} dx {-6 -4 -2 0 2 4} {
+    spine $net [expr {$cx + $dx}]
+}
+foreach side {p n} {
+    lassign $spinex($side) xg xv
+    spine gate_$side $xg [expr {[lindex [bbox cc_$side] 1] + 6.0}]
+    spine vtune $xv {} [lindex [lindex $bus(vtune) end] 0]
+}
+
+# ---------------------------------------------------------------- supply straps
+# TopMetal2 straps in the corridor carry vdd and vss from the bottom rail.
+# TopVia2 sits 2.5 um from TopVia1 on each TopMetal1 pad.
+proc supplystrap {net x} {
+    global bus
+    set ys {}
+    foreach b $bus($net) {
+        if {[lindex $b 1] eq "m4"} {lappend ys [lindex $b 0]}
+    }
+    set ylo [tcl::mathfunc::min {*}$ys]
+    set yhi [tcl::mathfunc::max {*}$ys]
+    foreach y $ys {
+        set dir [expr {$y == $ylo ? 1 : -1}]
+        square via5 $x $y 0.5
+        set yv [expr {$y + $dir * 2.5}]
+        rect m6 [expr {$x - 1.2}] [expr {min($y, $yv) - 1.3}] [expr {$x + 1.2}] [expr {max($y, $yv) + 1.3}]
+        square via6 $x $yv 1.0
+    }
+    rect m7 [expr {$x - 2.5}] [expr {$ylo + 1.5}] [expr {$x + 2.5}] [expr {$yhi - 1.5}]
+    return [list $ylo $yhi]
+}
+lassign [supplystrap vdd [expr {$cx - 6}]] vddlo vddhi
+lassign [supplystrap vss [expr {$cx + 4}]] vsslo vsshi
+
+# ---------------------------------------------------------------- route resistance
+# Typical sheet resistance from the process specification, ohm per square
+set sheet(m4) 0.088
+set sheet(m6) 0.018
+set sheet(m7) 0.011
+set span [expr {$xc1 - $xc0}]
+set ytank [lindex [lindex $bus(tank_p) 0] 0]
+set routes {}
+set r [expr {$sheet(m7) * ($ytop - 2.0 - $ytank) / $tankw + $sheet(m6) * ($span - 3.0) / 3.0 / $tm1bus}]
+lappend routes [list tank_p $r "TopMetal2 line from the pin, TopMetal1 bus loaded along its length"]
+lappend routes [list tank_n $r "mirror of tank_p"]
+set r [expr {$sheet(m7) * ($vddhi - $vddlo) / 5.0 + $sheet(m4) * $span / 12.0 / 3.0}]
+lappend routes [list vdd $r "TopMetal2 strap from the rail, Metal4 bus fed at its centre"]
+set r [expr {$sheet(m7) * ($vsshi - $vsslo) / 2.0 / 5.0 + $sheet(m4) * $span / 12.0 / 2.0 / 4.0}]
+lappend routes [list vss $r "TopMetal2 strap to the mid tail row, four Metal4 buses in parallel"]
+set r [expr {$sheet(m4) * $span / 12.0 / 3.0}]
+lappend routes [list tail $r "Metal4 bus under the NMOS pair fed at its centre" [list [list sg13_lv_nmos [lindex $mn 1]u]]]
+set f [open laitune_core.routes w]
+puts $f "# generated by layout/laitune_core.tcl: net, ohms, route"
+foreach route $routes {puts $f $route}
+close $f
+
+# ---------------------------------------------------------------- ports
+pin tank_p metal7 [expr {[lindex $tankp 0] + 5.0}] [expr {$ytop - 2.0}]
+pin tank_n metal7 [expr {[lindex $tankn 0] + 5.0}] [expr {$ytop - 2.0}]
+pin vtune metal4 [expr {$xleft + 1.0}] [lindex [findbus vtune -1e9 [expr {$yrail + 1.0}]] 0]
+pin vdd metal4 [expr {$cx - 6.0}] [lindex [findbus vdd -1e9 [expr {$yrail + 1.0}]] 0]
+pin vss metal4 [expr {$cx + 4.0}] [lindex [findbus vss -1e9 [expr {$yrail + 1.0}]] 0]
+foreach net {iref en band} {
+    pin $net metal4 [expr {$xc0 + 1.0}] [lindex [findbus $net -1e9 1e9] 0]
+}
+
+select top cell
+port renumber
+save laitune_core
+gds write laitune_core.gds
+puts "core area [expr {($xright - $xleft) * ($ytop - $ybottom)}] um^2"
+quit -noprompt
