@@ -10,7 +10,9 @@ BLOCK  ?= tail
 
 band_sel = $(if $(filter hi,$(BAND)),1,$(if $(filter lo,$(BAND)),0,$(error BAND must be lo or hi)))
 
-.PHONY: sim tune-curve core-iv block test test-meas signoff layout extract model-fit pn-estimate crossings
+.PHONY: sim tune-curve core-iv block ripple idle test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
+
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # ---------------------------------------------------------------- benches
 sim:
@@ -26,6 +28,13 @@ core-iv:
 block:
 	signoff sim bench/blocks/blocks.toml $(BLOCK) --corner $(CORNER) --out build/blocks
 
+# Datasheet figures without a row: dynamic pushing and the EN-low current
+ripple:
+	signoff sim bench/datasheet.toml ripple --corner $(CORNER) --at ripple_hz=1e6,5e6,20e6 -j 2 --out build/ripple/$(CORNER)
+
+idle:
+	signoff sim bench/datasheet.toml idle --corner $(CORNER) --out build/idle/$(CORNER)
+
 # Crossing corners outside CI, recorded in the design notes. Both runs are
 # made even when the first misses a row.
 CROSSINGS = ss_cold_low,ss_cold_high,ff_hot_low,ff_bcs_cold,ff_bcs_hot,ss_wcs_cold,ss_wcs_hot
@@ -38,17 +47,45 @@ crossings:
 	exit $$status
 
 # ---------------------------------------------------------------- tests
-test: test-meas signoff
+# The drawn core is built from source before either configuration runs
+test: test-meas layout extract kit-rules signoff
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
 test-meas:
 	tclsh tests/all.tcl
 
+CONFIGS = signoff/laitune_core.toml signoff/laitune.toml
+
+# Both configurations run even when the first fails, so CI prints both
 signoff:
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
+	tclsh scripts/runtimes.tcl build/signoff || status=1; \
+	exit $$status
+
+# ---------------------------------------------------------------- drawn core
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/laitune_core.tcl </dev/null >magic.log 2>&1
+	test -s build/layout/laitune_core.gds
+	tclsh layout/extblock.tcl build/layout/laitune_core.gds build/layout/laitune_core.gds
+
+extract:
+	signoff extract signoff/laitune_core.toml -D reduced= laitune_core
+	tclsh layout/reduce.tcl build/extracted/laitune_core.spice build/extracted/laitune_core_reduced.spice build/layout/laitune_core.routes
+
+kit-rules:
+	test -s build/layout/laitune_core.gds
+	rm -f build/layout/laitune_core_flat.cif
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cifdump.tcl </dev/null >cifdump.log 2>&1
+	tclsh layout/kitrules.tcl build/layout/laitune_core_flat.cif
+
+layout-png:
+	test -s build/layout/laitune_core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/laitune_core.gds doc/laitune_core.png
 
 # ---------------------------------------------------------------- not built yet
-layout extract model-fit pn-estimate:
+model-fit pn-estimate:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 2

@@ -20,11 +20,15 @@ i_ref            vdd         iref         50u
 i_ref_return     vdd_return  iref_return  50u
 
 * ---------------------------------------------------------------- core loads
-v_core           core_src     0             0.3
-r_core           core_src     tail          1
-r_core_return    core_src     tail_return   1
-c_core           tail         0             3p
-c_core_return    tail_return  0             3p
+* Each tail carries the real pair with its drains joined through the coil,
+* so the tail node finds its own level at every corner (62 mV at ss). The
+* tail's reference tracks that node, and a fixed source here would hide the
+* path from the tail back to the reference.
+.include ../ip/laitune_coil.spice
+x_gm             tank_p         tank_n         tail         vdd         0  laitune_gm
+x_gm_return      tank_p_return  tank_n_return  tail_return  vdd_return  0  laitune_gm
+x_coil           tank_p         tank_n         coil_ct                   0  laitune_coil
+x_coil_return    tank_p_return  tank_n_return  coil_ct_return            0  laitune_coil
 
 * ---------------------------------------------------------------- tails
 x_tail    iref         en  tail         vdd         0  laitune_tail
@@ -39,6 +43,8 @@ c_drive_return   drive_return  iref_return    1
 .control
 set num_threads=1
 op
+let tail_mv = v(tail)*1e3
+echo "tail_mv = $&tail_mv"
 ac dec 40 1e3 1e10
 
 let mirror     = v(iref)/v(x_tail.bias)

@@ -8,7 +8,8 @@ namespace eval ::laitune::meas {
     namespace export read_wrdata column difference segments segments_multi \
         crossings settled_frequency amplitude envelope_t90 \
         clock_full_swing_time clock_swing_pct average peak_abs kvco_peak \
-        kvco_merged overlap pushing largest smallest
+        kvco_merged overlap pushing largest smallest \
+        instantaneous_frequency sine_fit ripple_pushing
 }
 
 # ---------------------------------------------------------------------------
@@ -810,6 +811,137 @@ proc ::laitune::meas::smallest {values} {
         error "smallest: no values"
     }
     tcl::mathfunc::min {*}$values
+}
+
+# ---------------------------------------------------------------------------
+# Dynamic pushing
+# ---------------------------------------------------------------------------
+
+# Frequency of every period between successive rising zero crossings, as
+# {centres frequencies}. Each value is placed at the middle of its period.
+proc ::laitune::meas::instantaneous_frequency {time signal t_start t_end} {
+    lassign [Slice instantaneous_frequency $time $signal $t_start $t_end] times values
+    set edges [crossings $times $values rising]
+    if {[llength $edges] < 3} {
+        error "instantaneous_frequency: [expr {max(0, [llength $edges] - 1)}]\
+               periods from $t_start to $t_end s, 2 needed"
+    }
+    CheckPeriods instantaneous_frequency $edges
+    set centres {}
+    set frequencies {}
+    foreach t0 [lrange $edges 0 end-1] t1 [lrange $edges 1 end] {
+        lappend centres [expr {($t0 + $t1) / 2.0}]
+        lappend frequencies [expr {1.0 / ($t1 - $t0)}]
+    }
+    list $centres $frequencies
+}
+
+# Least-squares fit of y = a cos(wt) + b sin(wt) + c + d (t - t_mid).
+# The drift term takes up what is left of the slow settling. Returns
+# {a b c d}.
+proc ::laitune::meas::sine_fit {times values frequency} {
+    CheckLengths sine_fit $times $values
+    if {!($frequency > 0)} {
+        error "sine_fit: frequency must be positive, not $frequency"
+    }
+    set t_first [lindex $times 0]
+    set t_last [lindex $times end]
+    if {($t_last - $t_first) * $frequency < 1.0} {
+        error [format "sine_fit: the span of %.4g s holds less than one period\
+               of %.4g Hz" [expr {$t_last - $t_first}] $frequency]
+    }
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set middle [expr {($t_first + $t_last) / 2.0}]
+    set scale [expr {2.0 / ($t_last - $t_first)}]
+
+    # normal equations
+    set size 4
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach t $times y $values {
+        set row [list [expr {cos($omega * $t)}] [expr {sin($omega * $t)}] 1.0 \
+            [expr {($t - $middle) * $scale}]]
+        for {set i 0} {$i < $size} {incr i} {
+            set ri [lindex $row $i]
+            lset vector $i [expr {[lindex $vector $i] + $ri * $y}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + $ri * [lindex $row $j]}]
+            }
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $k]) < 1e-12 * [llength $times]} {
+            error "sine_fit: the samples do not determine the fit"
+        }
+        if {$pivot != $k} {
+            set swap [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $k]
+            lset vector $k [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
+            for {set j $k} {$j < $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+            }
+            lset vector $i [expr {[lindex $vector $i] - $factor * [lindex $vector $k]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $vector $i]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    lset result 3 [expr {[lindex $result 3] * $scale}]
+    return $result
+}
+
+# Peak frequency deviation per volt of supply ripple at ripple_hz, taken
+# from the period-by-period frequency. The phase is positive where the
+# frequency lags the supply, and a frequency that falls as the supply rises
+# reads near 180 degrees. Returns a dict of deviation_hz, ripple_v,
+# pushing_hz_v (a magnitude) and phase_deg.
+proc ::laitune::meas::ripple_pushing {time signal supply t_start t_end ripple_hz} {
+    CheckLengths ripple_pushing $time $signal $supply
+    if {!($ripple_hz > 0)} {
+        error "ripple_pushing: ripple frequency must be positive, not $ripple_hz"
+    }
+    if {($t_end - $t_start) * $ripple_hz < 1.99} {
+        error [format "ripple_pushing: %.4g s from %.4g s holds fewer than two\
+               ripple periods of %.4g Hz" [expr {$t_end - $t_start}] $t_start $ripple_hz]
+    }
+    lassign [instantaneous_frequency $time $signal $t_start $t_end] centres frequencies
+    if {[llength $centres] < 20 * ($t_end - $t_start) * $ripple_hz} {
+        error "ripple_pushing: [llength $centres] periods of the oscillation\
+               for [expr {($t_end - $t_start) * $ripple_hz}] ripple periods,\
+               too few to follow the ripple"
+    }
+    set levels [lmap t $centres {ValueAt $time $supply $t}]
+    lassign [sine_fit $centres $frequencies $ripple_hz] fa fb
+    lassign [sine_fit $centres $levels $ripple_hz] va vb
+
+    set ripple [expr {hypot($va, $vb)}]
+    if {$ripple < 1e-4} {
+        error [format "ripple_pushing: the supply carries %.3g V of ripple at\
+               %.4g Hz, 0.1 mV needed" $ripple $ripple_hz]
+    }
+    set deviation [expr {hypot($fa, $fb)}]
+    set phase [expr {atan2($va * $fb - $vb * $fa, $va * $fa + $vb * $fb) * 180 / acos(-1)}]
+    dict create deviation_hz $deviation ripple_v $ripple \
+        pushing_hz_v [expr {$deviation / $ripple}] phase_deg $phase
 }
 
 package provide laitune::meas 1.0

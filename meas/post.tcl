@@ -23,6 +23,7 @@ namespace eval ::laitune::post {
         startup  FiguresStartup  startup_pos.dat  {v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)}
         startup  FiguresStartup  startup_neg.dat  {v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)}
         push     FiguresPush     push.dat         {v(vdd_src) v(band_src)}
+        ripple   FiguresRipple   ripple.dat       {v(vdd) v(fit_mark)}
     }
 
     variable coarse_hz     0.5e6
@@ -325,6 +326,39 @@ proc ::laitune::post::FiguresPush {datasets vdd} {
         lappend result pushing_${band}_mhz_v [expr {[largest $slopes] / 1e6}]
     }
     linsert $result 0 pushing_mhz_v [expr {[largest $worst] / 1e6}]
+}
+
+# The fit window runs from the rise of v(fit_mark) to the end of the run,
+# and the mark's level is the ripple frequency in MHz.
+proc ::laitune::post::FiguresRipple {datasets vdd} {
+    set data [dict get $datasets ripple.dat]
+    set time [column $data time]
+    set mark [column $data v(fit_mark)]
+    set level [lindex $mark end]
+    if {!($level > 0.01)} {
+        error "v(fit_mark) ends at $level, so no fit window or ripple frequency is marked"
+    }
+    set rises [crossings $time $mark rising [expr {$level / 2.0}]]
+    if {[llength $rises] != 1} {
+        error "v(fit_mark) rises [llength $rises] times, once needed"
+    }
+    set t_start [lindex $rises 0]
+    set t_end [lindex $time end]
+    foreach t $time value $mark {
+        if {$t > $t_start + 1e-9 && abs($value - $level) > 1e-3 * $level} {
+            error "v(fit_mark) moves inside the fit window at [format %.4g $t] s"
+        }
+    }
+    check_supply $data $t_start $t_end $vdd
+
+    set ripple_hz [expr {$level * 1e6}]
+    set result [ripple_pushing $time [differential $data] [column $data v(vdd)] \
+        $t_start $t_end $ripple_hz]
+    list ripple_mhz           $level \
+         ripple_mv            [expr {[dict get $result ripple_v] * 1e3}] \
+         deviation_mhz        [expr {[dict get $result deviation_hz] / 1e6}] \
+         ripple_pushing_mhz_v [expr {[dict get $result pushing_hz_v] / 1e6}] \
+         ripple_phase_deg     [dict get $result phase_deg]
 }
 
 # ---------------------------------------------------------------------------

@@ -880,5 +880,113 @@ test meas-10.16 {missing corner supply exits 1} -setup {
     run_post overlap [file join $scratch no_vdd] {}
 } -match glob -result {1 {} {post.tcl overlap: the corner supply is '', not a voltage*}}
 
+# ---------------------------------------------------------------------------
+# Dynamic pushing
+# ---------------------------------------------------------------------------
+
+# Tank at 2.43 GHz, 20 mV of supply ripple at 20 MHz and 3 MHz of
+# deviation: 150 MHz/V
+proc ripple_case {deviation args} {
+    set data [cases::ripple_run 20e6 $deviation 0.02 {*}$args]
+    set time [dict get $data time]
+    list $time [differential $data] [dict get $data v(vdd)] \
+        [expr {1 / 20e6}] [lindex $time end] 20e6
+}
+
+test meas-11.1 {sine fit of known components and drift} -body {
+    set times {}
+    for {set k 0} {$k < 400} {incr k} {
+        lappend times [expr {$k * 1e-9}]
+    }
+    set values [lmap t $times {
+        expr {0.3 * cos(2 * $pi * 5e6 * $t) - 0.2 * sin(2 * $pi * 5e6 * $t) + 1.5 + 2e5 * ($t - 199.5e-9)}
+    }]
+    lmap value [meas::sine_fit $times $values 5e6] {format %.6f $value}
+} -result {0.300000 -0.200000 1.500000 200000.000000}
+
+test meas-11.2 {frequency of each period} -body {
+    lassign [meas::instantaneous_frequency $sineTime $sineSignal 0 40e-9] centres frequencies
+    list [expr {[llength $centres] > 90}] \
+         [expr {abs([meas::largest $frequencies] - 2.437e9) < 0.2e6}] \
+         [expr {abs([meas::smallest $frequencies] - 2.437e9) < 0.2e6}]
+} -result {1 1 1}
+
+test meas-11.3 {ripple pushing of a known deviation} -body {
+    set result [meas::ripple_pushing {*}[ripple_case 3e6]]
+    list [format %.1f [expr {[dict get $result pushing_hz_v] / 1e6}]] \
+         [format %.2f [expr {[dict get $result ripple_v] * 1e3}]] \
+         [expr {abs([dict get $result phase_deg]) < 1}]
+} -result {150.0 20.00 1}
+
+test meas-11.4 {frequency falling with the supply reads 180 degrees} -body {
+    set result [meas::ripple_pushing {*}[ripple_case -3e6]]
+    list [format %.1f [expr {[dict get $result pushing_hz_v] / 1e6}]] \
+         [expr {abs(abs([dict get $result phase_deg]) - 180) < 1}]
+} -result {150.0 1}
+
+test meas-11.5 {lagging frequency reads a positive phase} -body {
+    set result [meas::ripple_pushing {*}[ripple_case 1.5e6 2 [expr {$pi / 2}]]]
+    list [format %.1f [expr {[dict get $result pushing_hz_v] / 1e6}]] \
+         [format %.0f [dict get $result phase_deg]]
+} -result {75.0 90}
+
+test meas-11.6 {settling drift leaves the deviation} -body {
+    set result [meas::ripple_pushing {*}[ripple_case 3e6 2 0.0 2e13]]
+    format %.1f [expr {[dict get $result pushing_hz_v] / 1e6}]
+} -result {150.0}
+
+test meas-11.7 {supply without ripple fails} -body {
+    lassign [ripple_case 3e6] time signal supply t_start t_end
+    meas::ripple_pushing $time $signal [lmap v $supply {expr {1.16}}] $t_start $t_end 20e6
+} -returnCodes error -match glob -result {ripple_pushing: the supply carries * V of ripple*}
+
+test meas-11.8 {span shorter than two ripple periods fails} -body {
+    lassign [ripple_case 3e6] time signal supply t_start
+    meas::ripple_pushing $time $signal $supply $t_start [expr {$t_start + 60e-9}] 20e6
+} -returnCodes error -match glob -result {*fewer than two ripple periods*}
+
+test meas-11.9 {supply of another length fails} -body {
+    lassign [ripple_case 3e6] time signal supply t_start t_end
+    meas::ripple_pushing $time $signal [lrange $supply 1 end] $t_start $t_end 20e6
+} -returnCodes error -match glob -result {ripple_pushing: * values against * time points}
+
+test meas-10.17 {ripple end to end} -setup {
+    cases::ripple_file [run_folder ripple] 20e6 -3e6 0.02
+} -body {
+    lassign [run_post ripple [file join $scratch ripple] 1.14] code output message
+    set figures [parse_figures $output]
+    list $code [dict keys $figures] $message [misses $figures {
+        ripple_mhz 20 1e-6  ripple_mv 20 0.05  deviation_mhz 3 0.01
+        ripple_pushing_mhz_v 150 0.5
+    }] [expr {abs(abs([dict get $figures ripple_phase_deg]) - 180) < 1}]
+} -result {0 {ripple_mhz ripple_mv deviation_mhz ripple_pushing_mhz_v ripple_phase_deg} {} {} 1}
+
+test meas-10.18 {ripple without its file exits 1} -body {
+    run_post ripple [run_folder ripple_nothing]
+} -match glob -result {1 {} {post.tcl ripple: read_wrdata: *ripple.dat does not exist}}
+
+test meas-10.19 {garbled ripple file exits 1, no figures} -setup {
+    set directory [run_folder ripple_garbled]
+    cases::ripple_file $directory 20e6 3e6 0.02
+    set channel [open [file join $directory ripple.dat]]
+    set lines [split [read $channel] \n]
+    close $channel
+    lset lines 700 [string map {e- e-NaN} [lindex $lines 700]]
+    set channel [open [file join $directory ripple.dat] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+} -body {
+    run_post ripple $directory 1.14
+} -match glob -result {1 {} {post.tcl ripple: read_wrdata: *line 701 holds '*NaN*', which is not a number}}
+
+test meas-10.20 {ripple without a fit mark exits 1} -setup {
+    set directory [run_folder ripple_unmarked]
+    set data [cases::ripple_run 20e6 3e6 0.02]
+    dict set data v(fit_mark) [lmap t [dict get $data time] {expr {0.0}}]
+    cases::save $directory ripple.dat $data
+} -body {
+    run_post ripple $directory 1.14
+} -match glob -result {1 {} {post.tcl ripple: v(fit_mark) ends at *}}
+
 file delete -force $scratch
 cleanupTests

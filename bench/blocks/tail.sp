@@ -18,9 +18,16 @@ r_en_on   en_on_src   en_on   200
 r_en_off  0           en_off  200
 
 * Drains held by sources
-v_drain_step drain_step 0 0.1
 v_drain_on   drain_on   0 0.3
 v_drain_off  drain_off  0 {vdd}
+
+* Core pair as the load of the enable copy
+* The tank nodes are joined, so the pair sits at its DC point and cannot
+* oscillate. The tail node rises to about 0.7 V while EN is low and falls
+* to its own level after the edge, as in the VCO, which the tracking
+* reference must follow.
+x_pair_step  tank_step tank_step pair_step vdd 0 laitune_gm
+v_meter_step pair_step drain_step 0
 
 x_step iref_step en_step drain_step vdd 0 laitune_tail
 x_on   iref_on   en_on   drain_on   vdd 0 laitune_tail
@@ -31,7 +38,7 @@ x_off  iref_off  en_off  drain_off  vdd 0 laitune_tail
 
 * ---------------------------------------------------------------- enable
 tran 10p 80n
-let i_step = -i(v_drain_step)
+let i_step = i(v_meter_step)
 let i_off  = -i(v_drain_off)
 meas tran i_final avg i_step from=75n to=80n
 meas tran i_idle  avg i_step from=25n to=29n
@@ -42,7 +49,10 @@ meas tran t_edge when v(en_step)=v_half rise=1
 meas tran t_90   when i_step=i_90 cross=last
 let t_on_ns    = (t_90 - t_edge)*1e9
 let ioff_ua    = max(i_idle, i_leak)*1e6
+meas tran v_tail avg v(drain_step) from=75n to=80n
+let tail_mv    = v_tail*1e3
 echo "t_on_ns = $&t_on_ns"
+echo "tail_mv = $&tail_mv"
 echo "ioff_ua = $&ioff_ua"
 
 * ---------------------------------------------------------------- output curve

@@ -374,6 +374,32 @@ proc ::cases::push_file {directory lo_coarse lo_fine hi_coarse hi_fine} {
         [push_steps $lo_coarse $lo_fine $hi_coarse $hi_fine] 20 10]
 }
 
+# Supply ripple of amplitude (V peak) at ripple_hz about 1.16 V, and a tank
+# whose frequency moves by deviation (Hz peak, negative when it falls as the
+# supply rises), lagging the supply by lag (rad). The fit window starts
+# after one ripple period and holds periods more. A drift (Hz/s) adds a
+# slow settling ramp.
+proc ::cases::ripple_run {ripple_hz deviation amplitude {periods 2} {lag 0.0} {drift 0.0} {seed 11}} {
+    variable pi
+    seed $seed
+    set carrier 2.43e9
+    set t_mark [expr {1.0 / $ripple_hz}]
+    set stop [expr {$t_mark + $periods / $ripple_hz}]
+    set times [grid 0.0 $stop [expr {1.0 / $carrier / 24}]]
+    set angular [expr {2 * $pi * $ripple_hz}]
+    set frequency [list t [list expr "$carrier + $deviation * sin($angular * \$t - $lag) + $drift * \$t"]]
+    set data [tank [dict create time $times] \
+        [oscillation $times $frequency [list t [list expr 0.6]]]]
+    dict set data v(vdd) [lmap t $times {expr {1.16 + $amplitude * sin($angular * $t)}}]
+    dict set data v(fit_mark) [pwl $times [list 0.0 0.0 $t_mark 0.0 \
+        [expr {$t_mark + 10e-12}] [expr {$ripple_hz * 1e-6}] $stop [expr {$ripple_hz * 1e-6}]]]
+    return $data
+}
+
+proc ::cases::ripple_file {directory args} {
+    save $directory ripple.dat [ripple_run {*}$args]
+}
+
 # ---------------------------------------------------------------------------
 # Committed cases
 # ---------------------------------------------------------------------------
