@@ -123,7 +123,7 @@ proc mos {name type finger nets args} {
     lassign $finger w l nf
     set d [dict create name $name type $type w $w l $l nf $nf \
                d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] \
-               b [lindex $nets 3] ext 0.0 dummy 0]
+               b [lindex $nets 3] ext 0.0 dummy 0 shared 0 inset 0.0]
     foreach {key value} $args {dict set d $key $value}
     return $d
 }
@@ -161,9 +161,15 @@ proc drawmos {d x ytop gside} {
 
     # source and drain bands on m2 over own vias
     set hb [expr {min(1.2, ($w - 0.8) / 2.0)}]
-    if {$hb >= 0.4} {
-        set dband [list [expr {$cy - $w / 2.0 + 0.25}] [expr {$cy - $w / 2.0 + 0.25 + $hb}]]
-        set sband [list [expr {$cy + $w / 2.0 - 0.25 - $hb}] [expr {$cy + $w / 2.0 - 0.25}]]
+    if {[dict get $d shared]} {
+        # source and drain on one net share a centre band, which keeps the
+        # m2 of the varactor bank 0.8 um clear of the gate rows
+        set dband [list [expr {$cy - 0.2}] [expr {$cy + 0.2}]]
+        set sband $dband
+    } elseif {$hb >= 0.4} {
+        set edge [expr {$w / 2.0 - 0.25 - [dict get $d inset]}]
+        set dband [list [expr {$cy - $edge}] [expr {$cy - $edge + $hb}]]
+        set sband [list [expr {$cy + $edge - $hb}] [expr {$cy + $edge}]]
     } else {
         set dband [list [expr {$cy - $w / 2.0 + 0.23}] [expr {$cy + $w / 2.0 - 0.23}]]
         set sband $dband
@@ -175,7 +181,12 @@ proc drawmos {d x ytop gside} {
     }
     set xa [expr {$cx - $half - 0.1}]
     set xb [expr {$cx + $half + 0.1 + $ext}]
-    if {$hb >= 0.4} {
+    if {[dict get $d shared]} {
+        set xd [expr {$tie ne "" ? $x1 + 0.3 : $xa}]
+        rect m2 $xd [lindex $dband 0] $xb [lindex $dband 1]
+        set dx [list $xa $xb]
+        set sx $dx
+    } elseif {$hb >= 0.4} {
         set xd [expr {$tie eq "d" ? $x1 + 0.3 : $xa}]
         set xs [expr {$tie eq "s" ? $x1 + 0.3 : $xa + $p}]
         rect m2 $xd [lindex $dband 0] $xb [lindex $dband 1]
@@ -221,6 +232,10 @@ proc channel {ytop buses {x0 {}} {x1 {}}} {
     if {$x0 eq ""} {set x0 $xc0; set x1 $xc1}
     set y [expr {$ytop - 0.8}]
     foreach {net layer width} $buses {
+        if {$net eq "space"} {
+            set y [expr {$y - $width}]
+            continue
+        }
         set yc [expr {$y - $width / 2.0}]
         rect $layer $x0 [expr {$yc - $width / 2.0}] $x1 [expr {$yc + $width / 2.0}]
         lappend bus($net) [list $yc $layer $width]
@@ -390,9 +405,11 @@ set nd [list $w $l 4]
 set y $ytop
 set c0 $y
 set y [channel $y {vdd m4 3.0}]
+# The pair's bands sit 0.4 um in from the finger ends, clear of the gate
+# rows, which carry the other tank line
 lassign [row \
-    [list [mos mpb1 p $mp $pb] [mos mpa1 p $mp $pa] [mos mpd1 p $pd $pdum dummy 1]] \
-    [list [mos mpb2 p $mp $pb] [mos mpa2 p $mp $pa] [mos mpd2 p $pd $pdum dummy 1]] \
+    [list [mos mpb1 p $mp $pb inset 0.4] [mos mpa1 p $mp $pa inset 0.4] [mos mpd1 p $pd $pdum dummy 1]] \
+    [list [mos mpb2 p $mp $pb inset 0.4] [mos mpa2 p $mp $pa inset 0.4] [mos mpd2 p $pd $pdum dummy 1]] \
     $cl $cr $y $c0] pmrow ybot
 set c1 $ybot
 set y [channel [expr {$ybot - 0.4}] [list tank_p m6 $tm1bus tank_n m6 $tm1bus]]
@@ -400,8 +417,8 @@ wirerow $pmrow $c0 $y
 
 set ya $c1
 lassign [row \
-    [list [mos mnb1 n $mn $nb] [mos mna1 n $mn $na] [mos mnd1 n $nd $ndum dummy 1]] \
-    [list [mos mnb2 n $mn $nb] [mos mna2 n $mn $na] [mos mnd2 n $nd $ndum dummy 1]] \
+    [list [mos mnb1 n $mn $nb inset 0.4] [mos mna1 n $mn $na inset 0.4] [mos mnd1 n $nd $ndum dummy 1]] \
+    [list [mos mnb2 n $mn $nb inset 0.4] [mos mna2 n $mn $na inset 0.4] [mos mnd2 n $nd $ndum dummy 1]] \
     $cl $cr $y $ya] nmrow ybot
 set c2 $ybot
 set y [channel [expr {$ybot - 0.4}] {tail m4 3.0 vss m4 2.0 gate m4 1.0 ref m4 1.0 bias m4 1.0}]
@@ -416,9 +433,9 @@ set out [list tail gate vss vss]
 set ref [list ref bias vss vss]
 for {set i 1} {$i <= 4} {incr i} {
     set ya $c2
-    set refd [mos md$i n $md $ref ext 6.0]
-    set left  [list [mos mo${i}a n $mo $out]]
-    set right [list [mos mo${i}b n $mo $out]]
+    set refd [mos md$i n $md $ref ext 6.0 inset 0.4]
+    set left  [list [mos mo${i}a n $mo $out inset 0.4]]
+    set right [list [mos mo${i}b n $mo $out inset 0.4]]
     if {$i % 2} {set left [linsert $left 0 $refd]} else {set right [linsert $right 0 $refd]}
     lassign [row $left $right $cl $cr $y $ya] trow ybot
     set c2 $ybot
@@ -555,23 +572,29 @@ foreach side {p n} sign {1 -1} line [list $tankp $tankn] {
     set xa [expr {min($outer, $inner) - 8.5}]
     set xb [expr {max($outer, $inner) + 8.5}]
     if {$sign > 0} {set xb $inner} else {set xa $inner}
+    # Two rows face each channel, so the bank carries half the gate and
+    # vtune buses. An odd row drops down, the even row below it drops up.
     set y [expr {$by0 - 2.0}]
-    set yc $y
-    set y [channel $y [list gate_$side m4 1.0] $xa $xb]
     set rows [concat [lrepeat 5 $vs] [lrepeat 2 $vl]]
     set i 0
     foreach finger $rows {
         incr i
-        set d [mos v${side}$i p $finger [list vtune gate_$side vtune vtune]]
+        set d [mos v${side}$i p $finger [list vtune gate_$side vtune vtune] shared 1]
+        set yc [expr {$i % 2 ? $y : $yc}]
         if {$sign > 0} {
             lassign [row {} [list $d] 0 [expr {$outer + 1.0}] $y $yc] vrow ybot
         } else {
             lassign [row [list $d] {} [expr {$outer - 1.0}] 0 $y $yc] vrow ybot
         }
-        set yc $ybot
-        set y [channel [expr {$ybot - 0.4}] [list vtune m4 1.0 gate_$side m4 1.0] $xa $xb]
-        wirerow $vrow $yc $y
-        set yc [expr {$y + 0.4}]
+        if {$i % 2} {
+            set ytoprow $y
+            set y [channel [expr {$ybot - 0.4}] [list vtune m4 1.0 space - 1.2 gate_$side m4 1.0] $xa $xb]
+            wirerow $vrow $ytoprow $y
+            set yc [expr {$ybot - 0.4}]
+        } else {
+            wirerow $vrow $yc $ybot
+            set y [expr {$ybot - 1.0}]
+        }
     }
 
     # gate bias resistor, returned to the vss rail below
