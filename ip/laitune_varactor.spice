@@ -31,13 +31,23 @@ xcc_n8 gate_n tank_n cap_cmim w=28.5u l=28.5u
 * Short and long segments share one gate. The halo raises |Vth| by about
 * 50 mV at L = 0.18 um, which spreads the turn-on, while the long segment
 * keeps a high C ratio.
-xvs_p vtune gate_p vtune vtune sg13_lv_pmos w=870u l=0.18u ng=435 pre_layout=0   ; 2 um fingers, most of the swing
-xvl_p vtune gate_p vtune vtune sg13_lv_pmos w=112u l=0.75u ng=56  pre_layout=0   ; low-Vth segment
-xvs_n vtune gate_n vtune vtune sg13_lv_pmos w=870u l=0.18u ng=435 pre_layout=0
-xvl_n vtune gate_n vtune vtune sg13_lv_pmos w=112u l=0.75u ng=56  pre_layout=0
+xvs_p vtune gate_p vtune vtune sg13_lv_pmos w=960u l=0.18u ng=480 pre_layout=0   ; 2 um fingers in four rows of 120, most of the swing
+xvl_p vtune gate_p vtune vtune sg13_lv_pmos w=124u l=0.75u ng=62  pre_layout=0   ; low-Vth segment
+xvs_n vtune gate_n vtune vtune sg13_lv_pmos w=960u l=0.18u ng=480 pre_layout=0
+xvl_n vtune gate_n vtune vtune sg13_lv_pmos w=124u l=0.75u ng=62  pre_layout=0
+
+* Fixed capacitance
+* Two units in opposite orientation, so each tank side carries one bottom
+* plate. With pre_layout=0 on the pairs this replaces the core capacitance
+* that sets the band centre.
+xcf_1 tank_p tank_n cap_cmim w=7.3u l=7.3u    ; 80 fF, 160 fF across the tank with xcf_2
+xcf_2 tank_n tank_p cap_cmim w=7.3u l=7.3u
 
 * Gate bias
-xrb_p gate_p vss vss rppd w=1u l=20u           ; 5.2 kohm, tau near 70 ns with Cc
-xrb_n gate_n vss vss rppd w=1u l=20u
+* R_b is set by settling. The gates recover from a tune step together with
+* the vtune pin (10 kohm against the varactor), and at 3.9 kohm the slower
+* pole was still near 55 ns at ff.
+xrb_p gate_p vss vss rppd w=1u l=8.5u          ; 2.25 kohm, tau near 26 ns with Cc, 5.4 kohm differential with the varactor loss
+xrb_n gate_n vss vss rppd w=1u l=8.5u
 
 .ends laitune_varactor

@@ -26,7 +26,7 @@ x_off off_p off_n band_off vdd 0 laitune_band_switch
 
 .option method=gear reltol=1e-4
 .save v(on_p) v(on_n) v(off_p) v(off_n) i(v_on_p) i(v_on_n) i(v_off_p) i(v_off_n)
-+ v(x_off.node_p) v(x_off.switch_gate)
++ v(x_off.node_p) v(x_off.node_n) v(x_off.switch_gate)
 .control
 set num_threads=1
 
@@ -38,7 +38,7 @@ let n_period = 160
 let n_window = 20*n_period
 let t_sample = 1/(f_drive*n_period)
 tran $&t_sample 60n 0 $&t_sample
-linearize v(on_p) v(on_n) v(off_p) v(off_n) i(v_on_p) i(v_on_n) i(v_off_p) i(v_off_n) v(x_off.node_p) v(x_off.switch_gate)
+linearize v(on_p) v(on_n) v(off_p) v(off_n) i(v_on_p) i(v_on_n) i(v_off_p) i(v_off_n) v(x_off.node_p) v(x_off.node_n) v(x_off.switch_gate)
 
 * ---------------------------------------------------------------- fundamental admittance
 let omega   = 2*pi*f_drive
@@ -73,7 +73,10 @@ let step_pf       = c_on_pf - c_off_pf
 let q_on          = b_on/g_on
 let rpar_on_kohm  = 1e-3/g_on
 let rpar_off_kohm = 1e-3/g_off
-let vox_off_v     = vecmax(abs(v(x_off.node_p) - v(x_off.switch_gate)))
+let vox           = vector(2)
+let vox[0]        = vecmax(abs(v(x_off.node_p) - v(x_off.switch_gate)))
+let vox[1]        = vecmax(abs(v(x_off.node_n) - v(x_off.switch_gate)))
+let vox_off_v     = vecmax(vox)
 echo "c_on_pf = $&c_on_pf"
 echo "c_off_pf = $&c_off_pf"
 echo "step_pf = $&step_pf"

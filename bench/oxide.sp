@@ -1,0 +1,67 @@
+* Laitune oxide: peak gate-oxide voltage of the band switch, varactor and gm pairs
+* ============================================================================
+* oxide.sp  peak gate-to-channel voltage, both bands, EN edge included
+* ============================================================================
+.param band_sel = 0
+.param rail     = 0
+.include fixture.sp
+
+v_supply vdd_src   0 {vdd}
+v_en     en_src    0 pulse(0 {vdd} 1n 100p 100p 1 2)
+v_band   band_src  0 {band_sel*vdd}
+
+* Tune steps
+* The EN edge is taken at the top of the tune range, where the common-mode
+* step pulls the varactor gates furthest below the wells. The low end
+* follows by continuation. With rail set, vtune stays at the supply, as an
+* unlocked loop would leave it.
+.param vtune_top = {rail*vdd + (1 - rail)*1.1}
+.param vtune_end = {rail*vdd + (1 - rail)*0.1}
+v_tune   vtune_src 0 pwl(0 {vtune_top} 150n {vtune_top} 150.1n {vtune_end} 250n {vtune_end})
+
+.option method=gear reltol=1e-4
+.save v(tank_p) v(tank_n) v(vdd) v(vtune) v(x_vco.xcore.tail)
++ v(x_vco.xcore.xvar.gate_p) v(x_vco.xcore.xvar.gate_n)
++ v(x_vco.xcore.xband.switch_gate) v(x_vco.xcore.xband.node_p) v(x_vco.xcore.xband.node_n)
+.control
+set num_threads=1
+let peak = vector(4)
+let run = 0
+
+* ---------------------------------------------------------------- runs
+* Runs 0 and 1 are the low and high band over the specified tune range,
+* runs 2 and 3 the same bands with vtune at the supply.
+while run < 4
+  let band_now = run % 2
+  let rail_now = floor(run/2)
+  alterparam band_sel = $&band_now
+  alterparam rail = $&rail_now
+  reset
+  tran 5p 250n 0 5p
+
+  * gate against source and drain of each device on the tank swing
+  let ox = vector(9)
+  let ox[0] = vecmax(abs(v(vtune) - v(x_vco.xcore.xvar.gate_p)))
+  let ox[1] = vecmax(abs(v(vtune) - v(x_vco.xcore.xvar.gate_n)))
+  let ox[2] = vecmax(abs(v(x_vco.xcore.xband.switch_gate) - v(x_vco.xcore.xband.node_p)))
+  let ox[3] = vecmax(abs(v(x_vco.xcore.xband.switch_gate) - v(x_vco.xcore.xband.node_n)))
+  let ox[4] = vecmax(abs(v(tank_n) - v(x_vco.xcore.tail)))
+  let ox[5] = vecmax(abs(v(tank_p) - v(x_vco.xcore.tail)))
+  let ox[6] = vecmax(abs(v(tank_p) - v(tank_n)))
+  let ox[7] = vecmax(abs(v(tank_n) - v(vdd)))
+  let ox[8] = vecmax(abs(v(tank_p) - v(vdd)))
+  let varactor = vecmax(ox[0,1])
+  let switch   = vecmax(ox[2,3])
+  let pairs    = vecmax(ox[4,8])
+  echo "band $&band_now rail $&rail_now: varactor $&varactor V, switch $&switch V, pairs $&pairs V"
+  let peak[run] = vecmax(ox)
+  let run = run + 1
+end
+
+* ---------------------------------------------------------------- figures
+let oxide_peak_v = vecmax(peak[0,1])
+let oxide_rail_v = vecmax(peak[2,3])
+echo "oxide_peak_v = $&oxide_peak_v"
+echo "oxide_rail_v = $&oxide_rail_v"
+.endc
+.end
