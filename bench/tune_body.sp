@@ -12,10 +12,12 @@ v_band   band_src 0 {band_sel*vdd}
 * Segment k holds one vtune point. The first is held 350 ns because the
 * varactor gates recover from the common-mode step at EN with a time
 * constant near 60 ns. A coarse step of 0.1 V is then held 200 ns and a fine
-* step of 0.025 V 120 ns, which leaves less than 0.5 MHz of drift between
-* the two measuring windows at the steepest point.
+* step of 0.025 V 160 ns, which leaves less than 0.5 MHz of drift between
+* the two measuring windows at the steepest point. The tracking tail
+* follows the amplitude as vtune moves the tank loss, and with it a fine
+* step of 120 ns left 0.50 to 0.62 MHz.
 .param coarse = 1
-.param hold = {coarse*200n + (1 - coarse)*120n}
+.param hold = {coarse*200n + (1 - coarse)*160n}
 .func vseg(k) {coarse*(0.1 + 0.1*k) + (1 - coarse)*(vfine + 0.025*min(k, 4))}
 .func tseg(k) {350n + hold*k}
 v_tune vtune_src 0 pwl(0 {vseg(0)} {tseg(0)} {vseg(0)}
@@ -62,6 +64,6 @@ let vstart = 0.1*kbest
 alterparam vfine = $&vstart
 alterparam coarse = 0
 reset
-tran 5p 830n 0 5p
+tran 5p 990n 0 5p
 wrdata tune_fine.dat v(tank_p) v(tank_n) v(vtune_src)
 .endc

@@ -31,17 +31,10 @@ xcc_n8 gate_n tank_n cap_cmim w=28.5u l=28.5u
 * Short and long segments share one gate. The halo raises |Vth| by about
 * 50 mV at L = 0.18 um, which spreads the turn-on, while the long segment
 * keeps a high C ratio.
-xvs_p vtune gate_p vtune vtune sg13_lv_pmos w=960u l=0.18u ng=480 pre_layout=0   ; 2 um fingers in four rows of 120, most of the swing
+xvs_p vtune gate_p vtune vtune sg13_lv_pmos w=960u l=0.18u ng=480 pre_layout=0   ; 2 um fingers in five rows of 96, most of the swing
 xvl_p vtune gate_p vtune vtune sg13_lv_pmos w=124u l=0.75u ng=62  pre_layout=0   ; low-Vth segment
 xvs_n vtune gate_n vtune vtune sg13_lv_pmos w=960u l=0.18u ng=480 pre_layout=0
 xvl_n vtune gate_n vtune vtune sg13_lv_pmos w=124u l=0.75u ng=62  pre_layout=0
-
-* Fixed capacitance
-* Two units in opposite orientation, so each tank side carries one bottom
-* plate. With pre_layout=0 on the pairs this replaces the core capacitance
-* that sets the band centre.
-xcf_1 tank_p tank_n cap_cmim w=7.3u l=7.3u    ; 80 fF, 160 fF across the tank with xcf_2
-xcf_2 tank_n tank_p cap_cmim w=7.3u l=7.3u
 
 * Gate bias
 * R_b is set by settling. The gates recover from a tune step together with

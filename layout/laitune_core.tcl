@@ -64,7 +64,6 @@ foreach {key file inst} {
     mi   laitune_tail.spice        xmi
     st   laitune_tail.spice        xst
     rt   laitune_tail.spice        xrt
-    cf   laitune_varactor.spice    xcf_1
     rdt  laitune_band_switch.spice xrd_t
     rdb  laitune_band_switch.spice xrd_b
     rv   laitune_varactor.spice    xrb_p
@@ -378,8 +377,8 @@ load laitune_core -silent
 set placed {}
 
 set cx      130.0
-set xc0     [expr {$cx - 61.0}]
-set xc1     [expr {$cx + 61.0}]
+set xc0     [expr {$cx - 56.0}]
+set xc1     [expr {$cx + 56.0}]
 set ytop    200.0
 set cl      [expr {$cx - $corridor / 2.0 - 0.6}]
 set cr      [expr {$cx + $corridor / 2.0 + 0.6}]
@@ -692,42 +691,6 @@ foreach name {ch1 ch2} sign {1 -1} line [list $tankp $tankn] {
     set xb [expr {$sign > 0 ? $bx0 + 4.0 : $bx1 - 4.0}]
     rect m5 [expr {$xb - 2.0}] $yvss [expr {$xb + 2.0}] $by0
     square via4 $xb $yvss 0.6
-}
-
-# ---------------------------------------------------------------- fixed capacitors
-# Beside the NMOS pair, one under each end of the tank buses. The p-side
-# unit's top plate joins the tank_n bus directly, the n-side unit's top
-# plate reaches the tank_p bus over a TopMetal2 bridge.
-lassign $size(cf) cfw cfl
-set bp [lindex $bus(tank_p) 0]
-set bn [lindex $bus(tank_n) 0]
-set ynb [expr {[lindex $bn 0] - [lindex $bn 2] / 2.0}]
-foreach name {cf2 cf1} sign {1 -1} line [list $tankp $tankn] {
-    place cap_cmim $name 0 0 [list w $cfw l $cfl]
-    lassign [bbox $name] bx0 by0 bx1 by1
-    set wide [expr {$bx1 - $bx0}]
-    set drop [expr {$sign > 0 ? 0.0 : 1.2}]
-    set xll [expr {$sign > 0 ? $xc0 + 0.3 : $xc1 - 0.3 - $wide}]
-    select cell $name
-    move to [fmt $xll]um [fmt [expr {$ynb - $drop - ($by1 - $by0)}]]um
-    select clear
-    lassign [bbox $name] bx0 by0 bx1 by1
-    foreach d $nmrow {
-        lassign [dict get $d box] dx0 dy0 dx1 dy1
-        if {$dx1 > $bx0 - 1.0 && $dx0 < $bx1 + 1.0} {error "$name overlaps [dict get $d name]"}
-    }
-    if {$sign > 0} {
-        rect m5 [lindex $line 1] $by0 $bx0 $by1
-        rect m6 [expr {$bx0 + 0.8}] [expr {$by1 - 2.0}] [expr {$bx1 - 0.8}] $ynb
-    } else {
-        rect m5 $bx1 $by0 [lindex $line 0] $by1
-        set xt [expr {$bx0 - 3.0}]
-        rect m6 [expr {$xt - 1.2}] [expr {$by1 - 4.0}] [expr {$bx0 + 2.0}] [expr {$by1 - 1.0}]
-        square via6 $xt [expr {$by1 - 2.5}] 1.0
-        set ypb [lindex $bp 0]
-        rect m7 [expr {$xt - 1.25}] [expr {$by1 - 3.75}] [expr {$xt + 1.25}] [expr {$ypb + 1.25}]
-        square via6 $xt $ypb 1.0
-    }
 }
 
 # ---------------------------------------------------------------- band bias divider
