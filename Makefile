@@ -36,12 +36,14 @@ idle:
 	signoff sim bench/datasheet.toml idle --corner $(CORNER) --out build/idle/$(CORNER)
 
 # Crossing corners outside CI, recorded in the design notes. Both runs are
-# made even when the first misses a row.
+# made even when the first misses a row. The varactor's C-V bench has no
+# supply, which the sign-off refuses at corners that set one, so the
+# varactor is seen at the crossings through the VCO benches.
 CROSSINGS = ss_cold_low,ss_cold_high,ff_hot_low,ff_bcs_cold,ff_bcs_hot,ss_wcs_cold,ss_wcs_hot
 
 crossings:
 	status=0; \
-	signoff sim bench/crossings.toml sim startup bufloop tailloop core_iv tail buffer varactor_cv band_switch \
+	signoff sim bench/crossings.toml sim startup bufloop tailloop core_iv tail buffer band_switch \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks || status=1; \
 	signoff sim bench/crossings.toml tune_lo tune_hi --corner ff_steep -j $(JOBS) --out build/crossings/steep || status=1; \
 	exit $$status

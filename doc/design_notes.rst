@@ -19,7 +19,7 @@ loads).
 =============
 
 The pairs were sized at ss (1.14 V, −40 °C) with ``core_iv`` before any other
-block, because the stack V_GS,n + |V_GS,p| must leave the tail 80 mV.
+block, because the stack V_GS,n + \|V_GS,p\| must leave the tail 80 mV.
 
 .. list-table:: The table below lists the core sizing attempts in order.
    :header-rows: 1
@@ -34,7 +34,7 @@ block, because the stack V_GS,n + |V_GS,p| must leave the tail 80 mV.
      - longer L and wider devices
    * - both pairs at L = 1 to 2 µm
      - tail node still below 80 mV
-     - the PMOS |V_GS| grows with L at ss and −40 °C, unlike the NMOS
+     - the PMOS \|V_GS\| grows with L at ss and −40 °C, unlike the NMOS
      - PMOS back to 0.13 µm, NMOS at the halo minimum of 0.35 µm
    * - NMOS 300 µm / 0.35 µm, PMOS 450 µm / 0.13 µm
      - tail at 103 mV, but 1.21 pF differential core capacitance at tt
@@ -108,7 +108,7 @@ varactor device at pre_layout=0).
        9.85 pF coupling per side (kept)
      - swing 0.476 pF, peak 1.20 pF/V at tt and 1.25 pF/V at ss in the
        block bench
-     - L moves |Vth| by only about 50 mV in this kit, so segments spread
+     - L moves \|Vth\| by only about 50 mV in this kit, so segments spread
        the transition little
      - none needed in the VCO: at the real tank amplitude (0.8 V) the
        peak KVCO is 382 MHz/V at tt (``tune_hi``)
@@ -116,6 +116,16 @@ varactor device at pre_layout=0).
      - high band top 2.534 GHz at tt (``tune_hi``)
      - too much fixed capacitance
      - fixed MIM removed, high band top 2.584 GHz at tt
+   * - Segments widened 10% (960 µm and 124 µm), gate bias 5.2 kΩ
+     - ``tune_hi`` at ff not settled at 0.4 V (0.624 MHz between windows)
+     - the wider varactor lengthens R_b (Cc + Cv) to about 60 ns
+     - R_b cut to 3.9 kΩ
+   * - Gate bias 3.9 kΩ
+     - ``tune_hi`` at ff still 0.537 MHz apart at 0.4 V, decay near 55 ns
+     - the gate pole and the vtune pin (10 kΩ against the varactor) interact
+     - R_b cut to 2.25 kΩ (rppd 1 × 8.5 µm), gate pole near 26 ns, 6.4 kΩ
+       differential loss (about 2% of amplitude) and less gate noise at
+       1 MHz (DR-9)
 
 4. Bias blocks
 ==============
@@ -201,6 +211,12 @@ varactor device at pre_layout=0).
      - 0.56 MHz apart at the high band at 1.1 V after 150 ns
      - the curve is not flat at 1.1 V when hot
      - that point held 250 ns
+   * - tune_lo, tune_hi with the tracking tail
+     - fine points 0.50 to 0.62 MHz apart after 120 ns at tt, ss and ff
+     - the tail's reference loop follows the amplitude as vtune moves the
+       tank loss, and the fine step decays near 60 ns against 35 to 38 ns
+       with the first tail (scratch run of the fine sweep at ss on each tail)
+     - fine points held 160 ns, every point settled in a scratch run at ff
 
 6. Frequency plan
 =================
@@ -232,12 +248,45 @@ because ss is cold with cap bcs and ff is hot with cap wcs.
      - 2.561 GHz at ff, but 2.365 GHz at ss, overlap 65 MHz at ff
      - the low band no longer reaches down far enough at ss
      - band MIM raised from 21 to 22.5 µm to move the low band down
+   * - pre_layout=0 on every MOS, coupling MIMs as 28.5 µm units
+       (scratch band-edge deck, schematic)
+     - low band bottom 2.376 GHz at tt, 2.466 at ss, 2.396 at ss_hot
+     - pre_layout=0 takes 0.26 to 0.30 pF off the differential tank (DR-12)
+     - fixed MIM across the tank and a wider varactor
+   * - Fixed MIM of 160 fF differential, varactor 960 / 124 µm, floorplan
+       wire and plate loads (schematic, ``tune_*`` and ``overlap``)
+     - ff top 2.611 GHz, ss bottom 2.330 GHz, ff overlap 62.8 MHz, peak
+       KVCO 516 to 551 MHz/V
+     - met on the schematic with 25 MHz kept at each edge
+     - checked on the drawn core
+   * - The same sizes on the extracted core (scratch band-edge bench,
+       ``build/lead/integ/edges_r0``)
+     - ff top 2.412 GHz, ss bottom 2.209 GHz, tt top 2.501 GHz
+     - the extraction carries about 0.3 pF differential that the
+       pre_layout=0 schematic lacks: the devices' own gate fringe (318 fF
+       from each varactor gate to vtune), the MIM bottom plates on the tank
+       lines (about 94 fF a side) and the pairs' gate-to-drain fringe
+     - fixed MIM removed, pairs narrowed to 190 / 340 µm, band planned on
+       the extracted core from here on
+   * - Fixed MIM removed, NMOS 190 µm, PMOS 340 µm, centre column back to
+       112 µm (extracted core, ``build/lead/integ/edges_r1``), kept
+     - ff top 2.569 GHz, ss bottom 2.307 GHz, overlap 73 MHz at ff
+       (least), 91 at ss_hot, 109 at tt, 137 at ss
+     - none
+     - none
+
+The margins kept on the extracted core are about 50 MHz at each coverage
+edge (2.569 against 2.52 GHz at ff, 2.307 against 2.36 GHz at ss) and
+43 MHz of overlap at ff. Each equals about 4% of tank capacitance, which
+covers the mismatch draw, a change of amplitude of about 7% (the first
+tracking tail moved the ff top by 46 MHz that way) and the difference
+between the band-edge deck and the tune benches.
 
 7. Supply pushing
 =================
 
-The push bench misses the 60 MHz/V limit. A higher supply lowers the
-frequency in both bands, and the slope is steepest at ss, where the 10 mV
+The first cut missed the 60 MHz/V limit. A higher supply lowered the
+frequency in both bands, and the slope was steepest at ss, where the 10 mV
 step from 1.14 V gives the largest figure.
 
 .. list-table:: The table below lists the pushing attempts.
@@ -257,11 +306,310 @@ step from 1.14 V gives the largest figure.
        ``signoff run`` in CI)
      - 70.7 MHz/V at tt, 116.2 at ss, 45.8 at ff, 48.9 at ss_hot
      - as above
-     - none yet, the row stays pending
+     - split by runs (section 7.1)
+   * - Tail with its reference drain tracking the tail node, every MOS at
+       pre_layout=0 (``push`` through ``signoff sim``, one corner a run)
+     - 47.0 MHz/V at tt, 32.5 at ss, 21.5 at ff, 49.3 at ss_hot
+     - the tail current followed the output device's V_DS against a
+       reference drain fixed at 0.33 V
+     - kept (section 7.2)
 
-The next attempts are a longer tail output device, which raises its output
-resistance in weak inversion, and a run that holds the tail current
-constant with the supply to separate its share from that of the junctions.
+7.1 Splitting the cause
+-----------------------
+
+The pushing at ss was split by scratch runs of the whole VCO outside CI
+(``build/tail_push/split``). Each run holds the low band at vtune 0.6 V,
+1.15 V for 420 ns (start-up included) and then 1.14 V for 320 ns, with the
+push bench's fixed 2 ps step. The frequency is the settled frequency of the
+last 100 periods of each hold (``measure_split.tcl``). Every MOS carries
+pre_layout=0, and the tree was the one of the last commit.
+
+.. list-table:: The table below gives the split runs at ss, low band.
+   :header-rows: 1
+
+   * - Run
+     - f at 1.15 V (GHz)
+     - f at 1.14 V (GHz)
+     - Slope (MHz/V)
+     - Tail current (mA)
+   * - As built (``split_base``)
+     - 2.566854
+     - 2.568153
+     - −129.9
+     - 2.505 and 2.488
+   * - Tail replaced by an ideal 2.31 mA source (``split_a``)
+     - 2.588333
+     - 2.587951
+     - +38.3
+     - 2.310
+   * - Buffers fed from a fixed 1.14 V (``split_b``)
+     - 2.566849
+     - 2.568070
+     - −122.1
+     - 2.507 and 2.490
+   * - Tail with drain tracking, first cut (``split_c1``)
+     - 2.557994
+     - 2.557991
+     - +0.3
+     - 2.605 and 2.599
+
+The tail's share is about −168 MHz/V and the buffers' share about
+−8 MHz/V. What is left with the current held is +38 MHz/V, a frequency
+that rises with the supply. Its source was not split further. The high
+band pushes more than the low band in every later run, which points at the
+open band switch, whose nodes are biased from vdd. The buffers' share has
+the opposite sign to the rest, so it was left alone.
+
+Two figures of the review did not hold on this netlist. In oscillation at
+ss the tail node does not sit at 85 to 93 mV but swings between 185 and
+313 mV about a mean of 242 to 250 mV. The 85 mV is the operating point
+without oscillation. The current still rose 0.7% per 10 mV of supply
+there, so the cause is the output conductance of the 1 µm output device
+against a reference whose drain sat at a fixed 0.33 V, rather than the
+weak-inversion knee.
+
+7.2 Tail with drain tracking
+----------------------------
+
+The reference drain now follows the tail node. A diode (xmb) fed with
+about 5 µA sits on the tail node, and a follower of the same current
+density (xmc) carries iref down to the reference drain, so the reference
+and output devices see the same V_DS and the 1:50 ratio holds whatever the
+tail voltage does. With EN low the tail node rises to about 0.7 V, so the
+diode is switched onto a 16 kΩ rppd, which holds the reference drain at 40
+to 80 mV until EN is asserted. The ratio moved from 1:52 to 1:50 because the
+reference no longer works at a higher V_DS than the output, and both now
+have 10 µm fingers.
+
+.. list-table:: The table below lists the attempts at the fixed tail.
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause
+     - Fix
+   * - Tracking with the bias mirror xmi at 4 µm
+     - reference drain 37 mV above the tail, current still 1.7% per
+       10 mV at ss (DC sweep of vdd with the pair and coil as load)
+     - xmb ran at about 3 times the current density of xmc
+     - xmi at 2 µm, offset −4 mV
+   * - Tracking, 1.35 pF on the iref node (``tailloop`` with the real pair)
+     - 53.4 degrees at tt, 59.8 at ss
+     - the cascoded iref node raises the DC loop gain from 22 to 50 dB at tt
+     - second 30 × 30 µm MIM unit, 2.7 pF
+   * - Follower load split, 25 µA with EN low and 100 µA with EN high
+     - idle 95 µA at ss, but the tail on in 6.7 to 7.3 ns at ss
+     - the follower starts weak at the EN edge
+     - reverted
+   * - Follower load halved (40 µm), pass switch 60 µm
+     - idle 146 µA and the tail on in 4.67 ns at ss, but 54.3 degrees at tt
+       and 57.3 at ss_hot
+     - lower follower gm moves the bias pole down
+     - reverted
+   * - Follower load halved with 4.05 pF (three units)
+     - 62.4 degrees at tt, on in 5.11 ns at ss
+     - slower loop, and the margin at tt is thin
+     - reverted
+   * - Follower load halved with 5.4 pF (four units)
+     - 67.7 degrees at tt, on in 5.54 ns at ss
+     - the loop has not settled by the end of the enable window
+     - reverted
+   * - EN-low rest at 26 kΩ in place of 16 kΩ
+     - on in 4.93 ns (40 µm switch), idle 214 µA at ss
+     - less start-up overshoot of the bias
+     - kept at 16 kΩ
+   * - Kept: 80 µm follower load, 2.7 pF, 60 µm pass switch, 16 kΩ rest
+     - on in 4.03 ns at ss, 2.570 mA, phase margin 66.0 to 72.1 degrees
+     - none
+     - none
+
+The tracking mirror holds its current from 80 to 300 mV of tail voltage at
+ss (2.61, 2.59 and 2.61 mA at 80, 100 and 300 mV, ``make block BLOCK=tail
+CORNER=ss``). Above about 0.5 V at ss the PMOS that feeds xmb runs out of
+headroom and the current rises 6%, which the VCO never reaches at ss.
+
+The operating point without oscillation now leaves the tail node at 62 mV
+at ss (``tailloop`` at ss), below the 80 mV that the plan gave the first
+tail. The plan asked for 80 mV to keep the output device saturated. The
+tracking reference makes that unnecessary, and in oscillation the node
+stays at 165 mV or more. Holding 80 mV without oscillation would need a
+1:42 ratio (2.12 mA, DC sweep), which costs about 20% of the current at tt
+and moves the ss frequencies up by about 40 MHz. That choice is left open.
+
+7.3 Pushing figures
+-------------------
+
+The push bench was run unchanged through ``signoff sim signoff/laitune.toml
+push --corner C --out build/tail_push/push_C_final``. Other blocks (the
+varactor, the band switch and the wire loads) changed in the tree between
+the first and the final runs, so the frequencies differ between them.
+
+.. list-table:: The table below gives the pushing with the kept tail.
+   :header-rows: 1
+
+   * - Corner
+     - Worst (MHz/V)
+     - Low band (MHz/V)
+     - High band (MHz/V)
+   * - tt
+     - 47.0
+     - 33.9
+     - 47.0
+   * - ss
+     - 32.5
+     - 17.1
+     - 32.5
+   * - ff
+     - 21.5
+     - 21.5
+     - 17.8
+   * - ss_hot
+     - 49.3
+     - 27.6
+     - 49.3
+
+Every slope is now positive at tt, ss and ss_hot, a frequency that rises
+with the supply. At ff the slopes are negative (−10.5 to −21.5 MHz/V). An
+earlier run with the first kept tail (1.35 pF and a 40 µm pass switch) gave
+52.4 MHz/V at tt and 36.0 at ss.
+
+7.4 Idle current
+----------------
+
+The idle bench (``bench/idle.sp``, ``make idle``) runs the whole VCO with
+EN low for 2 µs and takes the supply current from the transient. The
+current of the last two 200 ns windows must agree within 1%. The figure
+includes the 50 µA reference, which the fixture draws from vdd.
+
+.. list-table:: The table below gives the supply current with EN low.
+   :header-rows: 1
+
+   * - Corner
+     - Idle current (µA)
+   * - tt
+     - 225.9
+   * - ss
+     - 235.5
+   * - ff
+     - 254.9
+   * - ss_hot
+     - 230.4
+
+The first tail drew 159 µA at ss with EN low (operating point of the push
+bench, not a transient). The tracking tail draws more, because with EN low
+the reference drain rests at 40 to 80 mV, in the knee, so the bias and with
+it the 80 µm follower load sit higher. The attempts to lower it (section 7.2)
+reached 95 to 146 µA at ss, but each cost either the 5 ns turn-on at ss or
+the phase margin at tt, so none was kept. The reduction is not done.
+
+7.5 Dynamic pushing
+-------------------
+
+The ripple bench (``bench/ripple.sp``, ``make ripple``) holds the low band
+at vtune 0.6 V and adds a 20 mV peak sine to the supply from 400 ns on,
+centred 20 mV inside the supply range (1.16 V at ss, 1.20 V at tt). The fit
+starts 200 ns later and holds whole ripple periods, at least two and at
+least 400 ns. The period-by-period frequency from the rising zero
+crossings of the tank voltage and the supply at the middle of each period
+are both fitted with a sine at the ripple frequency plus a linear drift
+(``ripple_pushing`` in ``meas/``). The phase is positive where the frequency
+lags the supply. The runs were made through ``signoff sim
+bench/datasheet.toml ripple --corner C --at ripple_hz=1e6,5e6,20e6 -j 2
+--out build/tail_push/ripple_C`` with the kept tail.
+
+.. list-table:: The table below gives the dynamic pushing, low band.
+   :header-rows: 1
+
+   * - Ripple
+     - ss (MHz/V)
+     - ss phase (deg)
+     - tt (MHz/V)
+     - tt phase (deg)
+   * - 1 MHz
+     - 47.6
+     - −48.5
+     - 49.4
+     - −50.4
+   * - 5 MHz
+     - 137.8
+     - 7.7
+     - 130.3
+     - 12.7
+   * - 20 MHz
+     - 180.8
+     - 97.1
+     - 148.2
+     - 102.6
+
+The dynamic pushing is 3 to 10 times the settled figure (17.1 MHz/V at ss
+and 33.9 at tt in the low band), as the review expected from the varactor
+gates following the tank common mode. No circuit change was tried for it,
+because the varactor is not part of this work.
+
+7.6 Other checks with the kept tail
+-----------------------------------
+
+.. list-table:: The table below gives the tail block bench (``make block BLOCK=tail``).
+   :header-rows: 1
+
+   * - Corner
+     - On time (ns)
+     - Current (mA)
+     - Tail node, no oscillation (mV)
+     - Off leakage (µA)
+   * - tt
+     - 2.96
+     - 2.596
+     - 276
+     - 1.5
+   * - ss
+     - 4.03
+     - 2.570
+     - 62
+     - 0.005
+   * - ff
+     - 2.82
+     - 2.736
+     - 483
+     - 44.8
+   * - ss_hot
+     - 3.23
+     - 2.584
+     - 279
+     - 4.6
+
+The block bench now loads the enable copy with the real pair, its tank
+nodes joined, so the tail node rises while EN is low as in the VCO. The
+off leakage at ff is that of the unchanged 2000 µm output device at 85 °C
+with 1.26 V across it.
+
+.. list-table:: The table below gives the tail loop bench with the real pair as load.
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - Unity gain (MHz)
+     - Tail node (mV)
+   * - tt
+     - 66.0
+     - 19.8
+     - 277
+   * - ss
+     - 69.1
+     - 15.7
+     - 62
+   * - ff
+     - 72.1
+     - 15.8
+     - 483
+   * - ss_hot
+     - 68.5
+     - 15.4
+     - 279
+
+The old tail in the new loop bench gave 61.3 degrees at ss and 61.7 at tt.
+The sim bench with the kept tail gave 7.80 ns start-up, 110.2% clock swing
+and 3.34 mA at ss, and 7.67 ns, 106.4% and 3.41 mA at tt.
 
 8. Steepest-tuning crossing
 ===========================
@@ -273,3 +621,232 @@ band gave 459.7 MHz/V peak KVCO (2.361 to 2.617 GHz, amplitude at least
 0.856 V) and the low band 405.2 MHz/V (2.235 to 2.455 GHz, amplitude at
 least 0.822 V), both within the 700 MHz/V limit. ``make crossings``, which
 is to repeat these runs with the limit held, is not built yet.
+
+9. Band switch and gate oxide
+=============================
+
+The open switch nodes sat at vdd and carried most of their tank side's
+swing while the switch gate sat at 0 V, so V_DG reached 1.71 V at ss_hot in
+the high band (DR-13). They are now biased at 0.555 vdd (0.63 to 0.70 V)
+from an rppd divider of 39 kΩ and 49 kΩ that the second decode inverter
+feeds, so it draws 13.6 µA in the high band and nothing in the low band.
+The switch stays off with V_GS near −0.67 V.
+
+The table below gives the band-switch block bench at tt before and after
+(``make block BLOCK=band_switch``, schematic).
+
+.. list-table:: The table below compares the band switch with the nodes at vdd and at 0.555 vdd.
+   :header-rows: 1
+
+   * - Figure
+     - Nodes at vdd
+     - Nodes at 0.555 vdd
+   * - Off capacitance (pF)
+     - 0.036
+     - 0.040
+   * - Band step (pF)
+     -
+     - 0.342
+   * - Q closed
+     -
+     - 50.8
+   * - Peak oxide voltage, open (V)
+     - 1.427
+     - 0.885
+
+The oxide bench (``bench/oxide.sp``) runs four 250 ns transients from the
+EN edge, each band with vtune at 1.1 V and then 0.1 V, and both bands with
+vtune at the supply. It prints the largest \|V_GS\| or \|V_GD\| of the varactor,
+the band switch and both pairs. On the schematic (``signoff sim ... oxide``,
+one corner a run) the varactor set the figure at every corner, in steady
+state at vtune 1.1 V in the high band.
+
+.. list-table:: The table below gives the oxide figures on the schematic.
+   :header-rows: 1
+
+   * - Corner
+     - oxide_peak_v (V)
+     - oxide_rail_v (V)
+   * - tt
+     - 1.543
+     - 1.644
+   * - ss
+     - 1.569
+     - 1.610
+   * - ff
+     - 1.513
+     - 1.674
+   * - ss_hot
+     - 1.574
+     - 1.736
+
+With vtune at the supply the varactor passes the kit's 1.65 V at ff and
+ss_hot, so a loop must keep vtune at or below about 1.15 V. The open switch
+peaks at 1.05 to 1.12 V, the closed one at 1.43 to 1.50 V (gate at vdd,
+nodes dipping below vss at the EN edge), and the pairs at 1.10 V or less.
+
+10. Drawn core
+==============
+
+The core is drawn by ``layout/laitune_core.tcl`` from the kit's Magic
+generators, with sizes read from ``ip/``. The pairs are common-centroid
+with dummies, the mirror has one reference finger per output row, the
+varactor is 2 µm fingers with gate contacts at both ends in its own n-well
+at vtune, and the tank lines are 10 µm of TopMetal2.
+
+10.1 Device count and run time
+------------------------------
+
+One 8-finger NMOS extracted as 8 devices, and the whole core as 1714
+devices (1685 MOS fingers). ``layout/reduce.tcl`` merges fingers whose
+model, length, finger width and four nets agree into one instance, which
+gives 31 MOS (the schematic's 29 and two dummy groups), keeps every coupling
+capacitor and adds the route resistors. The table below gives the CPU time
+of ``core_osc`` cut to 20 ns at tt on one thread.
+
+.. list-table:: The table below compares the netlists of the core.
+   :header-rows: 1
+
+   * - Netlist
+     - MOS
+     - CPU (s)
+   * - Schematic
+     - about 30
+     - 4.8
+   * - Reduced extraction
+     - 31
+     - 6.9
+   * - Magic's flat extraction
+     - 1685
+     - 132.7
+
+10.2 Plate capacitance
+----------------------
+
+``signoff extract`` on one 30 × 30 µm cap_cmim in a scratch configuration
+gave 10.38 fF from the bottom plate and 4.24 fF from the top plate to
+substrate, and 2.14 fF of fringe between the plates. The sign-off's
+extraction carries the plate capacitance (DR-16), so the plate estimates
+left ``laitune_vco`` with the drawn core.
+
+10.3 Fixed capacitance
+----------------------
+
+The first drawing carried 520 fF from each varactor gate to vtune and
+103 fF between the tank lines. A varactor row extracted alone showed
+318 fF of the 520 fF in the generator's own fingers, which is the fringe
+that pre_layout=0 leaves to the extraction (a scratch deck gave 365 fF per
+side between pre_layout=1 and 0 at V_GS = 0). The rest came from the
+drawing and was cut as listed below.
+
+.. list-table:: The table below lists the layout attempts.
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause
+     - Fix
+   * - Two 0.6 µm Metal2 bands per varactor finger, 0.27 µm from the gate
+       rows
+     - 121 fF of the gate-to-vtune capacitance
+     - source and drain are both vtune, yet each had its own band
+     - one centred 0.4 µm band, 0.82 µm from the gate rows
+   * - One channel per varactor row
+     - 8 gate and 7 vtune buses per bank
+     - two rows can share a channel
+     - 4 and 4, gate to vtune 420 fF in all
+   * - Pair bands at the finger ends
+     - 14 fF between the tank lines from Metal2 gate rows
+     - bands 0.27 µm from the gate rows
+     - bands inset 0.4 µm
+   * - TopMetal1 tank buses 3 µm further apart
+     - tank to tank 91 fF against 89, area 76268 µm²
+     - the longer drops ran beside the other bus
+     - reverted
+   * - Centre column widened to 122 µm for the fixed MIM
+     - 75218 µm²
+     - the fixed MIM overlapped the NMOS dummy
+     - the fixed MIM left the design (section 6), column back to 112 µm,
+       72690 µm²
+
+The table below gives Magic's extraction of the main nets of the final
+drawing before the fixed MIM left (fF).
+
+.. list-table:: The table below gives the extracted capacitance per net.
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - Largest parts
+   * - tank_p, tank_n
+     - 439, 437
+     - vss 153, vdd 109, the other tank line 89, gate 40, tail 40
+   * - gate_p, gate_n
+     - 506
+     - vtune 420, vss 46, tank 40
+   * - tail
+     - 522
+     - vss 224, tail gate 178, each tank line 40
+
+Most of the 153 fF from each tank line to substrate comes from the MIM
+bottom plates (about 94 fF), which face the tank to keep that capacitance
+off the gates.
+
+10.4 Route resistance
+---------------------
+
+Magic's resistance extraction of the core gave about 24,000 resistors, so
+the cell is extracted with capacitance only and the reduction puts the
+route resistance computed from the drawn geometry in series (typical
+sheet resistance): 0.158 Ω on each tank line, 0.849 Ω on vdd, 0.342 Ω on
+vss and 0.298 Ω from the NMOS pair sources to the mirror.
+
+10.5 Drawing failures
+---------------------
+
+The list below holds the failures met while drawing, each with its fix.
+
+- Procedures named ``drop``, ``port`` and ``split`` shadowed Magic and Tcl
+  commands. A MIM array came out as one unit and the generators lost their
+  labels without an error. They were renamed.
+- A stale ``.mag`` in the run folder was loaded under the new drawing.
+  ``make layout`` now empties ``build/layout`` first.
+- LVS: a 1 µm inverter's drain strap reached its neighbour's strap, two
+  inverters past the end of the centre buses floated, the dummy sources
+  floated, and a resistor ring tie crossed the core to the wrong vss bus.
+  Each was redrawn.
+- DRC: pSD.i and pSD.j with gate contacts at one end only, M2.e and M2.b
+  beside the bands, TM1.b, NW.b and TM2.b at bus ends. Gate contacts now
+  sit at both ends of every device and the bands and ends were moved.
+- LVS reported resistors without EXTBlock. ``layout/extblock.tcl`` adds
+  layer 111/0 over every rppd.
+- ``signoff extract`` refuses while ``extracted`` names a missing or stale
+  file, so ``make extract`` clears it through ``-D reduced=``.
+- The project's own kit-rule script found four Metal2 pairs at 0.22 µm
+  beside a 0.6 µm band that the kit's deck passes. The band is 0.54 µm now.
+- Magic's ``plot pnm`` drew almost nothing of this kit's layers, so the
+  picture comes from KLayout (``layout/plot.py``).
+
+11. Simulator settings tried
+============================
+
+Two scratch runs of the sim bench at tt, outside CI, tested whether the
+transient benches could be made cheaper (``build/lead/tau``).
+
+.. list-table:: The table below lists the settings tried.
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause
+     - Fix
+   * - reltol 1e-3 in place of 1e-4
+     - 46 s against 85 s, but the settled frequency 2.6 MHz lower
+     - the looser truncation error shifts the frequency
+     - kept at 1e-4
+   * - Gate bias 2.6 kΩ against 5.2 kΩ after the EN edge
+     - settled to 0.1 MHz by 250 ns against more than 350 ns, but the same
+       decay after a 0.1 V vtune step (about 50 against 60 ns)
+     - after a tune step the vtune pin's 10 kΩ sets the decay
+     - the holds after tune steps stay, the gate bias went to 2.25 kΩ for
+       the reasons in section 3

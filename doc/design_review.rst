@@ -88,19 +88,21 @@ unless the entry says otherwise.
      - Gate-bias rppd of 5.2 kΩ. The noise estimate is not built yet
      - listed in signoff/pending (``make pn-estimate``)
    * - DR-10
-     - The EN step pulls the varactor gates below ground, so |V_GS| reaches
+     - The EN step pulls the varactor gates below ground, so \|V_GS\| reaches
        1.9 V at vtune 1.1 V
      - Reliability
-     - The startup bench prints the peak |V_GS| of both varactor halves for
+     - The startup bench prints the peak \|V_GS\| of both varactor halves for
        both imbalance signs
      - startup bench figure vgs_peak_v at every corner, at most 1.548 V
        (ss_hot)
    * - DR-11
      - Hundreds of separate varactor devices slow the extracted tune bench
      - Risks CI time
-     - Two device instances per varactor half. The drawn core is not built
-       yet
-     - CI time recorded in the closing record of each landing
+     - Magic extracts 1714 devices for the core. The project's reduction
+       merges the fingers into 31 MOS and keeps every parasitic element, so
+       the extracted core costs about 1.4 times the schematic
+     - ``core_osc`` cut to 20 ns on each netlist (section 10.1 of the design
+       notes), CI time recorded in the closing record of each landing
 
 2. Cases from the second review
 ===============================
@@ -137,3 +139,65 @@ what was done about it.
      - The push bench adds a third supply point 10 mV from the corner's
        supply, and pushing_mhz_v is the largest of both slopes in both bands
      - push row at every corner, tcltest pushing cases
+
+3. Findings on the built schematic
+==================================
+
+A review of the first whole schematic raised five findings. Each is listed
+below with the fix and the run that covers it. Figures named here come from
+the drawn and extracted core unless the entry says otherwise.
+
+.. list-table:: The table below holds the findings on the built schematic.
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - The extraction gives every MOS pre_layout=0, which takes about
+       0.25 pF off the tank and moves the low band bottom past 2.36 GHz
+     - Blocks coverage_bottom once drawn
+     - Every MOS carries pre_layout=0. The band plan was then made on the
+       extracted core itself, because the extraction adds back about
+       0.3 pF of device fringe and plate capacitance that no schematic
+       estimate carried. The fixed MIM left and the pairs went to 190 and
+       340 µm
+     - coverage, overlap and kvco rows at every corner on the extracted
+       core, section 6 of the design notes
+   * - DR-13
+     - The open band switch's nodes sat at vdd, so V_DG reached 1.71 V at
+       ss_hot in the high band
+     - Reliability
+     - Open nodes biased at 0.555 vdd from an rppd divider. The oxide bench
+       prints the peak gate-oxide voltage of the varactor, the switch and
+       the pairs, in both bands, from the EN edge on, and with vtune at the
+       supply
+     - oxide row (kit limit 1.65 V) at every corner, oxide_rail_v recorded
+       (section 9 of the design notes)
+   * - DR-14
+     - The tail current followed the supply at ss, so pushing reached
+       116 MHz/V
+     - Blocks pushing
+     - The cause was split by runs (ideal tail current, held buffer
+       supply). The reference drain now tracks the tail node, so the 1:50
+       ratio holds from 80 to 300 mV
+     - pushing row at every corner, split runs in section 7.1 of the design
+       notes
+   * - DR-15
+     - A supply step reaches the varactor gates through the tank common
+       mode, which the settled pushing row cannot see
+     - Costs margin in use
+     - ``make ripple`` measures the dynamic pushing at 1, 5 and 20 MHz
+     - recorded run at ss and tt (section 7.5 of the design notes)
+   * - DR-16
+     - The MIM plates' capacitance to substrate was not in the schematic
+     - Costs margin
+     - One ``signoff extract`` of a 30 µm unit showed 10.38 fF from the
+       bottom plate and 4.24 fF from the top plate, so the extraction
+       carries it, and the schematic estimates left with the drawn core
+     - recorded extraction run (section 10.2 of the design notes), coverage
+       rows on the extracted core
+

@@ -10,13 +10,15 @@ cross-coupled −Gm core drives an external centre-tapped 2 nH coil. The tank is
 tuned by PMOS inversion-mode varactors that are AC-coupled to it, and one band
 bit adds a switched MIM pair, so two overlapping bands cover 2.36 to 2.52 GHz.
 An NMOS tail mirror fed from a 50 µA reference sets the core current and is
-switched by EN. Two self-biased inverter buffers drive the 30 fF prescaler
-inputs.
+switched by EN. Its reference drain tracks the tail node, so the current
+does not follow the supply. Two self-biased inverter buffers drive the 30 fF
+prescaler inputs.
 
 ## 1. Block diagram
 
-The hierarchy is shown below. `laitune_core` is the part that will be drawn as
-one layout. The coil stays outside as a lumped model.
+The hierarchy is shown below. `laitune_core` is drawn as one layout
+(`doc/laitune_core.png`), and the benches simulate its extracted netlist.
+The buffers stay schematic, and the coil stays outside as a lumped model.
 
 ```
                  vdd                                 vtune (10 kohm loop filter)
@@ -24,7 +26,7 @@ one layout. The coil stays outside as a lumped model.
   +---------------+------------------------------------+------------+
   | laitune_core                                                    |
   |   laitune_gm           PMOS and NMOS cross-coupled pairs        |
-  |   laitune_tail         1:52 mirror from iref, switched by en    |
+  |   laitune_tail         1:50 mirror from iref, switched by en    |
   |   laitune_varactor     tank_p -Cc- PMOS -(vtune)- PMOS -Cc- tank_n
   |   laitune_band_switch  tank_p -Cm- NMOS switch -Cm- tank_n      |
   +---------------------------+----------------+--------------------+
@@ -81,11 +83,11 @@ startup bench's `vgs_peak_v`, held to the kit's 1.65 V.
 
 ## 4. Getting started
 
-The project needs ngspice 45, tclsh 8.6 with tcllib, GNU make, the IHP
-SG13G2 PDK under `$PDK_ROOT` and `signoff`, the sign-off tool that judges
-the benches against the specification. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`.
+The project needs ngspice 45, tclsh 8.6 with tcllib, GNU make, Magic and
+Netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`, the
+sign-off tool that judges the benches against the specification. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, two commands cover the daily work:
 
@@ -96,8 +98,10 @@ make test
 
 The first runs one start-up transient and a settled run, and prints the
 frequency, the differential amplitude and the start-up time. The second runs
-the tcltest cases of the measurement package, then `signoff run` on
-`signoff/laitune.toml`, and prints `signoff/pending`.
+the tcltest cases, draws and extracts the core, measures the two kit rules on
+it, runs `signoff run` on `signoff/laitune_core.toml` and
+`signoff/laitune.toml`, prints the sum of the ngspice run times and then
+`signoff/pending`.
 
 The other calls are listed below.
 
@@ -106,23 +110,32 @@ The other calls are listed below.
 | `make tune-curve CORNER=ss BAND=hi`  | Sweeps vtune from 0.1 to 1.1 V and prints KVCO    |
 | `make core-iv CORNER=ff`             | Core I-V with the tank replaced by a test source  |
 | `make block BLOCK=tail CORNER=tt`    | One block testbench (tail, buffer, varactor_cv, band_switch) |
+| `make layout`                        | Draws `laitune_core` in Magic into `build/layout/` |
+| `make extract`                       | Extracts the core and writes the reduced netlist to `build/extracted/` |
+| `make kit-rules`                     | Counts LU.b and wide-metal spacing violations on the drawn core |
+| `make layout-png`                    | Writes `doc/laitune_core.png` from the layout      |
+| `make crossings`                     | Runs the short benches at the crossing corners, outside CI |
+| `make ripple CORNER=ss`              | Dynamic pushing at 1, 5 and 20 MHz of supply ripple |
+| `make idle CORNER=tt`                | Supply current with EN low, from a transient      |
 | `make test-meas`                     | The tcltest cases alone                           |
-| `make layout`, `make extract`, `make model-fit`, `make pn-estimate`, `make crossings` | Not built yet, they stop with an error |
+| `make model-fit`, `make pn-estimate` | Not built yet, they stop with an error            |
 
 ## 5. Files
 
 | Path          | Contents                                                     |
 |---------------|--------------------------------------------------------------|
 | `ip/`         | One hand-written SPICE subcircuit per block, the parents and the coil |
-| `bench/`      | ngspice testbenches of the specification rows, `bench/blocks/` for the blocks |
+| `layout/`     | Magic script of the core, the finger reduction of its extraction, the kit-rule check and the picture script |
+| `bench/`      | ngspice testbenches of the specification rows, `bench/blocks/` for the blocks, configurations of the runs outside CI |
 | `meas/`       | Tcl package `laitune::meas` and the benches' post script     |
+| `scripts/`    | Sum of the ngspice run times of a sign-off                   |
 | `tests/`      | tcltest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/`    | Sign-off configuration, the copied limits and the pending list |
-| `doc/`        | Review table and design notes                                |
+| `signoff/`    | Sign-off configurations, the copied limits and the pending list |
+| `doc/`        | Review table, design notes and the layout picture            |
 
 ## 6. Open items
 
 Rows not met and parts not built yet stand in `signoff/pending`, which
-`make test` prints. The model bench, the drawn core and the noise estimate
-are not built yet, so the model_agreement and phase_noise rows are not
-measured.
+`make test` prints. The tank model, its comparison with the transistors and
+the phase-noise estimate are not built yet, so the model_agreement and
+phase_noise rows are not measured.
