@@ -20,9 +20,26 @@ v_band   band_src  0 {band_sel*vdd}
 v_tune   vtune_src 0 pwl(0 {vtune_top} 150n {vtune_top} 150.1n {vtune_end} 250n {vtune_end})
 
 .option method=gear reltol=1e-4
-.save v(tank_p) v(tank_n) v(vdd) v(vtune) v(x_vco.xcore.tail)
-+ v(x_vco.xcore.xvar.gate_p) v(x_vco.xcore.xvar.gate_n)
-+ v(x_vco.xcore.xband.switch_gate) v(x_vco.xcore.xband.node_p) v(x_vco.xcore.xband.node_n)
+* Inner-net probes
+* The schematic and the extracted core name the core's inner nets
+* differently (xvar.gate_p against xvar_gate_p), and the sign-off renames
+* neither at the top of a deck nor in its control block. Each probe node is
+* tied to both names through 1 mohm, and the name that the netlist lacks
+* is a stub.
+r_probe_tail     probe_tail     x_vco.xcore.tail 1m
+r_probe_gate_p_sch probe_gate_p x_vco.xcore.xvar.gate_p 1m
+r_probe_gate_p_ext probe_gate_p x_vco.xcore.xvar_gate_p 1m
+r_probe_gate_n_sch probe_gate_n x_vco.xcore.xvar.gate_n 1m
+r_probe_gate_n_ext probe_gate_n x_vco.xcore.xvar_gate_n 1m
+r_probe_switch_sch probe_switch x_vco.xcore.xband.switch_gate 1m
+r_probe_switch_ext probe_switch x_vco.xcore.xband_switch_gate 1m
+r_probe_node_p_sch probe_node_p x_vco.xcore.xband.node_p 1m
+r_probe_node_p_ext probe_node_p x_vco.xcore.xband_node_p 1m
+r_probe_node_n_sch probe_node_n x_vco.xcore.xband.node_n 1m
+r_probe_node_n_ext probe_node_n x_vco.xcore.xband_node_n 1m
+
+.save v(tank_p) v(tank_n) v(vdd) v(vtune) v(probe_tail)
++ v(probe_gate_p) v(probe_gate_n) v(probe_switch) v(probe_node_p) v(probe_node_n)
 .control
 set num_threads=1
 let peak = vector(4)
@@ -41,12 +58,12 @@ while run < 4
 
   * gate against source and drain of each device on the tank swing
   let ox = vector(9)
-  let ox[0] = vecmax(abs(v(vtune) - v(x_vco.xcore.xvar.gate_p)))
-  let ox[1] = vecmax(abs(v(vtune) - v(x_vco.xcore.xvar.gate_n)))
-  let ox[2] = vecmax(abs(v(x_vco.xcore.xband.switch_gate) - v(x_vco.xcore.xband.node_p)))
-  let ox[3] = vecmax(abs(v(x_vco.xcore.xband.switch_gate) - v(x_vco.xcore.xband.node_n)))
-  let ox[4] = vecmax(abs(v(tank_n) - v(x_vco.xcore.tail)))
-  let ox[5] = vecmax(abs(v(tank_p) - v(x_vco.xcore.tail)))
+  let ox[0] = vecmax(abs(v(vtune) - v(probe_gate_p)))
+  let ox[1] = vecmax(abs(v(vtune) - v(probe_gate_n)))
+  let ox[2] = vecmax(abs(v(probe_switch) - v(probe_node_p)))
+  let ox[3] = vecmax(abs(v(probe_switch) - v(probe_node_n)))
+  let ox[4] = vecmax(abs(v(tank_n) - v(probe_tail)))
+  let ox[5] = vecmax(abs(v(tank_p) - v(probe_tail)))
   let ox[6] = vecmax(abs(v(tank_p) - v(tank_n)))
   let ox[7] = vecmax(abs(v(tank_n) - v(vdd)))
   let ox[8] = vecmax(abs(v(tank_p) - v(vdd)))

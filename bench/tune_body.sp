@@ -11,13 +11,13 @@ v_band   band_src 0 {band_sel*vdd}
 * Sweep source
 * Segment k holds one vtune point. The first is held 350 ns because the
 * varactor gates recover from the common-mode step at EN with a time
-* constant near 60 ns. A coarse step of 0.1 V is then held 200 ns and a fine
-* step of 0.025 V 160 ns, which leaves less than 0.5 MHz of drift between
-* the two measuring windows at the steepest point. The tracking tail
-* follows the amplitude as vtune moves the tank loss, and with it a fine
-* step of 120 ns left 0.50 to 0.62 MHz.
+* constant near 60 ns. A coarse step of 0.1 V is then held 240 ns and a fine
+* step of 0.025 V 200 ns, which leaves less than 0.5 MHz of drift between
+* the two measuring windows at the steepest point. The extracted core
+* carries more capacitance on vtune than the schematic, and with holds of
+* 200 and 160 ns its points read 0.51 to 0.56 MHz apart.
 .param coarse = 1
-.param hold = {coarse*200n + (1 - coarse)*160n}
+.param hold = {coarse*240n + (1 - coarse)*200n}
 .func vseg(k) {coarse*(0.1 + 0.1*k) + (1 - coarse)*(vfine + 0.025*min(k, 4))}
 .func tseg(k) {350n + hold*k}
 v_tune vtune_src 0 pwl(0 {vseg(0)} {tseg(0)} {vseg(0)}
@@ -31,7 +31,7 @@ v_tune vtune_src 0 pwl(0 {vseg(0)} {tseg(0)} {vseg(0)}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 2350n 0 5p
+tran 5p 2750n 0 5p
 wrdata tune_coarse.dat v(tank_p) v(tank_n) v(vtune_src)
 
 * Steepest coarse interval
@@ -41,7 +41,7 @@ let vd = v(tank_p) - v(tank_n)
 let fk = vector(11)
 let k = 0
 while k < 11
-  let td = 308n + 200n*k
+  let td = 308n + 240n*k
   meas tran ta when vd=0 rise=1 td=$&td
   meas tran tb when vd=0 rise=41 td=$&td
   let fk[k] = 40/(tb-ta)
@@ -64,6 +64,6 @@ let vstart = 0.1*kbest
 alterparam vfine = $&vstart
 alterparam coarse = 0
 reset
-tran 5p 990n 0 5p
+tran 5p 1150n 0 5p
 wrdata tune_fine.dat v(tank_p) v(tank_n) v(vtune_src)
 .endc
