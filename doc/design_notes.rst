@@ -217,6 +217,21 @@ varactor device at pre_layout=0).
        tank loss, and the fine step decays near 60 ns against 35 to 38 ns
        with the first tail (scratch run of the fine sweep at ss on each tail)
      - fine points held 160 ns, every point settled in a scratch run at ff
+   * - tune_lo, tune_hi on the extracted core (whole ``signoff run`` in
+       the working tree)
+     - 7 of 8 runs stopped with points 0.507 to 0.555 MHz apart after the
+       200 ns and 160 ns holds
+     - the drawn core carries more capacitance on the vtune and gate nets
+       than the schematic
+     - coarse points held 240 ns and fine points 200 ns, tune_hi at ff then
+       settled at every point (2.569 GHz top, 526 MHz/V)
+   * - startup, oxide on the extracted core
+     - "no such vector" for the varactor gates
+     - the extracted core names the inner nets xvar_gate_p where the
+       schematic has xvar.gate_p, and the sign-off renames neither at the
+       top of a deck nor in its control block
+     - each probed net is tied to a probe node under both names through
+       1 mΩ, and the name that the netlist lacks is a stub
 
 6. Frequency plan
 =================
@@ -611,16 +626,85 @@ The old tail in the new loop bench gave 61.3 degrees at ss and 61.7 at tt.
 The sim bench with the kept tail gave 7.80 ns start-up, 110.2% clock swing
 and 3.34 mA at ss, and 7.67 ns, 106.4% and 3.41 mA at tt.
 
-8. Steepest-tuning crossing
-===========================
+8. Crossing corners
+===================
 
-Tuning is expected to be steepest at ff with cap bcs, −40 °C and 1.14 V,
-which no locked corner visits. Both tune benches were run there once on the
-schematic with ``signoff sim`` and a private corner, outside CI. The high
-band gave 459.7 MHz/V peak KVCO (2.361 to 2.617 GHz, amplitude at least
-0.856 V) and the low band 405.2 MHz/V (2.235 to 2.455 GHz, amplitude at
-least 0.822 V), both within the 700 MHz/V limit. ``make crossings``, which
-is to repeat these runs with the limit held, is not built yet.
+``make crossings`` runs the short benches of every block at seven corners
+that no locked corner visits, with the drawn core in the VCO benches and
+the children's schematics in the block benches (``bench/crossings.toml``).
+The locked rows apply there too, and the configuration adds its own rows
+for the tank amplitude, the tail loop, the tail turn-on, the buffer swing
+and the band switch. The table below gives the run of the final design
+(``build/crossings/blocks``, outside CI).
+
+.. list-table:: The table below gives the crossing results.
+   :header-rows: 1
+
+   * - Corner
+     - sim f (GHz), amp (V), swing (%)
+     - Tail loop PM (deg), tail on (ns)
+     - Buffer swing (%), PM (deg)
+     - Switch Q, core_iv gm (mS)
+   * - ss, 1.14 V, −40 °C
+     - 2.354, 0.869, 109.8
+     - 70.4, 4.33
+     - 106.9, 73.6
+     - 48.3, 38.0
+   * - ss, 1.26 V, −40 °C
+     - 2.357, 0.879, 108.1
+     - 66.9, 3.23
+     - 106.2, 77.8
+     - 57.9, 38.3
+   * - ff, 1.14 V, 85 °C
+     - 2.232, 0.701, 104.5
+     - 68.5, 2.79
+     - 104.2, 95.4
+     - 43.5, 29.7
+   * - ff, cap and res bcs, 1.26 V, −40 °C
+     - 2.273, 0.774, 105.5
+     - 61.8, 2.61
+     - 104.5, 96.8
+     - 66.9, 38.3
+   * - ff, cap and res bcs, 1.26 V, 85 °C
+     - 2.256, 0.730, 104.0
+     - 68.8, 2.65
+     - 103.5, 100.3
+     - 53.6, 30.4
+   * - ss, cap and res wcs, 1.14 V, −40 °C
+     - 2.330, 0.860, 109.4
+     - 71.9, 4.49
+     - 106.9, 73.7
+     - 43.9, 38.0
+   * - ss, cap and res wcs, 1.14 V, 85 °C
+     - 2.302, 0.802, 106.9
+     - 72.0, 3.69
+     - 105.7, 79.3
+     - 36.6, 30.0
+
+Every own row and every locked row that these benches print was met. Two
+benches gave no figure in that run, and both are listed rather than
+passed:
+
+- ``startup`` read the varactor gates by their schematic names, which the
+  extracted core does not have ("no such vector"). The deck now reads them
+  through probes tied to both names (section 5), and the startup bench
+  passes at the four locked corners on the extracted core, but it was not
+  rerun at the crossings.
+- The row on the open switch's oxide voltage named a figure that the block
+  bench does not print. It now names ``vox_off_v``, which the same run
+  printed at 0.850 to 0.918 V, under the kit's 1.65 V.
+
+The varactor's C-V bench has no supply, which the sign-off refuses at
+corners that set one, so the varactor is seen at the crossings through the
+VCO benches only.
+
+Tuning is expected to be steepest at ff with cap bcs, −40 °C and 1.14 V
+(ff_steep). Both tune benches ran there on the extracted core with the
+200 ns and 160 ns holds and stopped on the settling rule (0.525 and
+0.526 MHz between windows), the failure that moved the holds to 240 ns and
+200 ns. They were not rerun with the new holds, so peak KVCO at ff_steep on
+the drawn core is not measured. The schematic run of the previous design
+gave 459.7 MHz/V in the high band and 405.2 MHz/V in the low band there.
 
 9. Band switch and gate oxide
 =============================
@@ -850,3 +934,17 @@ transient benches could be made cheaper (``build/lead/tau``).
      - after a tune step the vtune pin's 10 kΩ sets the decay
      - the holds after tune steps stay, the gate bias went to 2.25 kΩ for
        the reasons in section 3
+
+12. Hold check
+==============
+
+The settling rule compares two windows about 21 ns apart, against a 40 to
+70 ns recovery after each tune step, so a point can pass with a residual
+drift. ``tune_hi`` at ss was run once with every hold doubled (first point
+700 ns, coarse points 480 ns, fine points 400 ns) on the extracted core
+(``build/lead/holds``, outside CI) and compared with the CI run of the same
+netlist. The top moved by +0.03 MHz (2.7209 against 2.72087 GHz), the
+bottom by −0.03 MHz (2.4263 against 2.42633 GHz), the peak KVCO by
++2.8 MHz/V (492.9 against 490.2 MHz/V) and the least amplitude by less
+than 0.1 mV. The holds leave far less than the margins of any row.
+
