@@ -50,36 +50,58 @@ The top level `laitune_vco` has the pins below.
 
 ## 3. Results
 
-The table below gives each specification row at the
-corners tt, ss, ff and ss_hot. Every figure comes from the schematic
-(sg13_lv devices with junction areas from w and ng, estimated wire loads),
-because the core is not drawn yet, and was made by the
-whole `signoff run signoff/laitune.toml` that `.ci/run` calls, on a clean
-clone with 8 cores (1872 s for the run, 1957 s for `make test`). The
-tail-loop row is the project's own, and the gate-oxide figure is the
-startup bench's `vgs_peak_v`, held to the kit's 1.65 V.
+The table below gives each specification row at the corners tt, ss, ff and
+ss_hot. Every figure comes from the extracted core (the project's reduced
+netlist of the drawn `laitune_core`, with its parasitic capacitance and
+route resistance) with the buffers as schematics, and was made by the whole
+`make test` that `.ci/run` ran on a clean clone with 8 cores (2981 s for
+`make test`, other runs of this machine sharing the cores for part of it).
+The tail-loop and oxide rows are the project's own. The oxide limit is the
+kit's rating of the LV MOS, and the figure covers the varactor, the band
+switch and both pairs.
 
 | Row | Limit | tt | ss | ff | ss_hot | Status |
 |---|---|---|---|---|---|---|
-| Clock swing at the prescaler (% of vdd) | ≥ 80 | 108.8 | 113.0 | 105.6 | 108.1 | met |
-| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.261 | 2.345 | 2.178 | 2.282 | met |
-| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.685 | 2.806 | 2.561 | 2.744 | met |
-| Band overlap (MHz) | ≥ 30 | 79.8 | 118.4 | 41.1 | 59.9 | met |
-| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | | 56.8 (least) | met |
-| Peak KVCO, low band (MHz/V) | ≤ 700 | 403 | 421 | 382 | 396 | met |
-| Peak KVCO, high band (MHz/V) | ≤ 700 | 471 | 492 | 447 | 464 | met |
-| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.845 | 0.880 | 0.798 | 0.871 | met |
-| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.889 | 0.921 | 0.845 | 0.927 | met |
-| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 6.4 | 6.9 | 6.4 | 7.2 | met |
-| EN to full-swing clock (ns) | ≤ 100 | 7.3 | 7.6 | 8.1 | 8.3 | met |
-| Buffer self-bias loop phase margin (deg) | ≥ 60 | 91.6 | 79.8 | 108.2 | 89.9 | met |
-| Tail reference loop phase margin (deg) | ≥ 60 | 62.0 | 62.6 | 66.8 | 64.6 | met |
-| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 70.7 | 116.2 | 45.8 | 48.9 | missed |
-| Supply current at 1.2 V, 27 °C (mA) | ≤ 5 | 3.80 | | | | met |
-| Peak varactor gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.528 | 1.536 | 1.509 | 1.548 | met |
+| Clock swing at the prescaler (% of vdd) | ≥ 80 | 106.3 | 110.1 | 103.8 | 105.8 | met |
+| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.250 | 2.307 | 2.186 | 2.254 | met |
+| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.658 | 2.721 | 2.569 | 2.689 | met |
+| Band overlap (MHz) | ≥ 30 | 108.9 | 136.5 | 72.8 | 90.8 | met |
+| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 69.9 (least) | | met |
+| Peak KVCO, low band (MHz/V) | ≤ 700 | 456 | 442 | 458 | 442 | met |
+| Peak KVCO, high band (MHz/V) | ≤ 700 | 516 | 490 | 526 | 501 | met |
+| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.772 | 0.851 | 0.707 | 0.791 | met |
+| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.818 | 0.895 | 0.752 | 0.850 | met |
+| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 6.2 | 6.7 | 6.1 | 6.9 | met |
+| EN to full-swing clock (ns) | ≤ 100 | 6.8 | 7.1 | 7.2 | 7.5 | met |
+| Buffer self-bias loop phase margin (deg) | ≥ 60 | 87.1 | 73.7 | 102.2 | 85.9 | met |
+| Tail reference loop phase margin (deg) | ≥ 60 | 66.1 | 68.7 | 72.0 | 68.6 | met |
+| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 30.1 | 24.1 | 18.0 | 34.3 | met |
+| Supply current at 1.2 V, 27 °C (mA) | ≤ 5 | 3.40 | | | | met |
+| Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.515 | 1.550 | 1.482 | 1.546 | met |
+| Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.773 | 0.851 | 0.708 | | met |
+| Core area (µm², stretch) | ≤ 50000 | 72690 | | | | missed |
 | Model frequency against transistors (%) | ≤ 1 | | | | | not built |
 | Phase noise at 1 MHz (dBc/Hz, stretch) | ≤ −112 | | | | | not built |
 
+The schematic of the same sizes reads far higher (a scratch deck of the
+four band edges by continuation, as the overlap bench takes them, run with
+`signoff sim --schematic` outside CI), because pre_layout=0 leaves the devices' fringe and the MIM plates to the
+extraction. The table below compares the band edges.
+
+| Band edge (GHz) | tt | ss | ff | ss_hot |
+|---|---|---|---|---|
+| High band at 0.1 V, extracted | 2.658 | 2.721 | 2.569 | 2.689 |
+| High band at 0.1 V, schematic | 2.971 | 3.057 | 2.861 | 3.034 |
+| Low band at 1.1 V, extracted | 2.250 | 2.307 | 2.186 | 2.254 |
+| Low band at 1.1 V, schematic | 2.408 | 2.474 | 2.332 | 2.423 |
+
+With vtune held at the supply, as an unlocked loop leaves it, the varactor
+oxide reaches 1.615, 1.590, 1.642 and 1.707 V at tt, ss, ff and ss_hot,
+so a loop must keep vtune at or below 1.1 V. The ngspice runs of `make
+test` add up to 20,537 s over 65 runs (5.70 CPU-hours, the longest tune_lo
+at tt with 1368 s), against the 3 CPU-hours that a 2-core machine affords
+within CI's 120 minutes, so this budget is not met and stands in
+`signoff/pending`.
 
 ## 4. Getting started
 
