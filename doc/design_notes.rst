@@ -699,12 +699,14 @@ corners that set one, so the varactor is seen at the crossings through the
 VCO benches only.
 
 Tuning is expected to be steepest at ff with cap bcs, −40 °C and 1.14 V
-(ff_steep). Both tune benches ran there on the extracted core with the
+(ff_steep). Both tune benches first ran there on the extracted core with the
 200 ns and 160 ns holds and stopped on the settling rule (0.525 and
 0.526 MHz between windows), the failure that moved the holds to 240 ns and
-200 ns. They were not rerun with the new holds, so peak KVCO at ff_steep on
-the drawn core is not measured. The schematic run of the previous design
-gave 459.7 MHz/V in the high band and 405.2 MHz/V in the low band there.
+200 ns. Rerun with the new holds (``build/crossings/steep2``), the high band
+gave 517.9 MHz/V peak KVCO (2.353 to 2.616 GHz, amplitude at least 0.790 V)
+and the low band 466.1 MHz/V (2.243 to 2.475 GHz, amplitude at least
+0.755 V), within the 700 MHz/V limit, and every locked row that the tune
+benches print was met there.
 
 9. Band switch and gate oxide
 =============================
