@@ -21,7 +21,7 @@ xsw   node_p switch_gate node_n vss sg13_lv_nmos w=200u l=0.13u ng=100 pre_layou
 * swing while the switch gate is at 0 V, so a node at vdd would put about
 * 1.7 V across the drain side of the oxide in the high band. The divider
 * draws current only in the high band.
-xrd_t bias_drive node_bias vss rppd w=0.5u l=77u                      ; 40 kohm
+xrd_t bias_drive node_bias vss rppd w=0.5u l=77u                      ; 40 kohm, with xrd_b sets 0.555 vdd
 xrd_b node_bias  vss       vss rppd w=0.5u l=96u                      ; 50 kohm, 13 uA from 1.2 V
 xrb_p node_p node_bias vss rppd w=0.5u l=24u                          ; 12 kohm, keeps its tank loss above 10 kohm
 xrb_n node_n node_bias vss rppd w=0.5u l=24u

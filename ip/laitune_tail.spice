@@ -27,7 +27,7 @@ xmi   pbias  bias   vss    vss  sg13_lv_nmos w=2u     l=1u   ng=1 pre_layout=0 ;
 * starts after EN. The bias then starts slightly high, and the output
 * current needs no slow correction at the edge.
 xst   track  en_on  tail   vss  sg13_lv_nmos w=2u     l=0.13u ng=1 pre_layout=0 ; passes 5 uA with a few mV drop
-xrt   track  vss    vss    rppd w=0.5u l=30u                                    ; 16 kohm
+xrt   track  vss    vss    rppd w=0.5u l=30u                                    ; 16 kohm, rests the sense at 40 to 80 mV with EN low
 
 * ---------------------------------------------------------------- enable decode
 xi1p  en_b   en     vdd    vdd  sg13_lv_pmos w=4u     l=0.13u ng=1 pre_layout=0 ; first inverter, light load on the 200 ohm pin
