@@ -10,7 +10,7 @@ BLOCK  ?= tail
 
 band_sel = $(if $(filter hi,$(BAND)),1,$(if $(filter lo,$(BAND)),0,$(error BAND must be lo or hi)))
 
-.PHONY: sim tune-curve core-iv block ripple idle test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
+.PHONY: sim tune-curve core-iv block ripple idle oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -34,6 +34,11 @@ ripple:
 
 idle:
 	signoff sim bench/datasheet.toml idle --corner $(CORNER) --out build/idle/$(CORNER)
+
+# Peak oxide voltage with vtune held at the supply, as an unlocked loop
+# leaves it, on the extracted core. It has no row, so CI leaves it out.
+oxide-rail:
+	signoff sim $(CONFIG) oxide --corner $(CORNER) --at rail=1 --out build/oxide_rail/$(CORNER)
 
 # Crossing corners outside CI, recorded in the design notes. Both runs are
 # made even when the first misses a row. The varactor's C-V bench has no

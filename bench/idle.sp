@@ -2,6 +2,7 @@
 * ============================================================================
 * idle.sp  supply current of the whole VCO with EN low
 * ============================================================================
+.param tune_sense_gain = 0
 .include fixture.sp
 
 v_supply vdd_src   0 {vdd}

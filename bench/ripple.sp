@@ -4,6 +4,7 @@
 * ============================================================================
 .param ripple_hz = 5e6
 .param band_sel  = 0
+.param tune_sense_gain = 0
 .include fixture.sp
 
 * ---------------------------------------------------------------- supply ripple

@@ -1,6 +1,7 @@
 * Laitune sim: start-up from EN, then a settled run at one band and vtune
 .param vtune_v = 0.6
 .param band_sel = 0
+.param tune_sense_gain = 0
 .include fixture.sp
 
 v_supply vdd_src     0 {vdd}

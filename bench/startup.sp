@@ -1,4 +1,5 @@
 * Laitune startup: EN edge with a 1 mV differential imbalance, low band, vtune 1.1 V
+.param tune_sense_gain = 0
 .include fixture.sp
 
 v_supply vdd_src   0 {vdd}

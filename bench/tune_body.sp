@@ -2,6 +2,7 @@
 * tune_body.sp  vtune sweep by continuation, shared by tune_lo and tune_hi
 * ============================================================================
 .param vfine = 0.5
+.param tune_sense_gain = 10
 .include fixture.sp
 
 v_supply vdd_src  0 {vdd}
@@ -9,17 +10,17 @@ v_en     en_src   0 pulse(0 {vdd} 1n 100p 100p 1 2)
 v_band   band_src 0 {band_sel*vdd}
 
 * Sweep source
-* Segment k holds one vtune point. The first is held 350 ns because the
-* varactor gates recover from the common-mode step at EN with a time
-* constant near 60 ns. A coarse step of 0.1 V is then held 240 ns and a fine
-* step of 0.025 V 200 ns, which leaves less than 0.5 MHz of drift between
-* the two measuring windows at the steepest point. The extracted core
-* carries more capacitance on vtune than the schematic, and with holds of
-* 200 and 160 ns its points read 0.51 to 0.56 MHz apart.
+* Segment k holds one vtune point. The sense drive of the fixture brings
+* the pin to each step within about 20 ns, and the varactor gates then
+* recover with a time constant near 30 ns. The first point is held 220 ns,
+* because the gates also recover from the common-mode step at EN. A coarse
+* step of 0.1 V is held 140 ns and a fine step of 0.025 V 100 ns. In a
+* scratch run of tune_hi at ss every pair of settling windows then read
+* within 0.08 MHz, against the 0.5 MHz that the measurement allows.
 .param coarse = 1
-.param hold = {coarse*240n + (1 - coarse)*200n}
+.param hold = {coarse*140n + (1 - coarse)*100n}
 .func vseg(k) {coarse*(0.1 + 0.1*k) + (1 - coarse)*(vfine + 0.025*min(k, 4))}
-.func tseg(k) {350n + hold*k}
+.func tseg(k) {220n + hold*k}
 v_tune vtune_src 0 pwl(0 {vseg(0)} {tseg(0)} {vseg(0)}
 + {tseg(0)+0.1n} {vseg(1)}  {tseg(1)}  {vseg(1)}  {tseg(1)+0.1n} {vseg(2)}  {tseg(2)}  {vseg(2)}
 + {tseg(2)+0.1n} {vseg(3)}  {tseg(3)}  {vseg(3)}  {tseg(3)+0.1n} {vseg(4)}  {tseg(4)}  {vseg(4)}
@@ -27,11 +28,16 @@ v_tune vtune_src 0 pwl(0 {vseg(0)} {tseg(0)} {vseg(0)}
 + {tseg(6)+0.1n} {vseg(7)}  {tseg(7)}  {vseg(7)}  {tseg(7)+0.1n} {vseg(8)}  {tseg(8)}  {vseg(8)}
 + {tseg(8)+0.1n} {vseg(9)}  {tseg(9)}  {vseg(9)}  {tseg(9)+0.1n} {vseg(10)} {tseg(10)} {vseg(10)})
 
-.option method=gear reltol=1e-4
+* Integration
+* Trapezoidal at a 4 ps step. In a scratch run of the VCO at tt, high band,
+* it read the settled frequency within 0.5 MHz of gear at 1 ps, where gear
+* at 5 ps read 1.7 MHz low, and took about two thirds of gear's Newton
+* iterations.
+.option method=trap reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 2750n 0 5p
+tran 4p 1620n 0 4p
 wrdata tune_coarse.dat v(tank_p) v(tank_n) v(vtune_src)
 
 * Steepest coarse interval
@@ -41,7 +47,7 @@ let vd = v(tank_p) - v(tank_n)
 let fk = vector(11)
 let k = 0
 while k < 11
-  let td = 308n + 240n*k
+  let td = 178n + 140n*k
   meas tran ta when vd=0 rise=1 td=$&td
   meas tran tb when vd=0 rise=41 td=$&td
   let fk[k] = 40/(tb-ta)
@@ -64,6 +70,6 @@ let vstart = 0.1*kbest
 alterparam vfine = $&vstart
 alterparam coarse = 0
 reset
-tran 5p 1150n 0 5p
+tran 4p 620n 0 4p
 wrdata tune_fine.dat v(tank_p) v(tank_n) v(vtune_src)
 .endc

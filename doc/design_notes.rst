@@ -950,3 +950,172 @@ bottom by −0.03 MHz (2.4263 against 2.42633 GHz), the peak KVCO by
 +2.8 MHz/V (492.9 against 490.2 MHz/V) and the least amplitude by less
 than 0.1 mV. The holds leave far less than the margins of any row.
 
+
+13. Run time of CI
+==================
+
+The CI run of the drawn core (commit 0e22d44) spent 20,537 s in 65 ngspice
+runs (5.70 CPU-hours) against the 3 CPU-hours that a 2-core machine can
+afford. The 8 tune runs took 1161 to 1368 s each, the 4 push runs 739 to
+762 s, the 24 overlap runs about 200 s and the 4 oxide runs 228 to 256 s.
+
+Where the time goes
+-------------------
+
+Scratch runs of the VCO at tt, high band, vtune 0.1 V, 300 ns from the EN
+edge, on the CI run's netlist (``build/speed``, outside CI), one ngspice
+each:
+
+- Device evaluation took 88% of the time (``rusage``: 12.0 s of 13.8 s
+  for the first 60 ns), so the time follows the count of Newton iterations
+  and of devices.
+- Without the two buffers (their input replaced by 20 fF, trapezoidal at
+  5 ps) the run took 32.9 s against 62.5 s: the buffers are about half of
+  the device load.
+- With the 16 rppd resistors as ideal resistors it took 52.6 s against
+  62.5 s.
+
+.. list-table:: The table below gives the integration settings tried on
+   that run; the reference is gear at a fixed 1 ps.
+   :header-rows: 1
+
+   * - Setting
+     - CPU time (s)
+     - Newton iterations
+     - Frequency at 295 ns against the reference (MHz)
+     - Peak differential voltage after 250 ns (V)
+   * - gear, 1 ps
+     - 205.6
+     - 895,602
+     - 0 (2659.266)
+     - 0.8815
+   * - gear, 2 ps
+     - 101.3
+     - 449,910
+     - −0.67
+     - 0.8814
+   * - gear, 5 ps (CI until now)
+     - 85.2
+     - 381,497
+     - −1.75
+     - 0.8802
+   * - trapezoidal, 5 ps
+     - 62.5
+     - 261,021
+     - −1.06
+     - 0.8812
+   * - trapezoidal, 3 ps
+     - 69.6
+     - 306,339
+     - −0.45
+     - 0.8815
+   * - trapezoidal, 10 ps
+     - 74.9
+     - 319,687
+     - −0.73
+     - 0.8807
+   * - trapezoidal, 5 ps, reltol 1e-3
+     - 41.7
+     - 182,674
+     - −2.90
+     - not read
+
+Trapezoidal integration reads closer to the reference than gear at the same
+step for about two thirds of the iterations. At 3 ps it took 16 rejected
+steps in a 500 ns run, so its step is nearly fixed; at 4 ps it took 4548
+rejected steps and 417,136 iterations in 500 ns against 409,749 at 5 ps,
+and read 0.04 MHz above 5 ps. The tune and overlap decks now run
+trapezoidal at 4 ps and the push deck at 3 ps. The sim, startup, oxide and
+core_osc decks, which read start-up edges and peaks, stay on gear.
+
+Settling
+--------
+
+After a 0.1 V tune step (0.3 to 0.4 V, high band, tt) the frequency decayed
+with one time constant of about 45 ns, which is the vtune pin's 10 kΩ
+against the varactor's 4 to 5 pF. The fixture now has a sense drive
+(``bench/fixture.sp``): behind the 10 kΩ the source senses the pin through
+a 50 MHz low-pass and corrects it with a gain of 10. The DC current at the
+pin is small, so the settled pin voltage is close to the source's either
+way (see below).
+
+.. list-table:: The table below gives the same step with and without the
+   sense drive (scratch runs, trapezoidal at 5 ps).
+   :header-rows: 1
+
+   * - Drive
+     - Deviation 16 ns after the step (MHz)
+     - 79 ns after (MHz)
+     - Deviation 145 ns after the EN edge (MHz)
+   * - plain 10 kΩ
+     - 34.9
+     - 8.4
+     - −2.9
+   * - sense gain 4
+     - 7.7
+     - 0.89
+     - −0.68
+   * - sense gain 10
+     - 4.5
+     - 0.59
+     - −0.53
+
+What is left after the pin settles is the varactor gates' own recovery
+through the 2.25 kΩ bias (about 30 ns). At vtune 0.1 V the sense drive
+held the pin's mean at 0.1001 V against 0.1017 V with the plain source
+(0.17 µA out of the pin), and the frequency read 0.4 MHz higher. The benches
+that read start-up, peaks or ripple (sim, startup, oxide, ripple, idle)
+keep the plain source (tune_sense_gain = 0).
+
+Failures on the way
+-------------------
+
+.. list-table:: The table below lists them.
+   :header-rows: 1
+
+   * - Attempt
+     - Failure
+     - Cause
+     - Fix
+   * - sense drive written as ``v = {1 + tune_sense_gain}*v(vtune_src) -
+       {tune_sense_gain}*v(tune_sense)``
+     - overlap at tt read 85.97 MHz against 108.94 MHz in CI, and the oxide
+       bench at gain 0 read the varactor at 1.402 V against 1.503 V
+     - ngspice does not take braces inside a B-source expression: a
+       three-line deck with ``v = {1 + g}*v(a) - {g}*v(s)`` gave 0 V
+       where 11*0.1 − 10*0.2 = −0.9 V was due
+     - the expression is quoted and names the parameter without braces;
+       the oxide bench then read 1.5145 V at tt, as in CI
+
+Other cuts
+----------
+
+- The reduced extraction leaves out the two dummy groups whose four
+  terminals sit on one net (X6 on vdd, X410 on vss, 8 fingers each); they
+  carry no current and their capacitances join the net to itself. The
+  oxide bench read the same 1.5145 V at tt with and without them.
+- The oxide bench's runs with vtune at the supply carry no row. They left
+  CI for ``make oxide-rail``; their last figures are those of the CI run
+  of commit 0e22d44.
+
+.. list-table:: The table below gives the new holds and the largest
+   difference between the two settling windows that scratch runs read at
+   them (``signoff sim``, ``build/speed/runs``, outside CI).
+   :header-rows: 1
+
+   * - Bench
+     - Holds before (ns)
+     - Holds now (ns)
+     - Largest window difference (MHz, allowed)
+   * - tune_lo, tune_hi
+     - first 350, coarse 240, fine 200
+     - first 220, coarse 140, fine 100
+     - tune_hi at ss: 0.062 coarse, 0.072 fine (0.5)
+   * - overlap
+     - 350, 200, 250
+     - 200, 200, 160
+     - tt and ss: 0.091 (0.5)
+   * - push
+     - b 450, a 450, f 320, b 250
+     - b 280, a 280, f 220, b 200
+     - tt and ss: at most 0.003 at a and f (0.05), 0.009 at b (0.5)

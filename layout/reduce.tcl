@@ -4,8 +4,9 @@
 # Magic extracts every finger as its own MOS. Fingers with the same model,
 # length, finger width and the same four nets become one instance with ng
 # set to the count and w, ad, as, pd and ps summed. Every other element is
-# kept as written. Route resistors from the layout are put in series with
-# the nets they name.
+# kept as written, except devices with every terminal on one net (dummies),
+# which are left out. Route resistors from the layout are put in series
+# with the nets they name.
 #   tclsh layout/reduce.tcl EXTRACTED OUT [ROUTES]
 
 namespace eval reduce {
@@ -167,6 +168,14 @@ proc reduce::run {text {routes {}}} {
                         if {$node eq $net && [list $model $l] in $devices} {set node ${net}_route}
                     }
                     lappend nodes $node
+                }
+                # A dummy with all four terminals on one net carries no
+                # current and its capacitances join that net to itself,
+                # so it is left out and named in a comment.
+                if {[llength [lsort -unique $nodes]] == 1} {
+                    lappend result [format "* %s ng=%d: dummy, every terminal on %s, left out" \
+                        [dict get $g name] [dict get $g ng] [lindex $nodes 0]]
+                    continue
                 }
                 set line [format "%s %s %s w=%.6g l=%s ng=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
                     [dict get $g name] [join $nodes " "] $model [dict get $g w] $l [dict get $g ng] \

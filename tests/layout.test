@@ -59,6 +59,23 @@ test reduce-nets-2 {a route resistor moves every element off the port} -body {
         [llength [lsearch -all [moslines $text] "* tail_route *"]]
 } -result {1 3}
 
+# ---------------------------------------------------------------- dummies
+test reduce-dummy-1 {a device with every terminal on one net is left out} -body {
+    set text [reduce::run [readcase reduce_dummy.spice]]
+    list [llength [moslines $text]] [lrange [lindex [moslines $text] 0] 0 4] \
+        [regexp -line {^\* X1 ng=2: dummy, every terminal on vss, left out$} $text]
+} -result {1 {X0 d g vss vss} 1}
+
+test reduce-dummy-2 {a dummy on a routed port is left out too} -body {
+    set text [reduce::run [readcase reduce_dummy.spice] {{vss 0.3 {vss route}}}]
+    list [llength [moslines $text]] [regexp -line {^\* X1 ng=2: dummy, every terminal on vss_route, left out$} $text]
+} -result {1 1}
+
+test reduce-dummy-3 {a device with its gate on another net is kept} -body {
+    llength [moslines [reduce::run [string map {"X2 vss vss vss vss" "X2 vss g vss vss"} \
+        [readcase reduce_dummy.spice]]]]
+} -result 2
+
 # ---------------------------------------------------------------- bad input
 test reduce-garbled-1 {a parameter without a value fails} -body {
     reduce::run [readcase reduce_garbled.spice]
