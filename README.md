@@ -139,6 +139,7 @@ The other calls are listed below.
 | `make crossings`                     | Runs the short benches at the crossing corners, outside CI |
 | `make ripple CORNER=ss`              | Dynamic pushing at 1, 5 and 20 MHz of supply ripple |
 | `make idle CORNER=tt`                | Supply current with EN low, from a transient      |
+| `make oxide-rail CORNER=ss_hot`      | Peak oxide voltage with vtune held at the supply  |
 | `make test-meas`                     | The tcltest cases alone                           |
 | `make model-fit`, `make pn-estimate` | Not built yet, they stop with an error            |
 
