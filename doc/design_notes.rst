@@ -233,6 +233,9 @@ varactor device at pre_layout=0).
      - each probed net is tied to a probe node under both names through
        1 mΩ, and the name that the netlist lacks is a stub
 
+The tune, overlap and push holds in this table were cut again once the
+fixture gained its sense drive (section 13).
+
 6. Frequency plan
 =================
 
@@ -1119,3 +1122,57 @@ Other cuts
      - b 450, a 450, f 320, b 250
      - b 280, a 280, f 220, b 200
      - tt and ss: at most 0.003 at a and f (0.05), 0.009 at b (0.5)
+
+Result in CI
+------------
+
+``.ci/run`` on a clean clone of commit 4aaef3a (empty HOME, 8 cores) took
+1311 s for ``make test`` against 2981 s before. The ngspice runs added up
+to 8,560 s over 65 runs (2.38 CPU-hours against 5.70), the longest
+tune_lo at tt with 416 s.
+
+.. list-table:: The table below splits the sum by bench.
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum (s)
+   * - overlap (4 corners and 20 mismatch samples at ff)
+     - 24
+     - 2434
+   * - tune_lo
+     - 4
+     - 1626
+   * - tune_hi
+     - 4
+     - 1595
+   * - push
+     - 4
+     - 1311
+   * - oxide
+     - 4
+     - 427
+   * - sim
+     - 4
+     - 363
+   * - buffer_feedback_tap fault
+     - 5
+     - 336
+   * - startup
+     - 4
+     - 262
+   * - core_osc
+     - 3
+     - 202
+   * - bufloop, tailloop, layout fault
+     - 9
+     - 4
+
+Every row held at every corner. Against the CI run of commit 0e22d44 the
+band edges moved by +1.1 to +2.8 MHz (gear at 5 ps had read low), the
+overlap by at most +0.4 MHz (least mismatch sample 70.3 against
+69.9 MHz), peak KVCO by −6.9 to +1.6 MHz/V, the amplitudes by at most
++1.1 mV, and pushing from 30.1 / 24.1 / 18.0 / 34.3 to 28.6 / 23.2 / 19.1 /
+32.2 MHz/V at tt / ss / ff / ss_hot (3 ps trapezoidal against 2 ps gear,
+and shorter holds). The sim and startup figures, whose decks keep gear and
+the plain source, moved by less than 0.01%.

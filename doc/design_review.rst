@@ -99,10 +99,14 @@ unless the entry says otherwise.
      - Hundreds of separate varactor devices slow the extracted tune bench
      - Risks CI time
      - Magic extracts 1714 devices for the core. The project's reduction
-       merges the fingers into 31 MOS and keeps every parasitic element, so
-       the extracted core costs about 1.4 times the schematic
+       merges the fingers into 31 MOS, leaves out the two dummy groups
+       whose terminals share one net, and keeps every parasitic element, so
+       the extracted core costs about 1.4 times the schematic. The CI time
+       that grew with it was cut by a sense drive on the vtune pin,
+       trapezoidal integration and shorter holds
      - ``core_osc`` cut to 20 ns on each netlist (section 10.1 of the design
-       notes), CI time recorded in the closing record of each landing
+       notes), the run-time cuts in section 13, CI time recorded in the
+       closing record of each landing
 
 2. Cases from the second review
 ===============================

@@ -54,28 +54,27 @@ The table below gives each specification row at the corners tt, ss, ff and
 ss_hot. Every figure comes from the extracted core (the project's reduced
 netlist of the drawn `laitune_core`, with its parasitic capacitance and
 route resistance) with the buffers as schematics, and was made by the whole
-`make test` that `.ci/run` ran on a clean clone with 8 cores (2981 s for
-`make test`, other runs of this machine sharing the cores for part of it).
-The tail-loop and oxide rows are the project's own. The oxide limit is the
-kit's rating of the LV MOS, and the figure covers the varactor, the band
-switch and both pairs.
+`make test` that `.ci/run` ran on a clean clone of commit 4aaef3a with 8
+cores (1311 s for `make test`). The tail-loop and oxide rows are the
+project's own. The oxide limit is the kit's rating of the LV MOS, and the
+figure covers the varactor, the band switch and both pairs.
 
 | Row | Limit | tt | ss | ff | ss_hot | Status |
 |---|---|---|---|---|---|---|
 | Clock swing at the prescaler (% of vdd) | ≥ 80 | 106.3 | 110.1 | 103.8 | 105.8 | met |
-| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.250 | 2.307 | 2.186 | 2.254 | met |
-| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.658 | 2.721 | 2.569 | 2.689 | met |
-| Band overlap (MHz) | ≥ 30 | 108.9 | 136.5 | 72.8 | 90.8 | met |
-| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 69.9 (least) | | met |
-| Peak KVCO, low band (MHz/V) | ≤ 700 | 456 | 442 | 458 | 442 | met |
-| Peak KVCO, high band (MHz/V) | ≤ 700 | 516 | 490 | 526 | 501 | met |
-| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.772 | 0.851 | 0.707 | 0.791 | met |
-| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.818 | 0.895 | 0.752 | 0.850 | met |
+| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.252 | 2.310 | 2.188 | 2.256 | met |
+| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.659 | 2.723 | 2.571 | 2.691 | met |
+| Band overlap (MHz) | ≥ 30 | 109.1 | 136.6 | 72.9 | 91.1 | met |
+| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 70.3 (least) | | met |
+| Peak KVCO, low band (MHz/V) | ≤ 700 | 454 | 444 | 456 | 436 | met |
+| Peak KVCO, high band (MHz/V) | ≤ 700 | 509 | 492 | 521 | 495 | met |
+| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.773 | 0.851 | 0.708 | 0.791 | met |
+| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.819 | 0.895 | 0.753 | 0.851 | met |
 | Start-up, EN to 90% amplitude (ns) | ≤ 100 | 6.2 | 6.7 | 6.1 | 6.9 | met |
 | EN to full-swing clock (ns) | ≤ 100 | 6.8 | 7.1 | 7.2 | 7.5 | met |
 | Buffer self-bias loop phase margin (deg) | ≥ 60 | 87.1 | 73.7 | 102.2 | 85.9 | met |
 | Tail reference loop phase margin (deg) | ≥ 60 | 66.1 | 68.7 | 72.0 | 68.6 | met |
-| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 30.1 | 24.1 | 18.0 | 34.3 | met |
+| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 28.6 | 23.2 | 19.1 | 32.2 | met |
 | Supply current at 1.2 V, 27 °C (mA) | ≤ 5 | 3.40 | | | | met |
 | Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.515 | 1.550 | 1.482 | 1.546 | met |
 | Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.773 | 0.851 | 0.708 | | met |
@@ -85,23 +84,30 @@ switch and both pairs.
 
 The schematic of the same sizes reads far higher (a scratch deck of the
 four band edges by continuation, as the overlap bench takes them, run with
-`signoff sim --schematic` outside CI), because pre_layout=0 leaves the devices' fringe and the MIM plates to the
-extraction. The table below compares the band edges.
+`signoff sim --schematic` outside CI, with gear integration and the plain
+10 kΩ drive), because pre_layout=0 leaves the devices' fringe and the MIM
+plates to the extraction. The table below compares the band edges. The
+extracted edges are those of the table above; the trapezoidal integration
+and the sense drive moved them by +1.1 to +2.8 MHz against the CI run of
+commit 0e22d44, far less than the gap to the schematic.
 
 | Band edge (GHz) | tt | ss | ff | ss_hot |
 |---|---|---|---|---|
-| High band at 0.1 V, extracted | 2.658 | 2.721 | 2.569 | 2.689 |
+| High band at 0.1 V, extracted | 2.659 | 2.723 | 2.571 | 2.691 |
 | High band at 0.1 V, schematic | 2.971 | 3.057 | 2.861 | 3.034 |
-| Low band at 1.1 V, extracted | 2.250 | 2.307 | 2.186 | 2.254 |
+| Low band at 1.1 V, extracted | 2.252 | 2.310 | 2.188 | 2.256 |
 | Low band at 1.1 V, schematic | 2.408 | 2.474 | 2.332 | 2.423 |
 
 With vtune held at the supply, as an unlocked loop leaves it, the varactor
-oxide reaches 1.615, 1.590, 1.642 and 1.707 V at tt, ss, ff and ss_hot,
-so a loop must keep vtune at or below 1.1 V. The ngspice runs of `make
-test` add up to 20,537 s over 65 runs (5.70 CPU-hours, the longest tune_lo
-at tt with 1368 s), against the 3 CPU-hours that a 2-core machine affords
-within CI's 120 minutes, so this budget is not met and stands in
-`signoff/pending`.
+oxide reached 1.615, 1.590, 1.642 and 1.707 V at tt, ss, ff and ss_hot in
+the CI run of commit 0e22d44 (now `make oxide-rail`, outside CI), so a loop
+must keep vtune at or below 1.1 V.
+
+The ngspice runs of `make test` add up to 8,560 s over 65 runs (2.38
+CPU-hours, the longest tune_lo at tt with 416 s), within the 3 CPU-hours
+that a 2-core machine affords within CI's 120 minutes. The tune, overlap and
+push benches drive the vtune pin through its 10 kΩ with a sense drive and
+integrate with the trapezoidal rule (design notes, section 13).
 
 ## 4. Getting started
 
