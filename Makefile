@@ -37,8 +37,14 @@ idle:
 
 # Peak oxide voltage with vtune held at the supply, as an unlocked loop
 # leaves it, on the extracted core. It has no row, so CI leaves it out.
+# signoff sim reports the oxide row as not measured in this mode and exits
+# 1, so the target passes only when the figure itself was printed.
 oxide-rail:
-	signoff sim $(CONFIG) oxide --corner $(CORNER) --at rail=1 --out build/oxide_rail/$(CORNER)
+	mkdir -p build/oxide_rail
+	signoff sim $(CONFIG) oxide --corner $(CORNER) --at rail=1 --out build/oxide_rail/$(CORNER) \
+	  >build/oxide_rail/$(CORNER).log 2>&1 || true
+	cat build/oxide_rail/$(CORNER).log
+	grep -q 'oxide_rail_v=[0-9]' build/oxide_rail/$(CORNER).log
 
 # Crossing corners outside CI, recorded in the design notes. Both runs are
 # made even when the first misses a row. The varactor's C-V bench has no

@@ -1098,8 +1098,9 @@ Other cuts
   carry no current and their capacitances join the net to itself. The
   oxide bench read the same 1.5145 V at tt with and without them.
 - The oxide bench's runs with vtune at the supply carry no row. They left
-  CI for ``make oxide-rail``; their last figures are those of the CI run
-  of commit 0e22d44.
+  CI for ``make oxide-rail``; their figures are those of the CI run of
+  commit 0e22d44, and ``make oxide-rail CORNER=ss_hot`` read 1.707 V
+  again after the change.
 
 .. list-table:: The table below gives the new holds and the largest
    difference between the two settling windows that scratch runs read at

@@ -100,8 +100,9 @@ commit 0e22d44, far less than the gap to the schematic.
 
 With vtune held at the supply, as an unlocked loop leaves it, the varactor
 oxide reached 1.615, 1.590, 1.642 and 1.707 V at tt, ss, ff and ss_hot in
-the CI run of commit 0e22d44 (now `make oxide-rail`, outside CI), so a loop
-must keep vtune at or below 1.1 V.
+the CI run of commit 0e22d44. These runs now sit in `make oxide-rail`,
+outside CI, which read 1.707 V at ss_hot again on the current sources. A
+loop must keep vtune at or below 1.1 V.
 
 The ngspice runs of `make test` add up to 8,560 s over 65 runs (2.38
 CPU-hours, the longest tune_lo at tt with 416 s), within the 3 CPU-hours
