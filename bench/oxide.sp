@@ -45,6 +45,7 @@ r_probe_node_n_ext probe_node_n x_vco.xcore.xband_node_n 1m
 .control
 set num_threads=1
 let peak = vector(2)
+let dead = 0
 let run = 0
 
 * ---------------------------------------------------------------- runs
@@ -71,6 +72,43 @@ while run < 2
   let rail_now = v(rail_mark)[0]
   echo "band $&run rail $&rail_now: varactor $&varactor V, switch $&switch V, pairs $&pairs V"
   let peak[run] = vecmax(ox)
+
+  * probe check
+  * A probe whose both names are missing from the netlist would sit on
+  * stubs and read a flat line, and the peaks above would then be those
+  * of the wells and rails alone. Each probe must show what its net does:
+  * the gates swing with the tank, the tail rises at EN, the switch gate
+  * sits at vdd in the low band and the open switch nodes near 0.55 vdd in
+  * the high band.
+  let gate_swing = vecmax(v(probe_gate_p)) - vecmin(v(probe_gate_p))
+  let gate_swing_n = vecmax(v(probe_gate_n)) - vecmin(v(probe_gate_n))
+  let tail_swing = vecmax(v(probe_tail)) - vecmin(v(probe_tail))
+  let switch_top = vecmax(v(probe_switch))
+  let node_top = vecmax(v(probe_node_p))
+  let node_top_n = vecmax(v(probe_node_n))
+  let vdd_top = vecmax(v(vdd))
+  echo "band $&run probes: gate swing $&gate_swing and $&gate_swing_n V, tail swing $&tail_swing V, switch gate top $&switch_top V, switch nodes top $&node_top and $&node_top_n V"
+  if gate_swing < 0.1
+    let dead = dead + 1
+  end
+  if gate_swing_n < 0.1
+    let dead = dead + 1
+  end
+  if tail_swing < 0.05
+    let dead = dead + 1
+  end
+  if run = 0
+    if switch_top < 0.5*vdd_top
+      let dead = dead + 1
+    end
+  else
+    if node_top < 0.25*vdd_top
+      let dead = dead + 1
+    end
+    if node_top_n < 0.25*vdd_top
+      let dead = dead + 1
+    end
+  end
   let run = run + 1
 end
 
@@ -78,12 +116,16 @@ end
 * The row reads oxide_peak_v. With rail set, the figure is oxide_rail_v,
 * recorded for the datasheet by make oxide-rail outside CI.
 let worst = vecmax(peak[0,1])
-if rail_now > 0.5
-  let oxide_rail_v = worst
-  echo "oxide_rail_v = $&oxide_rail_v"
+if dead > 0
+  echo "oxide: $&dead probe checks read no signal, so no figure is printed"
 else
-  let oxide_peak_v = worst
-  echo "oxide_peak_v = $&oxide_peak_v"
+  if rail_now > 0.5
+    let oxide_rail_v = worst
+    echo "oxide_rail_v = $&oxide_rail_v"
+  else
+    let oxide_peak_v = worst
+    echo "oxide_peak_v = $&oxide_peak_v"
+  end
 end
 .endc
 .end

@@ -38,7 +38,7 @@ v_tune vtune_src 0 pwl(0 {vseg(0)} {tseg(0)} {vseg(0)}
 set wr_singlescale
 set wr_vecnames
 tran 4p 1620n 0 4p
-wrdata tune_coarse.dat v(tank_p) v(tank_n) v(vtune_src)
+wrdata tune_coarse.dat v(tank_p) v(tank_n) v(vtune_src) v(vtune) v(vtune_drive)
 
 * Steepest coarse interval
 * A rough 40-period count here only steers the fine sweep. The figures come
@@ -71,5 +71,5 @@ alterparam vfine = $&vstart
 alterparam coarse = 0
 reset
 tran 4p 620n 0 4p
-wrdata tune_fine.dat v(tank_p) v(tank_n) v(vtune_src)
+wrdata tune_fine.dat v(tank_p) v(tank_n) v(vtune_src) v(vtune) v(vtune_drive)
 .endc

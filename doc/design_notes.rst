@@ -1089,6 +1089,12 @@ Failures on the way
        where 11*0.1 − 10*0.2 = −0.9 V was due
      - the expression is quoted and names the parameter without braces;
        the oxide bench then read 1.5145 V at tt, as in CI
+   * - ``make oxide-rail`` as a plain ``signoff sim`` call
+     - the target exited 1 after printing oxide_rail_v = 1.7071 V at ss_hot
+     - the sign-off reports the oxide row as not measured when the deck
+       prints the rail figure in place of the row's
+     - the target keeps the sign-off's log and passes only when the rail
+       figure was printed
 
 Other cuts
 ----------
@@ -1177,3 +1183,34 @@ overlap by at most +0.4 MHz (least mismatch sample 70.3 against
 32.2 MHz/V at tt / ss / ff / ss_hot (3 ps trapezoidal against 2 ps gear,
 and shorter holds). The sim and startup figures, whose decks keep gear and
 the plain source, moved by less than 0.01%.
+
+Checks added at review
+----------------------
+
+A reading of the change as a design review found three places where a
+bench could print a figure that the circuit did not make. Each now fails or
+shows it:
+
+- The oxide bench reads the varactor gates, the switch and the tail through
+  probe nodes tied to both the schematic and the extracted net names. Were
+  both names missing (a renamed net), the probe would sit on stubs and read
+  a flat line, and the peak would be that of the wells and rails alone.
+  The deck now requires each gate to swing by 0.1 V, the tail by 50 mV, the
+  switch gate to reach half of vdd in the low band and the open switch
+  nodes a quarter of vdd in the high band, and prints no figure otherwise.
+  At tt the probes read gate swings of 0.90 and 0.96 V, tail swings of 0.64
+  and 0.67 V, the switch gate at 1.22 V and the open nodes at 0.99 V. A
+  scratch copy with one gate probe renamed (``build/speed/oxbad``) printed
+  "2 probe checks read no signal" and no figure.
+- The startup post script requires the same 0.1 V gate movement before it
+  takes the gate-oxide peak (tcltest case meas-9.24).
+- With the sense drive the vtune pin sits at the source, so a current into
+  the pin would no longer shift the tuning curve as the plain 10 kΩ does.
+  The tune benches now write the drive and pin voltages, and print
+  ``pin_drop_mv``, the largest mean drop across the 10 kΩ over the last
+  20 ns of each hold, which is the offset that a plain source would have
+  left (tcltest cases meas-10.21 and meas-10.22).
+
+``signoff sim signoff/laitune.toml tune_lo --corner tt`` (``build/speed/runs/tl2``)
+then printed ``pin_drop_mv`` = 1.13, about 0.5 MHz at 450 MHz/V, and every
+other figure as in the CI run of commit 4aaef3a.

@@ -15,10 +15,10 @@ namespace eval ::laitune::post {
     # bench    procedure       file             columns after the tank pair
     variable benches {
         sim      FiguresSim      sim.dat          {v(clk_p) v(clk_n) v(en_src) v(vdd) i(v_meter) v(settle_mark)}
-        tune_lo  FiguresTune     tune_coarse.dat  {v(vtune_src)}
-        tune_lo  FiguresTune     tune_fine.dat    {v(vtune_src)}
-        tune_hi  FiguresTune     tune_coarse.dat  {v(vtune_src)}
-        tune_hi  FiguresTune     tune_fine.dat    {v(vtune_src)}
+        tune_lo  FiguresTune     tune_coarse.dat  {v(vtune_src) v(vtune) v(vtune_drive)}
+        tune_lo  FiguresTune     tune_fine.dat    {v(vtune_src) v(vtune) v(vtune_drive)}
+        tune_hi  FiguresTune     tune_coarse.dat  {v(vtune_src) v(vtune) v(vtune_drive)}
+        tune_hi  FiguresTune     tune_fine.dat    {v(vtune_src) v(vtune) v(vtune_drive)}
         overlap  FiguresOverlap  overlap.dat      {v(vtune_src) v(band_src)}
         startup  FiguresStartup  startup_pos.dat  {v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)}
         startup  FiguresStartup  startup_neg.dat  {v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)}
@@ -122,6 +122,22 @@ proc ::laitune::post::tune_points {data} {
     lsort -real -index 0 $points
 }
 
+# Largest drop across the 10 kohm tune resistor at the end of a hold, in
+# V. With the fixture's sense drive the pin sits at the source voltage,
+# and this drop is the offset that a plain source behind 10 kohm would
+# have left, shown so that the drive hides no current into the pin.
+proc ::laitune::post::pin_drop {data} {
+    set time [column $data time]
+    set drop [difference [column $data v(vtune_drive)] [column $data v(vtune)]]
+    set largest 0.0
+    foreach segment [segments $time [column $data v(vtune_src)]] {
+        lassign $segment t_start t_end
+        set mean [average $time $drop [expr {max($t_start, $t_end - 20e-9)}] $t_end]
+        set largest [expr {max($largest, abs($mean))}]
+    }
+    return $largest
+}
+
 proc ::laitune::post::point_name {vtune} {
     set text [format %.3f $vtune]
     if {[string index $text end] eq "0"} {
@@ -187,11 +203,15 @@ proc ::laitune::post::FiguresTune {datasets vdd} {
                           [lmap point $fine {lrange $point 0 1}]]
     set amplitudes [lmap point [concat $coarse $fine] {lindex $point 2}]
 
+    set drop [expr {max([pin_drop [dict get $datasets tune_coarse.dat]],
+                        [pin_drop [dict get $datasets tune_fine.dat]])}]
+
     set result [list \
         f_bottom_ghz    [expr {[lindex $coarse end 1] / 1e9}] \
         f_top_ghz       [expr {[lindex $coarse 0 1] / 1e9}] \
         kvco_peak_mhz_v [expr {$kvco / 1e6}] \
-        amp_min_v       [smallest $amplitudes]]
+        amp_min_v       [smallest $amplitudes] \
+        pin_drop_mv     [expr {$drop * 1e3}]]
 
     # curve, fine points between the coarse ones
     set curve $coarse
@@ -274,9 +294,17 @@ proc ::laitune::post::FiguresStartup {datasets vdd} {
             clock_full_swing_time $time [column $data $name] $edge $vdd
         }]]
 
+        # A gate probe on a net that the netlist lacks reads a flat line,
+        # so each gate must move by at least 0.1 V after the EN edge.
         set well [column $data v(vtune)]
         foreach name {vg_p vg_n} {
-            lappend gate [peak_abs $time [difference $well [column $data $name]]]
+            set values [column $data $name]
+            set swing [expr {[largest $values] - [smallest $values]}]
+            if {$swing < 0.1} {
+                error [format "%s in %s moves by %.3g V, less than 0.1 V, so the\
+                       gate probe reads no gate" $name $file $swing]
+            }
+            lappend gate [peak_abs $time [difference $well $values]]
         }
     }
 

@@ -605,6 +605,10 @@ test meas-9.8 {startup takes the later clock and larger gate, negative run} -bod
     misses $figures [list clock_ns [expr {25 / 2.437}] 1e-3 vgs_peak_v 1.65 5e-3]
 } -result {}
 
+test meas-9.24 {startup with a gate probe that does not move fails} -body {
+    laitune::post::figures startup [startup_runs {gate_p 0.0} {}] 1.2
+} -returnCodes error -match glob -result {vg_p in startup_pos.dat moves by 0 V*}
+
 test meas-9.21 {startup with one sign that never grows fails} -body {
     laitune::post::figures startup [startup_runs {} {sigma -7.7e8}] 1.2
 } -returnCodes error -match glob -result {envelope_t90: no growth*}
@@ -615,9 +619,9 @@ proc tune_run {coarse fine} {
     foreach file {tune_coarse.dat tune_fine.dat} points [list $coarse $fine] seed {1 2} {
         set steps [lmap point $points {
             lassign $point vtune frequency amplitude
-            list 46e-9 [list $vtune] $frequency $amplitude
+            list 46e-9 [list $vtune $vtune $vtune] $frequency $amplitude
         }]
-        dict set result $file [cases::stepped {v(vtune_src)} $steps 12 $seed]
+        dict set result $file [cases::stepped {v(vtune_src) v(vtune) v(vtune_drive)} $steps 12 $seed]
     }
     return $result
 }
@@ -767,7 +771,7 @@ test meas-10.2 {tune_lo end to end} -setup {
         kvco_peak_mhz_v [expr {[expected_kvco lo 0.6] / 1e6}] 1.0 \
         amp_min_v [cases::tune_amplitude 1.1] 1e-3 \
         f_ghz_at_0p625 [expr {[cases::tune_frequency lo 0.625] / 1e9}] 0.1e-3]]
-} -result {0 18 {} {}}
+} -result {0 19 {} {}}
 
 test meas-10.3 {tune_hi end to end} -setup {
     cases::tune_files [run_folder tune_hi] hi 0.6
@@ -778,6 +782,22 @@ test meas-10.3 {tune_hi end to end} -setup {
         f_top_ghz [expr {[cases::tune_frequency hi 0.1] / 1e9}] 0.1e-3 \
         kvco_peak_mhz_v [expr {[expected_kvco hi 0.6] / 1e6}] 1.0]]
 } -result {0 {} {}}
+
+test meas-10.21 {tune prints the drop across the tune resistor} -setup {
+    cases::tune_files [run_folder tune_drop] lo 0.6 0.0 1.5e-3
+} -body {
+    lassign [run_post tune_lo [file join $scratch tune_drop]] code output message
+    list $code $message [misses [parse_figures $output] {pin_drop_mv 1.5 1e-3}]
+} -result {0 {} {}}
+
+test meas-10.22 {tune without the drive column fails} -setup {
+    cases::tune_files [run_folder tune_nodrive] lo 0.6
+    set name [file join $scratch tune_nodrive tune_fine.dat]
+    set f [open $name]; set text [read $f]; close $f
+    set f [open $name w]; puts -nonewline $f [string map {v(vtune_drive) v(other)} $text]; close $f
+} -body {
+    lindex [run_post tune_lo [file join $scratch tune_nodrive]] 0
+} -result 1
 
 test meas-10.4 {tune with an unsettled fine point exits 1, no figures} -setup {
     cases::tune_files [run_folder tune_chirp] lo 0.6 4e6

@@ -327,24 +327,26 @@ proc ::cases::tune_amplitude {vtune} {
 
 # Coarse pass 0.1 to 1.1 V, fine pass of five points 25 mV apart from
 # fine_start. Segments are shorter than the bench's, 48 ns each. A chirp
-# (Hz over the segment) leaves the last fine point unsettled.
-proc ::cases::tune_files {directory band fine_start {chirp 0.0}} {
+# (Hz over the segment) leaves the last fine point unsettled. The pin
+# v(vtune) follows the source, and the drive v(vtune_drive) sits drop
+# volts above it.
+proc ::cases::tune_files {directory band fine_start {chirp 0.0} {drop 0.0}} {
     set steps {}
     for {set k 0} {$k <= 10} {incr k} {
         set vtune [expr {0.1 + 0.1 * $k}]
-        lappend steps [list 48e-9 [list $vtune] [tune_frequency $band $vtune] \
-            [tune_amplitude $vtune]]
+        lappend steps [list 48e-9 [list $vtune $vtune [expr {$vtune + $drop}]] \
+            [tune_frequency $band $vtune] [tune_amplitude $vtune]]
     }
-    save $directory tune_coarse.dat [stepped {v(vtune_src)} $steps 12 7]
+    save $directory tune_coarse.dat [stepped {v(vtune_src) v(vtune) v(vtune_drive)} $steps 12 7]
 
     set steps {}
     for {set k 0} {$k <= 4} {incr k} {
         set vtune [expr {$fine_start + 0.025 * $k}]
-        lappend steps [list 48e-9 [list $vtune] [tune_frequency $band $vtune] \
-            [tune_amplitude $vtune]]
+        lappend steps [list 48e-9 [list $vtune $vtune [expr {$vtune + $drop}]] \
+            [tune_frequency $band $vtune] [tune_amplitude $vtune]]
     }
     lset steps end end+1 [expr {$chirp / 48e-9}]
-    save $directory tune_fine.dat [stepped {v(vtune_src)} $steps 12 8]
+    save $directory tune_fine.dat [stepped {v(vtune_src) v(vtune) v(vtune_drive)} $steps 12 8]
 }
 
 proc ::cases::overlap_file {directory f_lo_top f_hi_bottom f_hi_top} {
