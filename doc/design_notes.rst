@@ -1214,3 +1214,12 @@ shows it:
 ``signoff sim signoff/laitune.toml tune_lo --corner tt`` (``build/speed/runs/tl2``)
 then printed ``pin_drop_mv`` = 1.13, about 0.5 MHz at 450 MHz/V, and every
 other figure as in the CI run of commit 4aaef3a.
+
+The whole CI ran again after these checks, on a clean clone of commit
+89ef3d4: ``make test`` took 1301 s, the ngspice runs 8,454 s over 65 runs
+(2.35 CPU-hours, the longest tune_lo at tt with 402 s). Every figure read as
+in the run of 4aaef3a. The tune benches printed ``pin_drop_mv`` of 1.13 /
+0.70 / 2.76 / 1.17 in the low band and 2.32 / 1.70 / 2.79 / 2.24 in the high
+band at tt / ss / ff / ss_hot, and the oxide probes read gate swings of at
+least 0.81 V, tail swings of at least 0.53 V, the switch gate at 1.17 V or
+more and the open nodes at 0.99 V or more.

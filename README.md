@@ -54,8 +54,9 @@ The table below gives each specification row at the corners tt, ss, ff and
 ss_hot. Every figure comes from the extracted core (the project's reduced
 netlist of the drawn `laitune_core`, with its parasitic capacitance and
 route resistance) with the buffers as schematics, and was made by the whole
-`make test` that `.ci/run` ran on a clean clone of commit 4aaef3a with 8
-cores (1311 s for `make test`). The tail-loop and oxide rows are the
+`make test` that `.ci/run` ran on a clean clone of commit 89ef3d4 with 8
+cores (1301 s for `make test`; the run of commit 4aaef3a gave the same
+figures). The tail-loop and oxide rows are the
 project's own. The oxide limit is the kit's rating of the LV MOS, and the
 figure covers the varactor, the band switch and both pairs.
 
@@ -104,11 +105,14 @@ the CI run of commit 0e22d44. These runs now sit in `make oxide-rail`,
 outside CI, which read 1.707 V at ss_hot again on the current sources. A
 loop must keep vtune at or below 1.1 V.
 
-The ngspice runs of `make test` add up to 8,560 s over 65 runs (2.38
-CPU-hours, the longest tune_lo at tt with 416 s), within the 3 CPU-hours
+The ngspice runs of `make test` add up to 8,454 s over 65 runs (2.35
+CPU-hours, the longest tune_lo at tt with 402 s), within the 3 CPU-hours
 that a 2-core machine affords within CI's 120 minutes. The tune, overlap and
 push benches drive the vtune pin through its 10 kΩ with a sense drive and
-integrate with the trapezoidal rule (design notes, section 13).
+integrate with the trapezoidal rule (design notes, section 13). The tune
+benches print the drop that a plain source would have left across the
+10 kΩ: at most 2.32 / 1.70 / 2.79 / 2.24 mV at tt / ss / ff / ss_hot in
+that run, under 1.5 MHz at the peak KVCO.
 
 ## 4. Getting started
 
