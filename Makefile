@@ -10,7 +10,7 @@ BLOCK  ?= tail
 
 band_sel = $(if $(filter hi,$(BAND)),1,$(if $(filter lo,$(BAND)),0,$(error BAND must be lo or hi)))
 
-.PHONY: sim tune-curve core-iv block ripple idle oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
+.PHONY: sim tune-curve core-iv block ripple idle plots oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -34,6 +34,17 @@ ripple:
 
 idle:
 	signoff sim bench/datasheet.toml idle --corner $(CORNER) --out build/idle/$(CORNER)
+
+# Datasheet plots in doc/, outside CI. The script needs Python with
+# matplotlib (pip install matplotlib). A missed model row makes signoff sim
+# exit non-zero, so its status is dropped, and the script still fails on a
+# run without pn_curve.csv.
+plots:
+	rm -rf build/plots
+	signoff sim $(CONFIG) tune_lo tune_hi --corner tt,ss,ff,ss_hot -j 2 --out build/plots/tune
+	signoff sim $(CONFIG) startup --corner tt --out build/plots/startup
+	signoff sim $(CONFIG) model --corner tt,ss,ff,ss_hot -j 2 --out build/plots/model || true
+	python3 scripts/plots.py build/plots doc
 
 # Peak oxide voltage with vtune held at the supply, as an unlocked loop
 # leaves it, on the extracted core. It has no row, so CI leaves it out.
@@ -98,7 +109,21 @@ layout-png:
 	test -s build/layout/laitune_core.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/laitune_core.gds doc/laitune_core.png
 
-# ---------------------------------------------------------------- not built yet
-model-fit pn-estimate:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 2
+# ---------------------------------------------------------------- tank model
+LOCKED_CORNERS = tt ss ff ss_hot
+comma := ,
+space := $(subst ,, )
+
+# signoff sim exits non-zero when a row is missed, and the report then
+# still prints the figures. The report fails on its own when a figure is
+# missing.
+
+# One corner: the fitted model's parameters beside the agreement
+model-fit:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/fit || true
+	tclsh scripts/model_report.tcl fit build/model/fit/spec/model/$(CORNER)
+
+# Every locked corner, both bands, with the excluded terms beside it
+pn-estimate:
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j 4 --out build/model/noise || true
+	tclsh scripts/model_report.tcl noise $(foreach corner,$(LOCKED_CORNERS),build/model/noise/spec/model/$(corner))

@@ -1223,3 +1223,62 @@ in the run of 4aaef3a. The tune benches printed ``pin_drop_mv`` of 1.13 /
 band at tt / ss / ff / ss_hot, and the oxide probes read gate swings of at
 least 0.81 V, tail swings of at least 0.53 V, the switch gate at 1.17 V or
 more and the open nodes at 0.99 V or more.
+
+14. Tank model
+==============
+
+The tank model (``model/laitune_tank.va``, compiled by OpenVAF inside the
+``model`` bench) holds the coil exactly as ``laitune_coil``, an odd
+polynomial I-V of the core to the ninth power, and an odd polynomial charge
+to the fifth power with its slope in vtune. The charge covers everything on
+the tank besides the coil: the drawn core (pairs, varactor bank, band
+switch and their wiring, measured together because the extraction is one
+netlist), the buffer inputs and the estimated wire loads of ``laitune_vco``.
+Both polynomials come from one sine drive of the VCO without its coil, the
+tank replaced by a test source whose common mode only the core holds, as in
+``core_iv``. The in-phase part of the drive current gives the I-V and the
+quadrature part the charge. The DC I-V of ``core_iv`` still gives the
+small-signal conductance for the start-up ratio and the first drive
+amplitude. The bench compares the model with the transistor VCO at vtune
+1.1 and 0.45 V in the low band and 0.1 and 0.45 V in the high band (the band
+edges and the KVCO peak).
+
+The drive settles in a few nanoseconds once its operating point holds the
+common mode that a short first run reads (``.ic``). Without it the varactor
+gates recover from the common-mode step with their 30 ns time constant. In
+a scratch run at tt, high band, vtune 0.1 V, 0.88 V and 2.659 GHz, the
+quadrature capacitance read 1.6733 pF 5 ns after the start with the
+``.ic`` and 1.6726 pF after 140 ns without it, and a 3 ps step read within
+0.05% of 2 ps.
+
+.. list-table:: The table below lists the model attempts, all at tt unless named.
+   :header-rows: 1
+
+   * - Attempt
+     - Largest error
+     - Cause and fix
+   * - DC I-V of ``core_iv`` as the core (odd to the 15th power within
+       ±1 V, rms error 16 µA), a linear loss term for what the drive's
+       fundamental shows beyond it, charge to the third power
+     - 1.33% (high band, 0.1 V); 0.28 / 0.31 / 0.73% at the other points
+     - The model's tank voltage held 3.2% third harmonic where the
+       transistors' held 6.8%, and it ran high. The DC curve of a
+       limiter misses what the core does at 2.7 GHz. The I-V is now the
+       in-phase part of the drive current, fitted at the drive amplitude.
+   * - Drive I-V, the model started from a 10 mV kick
+     - none at ss: the model died out
+     - Fitted at 0.9 V, the polynomial gave −0.9 mS at the origin against
+       the coil's 3.7 mS, so it could not start. The model now starts at
+       the drive amplitude. Holding that kick in the operating point put
+       0.26 A of DC through the coil and stopped the run at 26 ps, so the
+       model starts with ``uic``.
+   * - Each drive at the model's amplitude from the drive before, stopped
+       within 1.5% in amplitude and 0.5% in frequency
+     - 1.19% (high band, 0.1 V); ss 0.64%, ff 0.30%, ss_hot 0.34%
+     - The iteration closed on its own amplitude by about 40% a step and
+       stopped at 0.835 V, where the transistors swing 0.881 V. Run to
+       0.5% it settled at 0.858 V and 2.6733 GHz (0.55%). The model's own
+       amplitude lies a few percent under the tank's, so the drive
+       amplitude is now the secant root of the drive's fundamental
+       conductance against the coil's loss, the sine that holds itself on
+       the tank.

@@ -1,5 +1,6 @@
 # ============================================================================
-# pkgIndex.tcl  package index for laitune::meas
+# pkgIndex.tcl  package index for laitune::meas and laitune::model
 # ============================================================================
 
 package ifneeded laitune::meas 1.0 [list source [file join $dir laitune_meas.tcl]]
+package ifneeded laitune::model 1.0 [list source [file join $dir laitune_model.tcl]]

@@ -1,0 +1,400 @@
+# ============================================================================
+# laitune_model.tcl  tank model fit and phase-noise estimate
+# ============================================================================
+
+package require Tcl 8.6
+
+namespace eval ::laitune::model {
+    namespace export least_squares iv_fit charge_fit describing_g1 \
+        amplitude_for coil_parallel_g tank_figures leeson eq3 \
+        tune_line_term gate_bias_term
+
+    variable boltzmann 1.380649e-23
+}
+
+# ---------------------------------------------------------------------------
+# Least squares
+# ---------------------------------------------------------------------------
+
+# Modified Gram-Schmidt QR on unit-norm columns, so that high odd powers
+# of a limiter's I-V stay well conditioned. rows is a list of basis rows,
+# one per sample.
+proc ::laitune::model::least_squares {rows values} {
+    set count [llength $rows]
+    if {$count == 0 || $count != [llength $values]} {
+        error "least_squares: [llength $values] values for $count rows"
+    }
+    set size [llength [lindex $rows 0]]
+    if {$count < $size} {
+        error "least_squares: $count samples for $size unknowns"
+    }
+
+    # columns, scaled to unit norm
+    set columns [lrepeat $size {}]
+    foreach row $rows {
+        if {[llength $row] != $size} {
+            error "least_squares: rows of unequal length"
+        }
+        for {set j 0} {$j < $size} {incr j} {
+            lset columns $j end+1 [lindex $row $j]
+        }
+    }
+    set norms {}
+    for {set j 0} {$j < $size} {incr j} {
+        set norm [Norm [lindex $columns $j]]
+        if {!($norm > 0)} {
+            error "least_squares: a basis column is zero"
+        }
+        lappend norms $norm
+        lset columns $j [lmap x [lindex $columns $j] {expr {$x / $norm}}]
+    }
+
+    # factor, applying each step to the values as well
+    set r [lrepeat $size [lrepeat $size 0.0]]
+    set qtb [lrepeat $size 0.0]
+    set b $values
+    for {set j 0} {$j < $size} {incr j} {
+        set column [lindex $columns $j]
+        set length [Norm $column]
+        if {$length < 1e-10} {
+            error "least_squares: the samples do not determine the fit"
+        }
+        lset r $j $j $length
+        set column [lmap x $column {expr {$x / $length}}]
+        for {set k [expr {$j + 1}]} {$k < $size} {incr k} {
+            set other [lindex $columns $k]
+            set dot [Dot $column $other]
+            lset r $j $k $dot
+            lset columns $k [lmap x $other q $column {expr {$x - $dot * $q}}]
+        }
+        set dot [Dot $column $b]
+        lset qtb $j $dot
+        set b [lmap x $b q $column {expr {$x - $dot * $q}}]
+    }
+
+    # back substitution
+    set result [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $qtb $i]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $r $i $j] * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / [lindex $r $i $i]}]
+    }
+    lmap coefficient $result norm $norms {expr {$coefficient / $norm}}
+}
+
+proc ::laitune::model::Dot {a b} {
+    set sum 0.0
+    foreach x $a y $b {
+        set sum [expr {$sum + $x * $y}]
+    }
+    return $sum
+}
+
+proc ::laitune::model::Norm {a} {
+    expr {sqrt([Dot $a $a])}
+}
+
+proc ::laitune::model::CheckSamples {caller args} {
+    set length [llength [lindex $args 0]]
+    foreach list $args {
+        if {[llength $list] != $length} {
+            error "$caller: sample lists of unequal length"
+        }
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                error "$caller: non-numeric sample \"$value\""
+            }
+            if {[string match -nocase *inf* $value] || [string match -nocase *nan* $value]
+                    || $value != $value} {
+                error "$caller: sample \"$value\" is not finite"
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Core I-V
+# ---------------------------------------------------------------------------
+
+# Odd polynomial through the DC I-V within +-v_limit. current is the current
+# into the core at tank_p. Returns a dict of g1 g3 ... (A/V^k), the rms and
+# largest error and the sample count.
+proc ::laitune::model::iv_fit {volts current v_limit {orders {1 3 5 7 9 11 13 15}}} {
+    CheckSamples iv_fit $volts $current
+    if {!($v_limit > 0)} {
+        error "iv_fit: the fit limit must be positive, not $v_limit"
+    }
+    set rows {}
+    set values {}
+    set low 0.0
+    set high 0.0
+    foreach v $volts i $current {
+        if {abs($v) > $v_limit * (1 + 1e-9)} {
+            continue
+        }
+        set x [expr {$v / $v_limit}]
+        lappend rows [lmap k $orders {expr {$x ** $k}}]
+        lappend values $i
+        set low [expr {min($low, $v)}]
+        set high [expr {max($high, $v)}]
+    }
+    if {$low > -0.9 * $v_limit || $high < 0.9 * $v_limit} {
+        error [format "iv_fit: the sweep spans %.3g to %.3g V, not +-%.3g V" \
+            $low $high $v_limit]
+    }
+    if {[llength $rows] < 4 * [llength $orders]} {
+        error "iv_fit: [llength $rows] samples within +-$v_limit V"
+    }
+    set scaled [least_squares $rows $values]
+
+    set result [dict create]
+    foreach k $orders a $scaled {
+        dict set result g$k [expr {$a / $v_limit ** $k}]
+    }
+    set sum 0.0
+    set worst 0.0
+    foreach row $rows i $values {
+        set fit 0.0
+        foreach x $row a $scaled {
+            set fit [expr {$fit + $a * $x}]
+        }
+        set sum [expr {$sum + ($fit - $i) ** 2}]
+        set worst [expr {max($worst, abs($fit - $i))}]
+    }
+    dict set result rms_a [expr {sqrt($sum / [llength $rows])}]
+    dict set result max_error_a $worst
+    dict set result samples [llength $rows]
+    return $result
+}
+
+# Fundamental in-phase conductance of an odd polynomial at peak amplitude
+# amplitude: the describing function, sum of g_k C(k,(k+1)/2) A^(k-1) / 2^(k-1)
+proc ::laitune::model::describing_g1 {coefficients amplitude} {
+    set g 0.0
+    dict for {name value} $coefficients {
+        if {![regexp {^g(\d+)$} $name -> k]} {
+            continue
+        }
+        if {$k % 2 == 0} {
+            error "describing_g1: even term $name"
+        }
+        set binomial 1.0
+        set half [expr {($k + 1) / 2}]
+        for {set j 1} {$j <= $half} {incr j} {
+            set binomial [expr {$binomial * ($k - $half + $j) / $j}]
+        }
+        set g [expr {$g + $value * $binomial * $amplitude ** ($k - 1) / 2.0 ** ($k - 1)}]
+    }
+    return $g
+}
+
+# Amplitude at which the core's describing function cancels the tank
+# conductance g_tank, by bisection within (0, v_limit]. Fails when the core
+# cannot start the tank or the crossing lies past v_limit.
+proc ::laitune::model::amplitude_for {coefficients g_tank v_limit} {
+    set small [expr {[describing_g1 $coefficients [expr {1e-3 * $v_limit}]] + $g_tank}]
+    if {$small >= 0} {
+        error [format "amplitude_for: the core gives %.4g S against a tank\
+               loss of %.4g S, so it cannot start" \
+               [expr {$small - $g_tank}] $g_tank]
+    }
+    if {[describing_g1 $coefficients $v_limit] + $g_tank < 0} {
+        error "amplitude_for: the amplitude lies past the fit limit of $v_limit V"
+    }
+    set low [expr {1e-3 * $v_limit}]
+    set high $v_limit
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[describing_g1 $coefficients $middle] + $g_tank < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($low + $high) / 2.0}
+}
+
+# ---------------------------------------------------------------------------
+# Charge under the sine drive
+# ---------------------------------------------------------------------------
+
+# Fit of the drive current over the last `cycles` whole periods:
+#   i = sum g_k v^k + d/dt sum q_k v^k
+# with v the differential drive and i the current into the tank ports. The
+# derivative of v comes from the samples, which must be evenly spaced.
+# Returns a dict of q1 q3 ... (C/V^k), the in-phase terms gi1 gi3 ..., the
+# fundamental capacitance c_eff and conductance g_eff, the drive amplitude
+# and the rms error relative to the rms current.
+proc ::laitune::model::charge_fit {time volts current frequency cycles
+                                   {charge_orders {1 3 5 7}} {conduction_orders {1 3 5 7 9}}} {
+    CheckSamples charge_fit $time $volts $current
+    if {!($frequency > 0) || $cycles < 1} {
+        error "charge_fit: frequency $frequency Hz and $cycles cycles"
+    }
+    set t_end [lindex $time end]
+    set t_start [expr {$t_end - $cycles / double($frequency)}]
+    if {[lindex $time 0] > $t_start} {
+        error [format "charge_fit: the waveform holds less than %d periods" $cycles]
+    }
+
+    # samples of the window, with the step checked
+    set first [lsearch -sorted -real -bisect $time $t_start]
+    set first [expr {max(1, $first)}]
+    set step [expr {[lindex $time $first] - [lindex $time [expr {$first - 1}]]}]
+    if {!($step > 0)} {
+        error "charge_fit: time does not rise"
+    }
+    set last [expr {[llength $time] - 2}]
+    for {set n $first} {$n <= $last + 1} {incr n} {
+        set gap [expr {[lindex $time $n] - [lindex $time [expr {$n - 1}]]}]
+        if {abs($gap - $step) > 1e-3 * $step} {
+            error "charge_fit: the samples are not evenly spaced"
+        }
+    }
+    set points [expr {$last - $first + 1}]
+    if {$points * $step * $frequency < 0.98 * $cycles || $points < 20 * $cycles} {
+        error "charge_fit: $points samples for $cycles periods"
+    }
+
+    set amplitude 0.0
+    for {set n $first} {$n <= $last} {incr n} {
+        set amplitude [expr {max($amplitude, abs([lindex $volts $n]))}]
+    }
+    if {!($amplitude > 0)} {
+        error "charge_fit: the drive is zero"
+    }
+
+    # basis on v/amplitude
+    set rows {}
+    set values {}
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set c_sum 0.0
+    set s_sum 0.0
+    set i_sum 0.0
+    set phase_sum 0.0
+    for {set n $first} {$n <= $last} {incr n} {
+        set x [expr {[lindex $volts $n] / $amplitude}]
+        set slope [expr {([lindex $volts [expr {$n + 1}]] - [lindex $volts [expr {$n - 1}]])
+                         / (2 * $step * $amplitude)}]
+        set row {}
+        foreach k $conduction_orders {
+            lappend row [expr {$x ** $k}]
+        }
+        foreach k $charge_orders {
+            lappend row [expr {$k * $x ** ($k - 1) * $slope}]
+        }
+        lappend rows $row
+        set i [lindex $current $n]
+        lappend values $i
+        set i_sum [expr {$i_sum + $i * $i}]
+    }
+
+    # fundamental, by projection on the drive and its derivative
+    set vv 0.0
+    set dd 0.0
+    set iv 0.0
+    set id 0.0
+    for {set n $first} {$n <= $last} {incr n} {
+        set v [lindex $volts $n]
+        set d [expr {([lindex $volts [expr {$n + 1}]] - [lindex $volts [expr {$n - 1}]]) / (2 * $step)}]
+        set i [lindex $current $n]
+        set vv [expr {$vv + $v * $v}]
+        set dd [expr {$dd + $d * $d}]
+        set iv [expr {$iv + $i * $v}]
+        set id [expr {$id + $i * $d}]
+    }
+
+    set scaled [least_squares $rows $values]
+    set result [dict create]
+    set index 0
+    foreach k $conduction_orders {
+        dict set result gi$k [expr {[lindex $scaled $index] / $amplitude ** $k}]
+        incr index
+    }
+    foreach k $charge_orders {
+        dict set result q$k [expr {[lindex $scaled $index] / $amplitude ** $k}]
+        incr index
+    }
+    set sum 0.0
+    foreach row $rows i $values {
+        set fit 0.0
+        foreach x $row a $scaled {
+            set fit [expr {$fit + $a * $x}]
+        }
+        set sum [expr {$sum + ($fit - $i) ** 2}]
+    }
+    dict set result amplitude $amplitude
+    dict set result g_eff [expr {$iv / $vv}]
+    dict set result c_eff [expr {$id / $dd}]
+    dict set result rms_relative [expr {sqrt($sum / max($i_sum, 1e-300))}]
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Tank figures and phase noise
+# ---------------------------------------------------------------------------
+
+# Parallel conductance of the coil (two halves of l_half and r_half in
+# series) at frequency
+proc ::laitune::model::coil_parallel_g {frequency l_half r_half} {
+    set x [expr {2 * acos(-1) * $frequency * 2 * $l_half}]
+    set r [expr {2 * $r_half}]
+    expr {$r / ($r * $r + $x * $x)}
+}
+
+# Tank loss, loaded Q, start-up ratio and equivalent series resistance from
+# the model's parameters at frequency
+proc ::laitune::model::tank_figures {frequency l_half r_half g_loss g1} {
+    set g_tank [expr {[coil_parallel_g $frequency $l_half $r_half] + $g_loss}]
+    if {!($g_tank > 0)} {
+        error "tank_figures: tank conductance $g_tank S"
+    }
+    set r_p [expr {1.0 / $g_tank}]
+    set reactance [expr {2 * acos(-1) * $frequency * 2 * $l_half}]
+    dict create \
+        r_p_ohm       $r_p \
+        q_loaded      [expr {$r_p / $reactance}] \
+        startup_ratio [expr {-$g1 * $r_p}] \
+        r_eff_ohm     [expr {$reactance * $reactance / $r_p}]
+}
+
+# Leeson's form, L = (2kTF/P)(f0/(2 Q_L df))^2 with P = A^2/(2 R_p)
+proc ::laitune::model::leeson {frequency offset amplitude r_p q_loaded factor temp_c} {
+    variable boltzmann
+    set kt [expr {$boltzmann * ($temp_c + 273.15)}]
+    set power [expr {$amplitude ** 2 / (2 * $r_p)}]
+    expr {10 * log10(2 * $kt * $factor / $power
+                     * ($frequency / (2 * $q_loaded * $offset)) ** 2)}
+}
+
+# Equation 3 of the reference paper on the complementary -Gm VCO,
+# L = kT R_eff (1 + A) (f0/df)^2 / (V_A^2 / 2), with 1 + A = factor
+proc ::laitune::model::eq3 {frequency offset amplitude r_eff factor temp_c} {
+    variable boltzmann
+    set kt [expr {$boltzmann * ($temp_c + 273.15)}]
+    expr {10 * log10($kt * $r_eff * $factor * ($frequency / $offset) ** 2
+                     / ($amplitude ** 2 / 2))}
+}
+
+# Frequency modulation by the thermal noise of a resistance r at the tune
+# input, L = (K v_n)^2 / (2 df^2) with v_n^2 = 4kTr. The pole of the pin
+# against the varactor (near 3.5 MHz) is left out, so the term errs high.
+proc ::laitune::model::tune_line_term {kvco offset resistance temp_c} {
+    variable boltzmann
+    set kt [expr {$boltzmann * ($temp_c + 273.15)}]
+    expr {10 * log10(($kvco ** 2) * 4 * $kt * $resistance / (2 * $offset ** 2))}
+}
+
+# The two varactor-gate resistors, each from a gate to ground. Each gate
+# carries half the varactor, so half the KVCO, and the two are
+# uncorrelated. The gate's own pole (near 5 MHz) is left out, so the term
+# errs high.
+proc ::laitune::model::gate_bias_term {kvco offset resistance temp_c} {
+    variable boltzmann
+    set kt [expr {$boltzmann * ($temp_c + 273.15)}]
+    expr {10 * log10(2 * ($kvco / 2.0) ** 2 * 4 * $kt * $resistance / (2 * $offset ** 2))}
+}
+
+package provide laitune::model 1.0

@@ -114,6 +114,12 @@ benches print the drop that a plain source would have left across the
 10 kΩ: at most 2.32 / 1.70 / 2.79 / 2.24 mV at tt / ss / ff / ss_hot in
 that run, under 1.5 MHz at the peak KVCO.
 
+The datasheet, `doc/datasheet.rst`, gives these figures with the tuning
+points, KVCO, start-up, pushing, current and oxide figures by corner, and
+names the run behind each. Its plots are drawn by `scripts/plots.py`
+through `make plots`, outside CI, which needs Python with matplotlib
+(`pip install matplotlib`).
+
 ## 4. Getting started
 
 The project needs ngspice 45, tclsh 8.6 with tcllib, GNU make, Magic and
