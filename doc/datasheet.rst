@@ -269,20 +269,20 @@ the buffers as schematics.
      - missed
    * - Model frequency against transistors (%)
      - ≤ 1
-     - TBD-MODEL
-     - TBD-MODEL
-     - TBD-MODEL
-     - TBD-MODEL
-     - model
-     - TBD-MODEL
-   * - Phase noise at 1 MHz (dBc/Hz, stretch)
+     - 0.238
+     - 0.279
+     - 0.143
+     - 0.259
+     - model against extracted
+     - met
+   * - Phase noise at 1 MHz (dBc/Hz, estimate, stretch)
      - ≤ −112
-     - TBD-MODEL
-     - TBD-MODEL
-     - TBD-MODEL
-     - TBD-MODEL
+     - −120.7
+     - −121.8
+     - −119.8
+     - −120.6
      - model
-     - TBD-MODEL
+     - met
 
 The tail-loop and oxide rows are the project's own, and the oxide limit is
 the kit's rating of the LV MOS. The 20 mismatch samples read 70.3 to
@@ -539,43 +539,81 @@ resistors, each converted to phase noise through the KVCO at the same
 point. They are printed beside the estimate as contributions that it
 excludes, and a loop design must add them.
 
-The table below gives the model's tank figures at the point of each band
-that the model bench evaluates.
+The model bench evaluates each band at two points: the band edge (vtune
+1.1 V in the low band, 0.1 V in the high band) and vtune 0.45 V, next to
+the KVCO peak. The table below gives the model's tank figures there. R_p
+is the coil's parallel resistance with the loss that the sine drive shows
+beyond the core's DC I-V (the varactor, band switch and bias resistors,
+and what the core loses at the oscillation frequency), and the start-up
+ratio is the core's small-signal conductance from the DC I-V times R_p.
 
-======  =====  ==========  ==========  ==========  ==========  ==========  ===============
-Corner  Band   vtune (V)   f0 (GHz)    A (V)       R_p (Ω)     Q_L         Start-up ratio
-======  =====  ==========  ==========  ==========  ==========  ==========  ===============
-tt      low    TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL
-tt      high   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL
-ss      low    TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL
-ss      high   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL
-ff      low    TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL
-ff      high   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL
-ss_hot  low    TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL
-ss_hot  high   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL   TBD-MODEL
-======  =====  ==========  ==========  ==========  ==========  ==========  ===============
+======  =====  =========  =========  ========  ========  ========  ===============
+Corner  Band   vtune (V)  f0 (GHz)   A (V)     R_p (Ω)   Q_L       Start-up ratio
+======  =====  =========  =========  ========  ========  ========  ===============
+tt      low    1.1        2.2479     0.781     236       8.36      3.93
+tt      low    0.45       2.3588     0.807     245       8.28      4.08
+tt      high   0.1        2.6566     0.879     269       8.06      4.47
+tt      high   0.45       2.5099     0.851     258       8.19      4.30
+ss      low    1.1        2.3038     0.865     265       9.16      5.04
+ss      low    0.45       2.4508     0.902     276       8.98      5.25
+ss      high   0.1        2.7157     0.968     298       8.73      5.66
+ss      high   0.45       2.5937     0.945     291       8.94      5.53
+ff      low    1.1        2.1851     0.709     204       7.43      3.10
+ff      low    0.45       2.2524     0.727     209       7.37      3.17
+ff      high   0.1        2.5735     0.799     234       7.22      3.55
+ff      high   0.45       2.4058     0.769     223       7.37      3.39
+ss_hot  low    1.1        2.2522     0.803     244       8.62      3.61
+ss_hot  low    0.45       2.3716     0.836     255       8.55      3.77
+ss_hot  high   0.1        2.6869     0.923     281       8.33      4.17
+ss_hot  high   0.45       2.5494     0.890     272       8.48      4.02
+======  =====  =========  =========  ========  ========  ========  ===============
 
-The table below gives the estimate at 1 MHz offset in both forms, with the
-two excluded contributions beside it (dBc/Hz). The stretch row takes the
-Leeson figure, against −112 dBc/Hz.
+The table below gives the estimate at 1 MHz offset in both forms (dBc/Hz),
+with the two excluded contributions beside it and the model's KVCO
+(MHz/V) that converts them. The stretch row takes the largest Leeson
+figure of a corner, against −112 dBc/Hz.
 
-======  =====  ==========  ============  =================  =================
-Corner  Band   Leeson      Equation 3    Gate bias (excl.)  Tune line (excl.)
-======  =====  ==========  ============  =================  =================
-tt      low    TBD-MODEL   TBD-MODEL     TBD-MODEL          TBD-MODEL
-tt      high   TBD-MODEL   TBD-MODEL     TBD-MODEL          TBD-MODEL
-ss      low    TBD-MODEL   TBD-MODEL     TBD-MODEL          TBD-MODEL
-ss      high   TBD-MODEL   TBD-MODEL     TBD-MODEL          TBD-MODEL
-ff      low    TBD-MODEL   TBD-MODEL     TBD-MODEL          TBD-MODEL
-ff      high   TBD-MODEL   TBD-MODEL     TBD-MODEL          TBD-MODEL
-ss_hot  low    TBD-MODEL   TBD-MODEL     TBD-MODEL          TBD-MODEL
-ss_hot  high   TBD-MODEL   TBD-MODEL     TBD-MODEL          TBD-MODEL
-======  =====  ==========  ============  =================  =================
+======  =====  =========  ========  ==========  ==========  =================  =================
+Corner  Band   vtune (V)  KVCO      Leeson      Equation 3  Gate bias (excl.)  Tune line (excl.)
+======  =====  =========  ========  ==========  ==========  =================  =================
+tt      low    1.1        2         -122.4      -119.4      -164.7             -155.2
+tt      low    0.45       505       -121.9      -118.9      -116.2             -106.7
+tt      high   0.1        334       -120.7      -117.7      -119.8             -110.3
+tt      high   0.45       583       -121.3      -118.3      -115.0             -105.5
+ss      low    1.1        2         -123.6      -120.6      -164.2             -154.2
+ss      low    0.45       456       -122.9      -119.9      -118.7             -108.7
+ss      high   0.1        245       -121.8      -118.8      -124.1             -114.1
+ss      high   0.45       524       -122.4      -119.4      -117.5             -107.5
+ff      low    1.1        0         -121.5      -118.5      -179.7             -170.7
+ff      low    0.45       427       -121.2      -118.2      -116.5             -107.4
+ff      high   0.1        400       -119.8      -116.8      -117.0             -108.0
+ff      high   0.45       513       -120.6      -117.6      -114.9             -105.8
+ss_hot  low    1.1        8         -122.3      -119.3      -151.4             -142.3
+ss_hot  low    0.45       472       -121.8      -118.8      -115.6             -106.6
+ss_hot  high   0.1        312       -120.6      -117.6      -119.2             -110.2
+ss_hot  high   0.45       549       -121.1      -118.1      -114.3             -105.3
+======  =====  =========  ========  ==========  ==========  =================  =================
 
-The run that made these figures is TBD-MODEL. ``make plots`` draws the
-estimate against offset (``laitune_phase_noise.png``) from the model runs,
-at each corner for the point with the highest Leeson figure at 1 MHz. That
-plot is not drawn yet (TBD-MODEL).
+The estimate meets the −112 dBc/Hz stretch row by 7.8 dB at the worst
+point (ff, high band, 0.1 V). At the KVCO peak the excluded tune-line term
+(−105.3 to −108.7 dBc/Hz) exceeds the estimate by 13 to 16 dB, as the
+architecture expected, and the gate-bias term (−114.3 to −118.7 dBc/Hz)
+exceeds it by 4 to 7 dB, so a loop filter must be designed with both in
+view. Both excluded
+terms leave out the pole of their node (near 3.5 MHz for the tune line
+and 5 MHz for the gates), so they err high. The model's KVCO is the
+difference of two model runs 50 mV apart, and it reads 10 to 20% above the
+tune benches' local slope (583 against 504 MHz/V at tt, high band, 0.45 V),
+because each drive leaves the varactor gates a few millivolts from their
+settled bias. The excluded terms therefore err high by up to 1.6 dB.
+
+These figures come from ``make pn-estimate`` (the ``model`` bench at the
+four corners, the extracted core), run on the tree of this datasheet
+(TBD-RUN). ``make plots`` draws the estimate against offset
+(``laitune_phase_noise.png``) at each corner for the point with the
+highest Leeson figure at 1 MHz, the high band at 0.1 V at every corner.
+
+.. image:: laitune_phase_noise.png
 
 11. Gate-oxide voltage
 ======================
@@ -637,32 +675,56 @@ sign-off ran no density and no antenna rules on the core.
 13. Model agreement
 ===================
 
-The tank model is written in Verilog-A and compiled by OpenVAF. It solves
-the tank equation of the reference paper on the complementary −Gm VCO
-(Section II, equation 2) with the coil as ``laitune_coil``, the core as a
-fitted odd polynomial I-V with a nonlinear charge, the varactor as a
-charge from its C-V, and the band-switch, buffer, wiring and fixed
-capacitances. The ``model`` bench fits these at each corner on the
-extracted netlist that the transistor benches use, and compares the
-model's frequency with transistor points in both bands, the KVCO peak
-included. The figure is the largest frequency error, against the
-specification's 1%.
+The tank model (``model/laitune_tank.va``) is written in Verilog-A and
+compiled by OpenVAF inside the ``model`` bench at every run. It solves the
+tank equation of the reference paper on the complementary −Gm VCO
+(Section II, equation 2) with the coil exactly as ``laitune_coil`` (two
+1 nH halves with 1.533 Ω each and 100 fF per side), the core's I-V as an
+odd polynomial to the ninth power, and the charge of everything else on
+the tank as an odd polynomial to the fifth power with its slope in vtune.
+The charge holds the drawn core (pairs, varactor bank, band switch and
+their wiring, together because the extraction is one netlist), the buffer
+inputs and the wire loads of ``laitune_vco``.
 
-The table below gives the error per corner and band. The run that made it
-is TBD-MODEL.
+Both polynomials come from a sine drive of the VCO without its coil, on the
+extracted core at the corner, the tank replaced by a test source as in
+``core_iv``. The in-phase part of the drive current gives the I-V and the
+quadrature part the charge. The drive amplitude is found by a secant search
+on the drive's fundamental conductance against the coil's loss, at the
+model's frequency. The DC I-V of ``core_iv`` gives only the small-signal
+conductance (start-up ratio) and the first drive amplitude, because a model
+built on it read the high band 1.3% high (design notes, section 14). The
+model's parameters at a corner are printed by ``make model-fit
+CORNER=...``.
 
-======  =====  ================  ====================  ==========
-Corner  Band   Points compared   Largest error (%)     Status
-======  =====  ================  ====================  ==========
-tt      low    TBD-MODEL         TBD-MODEL             TBD-MODEL
-tt      high   TBD-MODEL         TBD-MODEL             TBD-MODEL
-ss      low    TBD-MODEL         TBD-MODEL             TBD-MODEL
-ss      high   TBD-MODEL         TBD-MODEL             TBD-MODEL
-ff      low    TBD-MODEL         TBD-MODEL             TBD-MODEL
-ff      high   TBD-MODEL         TBD-MODEL             TBD-MODEL
-ss_hot  low    TBD-MODEL         TBD-MODEL             TBD-MODEL
-ss_hot  high   TBD-MODEL         TBD-MODEL             TBD-MODEL
-======  =====  ================  ====================  ==========
+The table below compares the model with the transistor VCO (extracted core,
+coil, buffers and prescaler loads, as the tune benches run it) at the same
+points. The row takes the largest error of a corner, against the
+specification's 1%. The amplitudes are differential peak values.
+
+======  =====  =========  ===========  ============  =========  ==========  =========
+Corner  Band   vtune (V)  Model (GHz)  Trans. (GHz)  Error (%)  A mod. (V)  A tr. (V)
+======  =====  =========  ===========  ============  =========  ==========  =========
+tt      low    1.1        2.2479       2.2523        0.196      0.781       0.773
+tt      low    0.45       2.3588       2.3548        0.168      0.807       0.805
+tt      high   0.1        2.6566       2.6586        0.075      0.879       0.881
+tt      high   0.45       2.5099       2.5040        0.238      0.851       0.852
+ss      low    1.1        2.3038       2.3096        0.252      0.865       0.851
+ss      low    0.45       2.4508       2.4487        0.085      0.902       0.893
+ss      high   0.1        2.7157       2.7233        0.279      0.968       0.964
+ss      high   0.45       2.5937       2.5889        0.185      0.945       0.940
+ff      low    1.1        2.1851       2.1877        0.117      0.709       0.708
+ff      low    0.45       2.2524       2.2497        0.118      0.727       0.726
+ff      high   0.1        2.5735       2.5703        0.124      0.799       0.805
+ff      high   0.45       2.4058       2.4023        0.143      0.769       0.773
+ss_hot  low    1.1        2.2522       2.2559        0.163      0.803       0.791
+ss_hot  low    0.45       2.3716       2.3683        0.142      0.836       0.829
+ss_hot  high   0.1        2.6869       2.6909        0.146      0.923       0.921
+ss_hot  high   0.45       2.5494       2.5429        0.259      0.890       0.891
+======  =====  =========  ===========  ============  =========  ==========  =========
+
+The largest errors are 0.238 / 0.279 / 0.143 / 0.259% at tt / ss / ff /
+ss_hot, from ``make pn-estimate`` on the tree of this datasheet (TBD-RUN).
 
 14. Crossing corners
 ====================

@@ -1282,3 +1282,43 @@ quadrature capacitance read 1.6733 pF 5 ns after the start with the
        amplitude is now the secant root of the drive's fundamental
        conductance against the coil's loss, the sine that holds itself on
        the tank.
+   * - Drive amplitude from the secant of the drive's fundamental
+       conductance against the coil's loss at the model's frequency,
+       within 1% of the coil's conductance and 0.1% in frequency
+     - 0.08% at tt and 0.14% at ss with 8 ns of drive settling (scratch
+       runs); 0.238 / 0.279 / 0.143 / 0.259% at tt / ss / ff / ss_hot
+       with 5 ns (``make pn-estimate``)
+     - Kept. The model's own amplitude lies within 1.6% of the
+       transistors'. Cutting the settling from 8 to 5 ns saved about 20 s
+       of the 230 s that a corner took and cost about 0.1% of agreement.
+
+A corner of the model bench takes about 207 s of one core, 134 s of it in
+the two transistor runs (120 + 180 ns in the low band, 180 + 180 ns in the
+high band, trapezoidal at 4 ps), and the rest in 20 to 28 drives of about
+3 s and as many model runs of under a second. The holds were checked on
+the transistor runs at tt and ss: the two 50-cycle windows agreed within
+0.23 MHz at the end of every hold, and within 0.46 MHz 20 ns earlier at
+tt, low band, 0.45 V, the slowest point.
+
+The model's KVCO, the difference of two model runs 50 mV apart, reads 10
+to 20% above the tune benches' local slope (583 against 504 MHz/V at tt,
+high band, 0.45 V). The drive at the second vtune leaves the varactor
+gates a few millivolts from their settled bias after 5 ns, which is a
+fifth of a 50 mV step. The figure only converts the excluded gate-bias and
+tune-line noise terms, which therefore err high by up to 1.6 dB, so it was
+left.
+
+Planted fault
+-------------
+
+The model measures every block on the tank under its drive, so a slip
+inside the core, the buffers or the wire loads moves the model and the
+transistors together and leaves the agreement. The coil is the block that
+the model takes as written, and the fault ``coil_series_resistance``
+(``tests/faults/coil_series_resistance.patch``) gives each 1 nH half the
+series resistance of the whole 2 nH at a Q of 10. On a patched copy at tt
+(``signoff sim ... model --corner tt``, outside CI) the transistor
+amplitude fell to 0.52 to 0.68 V, the varactors' large-signal capacitance
+with it, and the transistors ran 1.05 to 3.79% above the model, so
+``freq_error_pct`` read 3.79 against the 1% limit. The sign-off reruns the
+row at the four corners with the patch.

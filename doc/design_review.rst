@@ -50,8 +50,8 @@ unless the entry says otherwise.
      - Two varactor segments of different L share one gate, and the
        coupling capacitor is five times the varactor so that the gate sees
        most of the swing
-     - kvco_lo and kvco_hi at every corner, at most 492 MHz/V (ss, high
-       band)
+     - kvco_lo and kvco_hi at every corner, at most 521 MHz/V (ff, high
+       band) in the CI run of commit 89ef3d4
    * - DR-5
      - The mirror gate charges for 20 to 29 ns while the 1 mV imbalance
        decays, and a DC ``.ic`` starts a coil current
@@ -75,8 +75,13 @@ unless the entry says otherwise.
    * - DR-7
      - Model with missing core, buffer and wiring capacitance reads 12% off
      - Blocks model_agreement
-     - Model bench not built yet
-     - listed in signoff/pending
+     - The coil is modelled exactly as ``laitune_coil``. The core's I-V
+       and the charge of everything else on the tank (drawn core, buffer
+       inputs, wire loads) come from a sine drive of the extracted VCO
+       without its coil at the oscillation frequency and amplitude. The
+       comparison includes the KVCO peak (vtune 0.45 V in both bands)
+     - model_agreement row at every corner, at most 0.28% (ss) in
+       ``make pn-estimate`` (design notes, section 14)
    * - DR-8
      - Low band at 1.1 V leaves R_p at 193 Ω and the start-up ratio at 2.2
      - Costs margin
@@ -85,16 +90,20 @@ unless the entry says otherwise.
    * - DR-9
      - The gate-bias resistors add −111 to −114 dBc/Hz outside the estimate
      - Costs margin
-     - Gate-bias rppd of 5.2 kΩ. The noise estimate is not built yet
-     - listed in signoff/pending (``make pn-estimate``)
+     - Gate-bias rppd of 2.25 kΩ, set by settling. ``make pn-estimate``
+       prints both forms and the gate-bias and tune-line terms beside the
+       estimate
+     - ``make pn-estimate``: gate-bias terms −114.3 to −124.1 dBc/Hz at
+       the 0.45 V and 0.1 V points, tune line −105.3 to −114.1 dBc/Hz,
+       against Leeson estimates of −119.8 to −123.6 dBc/Hz
    * - DR-10
      - The EN step pulls the varactor gates below ground, so \|V_GS\| reaches
        1.9 V at vtune 1.1 V
      - Reliability
      - The startup bench prints the peak \|V_GS\| of both varactor halves for
        both imbalance signs
-     - startup bench figure vgs_peak_v at every corner, at most 1.548 V
-       (ss_hot)
+     - startup bench figure vgs_peak_v at every corner, at most 1.538 V
+       (ss) in the CI run of commit 89ef3d4
    * - DR-11
      - Hundreds of separate varactor devices slow the extracted tune bench
      - Risks CI time
@@ -126,18 +135,19 @@ what was done about it.
      - Extraction with capacitance only hides 0.6 Ω of route resistance per
        tank side, which takes the ss low-band amplitude from 0.49 to 0.38 V
        and eats the tail headroom
-     - The drawn core is not built yet. Its extraction must include the
-       resistance of the tank, tail and supply routes in the netlist used by
-       every binding row
-     - listed in signoff/pending
+     - The project's reduced extraction of the drawn core keeps every
+       parasitic capacitor and puts the route resistance computed from the
+       drawn geometry in series with the tank, tail and supply routes.
+       Every binding row of ``signoff/laitune.toml`` simulates it
+     - every binding row on the extracted core, section 10.4 of the
+       design notes
    * - R2-2
      - Tuning is steepest at ff with cap bcs and −40 °C, a crossing that no
        tune bench visits
      - tune_hi and tune_lo were run once at ff, cap bcs, −40 °C and
        1.14 V on the schematic. ``make crossings`` is to repeat them there
        with the kvco limit held
-     - recorded run (section 8 of the design notes), ``make crossings``
-       listed in signoff/pending
+     - ``make crossings``, recorded in section 8 of the design notes
    * - R2-3
      - A 60 mV pushing step averages away the tail's steep slope at 1.14 V
      - The push bench adds a third supply point 10 mV from the corner's

@@ -2,8 +2,7 @@
 # ============================================================================
 # bench.tcl  tank model fit and comparison with the transistors
 # ============================================================================
-# A signoff command bench: tclsh model/bench.tcl, from the project's root,
-# with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner set.
+# Runs as a signoff command bench from the project's root.
 
 set root [pwd]
 lappend auto_path [file join $root meas]
@@ -24,14 +23,14 @@ set temp_c  $env(SIGNOFF_TEMP)
 set corner  $env(SIGNOFF_CORNER)
 
 # ---------------------------------------------------------------- settings
-# Comparison points, band and vtune. Each band's transistor run starts at
-# its first point and steps to the second by continuation.
-# Holds are set by the varactor gates' recovery: after EN the low band at
-# 1.1 V sits where the C-V is flat and settles soonest.
+# Comparison points: band, vtune and hold. Each band's transistor run starts
+# at its first point and steps to the next by continuation. The holds are
+# set by the varactor gates' recovery, and the low band at 1.1 V, where the
+# C-V is flat, settles soonest.
 set points {
-    lo 1.1  140e-9
+    lo 1.1  120e-9
     lo 0.45 180e-9
-    hi 0.1  200e-9
+    hi 0.1  180e-9
     hi 0.45 180e-9
 }
 
@@ -40,18 +39,21 @@ set l_half 1e-9
 set r_half 1.533
 set c_side 100e-15
 
+# Fit
 set iv_limit          1.0
 set conduction_orders {1 3 5 7 9}
 set charge_orders     {1 3 5}
 set drive_step        3e-12
-set drive_settle      8e-9
+set drive_settle      5e-9
 set fit_cycles        5
 set passes            7
 set balance_match     0.01
 set frequency_match   0.001
-set kvco_step   0.05
-set r_tune      10e3
-set offset      1e6
+set kvco_step         0.05
+
+# Noise estimate
+set r_tune            10e3
+set offset            1e6
 
 # ---------------------------------------------------------------- helpers
 proc write_file {name text} {
@@ -181,7 +183,7 @@ proc common_mode {data window} {
     average $time [column $data vcm] [expr {$t_end - $window}] $t_end
 }
 
-proc charge {name band vtune amplitude frequency cm_ic} {
+proc drive_fit {name band vtune amplitude frequency cm_ic} {
     global fit_cycles charge_orders conduction_orders drive_settle
     set stop [expr {$drive_settle + $fit_cycles / $frequency}]
     set data [drive_deck $name $band $vtune $amplitude $frequency $stop $cm_ic]
@@ -358,7 +360,7 @@ proc main {} {
                            [expr {0.3 * $iv_limit}] to $iv_limit V"
                 }
             }
-            set fit [charge ${name}_drive$pass $band $vtune $amplitude $frequency $cm]
+            set fit [drive_fit ${name}_drive$pass $band $vtune $amplitude $frequency $cm]
             set parameters [model_parameters $fit $slope_zero $vtune]
             lassign [run_model ${name}_model$pass $osdi $parameters $vtune [dict get $fit cm_v] \
                 $amplitude] f_model a_model
@@ -395,7 +397,7 @@ proc main {} {
         }
 
         # charge slope in vtune, for the model's KVCO
-        set step [charge ${name}_slope $band [expr {$vtune + $kvco_step}] $drive_amplitude \
+        set step [drive_fit ${name}_slope $band [expr {$vtune + $kvco_step}] $drive_amplitude \
             $drive_frequency $cm]
         set slope [dict create]
         foreach k $charge_orders {

@@ -158,7 +158,9 @@ The other calls are listed below.
 | `make idle CORNER=tt`                | Supply current with EN low, from a transient      |
 | `make oxide-rail CORNER=ss_hot`      | Peak oxide voltage with vtune held at the supply  |
 | `make test-meas`                     | The tcltest cases alone                           |
-| `make model-fit`, `make pn-estimate` | Not built yet, they stop with an error            |
+| `make model-fit CORNER=ss`           | Fits the tank model at one corner and prints its parameters beside the agreement |
+| `make pn-estimate`                   | Runs the model bench at the four corners and prints the phase-noise estimate with its excluded terms |
+| `make plots`                         | Reruns the tune, start-up and model benches and redraws the datasheet plots, outside CI |
 
 ## 5. Files
 
@@ -167,11 +169,12 @@ The other calls are listed below.
 | `ip/`         | One hand-written SPICE subcircuit per block, the parents and the coil |
 | `layout/`     | Magic script of the core, the finger reduction of its extraction, the kit-rule check and the picture script |
 | `bench/`      | ngspice testbenches of the specification rows, `bench/blocks/` for the blocks, configurations of the runs outside CI |
-| `meas/`       | Tcl package `laitune::meas` and the benches' post script     |
-| `scripts/`    | Sum of the ngspice run times of a sign-off                   |
+| `meas/`       | Tcl packages `laitune::meas` (waveform measurements) and `laitune::model` (tank fit and noise estimate), and the benches' post script |
+| `model/`      | Verilog-A tank model and the model bench                     |
+| `scripts/`    | Sum of the ngspice run times of a sign-off, the model bench's report tables and the datasheet plots |
 | `tests/`      | tcltest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/`    | Sign-off configurations, the copied limits and the pending list |
-| `doc/`        | Review table, design notes and the layout picture            |
+| `doc/`        | Datasheet with its plots, review table, design notes and the layout picture |
 
 ## 6. Open items
 
