@@ -96,6 +96,21 @@ proc ::laitune::model::Norm {a} {
     expr {sqrt([Dot $a $a])}
 }
 
+# Sum of squared and largest residual of a fit
+proc ::laitune::model::Residuals {rows values coefficients} {
+    set sum 0.0
+    set worst 0.0
+    foreach row $rows value $values {
+        set fit 0.0
+        foreach x $row a $coefficients {
+            set fit [expr {$fit + $a * $x}]
+        }
+        set sum [expr {$sum + ($fit - $value) ** 2}]
+        set worst [expr {max($worst, abs($fit - $value))}]
+    }
+    list $sum $worst
+}
+
 proc ::laitune::model::CheckSamples {caller args} {
     set length [llength [lindex $args 0]]
     foreach list $args {
@@ -153,16 +168,7 @@ proc ::laitune::model::iv_fit {volts current v_limit {orders {1 3 5 7 9 11 13 15
     foreach k $orders a $scaled {
         dict set result g$k [expr {$a / $v_limit ** $k}]
     }
-    set sum 0.0
-    set worst 0.0
-    foreach row $rows i $values {
-        set fit 0.0
-        foreach x $row a $scaled {
-            set fit [expr {$fit + $a * $x}]
-        }
-        set sum [expr {$sum + ($fit - $i) ** 2}]
-        set worst [expr {max($worst, abs($fit - $i))}]
-    }
+    lassign [Residuals $rows $values $scaled] sum worst
     dict set result rms_a [expr {sqrt($sum / [llength $rows])}]
     dict set result max_error_a $worst
     dict set result samples [llength $rows]
@@ -317,14 +323,7 @@ proc ::laitune::model::charge_fit {time volts current frequency cycles
         dict set result q$k [expr {[lindex $scaled $index] / $amplitude ** $k}]
         incr index
     }
-    set sum 0.0
-    foreach row $rows i $values {
-        set fit 0.0
-        foreach x $row a $scaled {
-            set fit [expr {$fit + $a * $x}]
-        }
-        set sum [expr {$sum + ($fit - $i) ** 2}]
-    }
+    set sum [lindex [Residuals $rows $values $scaled] 0]
     dict set result amplitude $amplitude
     dict set result g_eff [expr {$iv / $vv}]
     dict set result c_eff [expr {$id / $dd}]

@@ -266,9 +266,12 @@ proc ::cases::text {data {formats {}}} {
     return "[join $lines \n]\n"
 }
 
-proc ::cases::write {name content} {
+# The note line says which generator wrote the file
+proc ::cases::write {name content {note {}}} {
     variable directory
-    variable note
+    if {$note eq ""} {
+        set note $::cases::note
+    }
     set channel [open [file join $directory $name] w]
     fconfigure $channel -translation lf
     puts -nonewline $channel "$note\n$content"
