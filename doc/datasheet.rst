@@ -102,8 +102,12 @@ is least.
 ================
 
 The table below gives every row of the specification at the four corners.
-The figures come from the CI run of commit 89ef3d4 (``.ci/run``, which runs
-``make test`` on a clean clone, with 8 cores). In the column Netlist,
+The figures come from the CI run of commit b582b0d (``.ci/run``, which runs
+``make test`` on a clean clone, with 8 cores). Every row other than the
+model's read exactly as in the CI run of commit 89ef3d4, whose run folders
+the later sections and the plots cite: the two runs' tables of figures,
+every post script's output and the oxide bench's figures were compared and
+are equal. In the column Netlist,
 "extracted" stands for the project's reduced extraction of the drawn
 ``laitune_core`` (parasitic capacitance and route resistance) with the
 buffers as schematics, and "schematic" for a block bench that simulates the
@@ -289,9 +293,9 @@ the kit's rating of the LV MOS. The 20 mismatch samples read 70.3 to
 76.4 MHz of overlap (least at sample 5). The core-alone row comes from
 ``signoff/laitune_core.toml``, which runs the drawn core with the lumped
 coil in the low band at vtune 1.1 V at tt, ss and ff. The stretch rows are
-printed and gate nothing. In that run, ``signoff/pending`` listed the model
-agreement row, the model bench, its planted fault, ``make model-fit`` and
-``make pn-estimate`` as not built, and the area row as missed.
+printed and gate nothing. In the CI run of commit b582b0d both sign-off
+configurations ended SIGNOFF PASS, and ``signoff/pending`` held only the
+missed area row.
 
 5. Tuning
 =========
@@ -607,9 +611,9 @@ tune benches' local slope (583 against 504 MHz/V at tt, high band, 0.45 V),
 because each drive leaves the varactor gates a few millivolts from their
 settled bias. The excluded terms therefore err high by up to 1.6 dB.
 
-These figures come from ``make pn-estimate`` (the ``model`` bench at the
-four corners, the extracted core), run on the tree of this datasheet
-(TBD-RUN). ``make plots`` draws the estimate against offset
+These figures come from the ``model`` bench of the CI run of commit
+b582b0d (extracted core), and ``make pn-estimate`` printed the same
+figures outside CI. ``make plots`` draws the estimate against offset
 (``laitune_phase_noise.png``) at each corner for the point with the
 highest Leeson figure at 1 MHz, the high band at 0.1 V at every corner.
 
@@ -724,7 +728,10 @@ ss_hot  high   0.45       2.5494       2.5429        0.259      0.890       0.89
 ======  =====  =========  ===========  ============  =========  ==========  =========
 
 The largest errors are 0.238 / 0.279 / 0.143 / 0.259% at tt / ss / ff /
-ss_hot, from ``make pn-estimate`` on the tree of this datasheet (TBD-RUN).
+ss_hot in the CI run of commit b582b0d, which ``make pn-estimate`` printed
+as well. With the planted coil fault (each coil half given the series
+resistance of the whole coil) the same run read 3.20 to 4.15%, so the row
+failed as it must.
 
 14. Crossing corners
 ====================
@@ -797,7 +804,12 @@ The table below lists the runs behind the figures of this datasheet.
    * - Run
      - Netlist
      - Sections
-   * - CI run of commit 89ef3d4, ``make test`` on a clean clone
+   * - CI run of commit b582b0d, ``make test`` on a clean clone
+     - extracted core, buffers as schematics (block benches on schematics),
+       and the model
+     - 4, 10, 13
+   * - CI run of commit 89ef3d4, ``make test`` on a clean clone, whose
+       figures the run of b582b0d repeated exactly
      - extracted core, buffers as schematics (block benches on schematics)
      - 4 to 9, 11, 12
    * - Amplitudes at 0.1 V, KVCO intervals and the plots, from the
@@ -817,11 +829,14 @@ The table below lists the runs behind the figures of this datasheet.
    * - ``make crossings``, design notes section 8
      - extracted core, block benches on schematics
      - 14
-   * - ``model`` bench
-     - model
-     - 4, 10, 13 (TBD-MODEL)
+   * - ``make pn-estimate``, outside CI, the same figures as the CI run of
+       b582b0d
+     - model against the extracted core
+     - 10 (the phase-noise plot)
 
-``make plots`` reruns the tune benches at the four corners and the start-up
-bench at tt on the current tree and redraws the plots from those runs. The
-plots in this folder were drawn from the CI run folders of commit 89ef3d4
-instead, and ``make plots`` has not been run in full.
+``make plots`` reruns the tune benches at the four corners, the start-up
+bench at tt and the model bench at the four corners on the current tree,
+and redraws the plots from those runs. The plots in this folder were drawn
+by ``scripts/plots.py`` from the CI run folders of commit 89ef3d4 and the
+run folders of ``make pn-estimate`` instead, and ``make plots`` has not
+been run in full.

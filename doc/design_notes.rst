@@ -1322,3 +1322,24 @@ amplitude fell to 0.52 to 0.68 V, the varactors' large-signal capacitance
 with it, and the transistors ran 1.05 to 3.79% above the model, so
 ``freq_error_pct`` read 3.79 against the 1% limit. The sign-off reruns the
 row at the four corners with the patch.
+
+CI with the model
+-----------------
+
+The whole CI ran on a clean clone of commit b582b0d with an empty HOME and
+``../shared`` beside it: ``make test`` took 1394 s on 8 cores and both
+configurations ended SIGNOFF PASS. ``freq_error_pct`` read 0.238 / 0.279 /
+0.143 / 0.259% and ``pn_1mhz_dbc_hz`` −120.7 / −121.8 / −119.8 / −120.6
+dBc/Hz at tt / ss / ff / ss_hot, as ``make pn-estimate`` had printed. With
+the coil fault the row read 3.84 / 4.15 / 3.20 / 3.42%, so the fault was
+caught at every corner. Every other figure, every post script's output and
+the oxide bench's figures equalled those of the CI run of commit 89ef3d4.
+
+That run printed 8,448 s of ngspice over 66 runs, because
+``scripts/runtimes.tcl`` counted deck runs only and the model bench is a
+command. The script now counts a command bench from ``command.log.cmd`` to
+``command.log`` as well (tcltest cases runtimes-command and
+runtimes-command-unfinished), and on that run's folders it reads 9,935 s
+over 74 runs (2.76 CPU-hours): 773 s for the model bench at the four
+corners and 714 s for its fault. That is within the 3 CPU-hours of the
+budget, with 0.24 CPU-hours to spare.

@@ -2,9 +2,11 @@
 # ============================================================================
 # runtimes.tcl  sum of the ngspice run times of a sign-off
 # ============================================================================
-# Each run leaves run.log.cmd when it starts and run.log when it ends, so a
-# run takes the difference of their modification times. One run is one
-# thread, so the sum is the CPU time that the runs need on any machine.
+# Each deck run leaves run.log.cmd when it starts and run.log when it ends,
+# and a command bench command.log.cmd and command.log, so a run takes the
+# difference of their modification times. A deck run is one thread, and
+# the model bench runs its ngspice runs one after another, so the sum is
+# the CPU time that the runs need on any machine.
 
 namespace eval ::laitune::runtimes {}
 
@@ -13,8 +15,8 @@ proc ::laitune::runtimes::find {folder} {
     foreach entry [glob -nocomplain -directory $folder *] {
         if {[file isdirectory $entry] && [file type $entry] ne "link"} {
             lappend found {*}[find $entry]
-        } elseif {[file tail $entry] eq "run.log.cmd"} {
-            lappend found [file dirname $entry]
+        } elseif {[file tail $entry] in {run.log.cmd command.log.cmd}} {
+            lappend found [file rootname $entry]
         }
     }
     return $found
@@ -25,12 +27,12 @@ proc ::laitune::runtimes::collect {folder} {
         error "no folder $folder"
     }
     set runs {}
-    foreach run [lsort [find $folder]] {
-        set log [file join $run run.log]
+    foreach log [lsort [find $folder]] {
+        set run [file dirname $log]
         if {![file exists $log]} {
-            error "run $run has no run.log, so it never ended"
+            error "run $run has no [file tail $log], so it never ended"
         }
-        set seconds [expr {[file mtime $log] - [file mtime [file join $run run.log.cmd]]}]
+        set seconds [expr {[file mtime $log] - [file mtime $log.cmd]}]
         if {$seconds < 0} {
             error "run $run ended before it started"
         }
@@ -66,7 +68,7 @@ proc ::laitune::runtimes::main {folders} {
         lappend runs {*}[collect $folder]
     }
     set figures [summary $runs]
-    puts [format "runtimes: %d ngspice runs, %d s in all (%.2f CPU-hours)" \
+    puts [format "runtimes: %d runs (decks and command benches), %d s in all (%.2f CPU-hours)" \
         [dict get $figures count] [dict get $figures total] \
         [expr {[dict get $figures total] / 3600.0}]]
     puts [format "runtimes: longest %d s in %s" \

@@ -7,13 +7,13 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts runtimes.tcl]
 
 # Made-up run folders
-proc make_run {folder start end} {
+proc make_run {folder start end {stem run}} {
     file mkdir $folder
-    close [open [file join $folder run.log.cmd] w]
-    file mtime [file join $folder run.log.cmd] $start
+    close [open [file join $folder $stem.log.cmd] w]
+    file mtime [file join $folder $stem.log.cmd] $start
     if {$end ne ""} {
-        close [open [file join $folder run.log] w]
-        file mtime [file join $folder run.log] $end
+        close [open [file join $folder $stem.log] w]
+        file mtime [file join $folder $stem.log] $end
     }
 }
 
@@ -45,6 +45,23 @@ test runtimes-unfinished {a run without its log fails} -setup {
 } -body {
     ::laitune::runtimes::collect $scratch
 } -returnCodes error -match glob -result {*never ended}
+
+test runtimes-command {a command bench counts beside the deck runs} -setup {
+    file delete -force $scratch
+    make_run [file join $scratch sim tt] 1000 1040
+    make_run [file join $scratch model tt] 1000 1200 command
+} -body {
+    set figures [::laitune::runtimes::summary [::laitune::runtimes::collect $scratch]]
+    list [dict get $figures count] [dict get $figures total] \
+        [file tail [file dirname [dict get $figures longest]]]
+} -result {2 240 model}
+
+test runtimes-command-unfinished {a command bench without its log fails} -setup {
+    file delete -force $scratch
+    make_run [file join $scratch model tt] 1000 "" command
+} -body {
+    ::laitune::runtimes::collect $scratch
+} -returnCodes error -match glob -result {*has no command.log, so it never ended}
 
 test runtimes-empty {a folder with no run fails} -setup {
     file delete -force $scratch

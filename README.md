@@ -51,14 +51,17 @@ The top level `laitune_vco` has the pins below.
 ## 3. Results
 
 The table below gives each specification row at the corners tt, ss, ff and
-ss_hot. Every figure comes from the extracted core (the project's reduced
+ss_hot. The VCO figures come from the extracted core (the project's reduced
 netlist of the drawn `laitune_core`, with its parasitic capacitance and
-route resistance) with the buffers as schematics, and was made by the whole
-`make test` that `.ci/run` ran on a clean clone of commit 89ef3d4 with 8
-cores (1301 s for `make test`; the run of commit 4aaef3a gave the same
-figures). The tail-loop and oxide rows are the
-project's own. The oxide limit is the kit's rating of the LV MOS, and the
-figure covers the varactor, the band switch and both pairs.
+route resistance) with the buffers as schematics. The buffer-loop and
+tail-loop margins come from benches of those blocks' schematics alone, and
+the model row compares the fitted tank model with the extracted
+transistors. The figures were made by the whole `make test` that `.ci/run`
+ran on a clean clone of commit b582b0d with 8 cores (1394 s for `make
+test`). Every row other than the model's read exactly as in the earlier CI
+run of commit 89ef3d4. The tail-loop and oxide rows are the project's own.
+The oxide limit is the kit's rating of the LV MOS, and the figure covers
+the varactor, the band switch and both pairs.
 
 | Row | Limit | tt | ss | ff | ss_hot | Status |
 |---|---|---|---|---|---|---|
@@ -80,8 +83,8 @@ figure covers the varactor, the band switch and both pairs.
 | Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.515 | 1.550 | 1.482 | 1.546 | met |
 | Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.773 | 0.851 | 0.708 | | met |
 | Core area (µm², stretch) | ≤ 50000 | 72690 | | | | missed |
-| Model frequency against transistors (%) | ≤ 1 | | | | | not built |
-| Phase noise at 1 MHz (dBc/Hz, stretch) | ≤ −112 | | | | | not built |
+| Model frequency against transistors (%) | ≤ 1 | 0.238 | 0.279 | 0.143 | 0.259 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate from the model, stretch) | ≤ −112 | −120.7 | −121.8 | −119.8 | −120.6 | met |
 
 The schematic of the same sizes reads far higher (a scratch deck of the
 four band edges by continuation, as the overlap bench takes them, run with
@@ -105,18 +108,23 @@ the CI run of commit 0e22d44. These runs now sit in `make oxide-rail`,
 outside CI, which read 1.707 V at ss_hot again on the current sources. A
 loop must keep vtune at or below 1.1 V.
 
-The ngspice runs of `make test` add up to 8,454 s over 65 runs (2.35
-CPU-hours, the longest tune_lo at tt with 402 s), within the 3 CPU-hours
-that a 2-core machine affords within CI's 120 minutes. The tune, overlap and
-push benches drive the vtune pin through its 10 kΩ with a sense drive and
-integrate with the trapezoidal rule (design notes, section 13). The tune
-benches print the drop that a plain source would have left across the
-10 kΩ: at most 2.32 / 1.70 / 2.79 / 2.24 mV at tt / ss / ff / ss_hot in
-that run, under 1.5 MHz at the peak KVCO.
+The simulator runs of `make test` (the deck runs and the model bench, which
+runs its ngspice runs one after another) add up to 9,935 s over 74 runs
+(2.76 CPU-hours, the longest tune_lo at tt with 396 s), within the
+3 CPU-hours that a 2-core machine affords within CI's 120 minutes. The
+model bench takes 182 to 202 s of one core per corner, and its planted
+fault as much again. The run itself printed 8,448 s over 66 runs, because
+`scripts/runtimes.tcl` then counted deck runs only. It now counts the
+command benches too and read the 9,935 s from that run's folders. The
+tune, overlap and push benches drive the vtune pin
+through its 10 kΩ with a sense drive and integrate with the trapezoidal
+rule (design notes, section 13). The tune benches print the drop that a
+plain source would have left across the 10 kΩ: at most 2.32 / 1.70 / 2.79 /
+2.24 mV at tt / ss / ff / ss_hot, under 1.5 MHz at the peak KVCO.
 
 The datasheet, `doc/datasheet.rst`, gives these figures with the tuning
-points, KVCO, start-up, pushing, current and oxide figures by corner, and
-names the run behind each. Its plots are drawn by `scripts/plots.py`
+points, KVCO, start-up, pushing, current, oxide, phase-noise and model
+figures by corner, and names the run behind each. Its plots are drawn by `scripts/plots.py`
 through `make plots`, outside CI, which needs Python with matplotlib
 (`pip install matplotlib`).
 
@@ -179,6 +187,6 @@ The other calls are listed below.
 ## 6. Open items
 
 Rows not met and parts not built yet stand in `signoff/pending`, which
-`make test` prints. The tank model, its comparison with the transistors and
-the phase-noise estimate are not built yet, so the model_agreement and
-phase_noise rows are not measured.
+`make test` prints. Only the core-area stretch row stands there: the drawn
+core's bounding box is 72,690 µm² against the 50,000 µm² of the stretch
+row, which is printed and gates nothing.
