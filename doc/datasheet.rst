@@ -472,23 +472,24 @@ ripple``) holds the low band at vtune 0.6 V and adds a 20 mV peak sine to
 the supply, centred 20 mV inside the supply range (1.16 V at ss, 1.20 V at
 tt). The period-by-period frequency and the supply are both fitted with a
 sine at the ripple frequency plus a linear drift. The phase is positive
-where the frequency lags the supply. The table below gives the figures that
-the design notes record (section 7.5) from ``make ripple`` outside CI.
-These runs used ``bench/datasheet.toml``, which lists the core's blocks as
-schematics, so they come from the schematic core, not the extracted one.
-They have not been repeated on the extracted core.
+where the frequency lags the supply. The table below gives the figures of
+``make ripple`` at ss and tt, run outside CI on commit 9dd0056 through
+``bench/datasheet.toml``, which simulates the extracted core as the
+sign-off does. The design notes (section 7.5) also keep the earlier
+figures of the schematic core, which read up to 26 MHz/V higher at 5 and
+20 MHz.
 
 ==========  ===============  ==========  ===============  ==========
 Ripple      ss (MHz/V)       ss (deg)    tt (MHz/V)       tt (deg)
 ==========  ===============  ==========  ===============  ==========
-1 MHz       47.6             −48.5       49.4             −50.4
-5 MHz       137.8            7.7         130.3            12.7
-20 MHz      180.8            97.1        148.2            102.6
+1 MHz       48.1             −47.4       48.6             −44.1
+5 MHz       123.3            8.1         111.5            14.8
+20 MHz      154.6            86.0        135.0            92.5
 ==========  ===============  ==========  ===============  ==========
 
-The dynamic pushing is 3 to 10 times the settled figure of the schematic
-runs in the same notes (17.1 MHz/V at ss and 33.9 MHz/V at tt in the low
-band). It has no row in the specification.
+The dynamic pushing is 2.4 to 11 times the settled figure of the low band
+(section 8.1), because the varactor gates follow the tank common mode. It
+has no row in the specification.
 
 9. Supply current
 =================
@@ -498,16 +499,17 @@ low. Both include the 50 µA reference, which the fixture draws from vdd,
 and both buffers. The enabled current is the mean over the settled span of
 the ``sim`` bench (low band, vtune 0.6 V) in the CI run of commit 89ef3d4,
 on the extracted core. Only tt is a row of the specification. The EN-low
-current is the figure that the design notes record (section 7.4) from
-``make idle``, a 2 µs transient with EN low whose last two 200 ns windows
-agree within 1%. It was run outside CI on the schematic core.
+current comes from ``make idle``, a 2 µs transient with EN low whose last
+two 200 ns windows agree within 1%, run outside CI on commit 9dd0056 on
+the extracted core. The schematic core had read the same within 0.2 µA
+(design notes, section 7.4).
 
 ======  =============================  ===============================
-Corner  EN high, extracted (mA)        EN low, schematic (µA)
+Corner  EN high, extracted (mA)        EN low, extracted (µA)
 ======  =============================  ===============================
 tt      3.404                          225.9
 ss      3.332                          235.5
-ff      3.721                          254.9
+ff      3.721                          254.7
 ss_hot  3.442                          230.4
 ======  =============================  ===============================
 
@@ -820,11 +822,11 @@ The table below lists the runs behind the figures of this datasheet.
        notes
      - extracted core
      - 11 (vtune at the supply)
-   * - ``make ripple`` at ss and tt, design notes section 7.5
-     - schematic core
+   * - ``make ripple`` at ss and tt, outside CI on commit 9dd0056
+     - extracted core
      - 8.2
-   * - ``make idle`` at the four corners, design notes section 7.4
-     - schematic core
+   * - ``make idle`` at the four corners, outside CI on commit 9dd0056
+     - extracted core
      - 9
    * - ``make crossings``, design notes section 8
      - extracted core, block benches on schematics

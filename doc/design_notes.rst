@@ -520,6 +520,10 @@ it the 80 µm follower load sit higher. The attempts to lower it (section 7.2)
 reached 95 to 146 µA at ss, but each cost either the 5 ns turn-on at ss or
 the phase margin at tt, so none was kept. The reduction is not done.
 
+The table above comes from the schematic core. With ``bench/datasheet.toml``
+moved to the extracted core (commit 9dd0056), ``make idle`` read 225.9 /
+235.5 / 254.7 / 230.4 µA at tt / ss / ff / ss_hot, within 0.2 µA of it.
+
 7.5 Dynamic pushing
 -------------------
 
@@ -563,6 +567,12 @@ The dynamic pushing is 3 to 10 times the settled figure (17.1 MHz/V at ss
 and 33.9 at tt in the low band), as the review expected from the varactor
 gates following the tank common mode. No circuit change was tried for it,
 because the varactor is not part of this work.
+
+On the extracted core (``bench/datasheet.toml`` of commit 9dd0056, same
+command into ``build/ripple/C``) the low band read 48.1 / 123.3 / 154.6
+MHz/V at ss (phase −47.4 / 8.1 / 86.0°) and 48.6 / 111.5 / 135.0 MHz/V at
+tt (−44.1 / 14.8 / 92.5°) at 1 / 5 / 20 MHz, up to 26 MHz/V under the
+schematic figures above.
 
 7.6 Other checks with the kept tail
 -----------------------------------
