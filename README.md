@@ -162,8 +162,8 @@ The other calls are listed below.
 | `make kit-rules`                     | Counts LU.b and wide-metal spacing violations on the drawn core |
 | `make layout-png`                    | Writes `doc/laitune_core.png` from the layout      |
 | `make crossings`                     | Runs the short benches at the crossing corners, outside CI |
-| `make ripple CORNER=ss`              | Dynamic pushing at 1, 5 and 20 MHz of supply ripple |
-| `make idle CORNER=tt`                | Supply current with EN low, from a transient      |
+| `make ripple CORNER=ss`              | Dynamic pushing at 1, 5 and 20 MHz of supply ripple, on the extracted core (after `make extract`) |
+| `make idle CORNER=tt`                | Supply current with EN low, from a transient, on the extracted core |
 | `make oxide-rail CORNER=ss_hot`      | Peak oxide voltage with vtune held at the supply  |
 | `make test-meas`                     | The tcltest cases alone                           |
 | `make model-fit CORNER=ss`           | Fits the tank model at one corner and prints its parameters beside the agreement |
