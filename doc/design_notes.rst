@@ -1318,6 +1318,23 @@ fifth of a 50 mV step. The figure only converts the excluded gate-bias and
 tune-line noise terms, which therefore err high by up to 1.6 dB, so it was
 left.
 
+Review of the model code
+------------------------
+
+Two least-squares solvers stood in the measurement code: a Gaussian
+elimination on the normal equations in ``sine_fit`` and a Householder QR in
+the model fit. The QR solver now lives in ``laitune::meas`` as
+``least_squares`` and both use it; ``laitune::model`` re-exports it. All
+tcltest cases passed after the move (``tclsh tests/all.tcl``: 211 passed,
+0 failed). The model bench gained two guards: it fails when the model does
+not oscillate at the KVCO step point (a zero frequency would have read as a
+huge KVCO and a wrong estimate), and when the transistor VCO's peak
+differential voltage over the last 20 ns of a hold is below 0.05 V (solver
+noise on a dead tank can still cross zero and give a frequency). The
+guarded bench was run with ``make model-fit CORNER=ff`` only, after
+``make layout extract``; it printed ``freq_error_pct`` 0.143153 and
+``pn_1mhz_dbc_hz`` −119.808, the figures of the CI run of commit b582b0d.
+
 Planted fault
 -------------
 

@@ -9,7 +9,7 @@ namespace eval ::laitune::meas {
         crossings settled_frequency amplitude envelope_t90 \
         clock_full_swing_time clock_swing_pct average peak_abs kvco_peak \
         kvco_merged overlap pushing largest smallest \
-        instantaneous_frequency sine_fit ripple_pushing
+        instantaneous_frequency sine_fit ripple_pushing least_squares
 }
 
 # ---------------------------------------------------------------------------
@@ -814,6 +814,90 @@ proc ::laitune::meas::smallest {values} {
 }
 
 # ---------------------------------------------------------------------------
+# Least squares
+# ---------------------------------------------------------------------------
+
+# Modified Gram-Schmidt QR on unit-norm columns, so that high odd powers
+# of a limiter's I-V stay well conditioned. rows is a list of basis rows,
+# one per sample.
+proc ::laitune::meas::least_squares {rows values} {
+    set count [llength $rows]
+    if {$count == 0 || $count != [llength $values]} {
+        error "least_squares: [llength $values] values for $count rows"
+    }
+    set size [llength [lindex $rows 0]]
+    if {$count < $size} {
+        error "least_squares: $count samples for $size unknowns"
+    }
+
+    # columns, scaled to unit norm
+    set columns [lrepeat $size {}]
+    foreach row $rows {
+        if {[llength $row] != $size} {
+            error "least_squares: rows of unequal length"
+        }
+        for {set j 0} {$j < $size} {incr j} {
+            lset columns $j end+1 [lindex $row $j]
+        }
+    }
+    set norms {}
+    for {set j 0} {$j < $size} {incr j} {
+        set norm [Norm [lindex $columns $j]]
+        if {!($norm > 0)} {
+            error "least_squares: a basis column is zero"
+        }
+        lappend norms $norm
+        lset columns $j [lmap x [lindex $columns $j] {expr {$x / $norm}}]
+    }
+
+    # factor, applying each step to the values as well
+    set r [lrepeat $size [lrepeat $size 0.0]]
+    set qtb [lrepeat $size 0.0]
+    set b $values
+    for {set j 0} {$j < $size} {incr j} {
+        set column [lindex $columns $j]
+        set length [Norm $column]
+        if {$length < 1e-10} {
+            error "least_squares: the samples do not determine the fit"
+        }
+        lset r $j $j $length
+        set column [lmap x $column {expr {$x / $length}}]
+        for {set k [expr {$j + 1}]} {$k < $size} {incr k} {
+            set other [lindex $columns $k]
+            set dot [Dot $column $other]
+            lset r $j $k $dot
+            lset columns $k [lmap x $other q $column {expr {$x - $dot * $q}}]
+        }
+        set dot [Dot $column $b]
+        lset qtb $j $dot
+        set b [lmap x $b q $column {expr {$x - $dot * $q}}]
+    }
+
+    # back substitution
+    set result [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $qtb $i]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $r $i $j] * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / [lindex $r $i $i]}]
+    }
+    lmap coefficient $result norm $norms {expr {$coefficient / $norm}}
+}
+
+proc ::laitune::meas::Dot {a b} {
+    set sum 0.0
+    foreach x $a y $b {
+        set sum [expr {$sum + $x * $y}]
+    }
+    return $sum
+}
+
+proc ::laitune::meas::Norm {a} {
+    expr {sqrt([Dot $a $a])}
+}
+
+# ---------------------------------------------------------------------------
 # Dynamic pushing
 # ---------------------------------------------------------------------------
 
@@ -854,57 +938,11 @@ proc ::laitune::meas::sine_fit {times values frequency} {
     set middle [expr {($t_first + $t_last) / 2.0}]
     set scale [expr {2.0 / ($t_last - $t_first)}]
 
-    # normal equations
-    set size 4
-    set matrix [lrepeat $size [lrepeat $size 0.0]]
-    set vector [lrepeat $size 0.0]
-    foreach t $times y $values {
-        set row [list [expr {cos($omega * $t)}] [expr {sin($omega * $t)}] 1.0 \
-            [expr {($t - $middle) * $scale}]]
-        for {set i 0} {$i < $size} {incr i} {
-            set ri [lindex $row $i]
-            lset vector $i [expr {[lindex $vector $i] + $ri * $y}]
-            for {set j 0} {$j < $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + $ri * [lindex $row $j]}]
-            }
-        }
-    }
-
-    # Gaussian elimination with partial pivoting
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {abs([lindex $matrix $pivot $k]) < 1e-12 * [llength $times]} {
-            error "sine_fit: the samples do not determine the fit"
-        }
-        if {$pivot != $k} {
-            set swap [lindex $matrix $k]
-            lset matrix $k [lindex $matrix $pivot]
-            lset matrix $pivot $swap
-            set swap [lindex $vector $k]
-            lset vector $k [lindex $vector $pivot]
-            lset vector $pivot $swap
-        }
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
-            for {set j $k} {$j < $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
-            }
-            lset vector $i [expr {[lindex $vector $i] - $factor * [lindex $vector $k]}]
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $vector $i]
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}]
-        }
-        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
-    }
+    set rows [lmap t $times {
+        list [expr {cos($omega * $t)}] [expr {sin($omega * $t)}] 1.0 \
+            [expr {($t - $middle) * $scale}]
+    }]
+    set result [least_squares $rows $values]
     lset result 3 [expr {[lindex $result 3] * $scale}]
     return $result
 }

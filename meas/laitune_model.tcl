@@ -3,8 +3,10 @@
 # ============================================================================
 
 package require Tcl 8.6
+package require laitune::meas
 
 namespace eval ::laitune::model {
+    namespace import ::laitune::meas::least_squares
     namespace export least_squares iv_fit charge_fit describing_g1 \
         amplitude_for coil_parallel_g tank_figures leeson eq3 \
         tune_line_term gate_bias_term
@@ -13,88 +15,8 @@ namespace eval ::laitune::model {
 }
 
 # ---------------------------------------------------------------------------
-# Least squares
+# Fit helpers
 # ---------------------------------------------------------------------------
-
-# Modified Gram-Schmidt QR on unit-norm columns, so that high odd powers
-# of a limiter's I-V stay well conditioned. rows is a list of basis rows,
-# one per sample.
-proc ::laitune::model::least_squares {rows values} {
-    set count [llength $rows]
-    if {$count == 0 || $count != [llength $values]} {
-        error "least_squares: [llength $values] values for $count rows"
-    }
-    set size [llength [lindex $rows 0]]
-    if {$count < $size} {
-        error "least_squares: $count samples for $size unknowns"
-    }
-
-    # columns, scaled to unit norm
-    set columns [lrepeat $size {}]
-    foreach row $rows {
-        if {[llength $row] != $size} {
-            error "least_squares: rows of unequal length"
-        }
-        for {set j 0} {$j < $size} {incr j} {
-            lset columns $j end+1 [lindex $row $j]
-        }
-    }
-    set norms {}
-    for {set j 0} {$j < $size} {incr j} {
-        set norm [Norm [lindex $columns $j]]
-        if {!($norm > 0)} {
-            error "least_squares: a basis column is zero"
-        }
-        lappend norms $norm
-        lset columns $j [lmap x [lindex $columns $j] {expr {$x / $norm}}]
-    }
-
-    # factor, applying each step to the values as well
-    set r [lrepeat $size [lrepeat $size 0.0]]
-    set qtb [lrepeat $size 0.0]
-    set b $values
-    for {set j 0} {$j < $size} {incr j} {
-        set column [lindex $columns $j]
-        set length [Norm $column]
-        if {$length < 1e-10} {
-            error "least_squares: the samples do not determine the fit"
-        }
-        lset r $j $j $length
-        set column [lmap x $column {expr {$x / $length}}]
-        for {set k [expr {$j + 1}]} {$k < $size} {incr k} {
-            set other [lindex $columns $k]
-            set dot [Dot $column $other]
-            lset r $j $k $dot
-            lset columns $k [lmap x $other q $column {expr {$x - $dot * $q}}]
-        }
-        set dot [Dot $column $b]
-        lset qtb $j $dot
-        set b [lmap x $b q $column {expr {$x - $dot * $q}}]
-    }
-
-    # back substitution
-    set result [lrepeat $size 0.0]
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $qtb $i]
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $r $i $j] * [lindex $result $j]}]
-        }
-        lset result $i [expr {$sum / [lindex $r $i $i]}]
-    }
-    lmap coefficient $result norm $norms {expr {$coefficient / $norm}}
-}
-
-proc ::laitune::model::Dot {a b} {
-    set sum 0.0
-    foreach x $a y $b {
-        set sum [expr {$sum + $x * $y}]
-    }
-    return $sum
-}
-
-proc ::laitune::model::Norm {a} {
-    expr {sqrt([Dot $a $a])}
-}
 
 # Sum of squared and largest residual of a fit
 proc ::laitune::model::Residuals {rows values coefficients} {

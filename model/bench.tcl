@@ -297,6 +297,10 @@ wrdata vco_$band.dat v(tank_p) v(tank_n)
     set vd [difference [column $data v(tank_p)] [column $data v(tank_n)]]
     set result {}
     foreach {vtune hold} $holds t_end $ends {
+        # Solver noise on a tank that never started can still cross zero
+        if {[peak_abs $time $vd [expr {$t_end - 20e-9}] $t_end] < 0.05} {
+            error "model: the transistor VCO does not oscillate in band $band at vtune $vtune V"
+        }
         set t_start [expr {$t_end - $hold + 20e-9}]
         lappend result $vtune [list [settled_frequency $time $vd $t_start $t_end] \
                                     [amplitude $time $vd [expr {$t_end - 20e-9}] $t_end]]
@@ -406,6 +410,9 @@ proc main {} {
         set parameters [model_parameters $fit $slope $vtune]
         lassign [run_model ${name}_kvco $osdi $parameters [expr {$vtune + $kvco_step}] $cm \
             $drive_amplitude] f_step
+        if {$f_step == 0} {
+            error "model: $name: the model does not oscillate at vtune [expr {$vtune + $kvco_step}] V"
+        }
         set kvco [expr {abs($f_step - $f_model) / $kvco_step}]
 
         # Tank loss: the coil, and what the drive's fundamental conductance
