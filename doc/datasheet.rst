@@ -810,6 +810,11 @@ The table below lists the runs behind the figures of this datasheet.
      - extracted core, buffers as schematics (block benches on schematics),
        and the model
      - 4, 10, 13
+   * - CI run of commit c0840d8, ``make test`` on a clean clone, whose
+       figures repeated those of b582b0d exactly (its run times were
+       longer on a slower machine, design notes section 14)
+     - extracted core, buffers as schematics, and the model
+     - the same as b582b0d
    * - CI run of commit 89ef3d4, ``make test`` on a clean clone, whose
        figures the run of b582b0d repeated exactly
      - extracted core, buffers as schematics (block benches on schematics)

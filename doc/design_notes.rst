@@ -1370,3 +1370,22 @@ runtimes-command-unfinished), and on that run's folders it reads 9,935 s
 over 74 runs (2.76 CPU-hours): 773 s for the model bench at the four
 corners and 714 s for its fault. That is within the 3 CPU-hours of the
 budget, with 0.24 CPU-hours to spare.
+
+The whole CI ran again on a clean clone of commit c0840d8 (the review
+commit: the shared least-squares solver and the model-bench guards), with
+an empty HOME and ``../shared`` beside it. Both configurations ended
+SIGNOFF PASS, and every figure in both reports, the model bench's
+figures at the four corners and the coil fault's (3.84 / 4.15 / 3.20 /
+3.42%) equalled those of the run of b582b0d. ``make test`` took 3458 s,
+and ``scripts/runtimes.tcl`` printed 24,722 s over 74 runs (6.87
+CPU-hours, the longest tune_lo at ss_hot with 1199 s). No deck changed
+between the two runs; every bench took 1.9 to 2.8 times as long (tune_lo
+4506 s against 1626 s, push 2949 s against 1311 s, core_osc 389 s against
+202 s), and ``signoff sim signoff/laitune_core.toml core_osc --corner tt``
+run alone afterwards on the idle machine took 120.6 s against 123 to
+133 s per corner in that CI and 67 s per corner in the run of b582b0d.
+The machine ran about 1.8 times slower per core on that day, so the
+figure measures the machine, not the benches. On a machine of that speed
+the 3 CPU-hour budget is missed and a 2-core machine would need about
+3.4 hours; the budget holds only on machines at least as fast as the one
+that ran b582b0d (and the CI of the landing of issue 6, 1444 s).

@@ -115,7 +115,11 @@ runs its ngspice runs one after another) add up to 9,935 s over 74 runs
 model bench takes 182 to 202 s of one core per corner, and its planted
 fault as much again. The run itself printed 8,448 s over 66 runs, because
 `scripts/runtimes.tcl` then counted deck runs only. It now counts the
-command benches too and read the 9,935 s from that run's folders. The
+command benches too and read the 9,935 s from that run's folders. The CI
+run of the review commit c0840d8 gave the same figures, but took 3458 s
+and 24,722 s of runs (6.87 CPU-hours) on a machine that ran about 1.8
+times slower per core (design notes, section 14, "CI with the model"), so the budget holds on
+a machine as fast as the one that ran b582b0d and not on a slower one. The
 tune, overlap and push benches drive the vtune pin
 through its 10 kΩ with a sense drive and integrate with the trapezoidal
 rule (design notes, section 13). The tune benches print the drop that a
