@@ -547,7 +547,8 @@ excludes, and a loop design must add them.
 
 The model bench evaluates each band at two points: the band edge (vtune
 1.1 V in the low band, 0.1 V in the high band) and vtune 0.45 V, next to
-the KVCO peak. The table below gives the model's tank figures there. R_p
+the KVCO peak. The table below gives the model's tank figures there, from
+the ``model`` bench of the CI run of commit b582b0d. R_p
 is the coil's parallel resistance with the loss that the sine drive shows
 beyond the core's DC I-V (the varactor, band switch and bias resistors,
 and what the core loses at the oscillation frequency), and the start-up

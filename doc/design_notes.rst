@@ -1322,9 +1322,10 @@ Review of the model code
 ------------------------
 
 Two least-squares solvers stood in the measurement code: a Gaussian
-elimination on the normal equations in ``sine_fit`` and a Householder QR in
-the model fit. The QR solver now lives in ``laitune::meas`` as
-``least_squares`` and both use it; ``laitune::model`` re-exports it. All
+elimination on the normal equations in ``sine_fit`` and a QR by modified
+Gram-Schmidt in the model fit. The QR solver now lives in
+``laitune::meas`` as ``least_squares`` and both use it, and
+``laitune::model`` re-exports it. All
 tcltest cases passed after the move (``tclsh tests/all.tcl``: 211 passed,
 0 failed). The model bench gained two guards: it fails when the model does
 not oscillate at the KVCO step point (a zero frequency would have read as a

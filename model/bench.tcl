@@ -34,7 +34,9 @@ set points {
     hi 0.45 180e-9
 }
 
-# Coil, as laitune_coil
+# Coil, from the architecture's table of blocks. These values are kept
+# apart from ip/laitune_coil.spice on purpose, so that a coil netlist that
+# leaves them shows in the agreement (fault coil_series_resistance).
 set l_half 1e-9
 set r_half 1.533
 set c_side 100e-15

@@ -262,8 +262,7 @@ def read_pn_curves(path):
 def plot_phase_noise(root, target):
     folders = run_folders(root, "model")
     if not folders:
-        print(f"plots.py: no model run under {root}, phase-noise plot skipped")
-        return
+        sys.exit(f"plots.py: no model run under {root}")
 
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     for corner, folder in folders.items():
