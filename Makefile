@@ -7,39 +7,65 @@ BAND   ?= lo
 VTUNE  ?= 0.6
 JOBS   ?= 8
 BLOCK  ?= tail
+OUT    ?= build/$@/$(CORNER)
 
-band_sel = $(if $(filter hi,$(BAND)),1,$(if $(filter lo,$(BAND)),0,$(error BAND must be lo or hi)))
+band_sel = $(if $(filter hi,$(BAND)),1,0)
 
 .PHONY: sim tune-curve core-iv block ripple idle plots oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# The make variables are checked before anything is built or simulated
+check = tclsh scripts/args.tcl -config $(CONFIG)
+
 # ---------------------------------------------------------------- benches
+# Each target that simulates the drawn core depends on its reduced
+# netlist, which is rebuilt when it is missing or older than its sources.
+# OUT gives a run its own folder, so that two runs can go side by side.
 sim:
-	signoff sim $(CONFIG) sim --corner $(CORNER) --at vtune_v=$(VTUNE) --at band_sel=$(band_sel)
+	$(check) -corner $(CORNER) -band $(BAND) -vtune $(VTUNE)
+	$(MAKE) --no-print-directory $(REDUCED)
+	signoff sim $(CONFIG) sim --corner $(CORNER) --at vtune_v=$(VTUNE) --at band_sel=$(band_sel) --out $(OUT)
 
 tune-curve:
-	signoff sim $(CONFIG) tune_$(BAND) --corner $(CORNER)
+	$(check) -corner $(CORNER) -band $(BAND)
+	$(MAKE) --no-print-directory $(REDUCED)
+	signoff sim $(CONFIG) tune_$(BAND) --corner $(CORNER) --out $(OUT)
 
 core-iv:
-	signoff sim $(CONFIG) core_iv --corner $(CORNER)
+	$(check) -corner $(CORNER)
+	$(MAKE) --no-print-directory $(REDUCED)
+	signoff sim $(CONFIG) core_iv --corner $(CORNER) --out $(OUT)
 
 # BLOCK is tail, buffer, varactor_cv or band_switch
 block:
+	tclsh scripts/args.tcl -config bench/blocks/blocks.toml -corner $(CORNER)
 	signoff sim bench/blocks/blocks.toml $(BLOCK) --corner $(CORNER) --out build/blocks
 
 # Datasheet figures without a row: dynamic pushing and the EN-low current
 ripple:
+	$(check) -corner $(CORNER)
+	$(MAKE) --no-print-directory $(REDUCED)
 	signoff sim bench/datasheet.toml ripple --corner $(CORNER) --at ripple_hz=1e6,5e6,20e6 -j 2 --out build/ripple/$(CORNER)
 
 idle:
+	$(check) -corner $(CORNER)
+	$(MAKE) --no-print-directory $(REDUCED)
 	signoff sim bench/datasheet.toml idle --corner $(CORNER) --out build/idle/$(CORNER)
 
 # Datasheet plots in doc/, outside CI. The script needs Python with
-# matplotlib (pip install matplotlib). A missed model row makes signoff sim
+# matplotlib, numpy and Pillow, and the model bench needs OpenVAF, so both
+# are checked before the long runs. A missed model row makes signoff sim
 # exit non-zero, so its status is dropped, and the script still fails on a
 # run without pn_curve.csv.
+PLOT_MODULES = matplotlib numpy PIL
+
 plots:
+	@for module in $(PLOT_MODULES); do \
+	  python3 -c "import $$module" 2>/dev/null || { echo "make: plots needs the Python module $$module (pip install matplotlib numpy pillow)" >&2; exit 1; }; \
+	done
+	@command -v openvaf >/dev/null || { echo "make: plots needs OpenVAF (openvaf) for the model bench" >&2; exit 1; }
+	$(MAKE) --no-print-directory $(REDUCED)
 	rm -rf build/plots
 	signoff sim $(CONFIG) tune_lo tune_hi --corner tt,ss,ff,ss_hot -j 2 --out build/plots/tune
 	signoff sim $(CONFIG) startup --corner tt --out build/plots/startup
@@ -51,6 +77,8 @@ plots:
 # signoff sim reports the oxide row as not measured in this mode and exits
 # 1, so the target passes only when the figure itself was printed.
 oxide-rail:
+	$(check) -corner $(CORNER)
+	$(MAKE) --no-print-directory $(REDUCED)
 	mkdir -p build/oxide_rail
 	signoff sim $(CONFIG) oxide --corner $(CORNER) --at rail=1 --out build/oxide_rail/$(CORNER) \
 	  >build/oxide_rail/$(CORNER).log 2>&1 || true
@@ -63,7 +91,7 @@ oxide-rail:
 # varactor is seen at the crossings through the VCO benches.
 CROSSINGS = ss_cold_low,ss_cold_high,ff_hot_low,ff_bcs_cold,ff_bcs_hot,ss_wcs_cold,ss_wcs_hot
 
-crossings:
+crossings: $(REDUCED)
 	status=0; \
 	signoff sim bench/crossings.toml sim startup bufloop tailloop core_iv tail buffer band_switch \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks || status=1; \
@@ -89,15 +117,36 @@ signoff:
 	exit $$status
 
 # ---------------------------------------------------------------- drawn core
+# make layout and make extract always rebuild. The file targets rebuild
+# only what is missing or older than its sources, for the benches.
+GDS     = build/layout/laitune_core.gds
+REDUCED = build/extracted/laitune_core_reduced.spice
+CORE_SOURCES = layout/laitune_core.tcl layout/extblock.tcl \
+  $(addprefix ip/laitune_,$(addsuffix .spice,core gm tail varactor band_switch))
+
+define draw
+rm -rf build/layout && mkdir -p build/layout
+cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/laitune_core.tcl </dev/null >magic.log 2>&1
+test -s $(GDS)
+tclsh layout/extblock.tcl $(GDS) $(GDS)
+endef
+
+define reduce
+signoff extract signoff/laitune_core.toml -D reduced= laitune_core
+tclsh layout/reduce.tcl build/extracted/laitune_core.spice $(REDUCED) build/layout/laitune_core.routes
+endef
+
 layout:
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/laitune_core.tcl </dev/null >magic.log 2>&1
-	test -s build/layout/laitune_core.gds
-	tclsh layout/extblock.tcl build/layout/laitune_core.gds build/layout/laitune_core.gds
+	$(draw)
 
 extract:
-	signoff extract signoff/laitune_core.toml -D reduced= laitune_core
-	tclsh layout/reduce.tcl build/extracted/laitune_core.spice build/extracted/laitune_core_reduced.spice build/layout/laitune_core.routes
+	$(reduce)
+
+$(GDS): $(CORE_SOURCES)
+	$(draw)
+
+$(REDUCED): $(GDS) layout/reduce.tcl signoff/laitune_core.toml
+	$(reduce)
 
 kit-rules:
 	test -s build/layout/laitune_core.gds
