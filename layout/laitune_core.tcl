@@ -539,46 +539,96 @@ foreach net {tank_p tank_n} line [list $tankp $tankn] far [list [lindex $tankp 0
 }
 
 # ---------------------------------------------------------------- varactor sides
-# Coupling capacitors in a 2 x 4 array beside each tank line, varactor
-# rows below. Gate and vtune spines run on m5 outside the array.
+# Each side holds half of both banks, so the differential current turns
+# round in the shared vtune bus of each row pair and never crosses the
+# core on vtune. The inner column of capacitors faces the tank line beside
+# it, the outer column is fed from the far line over the top straps.
+# Rows pair a p and an n row around one channel, swapped between the
+# sides for a common centroid.
 lassign $size(cc) ccw ccl
-set vs [divide vs 5]
+set vs [divide vs 6]
 set vl [divide vl 2]
-foreach side {p n} sign {1 -1} line [list $tankp $tankn] {
+set ccgap 5.0
+set strapw 4.8
+set ys1 [list [expr {$ytop + 3.0}] [expr {$ytop + 3.0 + $strapw}]]
+set ys2 [list [expr {$ytop + 3.0 + $strapw + 3.0}] [expr {$ytop + 6.0 + 2.0 * $strapw}]]
+
+# m5 spine with a Via4 row at each bus of the net
+proc widespine {net x width ytop ybot} {
+    global bus
+    set half [expr {$width / 2.0}]
+    rect m5 [expr {$x - $half}] [expr {$ybot - 0.6}] [expr {$x + $half}] [expr {$ytop + 0.6}]
+    set n 0
+    foreach b $bus($net) {
+        lassign $b y layer
+        if {$layer ne "m4" || $y < $ybot - 0.1 || $y > $ytop + 0.1} continue
+        rect via4 [expr {$x - $half + 0.2}] [expr {$y - 0.3}] [expr {$x + $half - 0.2}] [expr {$y + 0.3}]
+        incr n
+    }
+    return $n
+}
+
+foreach side {p n} far {n p} sign {1 -1} line [list $tankp $tankn] {
     set inner [expr {$sign > 0 ? [lindex $line 0] - 1.0 : [lindex $line 1] + 1.0}]
-    set outer [expr {$inner - $sign * 60.0}]
-    set x0 [expr {min($inner, $outer)}]
-    place cap_cmim cc_$side $x0 0 [list w $ccw l $ccl nx 2 ny 4]
-    lassign [bbox cc_$side] bx0 by0 bx1 by1
+    place cap_cmim cci_$side 0 0 [list w $ccw l $ccl nx 1 ny 4]
+    lassign [bbox cci_$side] bx0 by0 bx1 by1
+    set colw [expr {$bx1 - $bx0}]
     set height [expr {$by1 - $by0}]
-    select cell cc_$side
-    move to [fmt $x0]um [fmt [expr {$ytop - $height}]]um
+    set outer [expr {$inner - $sign * (2.0 * $colw + $ccgap)}]
+    set xi [expr {$sign > 0 ? $inner - $colw : $inner}]
+    set xo [expr {$sign > 0 ? $outer : $outer - $colw}]
+    select cell cci_$side
+    move to [fmt $xi]um [fmt [expr {$ytop - $height}]]um
     select clear
-    lassign [bbox cc_$side] bx0 by0 bx1 by1
-    set xm [expr {($bx0 + $bx1) / 2.0}]
-    rect m5 [expr {$xm - 0.4}] $by0 [expr {$xm + 0.4}] $by1
-    rect m6 [expr {$xm - 1.2}] $by0 [expr {$xm + 1.2}] $by1
+    place cap_cmim cco_$side $xo [expr {$ytop - $height}] [list w $ccw l $ccl nx 1 ny 4]
+    lassign [bbox cci_$side] bx0 by0 bx1 by1
+    set cci($side) [list $bx0 $by0 $bx1 $by1]
+    set cco($side) [bbox cco_$side]
     tankvia $inner {*}$line $by0 $by1
 
-    # gate spine and vtune spine
+    # plate straps on the gap side of each column
+    set ei [expr {$sign > 0 ? $bx0 : $bx1}]
+    set eo [expr {$ei - $sign * $ccgap}]
+    rect m5 [expr {min($ei + $sign * 0.1, $ei - $sign * 0.3)}] $by0 [expr {max($ei + $sign * 0.1, $ei - $sign * 0.3)}] $by1
+    rect m6 [expr {min($ei + $sign * 0.9, $ei - $sign * 0.5)}] $by0 [expr {max($ei + $sign * 0.9, $ei - $sign * 0.5)}] $by1
+    rect m5 [expr {min($eo - $sign * 0.1, $eo + $sign * 0.3)}] $by0 [expr {max($eo - $sign * 0.1, $eo + $sign * 0.3)}] $by1
+    rect m6 [expr {min($eo - $sign * 0.9, $eo + $sign * 0.5)}] $by0 [expr {max($eo - $sign * 0.9, $eo + $sign * 0.5)}] $by1
+
+    # inner gate: TopMetal1 tab below the column onto a wide m5 spine
+    set xgi [expr {$ei - $sign * 1.2}]
+    rect m6 [expr {min($ei + $sign * 0.9, $ei - $sign * 2.5)}] [expr {$by0 - 3.2}] [expr {max($ei + $sign * 0.9, $ei - $sign * 2.5)}] [expr {$by0 + 2.0}]
+    rect via5 [expr {$xgi - 1.0}] [expr {$by0 - 3.0}] [expr {$xgi + 1.0}] [expr {$by0 - 1.2}]
+
+    # outer gate: tab on the outer edge, as before
     set xg [expr {$outer - $sign * 4.4}]
     set xv [expr {$outer - $sign * 7.4}]
     set plate [expr {$outer + $sign * 0.8}]
     rect m6 [expr {min($plate, $outer - $sign * 6.0)}] [expr {$by0 + 2.0}] [expr {max($plate, $outer - $sign * 6.0)}] [expr {$by0 + 10.0}]
-    square via5 $xg [expr {$by0 + 6.0}] 0.5
+    rect via5 [expr {$xg - 1.0}] [expr {$by0 + 3.0}] [expr {$xg + 1.0}] [expr {$by0 + 9.0}]
+
+    # outer column bottom plates up to the strap of the far tank line
+    lassign $cco($side) ox0 oy0 ox1 oy1
+    lassign [expr {$side eq "p" ? $ys2 : $ys1}] ya yb
+    rect m5 [expr {$ox0 + 1.0}] [expr {$oy1 - 0.1}] [expr {$ox1 - 1.0}] $yb
+    rect m6 [expr {$ox0 + 1.0}] $ya [expr {$ox1 - 1.0}] $yb
+    set oxm [expr {($ox0 + $ox1) / 2.0}]
+    rect via5 [expr {$ox0 + 1.5}] [expr {$ya + 0.5}] [expr {$oxm - 1.0}] [expr {$yb - 0.5}]
+    rect via6 [expr {$oxm + 1.0}] [expr {$ya + 0.5}] [expr {$ox1 - 1.5}] [expr {$yb - 0.5}]
+    set feed($side) [list $ox0 $ox1]
 
     # varactor rows
     set xa [expr {min($outer, $inner) - 8.5}]
     set xb [expr {max($outer, $inner) + 8.5}]
     if {$sign > 0} {set xb $inner} else {set xa $inner}
-    # Two rows face each channel, so the bank carries half the gate and
-    # vtune buses. An odd row drops down, the even row below it drops up.
+    set upper [expr {$sign > 0 ? "p" : "n"}]
+    set lower [expr {$sign > 0 ? "n" : "p"}]
     set y [expr {$by0 - 2.0}]
-    set rows [concat [lrepeat 5 $vs] [lrepeat 2 $vl]]
+    set rows {}
+    foreach finger [list $vs $vs $vs $vl] {lappend rows $upper $finger $lower $finger}
     set i 0
-    foreach finger $rows {
+    foreach {bank finger} $rows {
         incr i
-        set d [mos v${side}$i p $finger [list vtune gate_$side vtune vtune] shared 1]
+        set d [mos v${side}$i p $finger [list vtune gate_$bank vtune vtune] shared 1]
         set yc [expr {$i % 2 ? $y : $yc}]
         if {$sign > 0} {
             lassign [row {} [list $d] 0 [expr {$outer + 1.0}] $y $yc] vrow ybot
@@ -587,7 +637,7 @@ foreach side {p n} sign {1 -1} line [list $tankp $tankn] {
         }
         if {$i % 2} {
             set ytoprow $y
-            set y [channel [expr {$ybot - 0.4}] [list vtune m4 1.0 space - 1.2 gate_$side m4 1.0] $xa $xb]
+            set y [channel [expr {$ybot - 0.4}] [list gate_p m4 1.0 vtune m4 1.6 gate_n m4 1.0] $xa $xb]
             wirerow $vrow $ytoprow $y
             set yc [expr {$ybot - 0.4}]
         } else {
@@ -606,9 +656,20 @@ foreach side {p n} sign {1 -1} line [list $tankp $tankn] {
     select clear
     lassign [bbox rv_$side] rx0 ry0 rx1 ry1
     set rvbox($side) [list $rx0 $ry0 $rx1 $ry1]
-    set spinex($side) [list $xg $xv]
+    set spinex($side) [list $xg $xv $xgi $upper $lower [expr {$outer - $sign * 1.6}]]
+    set rvbus($side) [lindex $bus(gate_$side) end]
     set yvar($side) $y
+    set yrows($side) [list [expr {$by0 - 2.0}] $y]
 }
+
+# Top straps: tank_p on TopMetal2 to the right outer column, tank_n up a
+# TopMetal1 riser under that strap and back on TopMetal2 to the left
+rect m7 [lindex $tankp 0] $ytop [lindex $tankp 1] [lindex $ys1 1]
+rect m7 [lindex $tankp 0] [lindex $ys1 0] [expr {[lindex $feed(n) 1] - 1.0}] [lindex $ys1 1]
+rect m6 [lindex $tankn 0] [expr {$ytop - 1.0}] [lindex $tankn 1] [lindex $ys2 1]
+rect via6 [expr {[lindex $tankn 0] + 0.5}] [expr {[lindex $ys2 0] + 0.5}] [expr {[lindex $tankn 1] - 0.5}] [expr {[lindex $ys2 1] - 0.5}]
+rect m7 [expr {[lindex $feed(p) 0] + 1.0}] [lindex $ys2 0] [lindex $tankn 1] [lindex $ys2 1]
+set ycoretop [lindex $ys2 1]
 
 # ---------------------------------------------------------------- band capacitors
 # Mirror-image MIMs under the tank lines, node bias resistors inside them
@@ -663,7 +724,7 @@ rect m7 {*}[list [lindex $tankn 0]] $ylow [lindex $tankn 1] $ytop
 set yrail [expr {min($ylow, [lindex $rvbox(p) 1]) - 1.0}]
 set xleft  [expr {[lindex $spinex(p) 1] - 1.5}]
 set xright [expr {[lindex $spinex(n) 1] + 1.5}]
-set ybottom [channel $yrail {vss m4 3.0 vdd m4 3.0 vtune m4 1.5} $xleft $xright]
+set ybottom [channel $yrail {vss m4 3.0 vdd m4 3.0 vtune m4 1.5 gate_p m4 1.0 gate_n m4 1.0} $xleft $xright]
 
 # ---------------------------------------------------------------- reference capacitors
 # One unit under each varactor bank, top plate strapped on TopMetal1 to
@@ -752,9 +813,10 @@ foreach side {p n} {
     set top [expr {$ry1 - 0.46 - 0.7}]
     set bot [expr {$ry0 + 0.46 + 0.7}]
     set k [expr {int(floor(($xm - 1.0) / $track))}]
-    rect m2 [expr {$k * $track - 0.3}] [expr {$top - 0.3}] [expr {$xm + 0.3}] [expr {$top + 0.3}]
+    # The head drop runs down to the rail because a row lies above
+    rect m2 [expr {($k - 2) * $track - 0.3}] [expr {$top - 0.3}] [expr {$xm + 0.3}] [expr {$top + 0.3}]
     rect m2 [expr {$k * $track - 0.3}] [expr {$bot - 0.3}] [expr {$xm + 0.3}] [expr {$bot + 0.3}]
-    reach [expr {$k * $track}] $top [lindex $bus(gate_$side) end]
+    reach [expr {($k - 2) * $track}] $top [findbus gate_$side -1e9 [expr {$yrail + 1.0}]]
     reach [expr {$k * $track}] $bot [findbus vss -1e9 [expr {$yrail + 1.0}]]
     ringtie $rx1 [expr {($ry0 + $ry1) / 2.0}] 0 [findbus vss -1e9 [expr {$yrail + 1.0}]]
 }
@@ -763,9 +825,17 @@ foreach side {p n} {
 foreach net {vdd tail gate ref bias vss} dx {-6 -4 -2 0 2 4} {
     spine $net [expr {$cx + $dx}]
 }
+# The two halves of each gate net meet only on the bottom rail, which
+# carries no RF current while the halves match.
 foreach side {p n} {
-    lassign $spinex($side) xg xv
-    spine gate_$side $xg [expr {[lindex [bbox cc_$side] 1] + 6.0}]
+    lassign $spinex($side) xg xv xgi upper lower xj
+    lassign $yrows($side) yr0 yr1
+    lassign $cci($side) bx0 by0
+    set yjoin(p) [lindex [lindex $bus(gate_p) end] 0]
+    set yjoin(n) [lindex [lindex $bus(gate_n) end] 0]
+    set spinevias(inner,$side) [widespine gate_$upper $xgi 3.0 [expr {$by0 - 1.6}] $yr1]
+    set spinevias(outer,$side) [widespine gate_$lower $xg 2.4 [expr {$by0 + 8.5}] $yjoin($lower)]
+    widespine gate_$upper $xj 1.2 [lindex $rvbus($side) 0] $yjoin($upper)
     spine vtune $xv {} [lindex [lindex $bus(vtune) end] 0]
 }
 
@@ -829,5 +899,5 @@ select top cell
 port renumber
 save laitune_core
 gds write laitune_core.gds
-puts "core area [expr {($xright - $xleft) * ($ytop - $ybottom)}] um^2"
+puts "core area [expr {($xright - $xleft) * ($ycoretop - $ybottom)}] um^2"
 quit -noprompt
