@@ -315,6 +315,7 @@ proc wirerow {row yabove ybelow} {
                 }
             }
             foreach job $list c $count {
+                set ::drops([dict get $d name],[lindex $job 0]) $c
                 if {$c == 0} {error "[dict get $d name]: no track for [lindex $job 0]"}
             }
             unset jobs($d,$dir)
@@ -590,14 +591,14 @@ foreach side {p n} far {n p} sign {1 -1} line [list $tankp $tankn] {
     set ei [expr {$sign > 0 ? $bx0 : $bx1}]
     set eo [expr {$ei - $sign * $ccgap}]
     rect m5 [expr {min($ei + $sign * 0.1, $ei - $sign * 0.3)}] $by0 [expr {max($ei + $sign * 0.1, $ei - $sign * 0.3)}] $by1
-    rect m6 [expr {min($ei + $sign * 0.9, $ei - $sign * 0.5)}] $by0 [expr {max($ei + $sign * 0.9, $ei - $sign * 0.5)}] $by1
+    rect m6 [expr {min($ei + $sign * 0.9, $ei - $sign * 1.2)}] $by0 [expr {max($ei + $sign * 0.9, $ei - $sign * 1.2)}] $by1
     rect m5 [expr {min($eo - $sign * 0.1, $eo + $sign * 0.3)}] $by0 [expr {max($eo - $sign * 0.1, $eo + $sign * 0.3)}] $by1
-    rect m6 [expr {min($eo - $sign * 0.9, $eo + $sign * 0.5)}] $by0 [expr {max($eo - $sign * 0.9, $eo + $sign * 0.5)}] $by1
+    rect m6 [expr {min($eo - $sign * 0.9, $eo + $sign * 1.2)}] $by0 [expr {max($eo - $sign * 0.9, $eo + $sign * 1.2)}] $by1
 
     # inner gate: TopMetal1 tab below the column onto a wide m5 spine
-    set xgi [expr {$ei - $sign * 1.2}]
-    rect m6 [expr {min($ei + $sign * 0.9, $ei - $sign * 2.5)}] [expr {$by0 - 3.2}] [expr {max($ei + $sign * 0.9, $ei - $sign * 2.5)}] [expr {$by0 + 2.0}]
-    rect via5 [expr {$xgi - 1.0}] [expr {$by0 - 3.0}] [expr {$xgi + 1.0}] [expr {$by0 - 1.2}]
+    set xgi [expr {$ei - $sign * 1.1}]
+    rect m6 [expr {min($ei + $sign * 0.9, $ei - $sign * 2.1)}] [expr {$by0 - 3.5}] [expr {max($ei + $sign * 0.9, $ei - $sign * 2.1)}] [expr {$by0 + 2.0}]
+    rect via5 [expr {$xgi - 0.6}] [expr {$by0 - 3.0}] [expr {$xgi + 0.6}] [expr {$by0 - 1.2}]
 
     # outer gate: tab on the outer edge, as before
     set xg [expr {$outer - $sign * 4.4}]
@@ -609,7 +610,7 @@ foreach side {p n} far {n p} sign {1 -1} line [list $tankp $tankn] {
     # outer column bottom plates up to the strap of the far tank line
     lassign $cco($side) ox0 oy0 ox1 oy1
     lassign [expr {$side eq "p" ? $ys2 : $ys1}] ya yb
-    rect m5 [expr {$ox0 + 1.0}] [expr {$oy1 - 0.1}] [expr {$ox1 - 1.0}] $yb
+    rect m5 [expr {$ox0 + 1.0}] [expr {$oy1 - 0.5}] [expr {$ox1 - 1.0}] $yb
     rect m6 [expr {$ox0 + 1.0}] $ya [expr {$ox1 - 1.0}] $yb
     set oxm [expr {($ox0 + $ox1) / 2.0}]
     rect via5 [expr {$ox0 + 1.5}] [expr {$ya + 0.5}] [expr {$oxm - 1.0}] [expr {$yb - 0.5}]
@@ -863,6 +864,157 @@ proc supplystrap {net x} {
 lassign [supplystrap vdd [expr {$cx - 6}]] vddlo vddhi
 lassign [supplystrap vss [expr {$cx + 4}]] vsslo vsshi
 
+# ---------------------------------------------------------------- varactor resistance
+# Cuts per via area follow the squares-grid rules of the kit's Magic
+# techfile: border, size and space in um. Via1 to Via4 widen their space
+# in arrays of 4 x 4 and more, which none of these areas reach.
+set cutrule(via4) {0.005 0.19 0.22}
+set cutrule(via5) {0.1 0.42 0.42}
+set cutrule(via6) {0.5 0.9 1.06}
+set cutohm(via2) 9.0
+set cutohm(via3) 9.0
+set cutohm(via4) 9.0
+set cutohm(via5) 2.2
+set cutohm(via6) 1.1
+
+proc cuts {layer w h} {
+    global cutrule
+    lassign $cutrule($layer) border cut space
+    set nx [expr {int(floor(($w - 2.0 * $border + $space) / ($cut + $space) + 1e-9))}]
+    set ny [expr {int(floor(($h - 2.0 * $border + $space) / ($cut + $space) + 1e-9))}]
+    return [expr {max($nx, 0) * max($ny, 0)}]
+}
+
+proc viaohm {layer w h} {
+    global cutohm
+    return [expr {$cutohm($layer) / [cuts $layer $w $h]}]
+}
+
+# Effective resistance of a line of sheet r per square and width w fed at
+# x0 and drawn off evenly over a to b, weighted by dissipation
+proc drawoff {sheet width x0 a b} {
+    set near [expr {max(0.0, max($a - $x0, $x0 - $b))}]
+    set lo [expr {max($a, min($b, $x0))}]
+    set left [expr {$lo - $a}]
+    set right [expr {$b - $lo}]
+    set span [expr {$b - $a}]
+    return [expr {$sheet / $width * ($near + ($left ** 3 + $right ** 3) / (3.0 * $span ** 2))}]
+}
+
+# Branches in parallel, weighted by the share of current that each takes
+proc shared {weights ohms} {
+    set total [tcl::mathop::+ {*}$weights]
+    set sum 0.0
+    foreach w $weights r $ohms {set sum [expr {$sum + ($w / $total) ** 2 * $r}]}
+    return $sum
+}
+
+# Series feed with branches along it: segment k lies between branch k-1
+# and branch k, branch currents in proportion to their weights
+proc ladder {segments weights branches} {
+    set total [tcl::mathop::+ {*}$weights]
+    set sum 0.0
+    set left 1.0
+    foreach s $segments w $weights r $branches {
+        set sum [expr {$sum + $s * $left ** 2 + $r * ($w / $total) ** 2}]
+        set left [expr {$left - $w / $total}]
+    }
+    return $sum
+}
+
+proc varactorroutes {} {
+    global placed drops sheet spinex cci cco yrows bus ys1 ys2 feed tankp tankn ytop
+    set drop [expr {2 * 9.0 + 0.088 * 3.0 / 0.4}]
+    set poly 7.0
+    set gatecontact 15.0
+
+    # per row: weight (gate area), x span, vtune and gate drop resistance
+    foreach d $placed {
+        set name [dict get $d name]
+        if {![regexp {^v[pn][0-9]+$} $name]} continue
+        lassign [dict get $d box] x1 y1 x2 y2
+        set nf [dict get $d nf]
+        set w [dict get $d w]
+        set l [dict get $d l]
+        set vt [expr {$drops($name,d) + $drops($name,s)}]
+        # Via1 on every source and drain column, gate poly contacted at both ends
+        set inner [expr {9.0 / ($nf + 1) + ($poly * $w / $l / 12.0 + $gatecontact / 2.0) / $nf}]
+        dict set rowinfo $name [dict create weight [expr {$nf * $w * $l}] gate [dict get $d g] \
+            xa $x1 xb $x2 vtune [expr {$drop / $vt + 9.0 / ($nf + 1)}] \
+            drop [expr {$drop / $drops($name,g) + $inner}]]
+    }
+
+    # vtune: the p and n row of each pair meet in their own channel bus
+    set weights {}
+    set ohms {}
+    foreach side {p n} {
+        for {set i 1} {$i <= 8} {incr i 2} {
+            set a [dict get $rowinfo v$side$i]
+            set b [dict get $rowinfo v$side[expr {$i + 1}]]
+            lappend weights [dict get $a weight]
+            lappend ohms [expr {[dict get $a vtune] + [dict get $b vtune]}]
+        }
+    }
+    set pton [shared $weights $ohms]
+    set routes {}
+    set rail [expr {9.0 + 0.088 * ([lindex [lindex $bus(vtune) 3] 0] - [lindex [lindex $bus(vtune) end] 0]) / 1.2}]
+    lappend routes [list vtune [format %.3f $rail] "pin to the banks on the rail and vtune spine, no RF current"]
+    lappend routes [list vtune [format %.3f [expr {$pton / 2.0}]] \
+        "p rows: drops and Via1 into the shared vtune bus of each row pair, half of the p-to-n path" \
+        [list [list model=sg13_lv_pmos g=xvar_gate_p]]]
+    lappend routes [list vtune [format %.3f [expr {$pton / 2.0}]] \
+        "n rows: the mirror of the p rows" [list [list model=sg13_lv_pmos g=xvar_gate_n]]]
+
+    # gates: capacitor column, tab, m5 spine, Via4 rows, channel bus, drops
+    foreach bank {p n} {
+        set branchsum {}
+        foreach side {p n} {
+            lassign $spinex($side) xg xv xgi upper lower
+            lassign $cci($side) bx0 by0 bx1 by1
+            set height [expr {$by1 - $by0}]
+            if {$bank eq $upper} {
+                set x $xgi
+                set width 3.0
+                set tab [viaohm via5 1.2 1.8]
+                set ystart [expr {$by0 - 2.1}]
+            } else {
+                set x $xg
+                set width 2.4
+                set tab [viaohm via5 2.0 6.0]
+                set ystart [expr {$by0 + 6.0}]
+            }
+            set plate [expr {$sheet(m6) * $height / 2.1 / 3.0}]
+            set segments {}
+            set weights {}
+            set branches {}
+            set y $ystart
+            foreach {name info} $rowinfo {
+                if {![string match v$side* $name] || [dict get $info gate] ne "gate_$bank"} continue
+                regexp {([0-9]+)$} $name -> i
+                set yb [lindex [lindex $bus(gate_$bank) [expr {($i - 1) / 2}]] 0]
+                lappend segments [expr {0.088 * abs($y - $yb) / $width}]
+                set y $yb
+                set busr [drawoff 0.088 1.0 $x [dict get $info xa] [dict get $info xb]]
+                lappend weights [dict get $info weight]
+                lappend branches [expr {[viaohm via4 [expr {$width - 0.4}] 0.6] + $busr + [dict get $info drop]}]
+            }
+            lappend branchsum [expr {$plate + $tab + [ladder $segments $weights $branches]}]
+            set part($bank,$side) [lindex $branchsum end]
+        }
+        # the two halves of a gate net carry equal shares
+        set r [expr {([lindex $branchsum 0] + [lindex $branchsum 1]) / 4.0}]
+        lappend routes [list xvar_gate_$bank [format %.3f $r] \
+            "capacitor plates to the varactor gates: plate strap, TopVia1 tab, Metal5 spine, Via4 rows, channel bus, drops, gate poly; two halves in parallel" \
+            [list [list model=sg13_lv_pmos]]]
+        lappend routes [list xvar_gate_$bank 20.0 "bias resistor head drop and rail, under 1% of the rppd" [list [list model=rppd]]]
+    }
+
+    # far capacitor columns: strap from the other tank line
+    set s1 [expr {$sheet(m7) * ([lindex $feed(n) 1] - [lindex $tankp 0]) / 4.8 + [viaohm via6 12.0 3.8] + [viaohm via5 12.0 3.8]}]
+    puts "varactor: p-to-n vtune [format %.3f $pton] ohm, gate halves [format %.2f $part(p,p)] [format %.2f $part(p,n)] [format %.2f $part(n,p)] [format %.2f $part(n,n)] ohm, far strap [format %.3f $s1] ohm"
+    return $routes
+}
+
 # ---------------------------------------------------------------- route resistance
 # Typical sheet resistance from the process specification, ohm per square
 set sheet(m4) 0.088
@@ -880,6 +1032,7 @@ set r [expr {$sheet(m7) * ($vsshi - $vsslo) / 2.0 / 5.0 + $sheet(m4) * $span / 1
 lappend routes [list vss $r "TopMetal2 strap to the mid tail row, four Metal4 buses in parallel"]
 set r [expr {$sheet(m4) * $span / 12.0 / 3.0}]
 lappend routes [list tail $r "Metal4 bus under the NMOS pair fed at its centre" [list [list sg13_lv_nmos [lindex $mn 1]u]]]
+lappend routes {*}[varactorroutes]
 set f [open laitune_core.routes w]
 puts $f "# generated by layout/laitune_core.tcl: net, ohms, route"
 foreach route $routes {puts $f $route}
