@@ -1390,3 +1390,153 @@ figure measures the machine, not the benches. On a machine of that speed
 the 3 CPU-hour budget is missed and a 2-core machine would need about
 3.4 hours; the budget holds only on machines at least as fast as the one
 that ran b582b0d (and the CI of the landing of issue 6, 1444 s).
+
+16. Varactor redraw
+===================
+
+Each side of the core now holds half of both varactor banks. The inner
+column of four coupling capacitors faces the tank line beside it, and the
+outer column is fed from the far tank line over two straps above the core
+(tank_p on TopMetal2 to the right, tank_n up a TopMetal1 riser under that
+strap and back on TopMetal2 to the left, each 4.8 µm wide). Below the
+capacitors, eight rows of 80 short or 31 long fingers pair a p row with an
+n row around one channel that holds gate_p, vtune (1.6 µm) and gate_n, so
+the differential current turns round in the vtune bus of its own row pair.
+The order of p and n within a pair is swapped between the sides for a
+common centroid. The inner gate leaves its column on a TopMetal1 tab and a
+3 µm Metal5 spine over the rows, the outer gate on the old outer tab and a
+2.4 µm spine, both with Via4 rows of five or six cuts at every bus. The two
+halves of each gate net and of vtune meet only on the bottom rail, which
+carries no RF current while the halves match. Finger size, finger count and
+the total W and L of every segment are unchanged.
+
+16.1 Failure answered (DR-22)
+-----------------------------
+
+The present layout was drawn and extracted again (``make layout extract``
+at commit 0024646) and its vtune path was worked out from the drawn
+geometry with the cuts counted: the pin sits on the rail beside the p
+bank's spine, one Via4 cut joins each spine to the rail and to each of four
+Metal4 buses, and each bus takes 37 to 44 single-cut drops. The table
+below gives the figures, which a scratch copy of the reduced netlist
+carried as a p and an n branch on the vtune pin
+(``build/varactor/dr22``, run with ``signoff sim build/varactor/dr22/laitune.toml
+sim --corner tt --at vtune_v=1.1 --at band_sel=0``).
+
+=====================================  ==========
+Path of the present layout             Ohms
+=====================================  ==========
+Pin to the p bank                      19.12
+Pin to the n bank (adds the 1.5 µm     35.01
+Metal4 rail, 270.8 µm)
+p to n, vias counted                   54.1
+p to n, metal only (as in DR-22)       27.8
+Gate plate to varactor gates, a side   7.85
+=====================================  ==========
+
+With the vias counted the failure is worse than the review found: tt, low
+band, vtune 1.1 V read 2.5266 GHz, 0.353 V and a start-up of 29.5 ns,
+against 2.2503 GHz, 0.772 V and 7.5 ns without the route resistance
+(``build/varactor/base_lo``, the same command on ``signoff/laitune.toml``).
+Both rows (2.36 GHz and 0.4 V at most and at least) fail.
+
+16.2 Route resistance of the redrawn bank
+-----------------------------------------
+
+The section "varactor resistance" of ``layout/laitune_core.tcl`` computes
+the route lines from the drawn geometry and appends them to the routes
+file. Cuts per via area follow the squares-grid rules of the kit's Magic
+techfile (Via1 to Via4 0.19 µm cuts at 0.41 µm pitch, TopVia1 0.42 µm at
+0.84 µm with a 0.1 µm border, TopVia2 0.9 µm at 1.96 µm with a 0.5 µm
+border). Sheet and cut values are those of the kit's extraction file, and
+the gate poly is taken as salicided gate poly at 7 Ω/sq with 15 Ω per gate
+contact (SG13G2 Process Specification, sections 2.7 and 2.14). A line
+drawn off evenly along its length counts by dissipation, and rows in
+parallel by their share of gate area.
+
+The table below gives the figures that ``make layout`` wrote to
+``build/layout/laitune_core.routes`` and printed for the drawing committed
+with this section.
+
+=======================================  ==========
+Path of the redrawn bank                  Ohms
+=======================================  ==========
+p to n through vtune (two branches of     0.341
+0.170)
+Gate plates to varactor gates, gate_p     1.677
+Gate plates to varactor gates, gate_n     1.746
+One half of a gate net                    3.30 to 3.53
+Far-column strap with its vias            0.680
+Pin to the banks (no RF current)          14.53
+=======================================  ==========
+
+The single-cut drops (nine per row on each gate, 15 to 19 on vtune) are
+most of what remains. The far-column strap lies on the tank nets, in
+series with the outer column only, and cannot be named by a selector of
+the route format because both columns of a side have the same nets. It is
+printed and left out of the routes.
+
+16.3 Present against redrawn core
+---------------------------------
+
+Both cores were simulated at tt with their varactor resistance in place,
+from scratch netlists made by hand from the route lines
+(``build/varactor/old_r`` and ``build/varactor/new_r``, each run as
+``signoff sim build/varactor/NAME/laitune.toml sim --corner tt`` at
+``--at vtune_v=1.1 --at band_sel=0`` and ``--at vtune_v=0.1 --at band_sel=1``).
+The table below gives the figures.
+
+========================================  ==========  ==========
+tt                                         Present     Redrawn
+========================================  ==========  ==========
+Low band at vtune 1.1 V (GHz)              2.6129      2.2273
+Low band amplitude (V peak, diff.)         0.349       0.710
+Low band start-up (ns)                     29.0        7.87
+High band at vtune 0.1 V (GHz)             2.8967      2.5959
+High band amplitude (V peak, diff.)        0.658       0.848
+High band start-up (ns)                    5.87        5.64
+Core area (µm², signoff bounding box)      72,690      80,326
+========================================  ==========  ==========
+
+Against the present core without route resistance the redrawn core sits
+23 MHz lower in the low band (2.2273 against 2.2503 GHz, 0.710 against
+0.772 V) and 62 MHz lower in the high band (2.5959 against 2.6576 GHz,
+0.848 against 0.880 V, ``build/varactor/old_none``). The extra fixed
+capacitance (longer gate buses, the TopMetal1 tabs and straps, one more
+row channel a side) and the remaining gate resistance are the likely
+causes, which these runs do not separate. Both band edges still hold at
+tt, and the frequency plan is re-centred on the new netlist afterwards. The area grows by the straps above the core (17 µm) and the
+wider capacitor columns (2.4 µm a side). The redrawn core passes DRC, LVS
+and the planted layout fault of ``signoff run signoff/laitune_core.toml``
+(``--out build/varactor/core_signoff``), and ``make kit-rules`` finds no
+LU.b or wide-metal spacing violation.
+
+16.4 Failures on the way
+------------------------
+
+- The two halves of each gate net were first joined nowhere, so LVS found
+  25 nets against 24. They now meet on two Metal4 buses of the bottom rail.
+- A row pair now lies below the last gate bus, so the bias resistor's head
+  drop, which ran up to that bus, crossed a vtune drop of the long p row
+  and shorted gate_n to vtune. The head drop now runs down to the rail.
+- A Metal5 extension that stopped 0.1 µm inside the capacitor's bounding
+  box left a 0.2 µm notch to the bottom plate (M5.b, M5.f), because the
+  plate ends 0.3 µm inside the box. It now overlaps the plate.
+- With the route lines of this section, ``layout/reduce.tcl`` as it stands
+  writes several resistors of one name (``Rroute_vtune``), and core_osc
+  stops with "device already exists". The lines need the branch format of
+  the reduction that is being added beside this work, so ``signoff run
+  signoff/laitune_core.toml`` passes DRC, LVS and the fault but errs on
+  its bench until the two are merged.
+- Plate straps on one column edge left TopMetal1 slivers under 1.64 µm
+  (TM1.a), and the inner tab enclosed its TopVia1 by less than 0.42 µm
+  (TV1.d). The straps now reach 1.2 µm past the edge and the tab carries
+  one column of two cuts.
+
+16.5 Not done
+-------------
+
+The rows carry no dummy fingers, the finger count was not revisited
+against the kit's per-finger fringe (at 2 µm a finger the gate poly adds
+0.08 Ω a row, so wider fingers would cost little), only tt was simulated,
+and the comparison with Magic's own resistance extraction was not run.
