@@ -11,6 +11,14 @@ set projectDirectory [file dirname $testDirectory]
 set caseDirectory [file join $testDirectory cases]
 source [file join $projectDirectory layout reduce.tcl]
 source [file join $projectDirectory layout kitrules.tcl]
+source [file join $projectDirectory layout gatecap.tcl]
+
+# Nets that carry RF or tail current, named as in Magic's netlist, and
+# vtune between the p and n varactor gates
+set routedNets {tank_p tank_n {vtune xvar_gate_p xvar_gate_n} xvar_gate_p xvar_gate_n
+    xband_node_p xband_node_n tail vdd vss}
+set reducedCore [file join $projectDirectory build extracted laitune_core_reduced.spice]
+testConstraint reducedCore [file exists $reducedCore]
 
 proc readcase {name} {
     set f [open [file join $::caseDirectory $name]]
@@ -32,21 +40,45 @@ proc param {line key} {
 }
 
 # ---------------------------------------------------------------- merge
-test reduce-merge-1 {two fingers on the same nets become one device} -body {
+test reduce-merge-1 {two fingers on the same nets become one card with m} -body {
     set lines [moslines [reduce::run [readcase reduce_merge.spice]]]
     set line [lindex $lines 0]
-    list [llength $lines] [lrange $line 1 4] [param $line ng] [param $line w]
-} -result {1 {a g b vss} 2 1e-05}
+    list [llength $lines] [lrange $line 1 4] [param $line ng] [param $line m] [param $line w]
+} -result {1 {a g b vss} 1 2 5u}
 
-test reduce-merge-2 {junction areas follow a swapped finger} -body {
+test reduce-merge-2 {junction areas follow a swapped finger and are shared out} -body {
     set line [lindex [moslines [reduce::run [readcase reduce_merge.spice]]] 0]
     list [param $line ad] [param $line as] [param $line pd] [param $line ps]
-} -result {1.9e-12 2.65e-12 1.076e-05 1.606e-05}
+} -result {9.5e-13 1.325e-12 5.38e-06 8.03e-06}
 
 test reduce-merge-3 {capacitors and continuation lines are kept} -body {
     set text [reduce::run [readcase reduce_merge.spice]]
-    list [regexp -line {^C0 a vss 1.5f$} $text] [regexp -line {^C1 g  vss 2f$} $text]
+    list [regexp -line {^C0 a vss 1.5f$} $text] [regexp -line {^C1 g vss 2f$} $text]
 } -result {1 1}
+
+test reduce-merge-4 {a finger written with as=0 takes the kit's own junctions} -body {
+    set text [reduce::run ".subckt v vt g\nX0 vt g vt vt sg13_lv_pmos ad=0.38p pd=2.38u as=0 ps=0 w=2u l=0.18u\n.ends\n"]
+    set line [lindex [moslines $text] 0]
+    list [param $line ad] [param $line as] [param $line pd] [param $line ps]
+} -result {6.8e-13 6.8e-13 4.68e-06 4.68e-06}
+
+test reduce-merge-5 {-fingers keeps every finger} -body {
+    llength [moslines [reduce::run [readcase reduce_merge.spice] {} 0]]
+} -result 2
+
+# Gate capacitance of each merged group against its fingers, AC at tt
+test reduce-gatecap-1 {merged groups keep their fingers' gate capacitance within 0.5%} -body {
+    set text [readcase reduce_gatecap.spice]
+    set rows [gatecap::compare $text [reduce::run $text] [makeDirectory gatecap]]
+    set bad {}
+    foreach row $rows {
+        lassign $row key fingers reduced
+        if {abs($reduced - $fingers) > 0.005 * $fingers} {
+            lappend bad [format "%s %.2f fF against %.2f fF" [lrange $key 0 4] [expr {$reduced * 1e15}] [expr {$fingers * 1e15}]]
+        }
+    }
+    list [llength $rows] $bad
+} -result {3 {}}
 
 # ---------------------------------------------------------------- no merge
 test reduce-nets-1 {fingers with a terminal on another net stay apart} -body {
@@ -63,18 +95,61 @@ test reduce-nets-2 {a route resistor moves every element off the port} -body {
 test reduce-dummy-1 {a device with every terminal on one net is left out} -body {
     set text [reduce::run [readcase reduce_dummy.spice]]
     list [llength [moslines $text]] [lrange [lindex [moslines $text] 0] 0 4] \
-        [regexp -line {^\* X1 ng=2: dummy, every terminal on vss, left out$} $text]
+        [regexp -line {^\* X1 m=2: dummy, every terminal on vss, left out$} $text]
 } -result {1 {X0 d g vss vss} 1}
 
 test reduce-dummy-2 {a dummy on a routed port is left out too} -body {
     set text [reduce::run [readcase reduce_dummy.spice] {{vss 0.3 {vss route}}}]
-    list [llength [moslines $text]] [regexp -line {^\* X1 ng=2: dummy, every terminal on vss_route, left out$} $text]
+    list [llength [moslines $text]] [regexp -line {^\* X1 m=2: dummy, every terminal on vss_route, left out$} $text]
 } -result {1 1}
 
 test reduce-dummy-3 {a device with its gate on another net is kept} -body {
     llength [moslines [reduce::run [string map {"X2 vss vss vss vss" "X2 vss g vss vss"} \
         [readcase reduce_dummy.spice]]]]
 } -result 2
+
+# ---------------------------------------------------------------- route stars
+test reduce-star-1 {a branch moves the matched elements behind its resistor} -body {
+    set text [reduce::run [readcase reduce_star.spice] [reduce::routes [file join $caseDirectory reduce_star.routes]]]
+    list [regexp -line {^Rroute_tank_p_branch2 tank_p_route tank_p_branch2 0.2$} $text] \
+        [regexp -line {^X7 xvar_gate_p_branch1 tank_p_branch2 cap_cmim } $text] \
+        [regexp -line {^X5 vtune_branch1 xvar_gate_p vtune_branch1 vtune_branch1 } $text] \
+        [regexp -line {^Rroute_vtune_branch2 vtune vtune_branch2 0.3$} $text] \
+        [regexp -line {^X9 xvar_gate_p vss_route vss_route rppd } $text] \
+        [regexp -line {^C0 tank_p_route vss_route 2f$} $text]
+} -result {1 1 1 1 1 1}
+
+test reduce-star-2 {a parameter in a selector compares by value} -body {
+    set text [reduce::run [readcase reduce_star.spice] {{tail 0.5 {pair sources} {model=sg13_lv_nmos l=3.5e-7}}}]
+    llength [regexp -all -line -inline {^X[23] .*tail_branch1 } $text]
+} -result 2
+
+test reduce-star-3 {every named net of the small core carries resistance} -body {
+    reduce::unrouted [reduce::run [readcase reduce_star.spice] \
+        [reduce::routes [file join $caseDirectory reduce_star.routes]]] $routedNets
+} -result {}
+
+test reduce-star-4 {a net without its route line is reported} -body {
+    set routes [lsearch -all -inline -not [reduce::routes [file join $caseDirectory reduce_star.routes]] xband_node_n*]
+    reduce::unrouted [reduce::run [readcase reduce_star.spice] $routes] $routedNets
+} -result {{xband_node_n (one node)}}
+
+test reduce-star-5 {vtune with one strap for both varactor sides is reported} -body {
+    set routes [lsearch -all -inline -not [reduce::routes [file join $caseDirectory reduce_star.routes]] vtune*]
+    lappend routes {vtune 0.3 {both sides} {model=sg13_lv_pmos l=0.18u}}
+    reduce::unrouted [reduce::run [readcase reduce_star.spice] $routes] $routedNets
+} -result {{vtune (devices on xvar_gate_p and xvar_gate_n share vtune_branch1)}}
+
+test reduce-star-6 {a netlist with no route resistors is reported on every net} -body {
+    llength [reduce::unrouted [reduce::run [readcase reduce_star.spice]] $routedNets]
+} -result 10
+
+test reduce-real-1 {every RF and tail net of the reduced core carries resistance} -constraints reducedCore -body {
+    set f [open $reducedCore]
+    set text [read $f]
+    close $f
+    reduce::unrouted $text $routedNets
+} -result {}
 
 # ---------------------------------------------------------------- bad input
 test reduce-garbled-1 {a parameter without a value fails} -body {
@@ -85,9 +160,29 @@ test reduce-garbled-2 {an unknown line fails} -body {
     reduce::run ".subckt x a\nfoo bar\n.ends\n"
 } -returnCodes error -match glob -result {unparsed line*}
 
-test reduce-garbled-3 {a route on an inner net without devices fails} -body {
+test reduce-garbled-3 {a trunk route on an inner net fails} -body {
     reduce::run [readcase reduce_nets.spice] {{p_1 0.1 why}}
 } -returnCodes error -match glob -result {route on p_1*}
+
+test reduce-garbled-4 {a route line whose resistance is no number fails} -body {
+    reduce::routes [file join $caseDirectory reduce_garbled.routes]
+} -returnCodes error -match glob -result {bad route line: tank_n ohms*}
+
+test reduce-garbled-5 {a selector word without a value fails} -body {
+    reduce::run [readcase reduce_star.spice] {{tail 0.5 {pair sources} {model=sg13_lv_nmos l}}}
+} -returnCodes error -match glob -result {bad selector word 'l'*}
+
+test reduce-garbled-6 {a selector that matches nothing fails} -body {
+    reduce::run [readcase reduce_star.spice] {{tail 0.5 {pair sources} {model=sg13_lv_nmos l=0.35u} {model=sg13_lv_pmos}}}
+} -returnCodes error -match glob -result {selector {model=sg13_lv_pmos} on tail matches nothing}
+
+test reduce-garbled-7 {an element in two branches of one net fails} -body {
+    reduce::run [readcase reduce_star.spice] {{tail 0.5 a {l=0.35u}} {tail 0.5 b {model=sg13_lv_nmos}}}
+} -returnCodes error -match glob -result {X* is in two branches of tail}
+
+test reduce-garbled-8 {an unbalanced route line fails} -body {
+    reduce::route "tank_p 0.02 \{TopMetal2 line"
+} -returnCodes error -match glob -result {bad route line*}
 
 # ---------------------------------------------------------------- kit rules
 test kitrules-lub-1 {N+ 30 um from the tie is one LU.b violation} -body {
