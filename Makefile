@@ -10,7 +10,7 @@ BLOCK  ?= tail
 
 band_sel = $(if $(filter hi,$(BAND)),1,$(if $(filter lo,$(BAND)),0,$(error BAND must be lo or hi)))
 
-.PHONY: sim tune-curve core-iv block ripple idle plots oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
+.PHONY: reference sim tune-curve core-iv block ripple idle plots oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -98,6 +98,25 @@ layout:
 extract:
 	signoff extract signoff/laitune_core.toml -D reduced= laitune_core
 	tclsh layout/reduce.tcl build/extracted/laitune_core.spice build/extracted/laitune_core_reduced.spice build/layout/laitune_core.routes
+
+# Reduced netlist against Magic's fingers with the same route resistors,
+# 80 ns at tt, low band, vtune 0.6 V, outside CI. Both runs are made even
+# when the first fails.
+REFERENCE = build/reduce/reference
+
+reference:
+	test -s build/extracted/laitune_core_reduced.spice
+	mkdir -p $(REFERENCE)
+	tclsh layout/reduce.tcl -fingers build/extracted/laitune_core.spice $(REFERENCE)/laitune_core_fingers.spice build/layout/laitune_core.routes
+	status=0; \
+	for form in reduced fingers; do \
+	  netlist=$$(test $$form = reduced && echo build/extracted/laitune_core_reduced.spice || echo $(REFERENCE)/laitune_core_fingers.spice); \
+	  start=$$(date +%s); \
+	  signoff sim bench/reference.toml reference --corner tt -D netlist=$$netlist --out $(REFERENCE)/$$form \
+	    >$(REFERENCE)/$$form.log 2>&1 || status=1; \
+	  echo "$$form: $$(grep -h 'ref_' $(REFERENCE)/$$form.log | tr '\n' ' ') $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
 
 kit-rules:
 	test -s build/layout/laitune_core.gds

@@ -104,6 +104,57 @@ proc bbox {name} {
     return $b
 }
 
+# ---------------------------------------------------------------- route ledger
+# Typical sheet resistance (ohm per square) and resistance per cut from
+# the kit's extraction file
+array set sheet {m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
+array set cutohms {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
+
+# Cut arrays as the kit's cifoutput writes them (squares-grid border,
+# size and space in um). Via1 to Via4 areas that hold a 1.42 um square
+# take the wider space of the large-array rule.
+array set cutrule {
+    via1 {0.005 0.19 0.22} via2 {0.005 0.19 0.22} via3 {0.005 0.19 0.22}
+    via4 {0.005 0.19 0.22} via5 {0.1 0.42 0.42} via6 {0.5 0.9 1.06}
+}
+
+proc cuts {layer x1 y1 x2 y2} {
+    global cutrule
+    lassign $cutrule($layer) border size space
+    set dx [expr {abs($x2 - $x1)}]
+    set dy [expr {abs($y2 - $y1)}]
+    if {$layer in {via1 via2 via3 via4} && min($dx, $dy) >= 1.42} {set space 0.29}
+    set pitch [expr {$size + $space}]
+    set nx [expr {int(floor(($dx - 2 * $border + $space) / $pitch + 1e-6))}]
+    set ny [expr {int(floor(($dy - 2 * $border + $space) / $pitch + 1e-6))}]
+    return [expr {max($nx, 0) * max($ny, 0)}]
+}
+
+proc viaohms {layer x1 y1 x2 y2} {
+    global cutohms
+    set n [cuts $layer $x1 $y1 $x2 $y2]
+    if {$n == 0} {error "$layer at $x1 $y1 $x2 $y2 holds no cut"}
+    return [expr {$cutohms($layer) / $n}]
+}
+
+proc wireohms {layer length width} {
+    global sheet
+    return [expr {$sheet($layer) * abs($length) / $width}]
+}
+
+proc parallel {args} {
+    set g 0.0
+    foreach r $args {set g [expr {$g + 1.0 / $r}]}
+    return [expr {1.0 / $g}]
+}
+
+# Route lines for the routes file: net, ohms, reason, selectors
+set routes {}
+proc route {net ohms why args} {
+    global routes
+    lappend routes [list $net [format %.4g $ohms] $why {*}$args]
+}
+
 # Place a generator cell with its lower-left corner at x y
 proc place {gen name x y params} {
     box values 0 0 0 0
@@ -173,10 +224,13 @@ proc drawmos {d x ytop gside} {
         set dband [list [expr {$cy - $w / 2.0 + 0.23}] [expr {$cy + $w / 2.0 - 0.23}]]
         set sband $dband
     }
+    set columns [dict create d 0.0 s 0.0]
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$cx + ($k - $nf / 2.0) * $p}]
         set band [expr {$k % 2 ? $sband : $dband}]
         rect via1 [expr {$xk - 0.1}] [lindex $band 0] [expr {$xk + 0.1}] [lindex $band 1]
+        dict set columns [expr {$k % 2 ? "s" : "d"}] [expr {[dict get $columns [expr {$k % 2 ? "s" : "d"}]] \
+            + 1.0 / [viaohms via1 [expr {$xk - 0.1}] [lindex $band 0] [expr {$xk + 0.1}] [lindex $band 1]]}]
     }
     set xa [expr {$cx - $half - 0.1}]
     set xb [expr {$cx + $half + 0.1 + $ext}]
@@ -218,6 +272,7 @@ proc drawmos {d x ytop gside} {
         s [list [expr {([lindex $sband 0] + [lindex $sband 1]) / 2.0}] {*}$sx] \
         g [list $gy {*}$gx]]
     dict set d terms $terms
+    dict set d columns $columns
     dict set d box [list $x1 $y1 $x2 $y2]
     lappend placed $d
     return [expr {$x2 - $x1}]
@@ -259,15 +314,18 @@ proc reach {x yt b} {
     rect m3 [expr {$x - 0.2}] [expr {min($yt, $yb) - 0.2}] [expr {$x + 0.2}] [expr {max($yt, $yb) + 0.2}]
     square via2 $x $yt 0.2
     square via3 $x $yb 0.2
+    set r [expr {[wireohms m3 [expr {$yt - $yb}] 0.4] + 2 * [viaohms via2 0 0 0.4 0.4]}]
     if {$layer eq "m6"} {
         square via4 $x $yb 0.2
         square via5 $x $yb 0.4
+        set r [expr {$r + [viaohms via4 0 0 0.4 0.4] + [viaohms via5 0 0 0.8 0.8]}]
     }
+    return $r
 }
 
 # Drops for every placed device of a row between two channels
 proc wirerow {row yabove ybelow} {
-    global track
+    global track dropg colg
     foreach d $row {
         set terms [dict get $d terms]
         foreach t [dict keys $terms] {
@@ -307,7 +365,10 @@ proc wirerow {row yabove ybelow} {
                     set job [lindex $list $n]
                     lassign [dict get $terms [lindex $job 0]] yt a b
                     if {$x >= $a + 0.25 && $x <= $b - 0.25} {
-                        reach $x $yt [lindex $job 1]
+                        set r [reach $x $yt [lindex $job 1]]
+                        set key [dict get $d [lindex $job 0]],[lindex $job 1 0],[dict get $d name]
+                        if {![info exists dropg($key)]} {set dropg($key) 0.0}
+                        set dropg($key) [expr {$dropg($key) + 1.0 / $r}]
                         lset count $n [expr {[lindex $count $n] + 1}]
                         set i [expr {$n + 1}]
                         break
@@ -316,6 +377,11 @@ proc wirerow {row yabove ybelow} {
             }
             foreach job $list c $count {
                 if {$c == 0} {error "[dict get $d name]: no track for [lindex $job 0]"}
+                set t [lindex $job 0]
+                if {$t eq "g" || [dict get $d dummy]} continue
+                set key [dict get $d $t],[lindex $job 1 0],[dict get $d name]
+                if {![info exists colg($key)]} {set colg($key) 0.0}
+                set colg($key) [expr {$colg($key) + [dict get $d columns $t]}]
             }
             unset jobs($d,$dir)
         }
@@ -507,6 +573,10 @@ proc tankvia {xplate xline0 xline1 y0 y1} {
     set t0 [expr {$xplate + $dir * 5.0}]
     set t1 [expr {$xfar - $dir * 0.5}]
     rect via6 [expr {min($t0, $t1)}] [expr {$y0 + 0.5}] [expr {max($t0, $t1)}] [expr {$y1 - 0.5}]
+    global tankvias
+    lappend tankvias [list $xplate $y0 $y1 \
+        [viaohms via5 $v0 [expr {$y0 + 0.5}] $v1 [expr {$y1 - 0.5}]] \
+        [viaohms via6 $t0 [expr {$y0 + 0.5}] $t1 [expr {$y1 - 0.5}]]]
 }
 
 # Resistor guard ring: m2 stub from its right side to a track, then a drop
@@ -524,6 +594,7 @@ proc platestack {x y0 y} {
     rect m6 [expr {$x - 1.5}] [expr {min($y0, $y) - 3.0}] [expr {$x + 1.5}] [expr {max($y0, $y) + 1.0}]
     square via5 $x $y 0.5
     square via4 $x $y 0.3
+    return [list [wireohms m6 [expr {$y0 - $y}] 3.0] [viaohms via5 0 0 1.0 1.0] [viaohms via4 0 0 0.6 0.6]]
 }
 
 # ---------------------------------------------------------------- tank buses to lines
@@ -628,7 +699,7 @@ foreach side {p n} sign {1 -1} line [list $tankp $tankn] {
     tankvia [expr {$sign > 0 ? $bx0 : $bx1}] {*}$line $by0 $by1
     set xs [expr {$sign > 0 ? $bx1 - 4.0 : $bx0 + 4.0}]
     set nb [lindex [findbus node_$side -1e9 1e9] 0]
-    platestack $xs $by1 $nb
+    set platestack($side) [platestack $xs $by1 $nb]
     set ylow [expr {min($ylow, $by0)}]
 
     # node bias resistor
@@ -794,25 +865,132 @@ lassign [supplystrap vdd [expr {$cx - 6}]] vddlo vddhi
 lassign [supplystrap vss [expr {$cx + 4}]] vsslo vsshi
 
 # ---------------------------------------------------------------- route resistance
-# Typical sheet resistance from the process specification, ohm per square
-set sheet(m4) 0.088
-set sheet(m6) 0.018
-set sheet(m7) 0.011
+# Each net is a star: a trunk from the pin where the net is a port, and a
+# branch to each group of devices, written as route lines for
+# layout/reduce.tcl with Magic's net names. A branch is the via arrays on
+# its path, the bus (fed at one end, uniformly loaded: a third of its
+# resistance), the drop stacks in parallel and the Via1 columns of the
+# devices in parallel. Gate drops share the buses, and gate resistance is
+# left to the model.
+
+# Drop stacks and Via1 columns of the devices whose name matches, on the
+# net's bus at y
+proc dropohms {net y pattern} {
+    global dropg colg
+    set drops 0.0
+    set columns 0.0
+    foreach key [array names dropg $net,$y,$pattern] {set drops [expr {$drops + $dropg($key)}]}
+    foreach key [array names colg $net,$y,$pattern] {set columns [expr {$columns + $colg($key)}]}
+    if {$drops == 0.0} {error "no drops of $pattern on $net at $y"}
+    set r [expr {1.0 / $drops}]
+    if {$columns > 0.0} {set r [expr {$r + 1.0 / $columns}]}
+    return $r
+}
+
+proc tankviaohms {xplate} {
+    global tankvias
+    foreach entry $tankvias {
+        if {abs([lindex $entry 0] - $xplate) < 0.01} {return [lrange $entry 3 4]}
+    }
+    error "no tank via at $xplate"
+}
+
 set span [expr {$xc1 - $xc0}]
-set ytank [lindex [lindex $bus(tank_p) 0] 0]
-set routes {}
-set r [expr {$sheet(m7) * ($ytop - 2.0 - $ytank) / $tankw + $sheet(m6) * ($span - 3.0) / 3.0 / $tm1bus}]
-lappend routes [list tank_p $r "TopMetal2 line from the pin, TopMetal1 bus loaded along its length"]
-lappend routes [list tank_n $r "mirror of tank_p"]
-set r [expr {$sheet(m7) * ($vddhi - $vddlo) / 5.0 + $sheet(m4) * $span / 12.0 / 3.0}]
-lappend routes [list vdd $r "TopMetal2 strap from the rail, Metal4 bus fed at its centre"]
-set r [expr {$sheet(m7) * ($vsshi - $vsslo) / 2.0 / 5.0 + $sheet(m4) * $span / 12.0 / 2.0 / 4.0}]
-lappend routes [list vss $r "TopMetal2 strap to the mid tail row, four Metal4 buses in parallel"]
-set r [expr {$sheet(m4) * $span / 12.0 / 3.0}]
-lappend routes [list tail $r "Metal4 bus under the NMOS pair fed at its centre" [list [list sg13_lv_nmos [lindex $mn 1]u]]]
+set ypin [expr {$ytop - 2.0}]
+set lpair [format %gu [lindex $mp 1]]
+set lpairn [format %gu [lindex $mn 1]]
+
+# tank lines
+foreach net {tank_p tank_n} side {p n} line [list $tankp $tankn] sign {1 -1} {
+    lassign [lindex $bus($net) 0] yb layer width
+    route $net [wireohms m7 [expr {$ypin - $yb}] $tankw] "TopMetal2 line from the pin to the pair bus"
+
+    set via [viaohms via6 [expr {[lindex $line 0] + 0.5}] [expr {$yb - $width / 2.0 + 0.5}] \
+                 [expr {[lindex $line 1] - 0.5}] [expr {$yb + $width / 2.0 - 0.5}]]
+    set wire [expr {[wireohms m6 $span $width] / 3.0}]
+    set drops [dropohms $net $yb m*]
+    route $net [expr {$via + $wire + $drops}] \
+        [format "pairs: TopVia2 %.3f, TopMetal1 bus %.3f, drop stacks and Via1 columns %.3f" $via $wire $drops] \
+        [list model=sg13_lv_nmos l=$lpairn] [list model=sg13_lv_pmos l=$lpair]
+
+    foreach cell [list cc_$side cm_$side] plate [list xvar_gate_$side xband_node_$side] what {coupling band} {
+        lassign [bbox $cell] bx0 by0 bx1 by1
+        set xplate [expr {$cell eq "cc_$side" ? [lindex $line [expr {$sign > 0 ? 0 : 1}]] - $sign * 1.0 \
+                              : ($sign > 0 ? $bx0 : $bx1)}]
+        lassign [tankviaohms $xplate] via5 via6
+        set length [expr {abs(($by0 + $by1) / 2.0 - $yb)}]
+        set wire [wireohms m7 $length $tankw]
+        set spread [expr {[wireohms m5 [expr {$bx1 - $bx0}] [expr {$by1 - $by0}]] / 3.0}]
+        route $net [expr {$wire + $via6 + $via5 + $spread}] \
+            [format "%s capacitor plates: TopMetal2 line %.1f um %.3f, TopVia2 %.3f, TopVia1 %.3f, Metal5 plates %.3f" \
+                 $what $length $wire $via6 $via5 $spread] \
+            [list model=cap_cmim t1=$plate]
+    }
+}
+
+# band-switch nodes, plate strap to the switch
+foreach side {p n} {
+    lassign [findbus node_$side -1e9 1e9] yb layer width
+    lassign $platestack($side) strap via5 via4
+    set wire [expr {[wireohms m4 $span $width] / 3.0}]
+    set drops [dropohms node_$side $yb sw*]
+    route xband_node_$side [expr {$strap + $via5 + $via4 + $wire + $drops}] \
+        [format "TopMetal1 strap %.3f, TopVia1 %.3f, Via4 %.3f, Metal4 bus %.3f, drop stacks and Via1 columns %.3f" \
+             $strap $via5 $via4 $wire $drops] \
+        {model=sg13_lv_nmos}
+}
+
+# Tail, vdd and vss buses meet their m5 spine through one Via4 square
+# each, which sets most of the figure.
+set spinevia [viaohms via4 0 0 0.6 0.6]
+proc busohms {width} {
+    global span
+    expr {[wireohms m4 [expr {$span / 2.0}] $width] / 3.0 / 2.0}
+}
+
+lassign [lindex $bus(tail) 0] yb layer width
+set pair [expr {$spinevia + [busohms $width] + [dropohms tail $yb mn*]}]
+route tail $pair [format "pair sources: Via4 to the spine %.3f, Metal4 bus fed at the spine, drop stacks and Via1 columns" $spinevia] \
+    [list model=sg13_lv_nmos l=$lpairn]
+set legs {}
+foreach b $bus(tail) {
+    lassign $b yb layer width
+    if {[catch {dropohms tail $yb mo*} drops]} continue
+    lappend legs [expr {$spinevia + [busohms $width] + $drops}]
+}
+route tail [parallel {*}$legs] "mirror drains: [llength $legs] Metal4 buses in parallel, each Via4 to the spine, bus, drops" \
+    [list model=sg13_lv_nmos l=[format %gu [lindex $mo 1]]]
+
+# Supplies: the pin on the bottom rail meets the spine through one Via4,
+# then the m5 spine and the TopMetal2 strap run in parallel.
+foreach net {vdd vss} lo [list $vddlo $vsslo] hi [list $vddhi $vsshi] {
+    set strap [expr {2 * ([viaohms via5 0 0 1.0 1.0] + [viaohms via6 0 0 2.0 2.0]) \
+                         + [wireohms m7 [expr {$hi - $lo - 3.0}] 5.0]}]
+    set spine [wireohms m5 [expr {$hi - $lo}] 1.2]
+    if {$net eq "vss"} {
+        # the mirror's sources sit at mid height
+        set strap [expr {$strap / 2.0}]
+        set spine [expr {$spine / 2.0}]
+    }
+    route $net [expr {$spinevia + [parallel $strap $spine]}] \
+        [format "Via4 at the rail %.3f, m5 spine %.3f beside the TopMetal2 strap %.3f" $spinevia $spine $strap]
+}
+lassign [lindex $bus(vdd) 0] yb layer width
+route vdd [expr {$spinevia + [busohms $width] + [dropohms vdd $yb mp*]}] \
+    "PMOS pair sources: Via4 to the spine, Metal4 bus fed at the spine, drop stacks and Via1 columns" \
+    [list model=sg13_lv_pmos l=$lpair]
+set legs {}
+foreach b $bus(vss) {
+    lassign $b yb layer width
+    if {[catch {dropohms vss $yb mo*} drops]} continue
+    lappend legs [expr {$spinevia + [busohms $width] + $drops}]
+}
+route vss [parallel {*}$legs] "mirror sources: [llength $legs] Metal4 buses in parallel, each Via4 to the spine, bus, drops" \
+    [list model=sg13_lv_nmos l=[format %gu [lindex $mo 1]]]
+
 set f [open laitune_core.routes w]
-puts $f "# generated by layout/laitune_core.tcl: net, ohms, route"
-foreach route $routes {puts $f $route}
+puts $f "# generated by layout/laitune_core.tcl: net, ohms, route, selectors (see layout/reduce.tcl)"
+foreach line $routes {puts $f $line}
 close $f
 
 # ---------------------------------------------------------------- ports
