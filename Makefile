@@ -72,7 +72,7 @@ crossings:
 
 # ---------------------------------------------------------------- tests
 # The drawn core is built from source before either configuration runs
-test: test-meas layout extract kit-rules signoff
+test: layout extract kit-rules test-meas signoff
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 

@@ -1390,3 +1390,157 @@ figure measures the machine, not the benches. On a machine of that speed
 the 3 CPU-hour budget is missed and a 2-core machine would need about
 3.4 hours; the budget holds only on machines at least as fast as the one
 that ran b582b0d (and the CI of the landing of issue 6, 1444 s).
+
+15. Reduced extraction
+======================
+
+Magic writes every finger of the drawn core as its own MOS (1661 lines).
+``layout/reduce.tcl`` merges the lines that share model, nets, l, w and
+every other parameter into one card of one finger with m set to the count,
+and adds the route resistors that ``layout/laitune_core.tcl`` writes to
+``build/layout/laitune_core.routes``. ``make reference`` compares the
+result with Magic's own netlist outside CI.
+
+15.1 Merged devices
+-------------------
+
+A merged card is ``ng=1``, ``w`` the finger width, ``m`` the finger count,
+and ad, as, pd and ps the totals divided by m. The kit's wrapper passes m
+to the model as mult. A scratch deck (``build/reduce/exp/mtest.sp``) showed
+one card with m=4 and four separate fingers of 5/0.35 µm at exactly the
+same drain current (820.085 µA) and gate capacitance (60.83 fF), where one
+instance with ng=4 and w=20 µm read 54.84 fF. The wrapper computes its own
+ad, as, pd and ps whenever as is 0, which Magic writes on all but one
+finger of each varactor bank and dummy group, so the reduction applies the
+same rule to each line before summing.
+
+The gate capacitance of every group was measured by ``tclsh
+layout/gatecap.tcl build/extracted/laitune_core.spice REDUCED
+build/reduce/gatecap`` (AC at 100 MHz, tt, vgs = vds = 0.6 V), on the
+layout of commit c5eda3d without route lines. Every one of the 29 groups
+equals its fingers to the printed digit. The table gives the largest
+groups, with the earlier form of one instance with ng = N for comparison.
+
+=============================================  ======  ==========  ========  ==========
+Group (model, d g s)                           Count   Fingers fF  m-card    ng = N fF
+=============================================  ======  ==========  ========  ==========
+NMOS pair, 5/0.35 µm (each half)               38      577.85      577.85    504.00
+PMOS pair, 5/0.13 µm (each half)               68      306.08      306.08    238.88
+Varactor, 2/0.18 µm (each side)                480     1288.51     1288.51   1095.48
+Varactor, 2/0.75 µm (each side)                62      759.67      759.67    735.09
+Band switch, 2/0.13 µm                         100     244.33      244.33    165.53
+Tail mirror output, 10/1 µm                    200     16758.9     16758.9   15963.7
+Tail reference diode, 10/1 µm                  8       670.35      670.35    642.38
+=============================================  ======  ==========  ========  ==========
+
+The tcltest case reduce-gatecap-1 repeats this on a few fingers written as
+Magic writes them (``tests/cases/reduce_gatecap.spice``) and fails above
+0.5%.
+
+Copies made with m share one mismatch draw. The kit's mismatch cards scale
+the delvto and factuo sigmas by 1/sqrt(m·l·w), so a card with m = N draws
+exactly what the schematic's one instance of w = N·w_f draws. Two hundred
+seeds of ``mos_tt_mismatch`` (scratch folder ``build/reduce/mismatch``, a
+38-finger 5/0.35 µm NMOS at vgs 0.5 V, vds 0.6 V) gave the spread of drain
+current below. The three agree within the 5% statistical error of 200
+samples. The l and w draws (2 and 4 nm) are also taken once for the card,
+as for the schematic instance, where 38 independent fingers would average
+them.
+
+=======================================  ================
+Form                                     σ(I_D) / I_D
+=======================================  ================
+38 independent fingers (Magic)           0.386%
+One card, m = 38                         0.418%
+Schematic, w = 190 µm, ng = 38           0.421%
+=======================================  ================
+
+15.2 Route resistance
+---------------------
+
+Each net is a star. A trunk runs from the pin where the net is a port, and
+a branch runs to each group of devices. A branch adds its via arrays, its
+bus (fed at one end and uniformly loaded, so a third of its resistance),
+the drop stacks in parallel and the Via1 columns of the devices in
+parallel. Cut counts follow the squares-grid rules of the kit's cifoutput
+section (Via1 to Via4: 0.19 µm cuts at 0.22 µm space, 0.29 µm where the
+area holds a 1.42 µm square; TopVia1: 0.42 at 0.42, border 0.1; TopVia2:
+0.9 at 1.06, border 0.5). A count of the GDS with KLayout agreed with the
+rule on the TopVia1 arrays (a 2 µm wide strip gives two columns, a
+0.8 µm square one cut) and found every Via4 a single cut except the two
+reference-capacitor arrays of nine.
+
+The routes file holds one route a line as a Tcl list, described at the
+head of ``layout/reduce.tcl``::
+
+    NET OHMS {WHY}                      trunk from the pin of a port
+    NET OHMS {WHY} SELECTOR ...         branch to the matching elements
+
+A selector is a list of key=value words (model, a parameter as written in
+the output, or a terminal: d g s b for MOS with d the first of the two
+diffusion nets in sort order, t1 t2 t3 for other elements). An unparsed
+line, a selector that matches nothing and an element in two branches of
+one net stop the reduction. ``reduce::unrouted`` lists the nets of a
+netlist that carry no resistance, and tcltest cases reduce-star-3 to
+reduce-star-6 and reduce-real-1 use it.
+
+The table gives the route resistance of each net on the layout of commit
+c5eda3d's successor (``make layout``, file ``build/layout/laitune_core.routes``).
+
+==================  ==============================  ========  ==================================
+Net                 Branch                          Ω         Largest part
+==================  ==============================  ========  ==================================
+tank_p, tank_n      pin to the pair bus             0.015     TopMetal2 line
+tank_p, tank_n      gm pairs                        1.13      40 drop stacks of one cut each
+tank_p, tank_n      coupling capacitors             0.08      TopMetal2 line
+tank_p, tank_n      band capacitor                  0.34      215 µm of TopMetal2 line
+xband_node_p, _n    plate to the switch             16.7      one Via4 cut (9), TopVia1 (2.2)
+tail                pair sources                    9.96      one Via4 cut to the spine
+tail                mirror drains                   2.72      four buses, one Via4 cut each
+vdd                 pin to the spine                14.1      one Via4 cut at the rail
+vdd                 PMOS pair sources               9.76      one Via4 cut to the spine
+vss                 pin to the spine                11.4      one Via4 cut at the rail
+vss                 mirror sources                  2.75      four buses, one Via4 cut each
+==================  ==============================  ========  ==================================
+
+The varactor nets (vtune between the p and n banks, xvar_gate_p and
+xvar_gate_n) are written by the varactor sides through the ``route``
+procedure of ``layout/laitune_core.tcl``, so reduce-real-1 stays a listed
+miss until they are.
+
+15.3 Reference run
+------------------
+
+``make reference`` simulates ``bench/reference.sp`` (80 ns from EN at tt,
+low band, vtune 0.6 V) on the reduced netlist and on Magic's own netlist
+with every finger kept and the same route resistors (``reduce.tcl
+-fingers``). Magic's full resistance extraction gave about 24,000
+resistors and was not simulated. Frequency and amplitude are read from
+70 to 80 ns.
+
+==================================  ==========  ===========  ========
+Netlist                             f (GHz)     Amp. (V)     Run (s)
+==================================  ==========  ===========  ========
+Reduced, new routes                 2.1978      0.65775      24
+Fingers, new routes                 pending     pending      pending
+Reduced, the former five routes     2.1809      0.75449      (30)
+==================================  ==========  ===========  ========
+
+15.4 Failures met
+-----------------
+
+- One instance with ng = N carried one finger's outer fringe, because the
+  kit's cards set it as cfrw/ng, and lost 13 to 32% of the gate
+  capacitance of the pairs and the band switch. Fixed by the m-card form.
+- Magic writes as=0 on most varactor and dummy fingers and gives the whole
+  diffusion of the net to one finger. The kit's wrapper then computes the
+  junctions of the as=0 fingers itself, so plain summing would not equal
+  Magic's netlist. The reduction now applies the wrapper's rule per line.
+  Every such finger has its junctions shorted, so no figure moved.
+- With vias counted, the band-switch nodes carry 16.7 Ω each, the tail
+  10 Ω and each supply about 24 Ω to the pairs, almost all in single Via4
+  cuts where a Metal4 bus meets its Metal5 spine or plate strap. With these
+  routes the reference bench reads 0.658 V against 0.754 V with the former
+  routes and 0.77% higher frequency. The fix is a Via4 array at each such
+  crossing (a 1.0 µm by bus-width array holds 6 to 14 cuts) and a wider
+  landing for the plate strap. It is not drawn yet.

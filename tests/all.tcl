@@ -9,6 +9,7 @@ set testDirectory [file dirname [file normalize [info script]]]
 # Test name and the reason it is known to fail. A case that fails is kept
 # and listed here, never deleted or rewritten to pass.
 set listed {
+    reduce-real-1 {vtune and the varactor gate nets carry no route lines until the varactor sides are redrawn and write theirs}
 }
 
 set passed 0
