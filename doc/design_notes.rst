@@ -1485,7 +1485,7 @@ netlist that carry no resistance, and tcltest cases reduce-star-3 to
 reduce-star-6 and reduce-real-1 use it.
 
 The table gives the route resistance of each net on the layout of commit
-c5eda3d's successor (``make layout``, file ``build/layout/laitune_core.routes``).
+8568d34 (``make layout``, file ``build/layout/laitune_core.routes``).
 
 ==================  ==============================  ========  ==================================
 Net                 Branch                          Ω         Largest part
@@ -1518,13 +1518,23 @@ with every finger kept and the same route resistors (``reduce.tcl
 resistors and was not simulated. Frequency and amplitude are read from
 70 to 80 ns.
 
+The table gives the figures of ``make reference`` on commit 8568d34
+(folder ``build/reduce/reference``), with wall time including signoff's
+LVS match of the netlist. The last row is the same bench on the reduced
+netlist with the five former route lines (tank 0.146 Ω, vdd 0.824 Ω,
+vss 0.332 Ω, tail 0.274 Ω, no vias), run by hand in
+``build/reduce/oldroutes``.
+
 ==================================  ==========  ===========  ========
 Netlist                             f (GHz)     Amp. (V)     Run (s)
 ==================================  ==========  ===========  ========
-Reduced, new routes                 2.1978      0.65775      24
-Fingers, new routes                 pending     pending      pending
-Reduced, the former five routes     2.1809      0.75449      (30)
+Reduced, new routes                 2.197797    0.65775      24
+Fingers, new routes                 2.197798    0.65775      619
+Reduced, the former five routes     2.180866    0.75449      19
 ==================================  ==========  ===========  ========
+
+The reduced netlist equals the finger-by-finger one to 0.5 ppm in
+frequency and to the printed digit in amplitude, 26 times faster.
 
 15.4 Failures met
 -----------------
