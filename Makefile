@@ -11,7 +11,7 @@ OUT    ?= build/$@/$(CORNER)
 
 band_sel = $(if $(filter hi,$(BAND)),1,0)
 
-.PHONY: sim tune-curve core-iv block ripple idle plots oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
+.PHONY: reference sim tune-curve core-iv block ripple idle plots oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -100,7 +100,7 @@ crossings: $(REDUCED)
 
 # ---------------------------------------------------------------- tests
 # The drawn core is built from source before either configuration runs
-test: test-meas layout extract kit-rules signoff
+test: layout extract kit-rules test-meas signoff
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
@@ -147,6 +147,25 @@ $(GDS): $(CORE_SOURCES)
 
 $(REDUCED): $(GDS) layout/reduce.tcl signoff/laitune_core.toml
 	$(reduce)
+
+# Reduced netlist against Magic's fingers with the same route resistors,
+# 80 ns at tt, low band, vtune 0.6 V, outside CI. Both runs are made even
+# when the first fails.
+REFERENCE = build/reduce/reference
+
+reference:
+	test -s build/extracted/laitune_core_reduced.spice
+	mkdir -p $(REFERENCE)
+	tclsh layout/reduce.tcl -fingers build/extracted/laitune_core.spice $(REFERENCE)/laitune_core_fingers.spice build/layout/laitune_core.routes
+	status=0; \
+	for form in reduced fingers; do \
+	  netlist=$$(test $$form = reduced && echo build/extracted/laitune_core_reduced.spice || echo $(REFERENCE)/laitune_core_fingers.spice); \
+	  start=$$(date +%s); \
+	  signoff sim bench/reference.toml reference --corner tt -D netlist=$$netlist --out $(REFERENCE)/$$form \
+	    >$(REFERENCE)/$$form.log 2>&1 || status=1; \
+	  echo "$$form: $$(grep -h 'ref_' $(REFERENCE)/$$form.log | tr '\n' ' ') $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
 
 kit-rules:
 	test -s build/layout/laitune_core.gds
