@@ -153,8 +153,7 @@ $(REDUCED): $(GDS) layout/reduce.tcl signoff/laitune_core.toml
 # when the first fails.
 REFERENCE = build/reduce/reference
 
-reference:
-	test -s build/extracted/laitune_core_reduced.spice
+reference: $(REDUCED)
 	mkdir -p $(REFERENCE)
 	tclsh layout/reduce.tcl -fingers build/extracted/laitune_core.spice $(REFERENCE)/laitune_core_fingers.spice build/layout/laitune_core.routes
 	status=0; \
@@ -173,9 +172,9 @@ kit-rules:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cifdump.tcl </dev/null >cifdump.log 2>&1
 	tclsh layout/kitrules.tcl build/layout/laitune_core_flat.cif
 
-layout-png:
-	test -s build/layout/laitune_core.gds
-	$(PYTHON_EXE) layout/plot.py build/layout/laitune_core.gds doc/laitune_core.png
+layout-png: $(GDS)
+	@$(PYTHON_EXE) -c "import klayout.lay" 2>/dev/null || { echo "make: layout-png needs the KLayout Python module under PYTHON_EXE" >&2; exit 1; }
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/laitune_core.png
 
 # ---------------------------------------------------------------- tank model
 LOCKED_CORNERS = tt ss ff ss_hot

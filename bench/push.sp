@@ -13,15 +13,14 @@
 
 * Each band: b, a, f, then the same in the other band
 * A supply step moves the tank common mode, and the varactor gates follow
-* it and recover with a time constant near 40 ns once the fixture's sense
+* it and recover with a time constant near 12 ns once the fixture's sense
 * drive holds the vtune pin. The a and f points must settle to 0.05 MHz, so
-* they are held 280 and 220 ns; in scratch runs at tt and ss their windows
-* then read within 0.01 MHz. The first b point also covers start-up.
-v_supply vdd_src 0 pwl(0 {vpush_b} 280n {vpush_b} 280.1n {vpush_a} 560n {vpush_a}
-+ 560.1n {vpush_f} 780n {vpush_f} 780.1n {vpush_b} 980n {vpush_b}
-+ 980.1n {vpush_a} 1260n {vpush_a} 1260.1n {vpush_f} 1480n {vpush_f})
+* they are held 180 and 150 ns. The first b point also covers start-up.
+v_supply vdd_src 0 pwl(0 {vpush_b} 200n {vpush_b} 200.1n {vpush_a} 380n {vpush_a}
++ 380.1n {vpush_f} 530n {vpush_f} 530.1n {vpush_b} 690n {vpush_b}
++ 690.1n {vpush_a} 870n {vpush_a} 870.1n {vpush_f} 1020n {vpush_f})
 v_en     en_src    0 pulse(0 {min(vpush_a, vpush_b)} 1n 100p 100p 1 2)
-v_band   band_src  0 pwl(0 0 780n 0 780.1n {min(vpush_a, vpush_b)} 1480n {min(vpush_a, vpush_b)})
+v_band   band_src  0 pwl(0 0 530n 0 530.1n {min(vpush_a, vpush_b)} 1020n {min(vpush_a, vpush_b)})
 v_tune   vtune_src 0 0.6
 
 * Short fixed step
@@ -33,7 +32,7 @@ v_tune   vtune_src 0 0.6
 .control
 set wr_singlescale
 set wr_vecnames
-tran 3p 1480n 0 3p
+tran 3p 1020n 0 3p
 wrdata push.dat v(tank_p) v(tank_n) v(vdd_src) v(band_src)
 .endc
 .end

@@ -37,10 +37,11 @@ xvs_n vtune gate_n vtune vtune sg13_lv_pmos w=960u l=0.18u ng=480 pre_layout=0
 xvl_n vtune gate_n vtune vtune sg13_lv_pmos w=124u l=0.75u ng=62  pre_layout=0
 
 * Gate bias
-* R_b is set by settling. The gates recover from a tune step together with
-* the vtune pin (10 kohm against the varactor), and at 3.9 kohm the slower
-* pole was still near 55 ns at ff.
-xrb_p gate_p vss vss rppd w=1u l=8.5u          ; 2.25 kohm, tau near 26 ns with Cc, 5.4 kohm differential with the varactor loss
-xrb_n gate_n vss vss rppd w=1u l=8.5u
+* R_b is set by noise and settling. Its thermal noise reaches the varactor
+* as a tuning voltage, so the phase-noise term grows with R_b, and the gates
+* recover from every common-mode step with R_b (Cc + Cv). Only the tank
+* loss grows as R_b falls, which costs about 2% of amplitude at 1.1 kohm.
+xrb_p gate_p vss vss rppd w=1u l=4u            ; 1.1 kohm, tau near 12 ns with Cc
+xrb_n gate_n vss vss rppd w=1u l=4u
 
 .ends laitune_varactor

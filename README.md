@@ -135,10 +135,14 @@ through `make plots`, outside CI, which needs Python with matplotlib
 ## 4. Getting started
 
 The project needs ngspice 45, tclsh 8.6 with tcllib, GNU make, Magic and
-Netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`, the
-sign-off tool that judges the benches against the specification. Only a run
-whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`.
+Netgen, KLayout, OpenVAF (for the tank model), the IHP SG13G2 PDK under
+`$PDK_ROOT` and `signoff`, the sign-off tool that judges the benches
+against the specification. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`. `make plots` also needs Python 3 with matplotlib, numpy
+and Pillow (`pip install matplotlib numpy pillow`), and `make layout-png`
+the KLayout Python module under `$PYTHON_EXE`. Both targets check for them
+before they start.
 
 On a fresh machine, two commands cover the daily work:
 
@@ -148,7 +152,12 @@ make test
 ```
 
 The first runs one start-up transient and a settled run, and prints the
-frequency, the differential amplitude and the start-up time. The second runs
+frequency, the differential amplitude and the start-up time. It draws and
+extracts the core first when the reduced netlist is missing or older than
+its sources, as every target that simulates the core does. CORNER, BAND
+and VTUNE (0.1 to 1.1 V) are checked before anything starts, and
+`OUT=build/NAME` gives a run its own folder, so that two runs can go side
+by side. The second runs
 the tcltest cases, draws and extracts the core, measures the two kit rules on
 it, runs `signoff run` on `signoff/laitune_core.toml` and
 `signoff/laitune.toml`, prints the sum of the ngspice run times and then
