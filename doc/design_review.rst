@@ -215,3 +215,57 @@ the drawn and extracted core unless the entry says otherwise.
      - recorded extraction run (section 10.2 of the design notes), coverage
        rows on the extracted core
 
+
+4. Findings on the drawn core and the model
+===========================================
+
+A review of the signed-off drawn core and the tank model found that the
+netlist the benches simulated was not yet the drawn core. Each finding is
+listed below with the fix and the test or run that covers it. DR-23 is left
+open for later work.
+
+.. list-table:: The table below holds the findings on the drawn core.
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - The p and n varactor banks met only through about 28 Ω of Metal5
+       spines and a Metal4 rail, which the reduced netlist left out. Counted
+       with its vias the path was 54 Ω, and the low band at vtune 1.1 V read
+       2.527 GHz and 0.353 V at tt (limits 2.36 GHz and 0.4 V)
+     - Blocks coverage_bottom and amplitude in silicon while CI passed
+     - The varactor was redrawn with p and n rows paired around a shared
+       vtune bus in every channel (0.34 Ω from p to n). Every net that
+       carries RF or tail current keeps its resistance with every via
+       array counted, written as route stars that the reduction applies.
+       The spines, supplies, tail and band-switch plates gained Via4 arrays
+     - tcltest reduce-real-1 (a listed net without resistance fails), the
+       reference run against the finger-by-finger netlist (design notes,
+       section 15), every row at every corner on the new netlist
+   * - DR-23
+     - The model's charge is refitted at every vtune where it is compared,
+       so the agreement figure measures fitted points only
+     - The model cannot serve a study across vtune
+     - Open. The model must hold the charge as a function of vtune and be
+       judged at points that the fit did not use
+     - Not covered yet (``signoff/pending``)
+   * - DR-24
+     - The phase-noise row left out the varactor gate-bias resistors
+     - Overstated the stretch margin by about 6 dB
+     - The row's figure includes the gate-bias term at every point, and
+       only the tune-line resistor is printed apart. R_b came down from
+       2.25 to 1.1 kΩ, which lowers that term and the gates' settling time
+     - phase_noise row, ``make pn-estimate``, design notes section 17
+   * - DR-25
+     - The tail's baseband noise modulates the amplitude, which moves the
+       frequency, and no estimate showed it
+     - The IP's phase noise is far past the stretch row
+     - Measured and printed as an estimate beside the row: the tail's
+       ``.noise`` at the VCO's tail voltage times df/dI_tail from a current
+       step into the VCO's tail node. The fix is later work
+     - ``make pn-estimate``, datasheet noise table
