@@ -1700,7 +1700,101 @@ LU.b or wide-metal spacing violation.
 16.5 Not done
 -------------
 
-The rows carry no dummy fingers, the finger count was not revisited
-against the kit's per-finger fringe (at 2 µm a finger the gate poly adds
+The rows carried no dummy fingers until "Varactor dummies" below. The
+finger count was not revisited against the kit's per-finger fringe (at 2 µm a finger the gate poly adds
 0.08 Ω a row, so wider fingers would cost little), only tt was simulated,
 and the comparison with Magic's own resistance extraction was not run.
+
+16.6 Varactor dummies
+---------------------
+
+Every varactor row now ends in a dummy of four fingers at each side, with
+the row's own finger size (2/0.18 µm or 2/0.75 µm). The dummies are drawn
+as those of the gm pair rows: one Metal2 strap joins the gate rows to the
+shared source and drain band, the guard ring is tied through that band,
+and a single drop takes the dummy to the vtune bus of its channel. Gate,
+source, drain and n-well of a dummy are therefore all on vtune, and the
+reduction leaves the 32 dummies out (two merged entries of m=96 and m=32
+on vtune). The devices in the schematic are unchanged. The dummies fit in
+the existing row space, which ends 6.3 µm short of the channel end on the
+longest row, so the core area printed by Magic is unchanged at
+81,372 µm² (``make layout``, ``build/layout/magic.log``). A check in the
+drawing stops it when a row runs past the ends of its channel, because
+drops there would end on no bus. Note that each generator cell carries
+its own guard ring, so a dummy lies 1 µm and two rings away from the last
+active finger, as in the gm rows. It evens out the metal, well and density
+around the row ends, but the last poly finger still has no poly neighbour
+at the finger pitch.
+
+The route resistance was computed again with the dummies in the rows.
+The dummies are left out by the row names that the resistance section
+reads, and carry no current. The active rows move by one dummy (5.18 µm
+for short rows, 7.46 µm for long rows) toward the tank line, away from the
+outer gate spine and toward the inner one, and six of the twelve short rows lose one
+vtune drop on the track grid (19 to 18). The table below compares the
+routes file of ``make layout`` before (commit 11ec6ba, copied to
+``build/dummy/before``) and after the change.
+
+=======================================  ==========  ==========
+Path                                      Before      After
+=======================================  ==========  ==========
+p to n through vtune (ohms)               0.341       0.345
+Gate plates to varactor gates, gate_p     1.677       1.697
+Gate plates to varactor gates, gate_n     1.746       1.766
+Half of gate_p fed from the inner spine   3.41        3.34
+Half of gate_p fed from the outer spine   3.30        3.44
+Half of gate_n fed from the inner spine   3.53        3.47
+Half of gate_n fed from the outer spine   3.45        3.60
+=======================================  ==========  ==========
+
+The reduced netlist gains a few fF on the varactor nets, and no pair of
+a tank line moves by more than 0.2 fF. The table below sums its
+capacitors per net pair, with route and branch nodes folded into their
+net, for the pairs that moved by more than 0.1 fF (a scratch sum of
+``build/dummy/before`` against ``build/extracted`` after ``make layout
+extract``, kept in ``build/dummy/capsum_full.txt``).
+
+=======================================  ==========  ==========
+Net pair (fF)                             Before      After
+=======================================  ==========  ==========
+vtune to vss                              33.49       39.81
+vtune to xvar_gate_p                      487.57      491.80
+vtune to xvar_gate_n                      470.24      475.36
+xvar_gate_p to vss                        78.59       77.28
+xvar_gate_n to vss                        83.62       82.02
+tank_p to vtune                           0.52        0.67
+tank_n to vtune                           0.53        0.69
+iref to vtune                             0.07        0.30
+=======================================  ==========  ==========
+
+The pairs of tank_p and tank_n with vss, with each other and with their
+own gate net moved by less than 0.1 fF. The added capacitance to vtune
+comes from the dummies' metal and diffusion, which lie on vtune beside the
+gate buses and over the substrate. These runs do not separate it further.
+The source and drain area that Magic gives one merged short varactor
+grows by the dummies' diffusion, which lies on vtune, but the junction it
+models is vtune to vtune and has no effect.
+
+The drawn core with its dummies passed DRC, LVS and the planted layout
+fault of ``signoff run signoff/laitune_core.toml --out
+build/dummy/core_signoff``, and ``make kit-rules`` found no LU.b or
+wide-metal spacing violation. The table below gives the core_osc amplitude
+of that run beside the same bench on the earlier reduced netlist
+(``signoff sim signoff/laitune_core.toml core_osc --corner tt,ss,ff -D
+reduced=build/dummy/before/laitune_core_reduced.spice --out
+build/dummy/core_osc_before``), and the sim bench at tt, high band and
+vtune 0.1 V (``signoff sim signoff/laitune.toml sim --corner tt --at
+vtune_v=0.1 --at band_sel=1``, ``--out build/dummy/sim_hi_before`` and
+``build/dummy/sim_hi_after``).
+
+=======================================  ==========  ==========
+Figure                                    Before      After
+=======================================  ==========  ==========
+core_osc amplitude, tt (V)                0.6797      0.6789
+core_osc amplitude, ss (V)                0.7468      0.7459
+core_osc amplitude, ff (V)                0.6234      0.6227
+sim, high band, vtune 0.1 V (GHz)         2.6405      2.6399
+sim, high band, vtune 0.1 V (V)           0.8459      0.8455
+=======================================  ==========  ==========
+
+No design failure was met on the way.

@@ -712,11 +712,29 @@ foreach side {p n} far {n p} sign {1 -1} line [list $tankp $tankn] {
     foreach {bank finger} $rows {
         incr i
         set d [mos v${side}$i p $finger [list vtune gate_$bank vtune vtune] shared 1]
+
+        # Dummies at both ends, every terminal on vtune. Four fingers leave
+        # a short-finger dummy room for its one drop on the 1.6 um track
+        # pitch, and the names (vdp1a) stay outside the row pattern of the
+        # varactor resistance.
+        lassign $finger w l
+        set ends {}
+        foreach end {a b} {
+            lappend ends [mos vd${side}$i$end p [list $w $l 4] {vtune vtune vtune vtune} shared 1 dummy 1]
+        }
+        set devices [list [lindex $ends 0] $d [lindex $ends 1]]
+
         set yc [expr {$i % 2 ? $y : $yc}]
         if {$sign > 0} {
-            lassign [row {} [list $d] 0 [expr {$outer + 1.0}] $y $yc] vrow ybot
+            lassign [row {} $devices 0 [expr {$outer + 1.0}] $y $yc] vrow ybot
         } else {
-            lassign [row [list $d] {} [expr {$outer - 1.0}] 0 $y $yc] vrow ybot
+            lassign [row $devices {} [expr {$outer - 1.0}] 0 $y $yc] vrow ybot
+        }
+
+        # Drops past the channel ends would land on no bus
+        foreach device $vrow {
+            lassign [dict get $device box] rx0 ry0 rx1 ry1
+            if {$rx0 < $xa || $rx1 > $xb} {error "[dict get $device name]: row runs past its channel"}
         }
         if {$i % 2} {
             set ytoprow $y
