@@ -119,11 +119,15 @@ space := $(subst ,, )
 # missing.
 
 # One corner: the fitted model's parameters beside the agreement
+model-fit pn-estimate: MODEL_OUT ?= build/model
 model-fit:
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/fit || true
-	tclsh scripts/model_report.tcl fit build/model/fit/spec/model/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT)/fit || true
+	tclsh scripts/model_report.tcl fit $(MODEL_OUT)/fit/spec/model/$(CORNER)
 
-# Every locked corner, both bands, with the excluded terms beside it
+# Every locked corner, both bands: the row's estimate with the gate bias,
+# the tune line apart, and the tail noise path from bench/datasheet.toml,
+# which runs outside CI on the extracted core
 pn-estimate:
-	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j 4 --out build/model/noise || true
-	tclsh scripts/model_report.tcl noise $(foreach corner,$(LOCKED_CORNERS),build/model/noise/spec/model/$(corner))
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) --out $(MODEL_OUT)/noise || true
+	signoff sim bench/datasheet.toml tail_noise --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) --out $(MODEL_OUT)/tail || true
+	tclsh scripts/model_report.tcl noise --tail $(MODEL_OUT)/tail $(foreach corner,$(LOCKED_CORNERS),$(MODEL_OUT)/noise/spec/model/$(corner))

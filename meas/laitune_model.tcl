@@ -9,7 +9,8 @@ namespace eval ::laitune::model {
     namespace import ::laitune::meas::least_squares
     namespace export least_squares iv_fit charge_fit describing_g1 \
         amplitude_for coil_parallel_g tank_figures leeson eq3 \
-        tune_line_term gate_bias_term
+        tune_line_term gate_bias_term power_sum step_sensitivity \
+        current_noise_term noise_share noise_densities device_density
 
     variable boltzmann 1.380649e-23
 }
@@ -316,6 +317,122 @@ proc ::laitune::model::gate_bias_term {kvco offset resistance temp_c} {
     variable boltzmann
     set kt [expr {$boltzmann * ($temp_c + 273.15)}]
     expr {10 * log10(2 * ($kvco / 2.0) ** 2 * 4 * $kt * $resistance / (2 * $offset ** 2))}
+}
+
+# Sum of uncorrelated terms given in dB
+proc ::laitune::model::power_sum {args} {
+    if {[llength $args] == 0} {
+        error "power_sum: no terms"
+    }
+    CheckSamples power_sum $args
+    set sum 0.0
+    foreach term $args {
+        set sum [expr {$sum + 10.0 ** ($term / 10.0)}]
+    }
+    expr {10 * log10($sum)}
+}
+
+# ---------------------------------------------------------------------------
+# Tail noise path
+# ---------------------------------------------------------------------------
+
+# Frequency against the core's tail current from a step of current injected
+# into the tail node. An injected current step lowers the core's own
+# current by the same amount, so the slopes are taken against -step.
+# Returns up and down (Hz/A, one per sign of the injection) and their mean.
+proc ::laitune::model::step_sensitivity {f_before f_up f_down step} {
+    CheckSamples step_sensitivity [list $f_before $f_up $f_down $step]
+    if {!($step > 0)} {
+        error "step_sensitivity: the step must be positive, not $step"
+    }
+    if {!($f_before > 0 && $f_up > 0 && $f_down > 0)} {
+        error "step_sensitivity: frequencies $f_before, $f_up and $f_down Hz"
+    }
+    set up [expr {($f_up - $f_before) / (-$step)}]
+    set down [expr {($f_down - $f_before) / $step}]
+    dict create up $up down $down mean [expr {($up + $down) / 2.0}]
+}
+
+# Frequency modulation by a noise current of density density (A/sqrt(Hz))
+# through the sensitivity (Hz/A), L = (K i_n)^2 / (2 df^2)
+proc ::laitune::model::current_noise_term {sensitivity density offset} {
+    CheckSamples current_noise_term [list $sensitivity $density $offset]
+    if {!($density > 0) || !($offset > 0)} {
+        error "current_noise_term: density $density A/sqrt(Hz) at $offset Hz"
+    }
+    if {$sensitivity == 0} {
+        error "current_noise_term: zero sensitivity"
+    }
+    expr {10 * log10(($sensitivity * $density) ** 2 / (2 * $offset ** 2))}
+}
+
+# Share of the total power of one contribution, both as densities
+proc ::laitune::model::noise_share {total contribution} {
+    CheckSamples noise_share [list $total $contribution]
+    if {!($total > 0) || $contribution < 0 || $contribution > $total * (1 + 1e-9)} {
+        error "noise_share: contribution $contribution of a total of $total"
+    }
+    expr {($contribution / $total) ** 2}
+}
+
+# Output noise densities at one frequency from an ngspice log that printed
+# the noise1 plot. Returns total (onoise_spectrum) and devices, a dict of
+# each device's total. A device's parts (flicker, idid, thermal and so on)
+# carry its name and a suffix and are left out.
+proc ::laitune::model::noise_densities {text} {
+    set names [dict create]
+    set total {}
+    foreach line [split $text \n] {
+        if {![regexp {^onoise_(.+?)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || $value < 0 || $value != $value} {
+            error "noise_densities: onoise_$name is not a density ($value)"
+        }
+        if {$name eq "spectrum"} {
+            set total $value
+        } else {
+            dict set names $name $value
+        }
+    }
+    if {$total eq {}} {
+        error "noise_densities: no onoise_spectrum"
+    }
+    if {!($total > 0)} {
+        error "noise_densities: onoise_spectrum is $total"
+    }
+    set devices [dict create]
+    dict for {name value} $names {
+        set part 0
+        foreach other [dict keys $names] {
+            if {[string first ${other}_ $name] == 0} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} {
+            dict set devices $name $value
+        }
+    }
+    if {[dict size $devices] == 0} {
+        error "noise_densities: no device contributions"
+    }
+    dict create total $total devices $devices
+}
+
+# Density of the one device whose hierarchical name holds the instance
+# instance (n.x_tail.xmd.nsg13_lv_nmos holds xmd)
+proc ::laitune::model::device_density {devices instance} {
+    set found {}
+    dict for {name value} $devices {
+        if {$instance in [split $name .]} {
+            lappend found $name $value
+        }
+    }
+    if {[llength $found] != 2} {
+        error "device_density: [expr {[llength $found] / 2}] devices named $instance, 1 expected"
+    }
+    lindex $found 1
 }
 
 package provide laitune::model 1.0

@@ -434,8 +434,8 @@ proc main {} {
     }
 
     # figures
-    puts [format "%-9s %10s %10s %8s %9s %9s %9s %9s %9s %9s" point f_tr_ghz f_model_ghz error_pct \
-        a_tr_v a_model_v kvco_mhz_v leeson eq3 gate/tune]
+    puts [format "%-9s %10s %10s %8s %9s %9s %9s %9s %9s %9s %9s %9s" point f_tr_ghz f_model_ghz \
+        error_pct a_tr_v a_model_v kvco_mhz_v leeson eq3 gate total tune]
     set worst_error 0.0
     set worst_pn -1e9
     set curves {}
@@ -450,10 +450,12 @@ proc main {} {
         set pn_eq3 [eq3 $f_model $offset $a_model [dict get $tank r_eff_ohm] $factor $temp_c]
         set pn_tune [tune_line_term $kvco $offset $r_tune $temp_c]
         set pn_gate [gate_bias_term $kvco $offset $r_gate $temp_c]
-        set worst_pn [expr {max($worst_pn, $pn_leeson)}]
-        puts [format "%-9s %10.5f %10.5f %8.3f %9.4f %9.4f %9.1f %9.1f %9.1f %4.1f/%4.1f" $name \
-            [expr {$f_transistor / 1e9}] [expr {$f_model / 1e9}] $error $a_transistor $a_model \
-            [expr {$kvco / 1e6}] $pn_leeson $pn_eq3 $pn_gate $pn_tune]
+        set pn_total [power_sum $pn_leeson $pn_gate]
+        set pn_total_eq3 [power_sum $pn_eq3 $pn_gate]
+        set worst_pn [expr {max($worst_pn, $pn_total)}]
+        puts [format "%-9s %10.5f %10.5f %8.3f %9.4f %9.4f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f" \
+            $name [expr {$f_transistor / 1e9}] [expr {$f_model / 1e9}] $error $a_transistor \
+            $a_model [expr {$kvco / 1e6}] $pn_leeson $pn_eq3 $pn_gate $pn_total $pn_tune]
         puts "f_transistor_ghz_$name = [fmt [expr {$f_transistor / 1e9}]]"
         puts "f_model_ghz_$name = [fmt [expr {$f_model / 1e9}]]"
         puts "model_amplitude_v_$name = [fmt $a_model]"
@@ -463,26 +465,34 @@ proc main {} {
         puts "tank_rp_ohm_$name = [fmt [dict get $tank r_p_ohm]]"
         puts "pn_leeson_dbc_hz_$name = [fmt $pn_leeson]"
         puts "pn_eq3_dbc_hz_$name = [fmt $pn_eq3]"
-        puts "pn_excluded_gate_bias_dbc_hz_$name = [fmt $pn_gate]"
+        puts "pn_gate_bias_dbc_hz_$name = [fmt $pn_gate]"
+        puts "pn_total_dbc_hz_$name = [fmt $pn_total]"
+        puts "pn_total_eq3_dbc_hz_$name = [fmt $pn_total_eq3]"
         puts "pn_excluded_tune_line_dbc_hz_$name = [fmt $pn_tune]"
         puts "model: $name parameters [join $parameters { }]"
 
         # estimate against offset, for the datasheet's plot
         foreach decade {1e5 2e5 5e5 1e6 2e6 5e6 1e7} {
-            lappend curves [list $corner $name $decade \
-                [fmt [leeson $f_model $decade $a_model [dict get $tank r_p_ohm] [dict get $tank q_loaded] $factor $temp_c]] \
-                [fmt [eq3 $f_model $decade $a_model [dict get $tank r_eff_ohm] $factor $temp_c]]]
+            set curve_leeson [leeson $f_model $decade $a_model [dict get $tank r_p_ohm] \
+                [dict get $tank q_loaded] $factor $temp_c]
+            set curve_eq3 [eq3 $f_model $decade $a_model [dict get $tank r_eff_ohm] $factor $temp_c]
+            set curve_gate [gate_bias_term $kvco $decade $r_gate $temp_c]
+            lappend curves [list $corner $name $decade [fmt $curve_leeson] [fmt $curve_eq3] \
+                [fmt [power_sum $curve_leeson $curve_gate]] [fmt [power_sum $curve_eq3 $curve_gate]]]
         }
     }
     set channel [open [file join $work pn_curve.csv] w]
-    puts $channel "corner,point,offset_hz,leeson_dbc_hz,eq3_dbc_hz"
+    puts $channel "corner,point,offset_hz,leeson_dbc_hz,eq3_dbc_hz,leeson_gate_dbc_hz,eq3_gate_dbc_hz"
     foreach line $curves {
         puts $channel [join $line ,]
     }
     close $channel
 
-    puts "note: pn_1mhz_dbc_hz is an estimate, Leeson's form from the model's amplitude and tank loss,\
-          tank and core only. The varactor gate-bias and tune-line terms are printed beside it and excluded."
+    puts "note: pn_1mhz_dbc_hz is an estimate, the worst point's sum of Leeson's form (the model's\
+          amplitude and tank loss) and the varactor gate-bias resistors' frequency modulation. The noise\
+          factor is not simulated: F = 1 plus the start-up ratio, as the reference paper on the\
+          complementary -Gm VCO assumes for its equation 3 (Section II). Only the tune-line resistor is\
+          left out and printed apart. The tail's noise path is measured outside CI (make pn-estimate)."
     puts "gate_resistor_ohm = [fmt $r_gate]"
     puts "core_small_signal_ms = [fmt [expr {$g_small * 1e3}]]"
     puts "freq_error_pct = [fmt $worst_error]"

@@ -24,7 +24,7 @@ PROJECT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss", "ff", "ss_hot"]
 COLOURS = {"tt": "#1f77b4", "ss": "#2ca02c", "ff": "#d62728", "ss_hot": "#9467bd"}
 BANDS = [("tune_lo", "low band", "-"), ("tune_hi", "high band", "--")]
-PN_COLUMNS = ["offset_hz", "leeson_dbc_hz", "eq3_dbc_hz"]
+PN_COLUMNS = ["offset_hz", "leeson_gate_dbc_hz", "eq3_gate_dbc_hz"]
 
 # Points come from the benches' own measurement package, so each plotted
 # frequency is the one that the sign-off judged. tclsh goes on after an
@@ -239,7 +239,7 @@ def plot_startup(root, target):
 
 # ---------------------------------------------------------------- phase noise
 # Curves of one run, by point where the file names points, as arrays of
-# offset, Leeson and equation 3
+# offset, Leeson and equation 3, each with the varactor gate-bias term
 def read_pn_curves(path):
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -257,7 +257,7 @@ def read_pn_curves(path):
     return curves
 
 
-# At each corner the point with the highest Leeson figure at 1 MHz is
+# At each corner the point with the highest total at 1 MHz is
 # drawn, because that point sets the row.
 def plot_phase_noise(root, target):
     folders = run_folders(root, "model")
@@ -276,9 +276,9 @@ def plot_phase_noise(root, target):
         name = f"{corner}, {point}" if point else corner
         colour = COLOURS.get(corner)
         axes.semilogx(values[:, 0], values[:, 1], "-", color=colour,
-                      label=f"{name}, Leeson")
+                      label=f"{name}, Leeson with gate bias")
         axes.semilogx(values[:, 0], values[:, 2], "--", color=colour,
-                      label=f"{name}, equation 3")
+                      label=f"{name}, equation 3 with gate bias")
         print(f"model {name}: {len(values)} offsets, {folder}")
     axes.plot([1e6], [-112], "kx", label="−112 dBc/Hz at 1 MHz (stretch)")
     axes.set_xlabel("offset (Hz)")

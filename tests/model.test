@@ -468,5 +468,150 @@ test model-6.13 {terms follow the temperature} -body {
           - [model::tune_line_term 480e6 $offset 10e3 27]}
 } -match near -result [list [expr {10 * log10(398.15 / 300.15)}] 1e-9]
 
+# ---------------------------------------------------------------------------
+# Gate bias in the total and the tail noise path
+# ---------------------------------------------------------------------------
+
+test model-7.1 {two equal terms sum 3 dB up} -body {
+    model::power_sum -120 -120
+} -match near -result [list [expr {-120 + 10 * log10(2)}] 1e-9]
+
+test model-7.2 {a term 10 dB down adds 0.41 dB} -body {
+    model::power_sum -119.8 -129.8
+} -match near -result [list [expr {-119.8 + 10 * log10(1.1)}] 1e-9]
+
+test model-7.3 {one term is itself} -body {
+    model::power_sum -113.5
+} -match near -result {-113.5 1e-9}
+
+test model-7.4 {no terms fail} -body {
+    model::power_sum
+} -returnCodes error -result {power_sum: no terms}
+
+test model-7.5 {non-numeric term fails} -body {
+    model::power_sum -120 {}
+} -returnCodes error -match glob -result {power_sum: non-numeric sample*}
+
+test model-7.6 {row figure with the gate resistors at 480 MHz/V and 2.25 kohm} -body {
+    model::power_sum [model::leeson $f0 $offset $amplitude $rParallel $qLoaded $factor 27] \
+        [model::gate_bias_term 480e6 $offset 2.25e3 27]
+} -match near -result [list [expr {10 * log10(
+    2 * $kT * $factor / ($amplitude ** 2 / (2 * $rParallel)) * ($f0 / (2 * $qLoaded * $offset)) ** 2
+    + 2 * (480e6 / 2) ** 2 * 4 * $kT * 2.25e3 / (2 * $offset ** 2))}] 1e-9]
+
+# An injection of +100 uA lowers the core current by 100 uA
+test model-7.10 {step sensitivity of both signs} -body {
+    misses [model::step_sensitivity 2.25e9 [expr {2.25e9 + 5.68e6}] [expr {2.25e9 - 6.0e6}] 100e-6] \
+        {up -5.68e10 1e-9 down -6.0e10 1e-9 mean -5.84e10 1e-9}
+} -result {}
+
+test model-7.11 {frequency rising with the core current reads positive} -body {
+    dict get [model::step_sensitivity 2.25e9 [expr {2.25e9 - 5.68e6}] [expr {2.25e9 + 5.68e6}] 100e-6] up
+} -match relative -result {5.68e10 1e-9}
+
+test model-7.12 {zero step fails} -body {
+    model::step_sensitivity 2.25e9 2.26e9 2.24e9 0
+} -returnCodes error -result {step_sensitivity: the step must be positive, not 0}
+
+test model-7.13 {negative step fails} -body {
+    model::step_sensitivity 2.25e9 2.26e9 2.24e9 -100e-6
+} -returnCodes error -match glob -result {step_sensitivity: the step must be positive*}
+
+test model-7.14 {missing frequency fails} -body {
+    model::step_sensitivity 2.25e9 {} 2.24e9 100e-6
+} -returnCodes error -match glob -result {step_sensitivity: non-numeric sample*}
+
+test model-7.15 {zero frequency from a dead window fails} -body {
+    model::step_sensitivity 2.25e9 0 2.24e9 100e-6
+} -returnCodes error -match glob -result {step_sensitivity: frequencies*}
+
+test model-7.20 {tail term} -body {
+    model::current_noise_term 5.8e10 205e-12 $offset
+} -match near -result [list [expr {10 * log10((5.8e10 * 205e-12) ** 2 / (2 * $offset ** 2))}] 1e-9]
+
+# 58 MHz/mA and 4.2e-20 A^2/Hz give about -101.6 dBc/Hz
+test model-7.21 {tail term near -101.6 dBc/Hz} -body {
+    model::current_noise_term 5.8e10 [expr {sqrt(4.2e-20)}] $offset
+} -match near -result {-101.6 0.1}
+
+test model-7.22 {twice the current noise is 6 dB up} -body {
+    expr {[model::current_noise_term 5.8e10 410e-12 $offset]
+          - [model::current_noise_term 5.8e10 205e-12 $offset]}
+} -match near -result [list [expr {20 * log10(2)}] 1e-9]
+
+test model-7.23 {sign of the sensitivity does not matter} -body {
+    expr {[model::current_noise_term -5.8e10 205e-12 $offset]
+          - [model::current_noise_term 5.8e10 205e-12 $offset]}
+} -match near -result {0 1e-12}
+
+test model-7.24 {zero density fails} -body {
+    model::current_noise_term 5.8e10 0 $offset
+} -returnCodes error -match glob -result {current_noise_term: density 0*}
+
+test model-7.25 {non-numeric density fails} -body {
+    model::current_noise_term 5.8e10 nan $offset
+} -returnCodes error -match glob -result {current_noise_term: *}
+
+test model-7.26 {zero sensitivity fails} -body {
+    model::current_noise_term 0 205e-12 $offset
+} -returnCodes error -result {current_noise_term: zero sensitivity}
+
+test model-7.30 {share of a contribution} -body {
+    model::noise_share 2e-10 1e-10
+} -match relative -result {0.25 1e-12}
+
+test model-7.31 {contribution above the total fails} -body {
+    model::noise_share 1e-10 2e-10
+} -returnCodes error -match glob -result {noise_share: contribution*}
+
+test model-7.32 {missing total fails} -body {
+    model::noise_share {} 1e-10
+} -returnCodes error -match glob -result {noise_share: non-numeric sample*}
+
+proc noise_case {} {
+    set channel [open [case tail_noise.log] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test model-7.40 {total and devices from a noise log} -body {
+    set noise [model::noise_densities [noise_case]]
+    list [dict get $noise total] [lsort [dict keys [dict get $noise devices]]]
+} -result {2.4422058018e-10 {n.x_tail.xmd.nsg13_lv_nmos n.x_tail.xmo.nsg13_lv_nmos n.x_tail.xrt.nr1 r_en}}
+
+test model-7.41 {reference device's share} -body {
+    set noise [model::noise_densities [noise_case]]
+    model::noise_share [dict get $noise total] [model::device_density [dict get $noise devices] xmd]
+} -match relative -result [list [expr {(1.7777265308e-10 / 2.4422058018e-10) ** 2}] 1e-9]
+
+test model-7.42 {output device, not its parts} -body {
+    model::device_density [dict get [model::noise_densities [noise_case]] devices] xmo
+} -result 2.6902230827e-11
+
+test model-7.43 {log without onoise_spectrum fails} -body {
+    model::noise_densities [regsub -line {^onoise_spectrum.*$} [noise_case] {}]
+} -returnCodes error -result {noise_densities: no onoise_spectrum}
+
+test model-7.44 {garbled density fails} -body {
+    model::noise_densities [string map {"= 1.7777265308e-10" "= 1.77772#5308e-10"} [noise_case]]
+} -returnCodes error -match glob -result {noise_densities: onoise_n.x_tail.xmd.nsg13_lv_nmos is not a density*}
+
+test model-7.45 {nan total fails} -body {
+    model::noise_densities [string map {"onoise_spectrum = 2.4422058018e-10" "onoise_spectrum = nan"} [noise_case]]
+} -returnCodes error -match glob -result {noise_densities: onoise_spectrum is not a density*}
+
+test model-7.46 {empty log fails} -body {
+    model::noise_densities {}
+} -returnCodes error -result {noise_densities: no onoise_spectrum}
+
+test model-7.47 {missing device fails} -body {
+    model::device_density [dict get [model::noise_densities [noise_case]] devices] xmb
+} -returnCodes error -result {device_density: 0 devices named xmb, 1 expected}
+
+test model-7.48 {two devices of one name fail} -body {
+    model::device_density {n.x_a.xmd.nsg13_lv_nmos 1e-10 n.x_b.xmd.nsg13_lv_nmos 2e-10} xmd
+} -returnCodes error -result {device_density: 2 devices named xmd, 1 expected}
+
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,240 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# tail_noise.tcl  tail current noise as phase noise, an estimate
+# ============================================================================
+# Runs as a signoff command bench from the project's root.
+
+set root [pwd]
+lappend auto_path [file join $root meas]
+package require laitune::meas
+package require laitune::model
+namespace path {::laitune::meas ::laitune::model}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "tail_noise: $name is not set"
+        exit 1
+    }
+}
+set work    $env(SIGNOFF_DIR)
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+
+# ---------------------------------------------------------------- settings
+# Band and vtune of each point
+set points {
+    lo 0.45
+    hi 0.45
+}
+
+# Step of current injected into the tail node: settled before, then +step,
+# then -step. Each hold ends in two 50-cycle windows that must agree within
+# settle_hz, a few percent of the shift that a step gives.
+set step      100e-6
+set t_settle  350e-9
+set t_hold    250e-9
+set settle_hz 0.15e6
+set offset    1e6
+
+# ---------------------------------------------------------------- helpers
+proc write_file {name text} {
+    set channel [open $name w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc fmt {value} {
+    format %.6g $value
+}
+
+proc point_name {band vtune} {
+    return ${band}_[string map {. p} [format %.2f $vtune]]
+}
+
+# ngspice in batch mode. A run fails on a non-zero exit and on any error
+# line in its log.
+proc spice {deck} {
+    global work
+    set log [file rootname $deck].log
+    set status [catch {
+        exec ngspice -b [file join $work $deck] >[file join $work $log] 2>@1
+    } message]
+    set channel [open [file join $work $log] r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "tail_noise: ngspice failed on $deck ($message), see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
+            error "tail_noise: $deck: $line"
+        }
+    }
+    return $text
+}
+
+# The core's tail net must exist under its name in the simulated netlist,
+# because a current source on a missing inner net would float.
+proc check_tail_net {} {
+    global netlist
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase {\.subckt\s+laitune_core\s[^\n]*\n(.*?)\n\.ends} $text -> body]} {
+        error "tail_noise: $netlist holds no laitune_core"
+    }
+    if {![regexp -line -nocase {^[xm]\S*\s(\S+\s+){0,3}tail\s} $body]} {
+        error "tail_noise: laitune_core in $netlist has no net tail"
+    }
+}
+
+# ---------------------------------------------------------------- tail step
+# The VCO with its coil, started by EN at the point and held there, with a
+# current step into the core's tail node after the settling.
+proc step_run {band vtune} {
+    global work root header netlist step t_settle t_hold settle_hz
+    set name [point_name $band $vtune]
+    set t_up [expr {$t_settle + $t_hold}]
+    set t_end [expr {$t_settle + 2 * $t_hold}]
+    set pwl [list 0 0 $t_settle 0 [expr {$t_settle + 1e-9}] $step $t_up $step \
+        [expr {$t_up + 1e-9}] [expr {-$step}] $t_end [expr {-$step}]]
+    write_file [file join $work step_$name.sp] "* Laitune tail noise: tail current step, band $band, vtune $vtune V
+.include $header
+.include $netlist
+.include $root/ip/laitune_vco.spice
+.include $root/bench/vco_pins.sp
+.include $root/ip/laitune_coil.spice
+.param tune_sense_gain = 10
+x_coil   tank_p    tank_n coil_ct 0 laitune_coil
+v_supply vdd_src   0 {vdd}
+v_en     en_src    0 pulse(0 {vdd} 1n 100p 100p 1 2)
+v_band   band_src  0 [expr {$band eq {hi} ? {{vdd}} : 0}]
+v_tune   vtune_src 0 $vtune
+i_step   0 x_vco.xcore.tail pwl([join $pwl { }])
+.option method=trap reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+tran 4p $t_end 0 4p
+let vtail = v(x_vco.xcore.tail)
+wrdata step_$name.dat v(tank_p) v(tank_n) vtail
+.endc
+.end
+"
+    spice step_$name.sp
+    set data [read_wrdata [file join $work step_$name.dat] {time v(tank_p) v(tank_n) vtail}]
+    set time [column $data time]
+    set vd [difference [column $data v(tank_p)] [column $data v(tank_n)]]
+
+    set result [dict create]
+    foreach window {before up down} t_stop [list $t_settle $t_up $t_end] {
+        set t_start [expr {$t_stop - $t_hold + 20e-9}]
+        if {[peak_abs $time $vd [expr {$t_stop - 20e-9}] $t_stop] < 0.05} {
+            error "tail_noise: the VCO does not oscillate at $name, window $window"
+        }
+        if {[catch {settled_frequency $time $vd $t_start $t_stop 50 $settle_hz} frequency]} {
+            error "tail_noise: $name, window $window: $frequency"
+        }
+        dict set result f_$window $frequency
+        dict set result a_$window [amplitude $time $vd [expr {$t_stop - 20e-9}] $t_stop]
+        dict set result v_tail_$window [average $time [column $data vtail] \
+            [expr {$t_stop - 40e-9}] $t_stop]
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- tail noise
+# The tail alone, its output held at the VCO's mean tail voltage. The held
+# current is read as a voltage through a noiseless 1 ohm transresistance.
+proc tail_noise {name v_tail} {
+    global work header netlist
+    global offset
+    write_file [file join $work noise_$name.sp] "* Laitune tail noise: .noise of the tail at [fmt $v_tail] V
+.include $header
+.include $netlist
+v_supply vdd_src   0 {vdd}
+r_supply vdd_src   vdd 1
+v_en     en_src    0 {vdd}
+r_en     en_src    en  200
+i_ref    vdd       iref dc 50u ac 1
+v_hold   tail      0 [fmt $v_tail]
+h_sense  sense     0 v_hold 1
+x_tail   iref en tail vdd 0 laitune_tail
+.control
+op
+let i_tail = -i(v_hold)
+print i_tail
+noise v(sense) i_ref dec 1 $offset $offset 1
+setplot noise1
+print all
+.endc
+.end
+"
+    set log [spice noise_$name.sp]
+
+    # densities at the offset, total and by device
+    if {![regexp -line {^i_tail\s*=\s*(\S+)} $log -> current] || ![string is double -strict $current]} {
+        error "tail_noise: noise_$name.log holds no tail current"
+    }
+    set noise [noise_densities $log]
+    set total [dict get $noise total]
+    set devices [dict get $noise devices]
+    set reference [device_density $devices xmd]
+    set output [device_density $devices xmo]
+    dict create current $current density $total \
+        reference_share [noise_share $total $reference] \
+        output_share [noise_share $total $output]
+}
+
+# ---------------------------------------------------------------- run
+proc main {} {
+    global work points step offset
+    cd $work
+    check_tail_net
+
+    puts [format "%-8s %8s %10s %10s %10s %9s %9s %9s %9s %8s %9s" point v_tail_mv \
+        f0_ghz up_mhz_ma down_mhz_ma i_tail_ma noise_pa ref_pct out_pct amp_v pn_tail]
+    set worst -1e9
+    foreach {band vtune} $points {
+        set name [point_name $band $vtune]
+        set run [step_run $band $vtune]
+        dict with run {}
+        set sensitivity [step_sensitivity $f_before $f_up $f_down $step]
+        set noise [tail_noise $name $v_tail_before]
+        set density [dict get $noise density]
+
+        # The larger of the two slopes, because the step's two signs bound
+        # the small-signal slope.
+        set slope [expr {max(abs([dict get $sensitivity up]), abs([dict get $sensitivity down]))}]
+        set pn [current_noise_term $slope $density $offset]
+        set worst [expr {max($worst, $pn)}]
+
+        puts [format "%-8s %8.1f %10.5f %10.3f %10.3f %9.3f %9.1f %9.1f %9.1f %8.4f %9.1f" $name \
+            [expr {$v_tail_before * 1e3}] [expr {$f_before / 1e9}] \
+            [expr {[dict get $sensitivity up] / 1e9}] [expr {[dict get $sensitivity down] / 1e9}] \
+            [expr {[dict get $noise current] * 1e3}] [expr {$density * 1e12}] \
+            [expr {100 * [dict get $noise reference_share]}] [expr {100 * [dict get $noise output_share]}] \
+            $a_before $pn]
+        puts "tail_v_$name = [fmt $v_tail_before]"
+        puts "tail_current_ma_$name = [fmt [expr {[dict get $noise current] * 1e3}]]"
+        puts "f0_ghz_$name = [fmt [expr {$f_before / 1e9}]]"
+        puts "f_up_ghz_$name = [fmt [expr {$f_up / 1e9}]]"
+        puts "f_down_ghz_$name = [fmt [expr {$f_down / 1e9}]]"
+        puts "amplitude_v_$name = [fmt $a_before]"
+        puts "dfdi_up_mhz_ma_$name = [fmt [expr {[dict get $sensitivity up] / 1e9}]]"
+        puts "dfdi_down_mhz_ma_$name = [fmt [expr {[dict get $sensitivity down] / 1e9}]]"
+        puts "tail_noise_pa_rthz_$name = [fmt [expr {$density * 1e12}]]"
+        puts "tail_reference_share_pct_$name = [fmt [expr {100 * [dict get $noise reference_share]}]]"
+        puts "tail_output_share_pct_$name = [fmt [expr {100 * [dict get $noise output_share]}]]"
+        puts "pn_tail_dbc_hz_$name = [fmt $pn]"
+    }
+    puts "note: pn_tail_dbc_hz is an estimate, the tail's .noise output current at 1 MHz (the tail\
+          alone, its output held at the VCO's mean tail voltage) times df/dI_tail from a current\
+          step into the tail node of the VCO. It lies outside the specification's phase-noise row."
+    puts "pn_tail_worst_dbc_hz = [fmt $worst]"
+}
+
+if {[catch main message]} {
+    puts stderr $message
+    exit 1
+}
