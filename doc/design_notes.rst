@@ -1390,3 +1390,86 @@ figure measures the machine, not the benches. On a machine of that speed
 the 3 CPU-hour budget is missed and a 2-core machine would need about
 3.4 hours; the budget holds only on machines at least as fast as the one
 that ran b582b0d (and the CI of the landing of issue 6, 1444 s).
+
+17. Phase noise with the gate bias and the tail
+===============================================
+
+The stretch row's figure (``model.pn_1mhz_dbc_hz``) is now the worst point's
+sum of two uncorrelated terms: Leeson's form from the model's amplitude and
+tank loss, and the frequency modulation by the two varactor gate-bias
+resistors (``xrb_p``, ``xrb_n``, R_b = 2.25 kΩ each). The gate resistors lie
+inside the varactor bank, so only the 10 kΩ tune-line resistor is printed
+apart (DR-24). Equation 3 of the reference paper, with the gate term added,
+is printed beside the row's figure.
+
+The noise factor is not simulated. It is F = 1 plus the start-up ratio (the
+core's small-signal conductance from the DC I-V times R_p), as "A 0.35 µm
+CMOS 2.5 GHz Complementary −GM VCO Using PMOS Inversion Mode Varactors"
+assumes for its equation 3 (Section II). A ``.noise`` run of the core would
+not give it either, because ngspice has no periodic noise analysis. The gate
+term takes 4kT·R_b at each gate, half the model's KVCO per gate and the two
+gates uncorrelated, and leaves out the gate pole (near 6 MHz), so it errs
+high. The model's KVCO reads 10 to 20% above the tune benches' slope
+(section 14), so the gate term errs high by up to a further 1.6 dB. The
+kit's rppd shows its thermal noise in ``.noise`` (``xrt`` of the tail, in the
+tail noise decks below).
+
+Row with the gate bias
+----------------------
+
+The table below gives the figures at 1 MHz (dBc/Hz) from ``make pn-estimate
+JOBS=2 MODEL_OUT=build/noise/pn`` of the working tree at commit 14822f9
+after ``make layout extract`` (extracted core, model bench of
+``signoff/laitune.toml``, folder ``build/noise/pn/noise``). The row's figure
+is the total. The high band at 0.45 V, the KVCO peak, sets it at every
+corner.
+
+.. list-table:: Phase-noise estimate at 1 MHz, worst point of each corner
+   :header-rows: 1
+
+   * - Corner
+     - Point
+     - Leeson
+     - Equation 3
+     - Gate bias
+     - Total (row)
+     - Equation 3 with gate
+     - Tune line (apart)
+   * - tt
+     - high, 0.45 V
+     - −121.3
+     - −118.3
+     - −115.0
+     - −114.1
+     - −113.3
+     - −105.5
+   * - ss
+     - high, 0.45 V
+     - −122.4
+     - −119.4
+     - −117.5
+     - −116.3
+     - −115.3
+     - −107.5
+   * - ff
+     - high, 0.45 V
+     - −120.6
+     - −117.6
+     - −114.9
+     - −113.8
+     - −113.0
+     - −105.8
+   * - ss_hot
+     - high, 0.45 V
+     - −121.1
+     - −118.1
+     - −114.3
+     - −113.5
+     - −112.8
+     - −105.3
+
+The row reads −114.1 / −116.3 / −113.8 / −113.5 dBc/Hz at tt / ss / ff /
+ss_hot, against −120.7 / −121.8 / −119.8 / −120.6 without the gate term,
+and still meets the −112 dBc/Hz stretch by 1.5 dB. Equation 3 with the gate
+term reads 0.7 to 1 dB higher. The agreement row read the same figures as
+before (0.238 / 0.279 / 0.143 / 0.259%).
