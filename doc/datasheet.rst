@@ -523,9 +523,10 @@ notes (section 7.2).
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the phase noise is an estimate from the fitted tank model,
-not a simulation of the transistors. It covers the tank and the core only.
-It is given in two forms, at the corner's temperature T, with the model's
-amplitude A (V peak, differential) and its frequency f0:
+not a simulation of the transistors. The row's estimate covers the tank,
+the core and the varactor bank, whose gate-bias resistors are part of it.
+Its tank and core term is given in two forms, at the corner's temperature
+T, with the model's amplitude A (V peak, differential) and its frequency f0:
 
 ::
 
@@ -537,18 +538,27 @@ R_eff its equivalent series resistance. The noise factor F is 1 plus the
 start-up ratio (the core's small-signal negative conductance times R_p),
 as the reference paper on the complementary −Gm VCO takes it ("A 0.35 µm
 CMOS 2.5 GHz Complementary −GM VCO Using PMOS Inversion Mode Varactors",
-Section II, equation 3), which also gives the second form.
+Section II, equation 3), which also gives the second form. F is assumed,
+not simulated.
 
-Two noise sources lie outside the estimate: the thermal noise of the
-10 kΩ tune-line resistance and that of the two 2.25 kΩ varactor gate-bias
-resistors, each converted to phase noise through the KVCO at the same
-point. They are printed beside the estimate as contributions that it
-excludes, and a loop design must add them.
+The two 2.25 kΩ varactor gate-bias resistors add frequency modulation
+through the KVCO. Each gate carries half the varactor, so half the KVCO,
+and the two are uncorrelated:
+
+::
+
+    Gate bias:   L(df) = 10 log10[ 2 (K/2)^2 4kT R_b / (2 df^2) ]
+
+The row's figure is the sum of Leeson's form and the gate-bias term, at
+the worst point of a corner. The thermal noise of the 10 kΩ tune-line
+resistance is the one contribution left out, and it is printed apart for
+the loop design.
 
 The model bench evaluates each band at two points: the band edge (vtune
 1.1 V in the low band, 0.1 V in the high band) and vtune 0.45 V, next to
 the KVCO peak. The table below gives the model's tank figures there, from
-the ``model`` bench of the CI run of commit b582b0d. R_p
+the ``model`` bench of the CI run of commit b582b0d; ``make pn-estimate``
+of commit 14822f9 (folder ``build/noise/pn``) printed the same figures. R_p
 is the coil's parallel resistance with the loss that the sine drive shows
 beyond the core's DC I-V (the varactor, band switch and bias resistors,
 and what the core loses at the oscillation frequency), and the start-up
@@ -575,50 +585,79 @@ ss_hot  high   0.1        2.6869     0.923     281       8.33      4.17
 ss_hot  high   0.45       2.5494     0.890     272       8.48      4.02
 ======  =====  =========  =========  ========  ========  ========  ===============
 
-The table below gives the estimate at 1 MHz offset in both forms (dBc/Hz),
-with the two excluded contributions beside it and the model's KVCO
-(MHz/V) that converts them. The stretch row takes the largest Leeson
-figure of a corner, against −112 dBc/Hz.
+The table below gives the estimate at 1 MHz offset (dBc/Hz) with the
+model's KVCO (MHz/V) that converts the gate-bias and tune-line terms. The
+total is Leeson's form with the gate bias, and the stretch row takes the
+largest total of a corner, against −112 dBc/Hz. The figures come from the
+three commands of ``make pn-estimate JOBS=1 MODEL_OUT=build/noise/pn``,
+issued one at a time on commit 14822f9, on the extracted core.
 
-======  =====  =========  ========  ==========  ==========  =================  =================
-Corner  Band   vtune (V)  KVCO      Leeson      Equation 3  Gate bias (excl.)  Tune line (excl.)
-======  =====  =========  ========  ==========  ==========  =================  =================
-tt      low    1.1        2         -122.4      -119.4      -164.7             -155.2
-tt      low    0.45       505       -121.9      -118.9      -116.2             -106.7
-tt      high   0.1        334       -120.7      -117.7      -119.8             -110.3
-tt      high   0.45       583       -121.3      -118.3      -115.0             -105.5
-ss      low    1.1        2         -123.6      -120.6      -164.2             -154.2
-ss      low    0.45       456       -122.9      -119.9      -118.7             -108.7
-ss      high   0.1        245       -121.8      -118.8      -124.1             -114.1
-ss      high   0.45       524       -122.4      -119.4      -117.5             -107.5
-ff      low    1.1        0         -121.5      -118.5      -179.7             -170.7
-ff      low    0.45       427       -121.2      -118.2      -116.5             -107.4
-ff      high   0.1        400       -119.8      -116.8      -117.0             -108.0
-ff      high   0.45       513       -120.6      -117.6      -114.9             -105.8
-ss_hot  low    1.1        8         -122.3      -119.3      -151.4             -142.3
-ss_hot  low    0.45       472       -121.8      -118.8      -115.6             -106.6
-ss_hot  high   0.1        312       -120.6      -117.6      -119.2             -110.2
-ss_hot  high   0.45       549       -121.1      -118.1      -114.3             -105.3
-======  =====  =========  ========  ==========  ==========  =================  =================
+======  =====  =========  ========  ========  ==========  =========  ========  ============  =================
+Corner  Band   vtune (V)  KVCO      Leeson    Equation 3  Gate bias  Total     Eq. 3 + gate  Tune line (apart)
+======  =====  =========  ========  ========  ==========  =========  ========  ============  =================
+tt      low    1.1        2         -122.4    -119.4      -164.7     -122.4    -119.4        -155.2
+tt      low    0.45       505       -121.9    -118.9      -116.2     -115.2    -114.3        -106.7
+tt      high   0.1        334       -120.7    -117.7      -119.8     -117.2    -115.6        -110.3
+tt      high   0.45       583       -121.3    -118.3      -115.0     -114.1    -113.3        -105.5
+ss      low    1.1        2         -123.6    -120.6      -164.2     -123.6    -120.6        -154.2
+ss      low    0.45       456       -122.9    -119.9      -118.7     -117.3    -116.2        -108.7
+ss      high   0.1        245       -121.8    -118.8      -124.1     -119.8    -117.7        -114.1
+ss      high   0.45       524       -122.4    -119.4      -117.5     -116.3    -115.3        -107.5
+ff      low    1.1        0         -121.5    -118.5      -179.7     -121.5    -118.5        -170.7
+ff      low    0.45       427       -121.2    -118.2      -116.5     -115.2    -114.2        -107.4
+ff      high   0.1        400       -119.8    -116.8      -117.0     -115.2    -113.9        -108.0
+ff      high   0.45       513       -120.6    -117.6      -114.9     -113.8    -113.0        -105.8
+ss_hot  low    1.1        8         -122.3    -119.3      -151.4     -122.3    -119.3        -142.3
+ss_hot  low    0.45       472       -121.8    -118.8      -115.6     -114.7    -113.9        -106.6
+ss_hot  high   0.1        312       -120.6    -117.6      -119.2     -116.8    -115.3        -110.2
+ss_hot  high   0.45       549       -121.1    -118.1      -114.3     -113.5    -112.8        -105.3
+======  =====  =========  ========  ========  ==========  =========  ========  ============  =================
 
-The estimate meets the −112 dBc/Hz stretch row by 7.8 dB at the worst
-point (ff, high band, 0.1 V). At the KVCO peak the excluded tune-line term
-(−105.3 to −108.7 dBc/Hz) exceeds the estimate by 13 to 16 dB, as the
-architecture expected, and the gate-bias term (−114.3 to −118.7 dBc/Hz)
-exceeds it by 4 to 7 dB, so a loop filter must be designed with both in
-view. Both excluded
-terms leave out the pole of their node (near 3.5 MHz for the tune line
-and 5 MHz for the gates), so they err high. The model's KVCO is the
-difference of two model runs 50 mV apart, and it reads 10 to 20% above the
-tune benches' local slope (583 against 504 MHz/V at tt, high band, 0.45 V),
-because each drive leaves the varactor gates a few millivolts from their
-settled bias. The excluded terms therefore err high by up to 1.6 dB.
+The estimate meets the −112 dBc/Hz stretch row by 1.5 dB at the worst
+point (ss_hot, high band, 0.45 V). The gate-bias term sets it at the KVCO
+peak, 5 to 7 dB above Leeson's form. The tune-line term (−105.3 to
+−108.7 dBc/Hz at the KVCO peak) exceeds the total by 8 to 9 dB, so a loop
+filter must be designed with it in view. Both resistor terms leave out the
+pole of their node (near 3.5 MHz for the tune line and 6 MHz for the
+gates), so they err high. The model's KVCO is the difference of two model
+runs 50 mV apart, and it reads 10 to 20% above the tune benches' local
+slope (583 against 504 MHz/V at tt, high band, 0.45 V), because each drive
+leaves the varactor gates a few millivolts from their settled bias. The
+resistor terms therefore err high by up to 1.6 dB.
 
-These figures come from the ``model`` bench of the CI run of commit
-b582b0d (extracted core), and ``make pn-estimate`` printed the same
-figures outside CI. ``make plots`` draws the estimate against offset
+The tail's baseband noise lies outside the row, because the specification
+limits the estimate to the tank and core. It modulates the amplitude, and
+the amplitude moves the frequency through the varactor's large-signal
+capacitance. The ``tail_noise`` bench of ``bench/datasheet.toml`` (outside
+CI) takes df/dI from a ±100 µA step into the tail node of the VCO on the
+extracted core, and the tail's output noise current from ``.noise`` of
+``laitune_tail`` alone with its output held at the VCO's mean tail
+voltage. The table below gives the estimate at 1 MHz and vtune 0.45 V from
+the same ``make pn-estimate`` run. It is an estimate, not a simulation of
+the oscillator's noise.
+
+======  =====  ==========  ================  ==============  =============  ==================
+Corner  Band   df/dI       Tail noise        Reference       Tail path      Tail path with the
+               (MHz/mA)    (pA/√Hz)          device (%)      (dBc/Hz)       row's total
+======  =====  ==========  ================  ==============  =============  ==================
+tt      low    −56.7       204.4             81.9            −101.7         −101.5
+tt      high   −72.1       204.4             81.5            −99.6          −99.5
+ss      low    −70.5       208.6             77.7            −99.7          −99.6
+ss      high   −87.7       208.6             77.3            −97.8          −97.7
+ff      low    −42.7       190.2             95.2            −104.8         −104.4
+ff      high   −54.8       189.6             94.9            −102.7         −102.4
+ss_hot  low    −49.2       205.5             79.9            −102.9         −102.6
+ss_hot  high   −66.2       205.9             79.2            −100.3         −100.1
+======  =====  ==========  ================  ==============  =============  ==================
+
+The tail path exceeds the row's total by 10 to 19 dB and misses −112 dBc/Hz
+by up to 14 dB (ss, high band). Most of it is the mirror's reference
+device, multiplied by the 1:50 ratio.
+
+``make plots`` draws the estimate with the gate bias against offset
 (``laitune_phase_noise.png``) at each corner for the point with the
-highest Leeson figure at 1 MHz, the high band at 0.1 V at every corner.
+highest total at 1 MHz. The plot in this document predates the gate-bias
+term and was not redrawn.
 
 .. image:: laitune_phase_noise.png
 

@@ -1417,10 +1417,11 @@ tail noise decks below).
 Row with the gate bias
 ----------------------
 
-The table below gives the figures at 1 MHz (dBc/Hz) from ``make pn-estimate
-JOBS=2 MODEL_OUT=build/noise/pn`` of the working tree at commit 14822f9
-after ``make layout extract`` (extracted core, model bench of
-``signoff/laitune.toml``, folder ``build/noise/pn/noise``). The row's figure
+The table below gives the figures at 1 MHz (dBc/Hz) from the three
+commands of ``make pn-estimate JOBS=1 MODEL_OUT=build/noise/pn``, issued
+one at a time on commit 14822f9 after ``make layout extract`` (extracted
+core, model bench of ``signoff/laitune.toml``, folder
+``build/noise/pn/noise``, report in ``build/noise/pn/report.txt``). The row's figure
 is the total. The high band at 0.45 V, the KVCO peak, sets it at every
 corner.
 
@@ -1473,3 +1474,213 @@ ss_hot, against −120.7 / −121.8 / −119.8 / −120.6 without the gate term,
 and still meets the −112 dBc/Hz stretch by 1.5 dB. Equation 3 with the gate
 term reads 0.7 to 1 dB higher. The agreement row read the same figures as
 before (0.238 / 0.279 / 0.143 / 0.259%).
+
+Tail noise path
+---------------
+
+The tail's baseband noise modulates the amplitude, and the amplitude moves
+the frequency through the varactor's large-signal capacitance (DR-25). The
+``tail_noise`` bench of ``bench/datasheet.toml`` measures the path outside
+CI, at each band at vtune 0.45 V. It starts the VCO on the extracted core,
+waits 350 ns, then injects +100 µA into the core's tail node for 250 ns and
+−100 µA for 250 ns, and reads the settled frequency at the end of each hold
+(two 50-cycle windows within 0.15 MHz). An injected current lowers the
+pairs' current by the same amount, so df/dI is taken against the pairs'
+current. The mean tail voltage of the first hold then sets a ``.noise``
+deck of ``laitune_tail`` alone, with its output held at that voltage by a
+source whose current is read through a noiseless 1 Ω transresistance. The
+estimate is L = (K·i_n)² / (2·df²) at 1 MHz, with K the larger of the two
+slopes.
+
+The table below gives the figures of the same run (folder
+``build/noise/pn/tail``). The last column adds the path to the row's total
+at the same point.
+
+.. list-table:: Tail noise path at 1 MHz, vtune 0.45 V
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Mean tail (V)
+     - Tail noise (pA/√Hz)
+     - Reference device (%)
+     - df/dI, +step / −step (MHz/mA)
+     - Tail path (dBc/Hz)
+     - With the row's total (dBc/Hz)
+   * - tt
+     - low
+     - 0.390
+     - 204.4
+     - 81.9
+     - −56.7 / −56.5
+     - −101.7
+     - −101.5
+   * - tt
+     - high
+     - 0.369
+     - 204.4
+     - 81.5
+     - −72.1 / −71.9
+     - −99.6
+     - −99.5
+   * - ss
+     - low
+     - 0.250
+     - 208.6
+     - 77.7
+     - −70.5 / −70.0
+     - −99.7
+     - −99.6
+   * - ss
+     - high
+     - 0.229
+     - 208.6
+     - 77.3
+     - −87.7 / −85.8
+     - −97.8
+     - −97.7
+   * - ff
+     - low
+     - 0.524
+     - 190.2
+     - 95.2
+     - −42.7 / −42.7
+     - −104.8
+     - −104.4
+   * - ff
+     - high
+     - 0.505
+     - 189.6
+     - 94.9
+     - −54.8 / −54.5
+     - −102.7
+     - −102.4
+   * - ss_hot
+     - low
+     - 0.401
+     - 205.5
+     - 79.9
+     - −49.2 / −49.3
+     - −102.9
+     - −102.6
+   * - ss_hot
+     - high
+     - 0.376
+     - 205.9
+     - 79.2
+     - −66.2 / −65.6
+     - −100.3
+     - −100.1
+
+The frequency falls as the pairs' current rises at every point, and the two
+signs of the step agree within 2.2%, so 100 µA is small enough for a slope.
+At tt, low band, the path reads −101.7 dBc/Hz, and the review's −101.6
+(58 MHz/mA, 4.2e-20 A²/Hz, 82% from the reference device) is reproduced.
+The path lies 10 to 19 dB above the row's total at every point, and its
+worst, −97.8 dBc/Hz at ss in the high band, misses the −112 dBc/Hz of the
+stretch by 14 dB. It is printed beside the row and gates nothing. The
+reference device (``xmd``) gives 77 to 95% of the tail's output noise at
+1 MHz, and the output device (``xmo``) itself 1.7 to 2.1%. The fix is the
+next building issue's.
+
+The tail's noise depends on the held voltage. A first scratch ``.noise`` of
+the tail at tt held at 0.15 V read 244 pA/√Hz with 53% from the reference
+device, against 204 pA/√Hz and 82% at the VCO's mean of 0.39 V, so the
+bench always takes the voltage from its own VCO run.
+
+A corner of the bench takes two VCO runs of 850 ns (about 3 to 4 minutes
+each on the shared machine) and two ``.noise`` runs of under a second. It
+is kept out of ``signoff/laitune.toml``, so CI's run time does not change.
+
+R_b for noise and settling
+--------------------------
+
+The gate-bias resistors set the gate pole τ = R_b (Cc + Cv) with Cc =
+10.3 pF per side (eight MIM units and 0.5 pF of extracted wiring on
+``xvar_gate_p``) and Cv up to 4.1 pF (the varactor's gate area times the
+kit's oxide capacitance). A lower R_b lowers the gate term as R_b and adds
+tank loss (2 R_b differential across the tank). Scratch runs in
+``build/noise/rb`` changed only the length of both rppd in a copy of the
+extracted netlist (``run_model.sh``, ``run_tune.sh``), and ran the model
+bench at ss_hot, the worst corner of the row, and ``tune_hi`` at ff, the
+corner whose recovery set R_b (section 3). The recovery is the largest gap
+between the two 50-cycle windows at the end of a hold, against the
+0.5 MHz that the tune measurement allows.
+
+.. list-table:: R_b against noise and settling
+   :header-rows: 1
+
+   * - R_b (rppd 1 µm wide)
+     - τ (ns)
+     - ss_hot, high, 0.45 V: gate / Leeson / total (dBc/Hz)
+     - tune_hi at ff: coarse / fine gap (MHz)
+     - tune_hi at ff: top, KVCO peak, least amplitude
+   * - 1.35 kΩ (l = 4.5 µm)
+     - 14 to 19
+     - −116.8 / −121.0 / −115.4
+     - 0.025 / 0.050
+     - 2.5780 GHz, 533 MHz/V, 0.745 V
+   * - 2.25 kΩ (l = 8.5 µm, present)
+     - 23 to 32
+     - −114.3 / −121.1 / −113.5
+     - 0.194 / 0.163
+     - 2.5706 GHz, 521 MHz/V, 0.753 V
+   * - 4.98 kΩ (l = 17.2 µm)
+     - 51 to 72
+     - −111.5 / −121.2 / −111.0
+     - 0.897 / 1.244, not settled
+     - not measured (the post script stops)
+
+The present 2.25 kΩ row comes from ``make pn-estimate`` above and from
+``signoff sim signoff/laitune.toml tune_hi --corner ff --out
+build/noise/rb/tune_base``, the other rows from the scratch copies. The
+resistances are those that the model bench measured on the kit's rppd at
+ss_hot (1352, 2254 and 4982 Ω). At 4.98 kΩ the model bench's own
+transistor run did not settle either (2.1 MHz between windows at the low
+band, 0.45 V, after its 180 ns hold), so its figures come from a scratch
+copy of the bench with 400 ns holds (``bench_long.tcl``), whose agreement
+read 0.251%.
+
+A higher R_b costs the row directly: 4.98 kΩ reads −111.0 dBc/Hz at
+ss_hot and misses the −112 dBc/Hz stretch, and ``tune_hi`` at ff no longer
+settles within its holds, so that row would fail. At 1.35 kΩ the row gains
+1.9 dB at ss_hot and the tune holds settle four to eight times closer, but
+the high band at ff moves up by 3 to 7 MHz, its KVCO peak by 2.4% (533
+against 521 MHz/V, limit 700) and its least amplitude down by 1% (0.745
+against 0.753 V, limit 0.4). Only ``tune_hi`` at ff and the model at ss_hot
+were run at 1.35 kΩ, so the other rows and corners (overlap, oxide,
+start-up, pushing, the core configuration) are not known there. R_b stays
+at 2.25 kΩ in ``ip/laitune_varactor.spice``. 1.35 kΩ is recommended for the
+next change of the varactor, with the whole sign-off rerun on it. The tail
+path lies 12 dB or more above the gate term at every point, so it, not
+R_b, sets the VCO's real phase noise.
+
+Failures met
+------------
+
+.. list-table:: The table below lists the failures met on the way.
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The tail's ``.noise`` aborted with "Noise input source i_ref has
+       no AC value"
+     - ngspice needs an AC magnitude on the noise input source, even when
+       only the output noise is read
+     - ``i_ref`` carries ``dc 50u ac 1``
+   * - A scratch ``.noise`` deck run outside ``signoff sim`` found no
+       PSP model
+     - the kit's OSDI models are loaded by the ``.spiceinit`` that
+       ``signoff sim`` writes for its runs
+     - scratch runs set ``SPICE_USERINIT_DIR`` to that run's ``spice``
+       folder
+   * - The device list of the noise log held the PSP parts (``_idid``,
+       ``_igig``, ``_rgate`` and more) as devices
+     - the first filter knew only the resistor parts ``_thermal`` and
+       ``_1overf``
+     - a name that extends another listed name by ``_`` is taken as a
+       part (``noise_densities``)
+   * - The model bench at R_b = 4.98 kΩ stopped at the transistor run
+     - the gate pole (51 to 72 ns) outlasts the 180 ns hold
+     - that study point was run with 400 ns holds in a scratch copy
