@@ -880,6 +880,11 @@ The table below lists the runs behind the figures of this datasheet.
        b582b0d
      - model against the extracted core
      - 10 (the phase-noise plot)
+   * - The commands of ``make pn-estimate JOBS=1 MODEL_OUT=build/noise/pn``
+       on commit 14822f9, outside CI
+     - model against the extracted core, tail noise bench on the extracted
+       core with the tail schematic alone for ``.noise``
+     - 10 (the phase-noise tables)
 
 ``make plots`` reruns the tune benches at the four corners, the start-up
 bench at tt and the model bench at the four corners on the current tree,

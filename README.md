@@ -171,7 +171,7 @@ The other calls are listed below.
 | `make oxide-rail CORNER=ss_hot`      | Peak oxide voltage with vtune held at the supply  |
 | `make test-meas`                     | The tcltest cases alone                           |
 | `make model-fit CORNER=ss`           | Fits the tank model at one corner and prints its parameters beside the agreement |
-| `make pn-estimate`                   | Runs the model bench at the four corners and prints the phase-noise estimate with its excluded terms |
+| `make pn-estimate JOBS=2`            | Runs the model bench and the tail noise bench (`bench/datasheet.toml`) at the four corners, and prints the phase-noise estimate, the tune-line term apart and the tail path beside it (after `make extract`) |
 | `make plots`                         | Reruns the tune, start-up and model benches and redraws the datasheet plots, outside CI |
 
 ## 5. Files
