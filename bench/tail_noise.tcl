@@ -147,8 +147,7 @@ wrdata step_$name.dat v(tank_p) v(tank_n) vtail
 # The tail alone, its output held at the VCO's mean tail voltage. The held
 # current is read as a voltage through a noiseless 1 ohm transresistance.
 proc tail_noise {name v_tail} {
-    global work header netlist
-    global offset
+    global work header netlist offset
     write_file [file join $work noise_$name.sp] "* Laitune tail noise: .noise of the tail at [fmt $v_tail] V
 .include $header
 .include $netlist
