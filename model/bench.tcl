@@ -508,7 +508,8 @@ proc gate_resistance {} {
     close $channel
     set sizes {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^x\S*\s+\S*gate_p\s+\S+\s+\S+\s+rppd\s+(.*)$} $line -> rest]} {
+        # the reduction renames the branch of a routed net to NET_branchK
+        if {[regexp -nocase {^x\S*\s+\S*gate_p(?:_branch\d+)?\s+\S+\s+\S+\s+rppd\s+(.*)$} $line -> rest]} {
             set w [regexp -inline -nocase {w=(\S+)} $rest]
             set l [regexp -inline -nocase {l=(\S+)} $rest]
             lappend sizes [list [lindex $w 1] [lindex $l 1]]
