@@ -2092,3 +2092,175 @@ Failures met
    * - The model bench at R_b = 4.98 kΩ stopped at the transistor run
      - the gate pole (51 to 72 ns) outlasts the 180 ns hold
      - that study point was run with 400 ns holds in a scratch copy
+
+18. Frequency plan on the drawn core
+====================================
+
+With every finger's fringe in the reduced netlist, the route resistance
+with its vias and the redrawn varactor, the band plan of section 6 no
+longer held, and the core was re-centred on the new netlist. The band
+edges were read by a scratch deck of four points by continuation (high
+band at 0.1 V, low band at 0.1 and 1.1 V, high band at 1.1 V, holds of
+200, 200, 160 and 160 ns, ``build/lead/scratch/edges.sp`` through
+``signoff sim``, outside CI), which takes about 160 s of one core per
+corner.
+
+18.1 Via arrays at the spines
+-----------------------------
+
+The route ledger of section 15.2 showed that every Metal4 bus met its
+Metal5 spine through one Via4 cut (9 Ω), and so did the band-switch plate
+straps. The spines of vdd, tail, the mirror gate, ref, bias and vss are
+now 1.6 µm wide and carry a Via4 array as wide as the spine's cut area
+(kept under 1.42 µm, where the kit's wider array spacing starts) and as
+tall as the bus. The band-switch node buses widened from 1.0 to 2.5 µm,
+and the plate straps land on them through TopVia1 and Via4 arrays of the
+bus's width. The table gives the routes before and after (``make layout``
+on the merged layout, ``build/layout/laitune_core.routes``).
+
+=====================  =============================  ==========  ==========
+Net                    Branch                         Before (Ω)  After (Ω)
+=====================  =============================  ==========  ==========
+xband_node_p           plate to the switch            16.6        4.27
+xband_node_n           plate to the switch            16.8        4.54
+tail                   pair sources                   9.96        1.39
+tail                   mirror drains                  2.72        0.57
+vdd                    pin to the spine               14.1        5.13
+vdd                    PMOS pair sources              9.76        1.19
+vss                    pin to the spine               11.4        2.61
+vss                    mirror sources                 2.75        0.69
+=====================  =============================  ==========  ==========
+
+The drawn core passed DRC, LVS and the pex check of ``signoff run
+signoff/laitune_core.toml --only drc,lvs,pex`` after one fix. The first
+plate strap left its TopVia1 array 0.35 µm inside the TopMetal1 edge
+(TV1.d, 8 places), so the strap now extends past the array.
+
+18.2 Re-centring
+----------------
+
+The table lists the attempts in order. Frequencies are in GHz, the
+overlap in MHz (low band at 0.1 V less high band at 1.1 V). The targets
+were both coverage edges at least 25 MHz inside their limits (ff top at
+2.545 GHz or more, ss bottom at 2.335 GHz or less) and an overlap of at
+least 45 MHz at every corner.
+
+.. list-table:: The table below lists the re-centring attempts.
+   :header-rows: 1
+
+   * - Netlist
+     - tt top / bottom
+     - ss bottom
+     - ff top
+     - Least overlap
+     - Result
+   * - Former sizes, merged fingers as m cards, former layout, no route
+       resistance
+     - 2.5006 / 2.1578
+     - not run
+     - about 2.42 (from the former ff to tt ratio)
+     - 93.6 at tt
+     - Failed: the fringe of every finger (about 0.4 fF per µm of W)
+       took 6% off the top, about 0.2 pF differential of which the
+       varactor's 1084 µm per side carry the most
+   * - As above, varactor short segment cut to 720 µm (scratch)
+     - 2.5467 / 2.2037
+     - not run
+     - not run
+     - 80.0 at tt
+     - Rejected: +1.8% for a quarter of the swing
+   * - As above, pairs cut to 140 and 250 µm (scratch)
+     - 2.6419 / 2.2442
+     - 2.2976
+     - 2.5667
+     - 70.9 at ff
+     - Met on that netlist: the pairs were about 15% of the tank
+       capacitance
+   * - Merged drawn core with the redrawn varactor and every route,
+       pairs 140 and 250 µm, R_b 2.25 kΩ
+     - 2.6091 / 2.2320
+     - 2.2867
+     - 2.5374
+     - 66.0 at ff
+     - Missed the 25 MHz target at the ff top (17.4 MHz)
+   * - As above, pairs 130 and 240 µm, R_b 1.1 kΩ
+     - 2.6437 / 2.2505
+     - 2.3061
+     - 2.5704
+     - 69.4 at ff
+     - Kept: ff top 50.4 MHz and ss bottom 53.9 MHz inside the limits
+
+18.3 Gate bias resistance
+-------------------------
+
+R_b sets three things at once: the thermal noise that reaches the varactor
+as a tuning voltage (the gate-bias term now inside the phase-noise row,
+section 17), the time the gates take to recover from a common-mode step,
+R_b (Cc + Cv), and a tank loss that grows as R_b falls. The edges deck was
+run at tt on the scratch netlist with 140 and 250 µm pairs with R_b at
+2.25 and 1.1 kΩ (rppd 1 × 4 µm, 1.098 kΩ at tt), and the frequency was read
+in 10 ns windows against its settled value.
+
+.. list-table:: The table below gives the deviation after the EN edge,
+   high band at 0.1 V, and the settled figures.
+   :header-rows: 1
+
+   * - R_b
+     - 40 ns (MHz)
+     - 80 ns (MHz)
+     - 120 ns (MHz)
+     - Top (GHz)
+     - Amplitude top / bottom (V)
+   * - 2.25 kΩ
+     - −4.41
+     - −2.57
+     - −0.60
+     - 2.6419
+     - 0.905 / 0.787
+   * - 1.1 kΩ
+     - +4.72
+     - −0.10
+     - −0.04
+     - 2.6510
+     - 0.888 / 0.775
+
+The gates settle about twice as fast and the amplitude falls by 1.5 to 2%.
+The band switch's turn-on (low band at 0.1 V after the high band) and turn-off
+decays did not change (+0.49 and −0.06 MHz at 120 ns with either value),
+because they are set by the switch nodes' bias, not by the gates.
+
+18.4 Holds and run time
+-----------------------
+
+The faster gates allowed shorter holds. Each bench still takes its
+frequencies only from two successive 50-cycle windows that agree within
+0.5 MHz (0.05 MHz at the push bench's a and f points), so a hold that is
+too short fails the run rather than passing a wrong figure.
+
+.. list-table:: The table below gives the holds before and after.
+   :header-rows: 1
+
+   * - Bench
+     - Holds before (ns)
+     - Holds now (ns)
+   * - tune_lo, tune_hi
+     - first 220, coarse 140, fine 100 (1620 and 620 in all)
+     - first 140, coarse 100, fine 80 (1140 and 460 in all)
+   * - overlap
+     - 200, 200, 160
+     - 140, 200, 120 (the low band keeps 200 ns, because the band
+       switch's turn-on decay is set by its node bias)
+   * - push
+     - b 280, a 280, f 220, b 200, a 280, f 220
+     - b 200, a 180, f 150, b 160, a 180, f 150
+   * - sim
+     - 400 (settled span 300 to 400)
+     - 300 (settled span 200 to 300)
+
+``make signoff JOBS=6`` on commit 11ec6ba, without the varactor dummies
+(``build/lead/full1_laitune``), ran every bench at every corner and the 20
+mismatch samples with these holds, and every settling check passed. The
+model bench failed on a regular expression that did not know the routed
+gate node (fixed since, section 17), so its runs are missing from the sum:
+the 74 runs took 8,007 s of one core (2.22 CPU-hours), the longest tune_lo
+at tt with 405 s, and the whole call took 25.3 minutes on 6 cores.

@@ -175,12 +175,13 @@ The other calls are listed below.
 | `make kit-rules`                     | Counts LU.b and wide-metal spacing violations on the drawn core |
 | `make layout-png`                    | Writes `doc/laitune_core.png` from the layout      |
 | `make crossings`                     | Runs the short benches at the crossing corners, outside CI |
-| `make ripple CORNER=ss`              | Dynamic pushing at 1, 5 and 20 MHz of supply ripple, on the extracted core (after `make extract`) |
+| `make ripple CORNER=ss`              | Dynamic pushing at 1, 5 and 20 MHz of supply ripple, on the extracted core |
 | `make idle CORNER=tt`                | Supply current with EN low, from a transient, on the extracted core |
 | `make oxide-rail CORNER=ss_hot`      | Peak oxide voltage with vtune held at the supply  |
-| `make test-meas`                     | The tcltest cases alone                           |
+| `make test-meas`                     | The tcltest cases alone (the reduced-netlist case needs `make extract` first) |
 | `make model-fit CORNER=ss`           | Fits the tank model at one corner and prints its parameters beside the agreement |
-| `make pn-estimate JOBS=2`            | Runs the model bench and the tail noise bench (`bench/datasheet.toml`) at the four corners, and prints the phase-noise estimate, the tune-line term apart and the tail path beside it (after `make extract`) |
+| `make pn-estimate JOBS=2`            | Runs the model bench and the tail noise bench (`bench/datasheet.toml`) at the four corners, and prints the phase-noise estimate, the tune-line term apart and the tail path beside it |
+| `make reference`                     | Simulates 80 ns of the sim bench on the reduced netlist and on Magic's finger-by-finger netlist with the same routes, outside CI |
 | `make plots`                         | Reruns the tune, start-up and model benches and redraws the datasheet plots, outside CI |
 
 ## 5. Files
@@ -188,11 +189,11 @@ The other calls are listed below.
 | Path          | Contents                                                     |
 |---------------|--------------------------------------------------------------|
 | `ip/`         | One hand-written SPICE subcircuit per block, the parents and the coil |
-| `layout/`     | Magic script of the core, the finger reduction of its extraction, the kit-rule check and the picture script |
+| `layout/`     | Magic script of the core with its route resistance, the finger reduction of its extraction, the gate-capacitance comparison, the kit-rule check and the picture script |
 | `bench/`      | ngspice testbenches of the specification rows, `bench/blocks/` for the blocks, configurations of the runs outside CI |
 | `meas/`       | Tcl packages `laitune::meas` (waveform measurements) and `laitune::model` (tank fit and noise estimate), and the benches' post script |
 | `model/`      | Verilog-A tank model and the model bench                     |
-| `scripts/`    | Sum of the ngspice run times of a sign-off, the model bench's report tables and the datasheet plots |
+| `scripts/`    | Checks of the make variables, sum of the ngspice run times of a sign-off, the model bench's report tables, the reference comparison and the datasheet plots |
 | `tests/`      | tcltest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/`    | Sign-off configurations, the copied limits and the pending list |
 | `doc/`        | Datasheet with its plots, review table, design notes and the layout picture |
