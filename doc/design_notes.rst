@@ -2264,3 +2264,17 @@ model bench failed on a regular expression that did not know the routed
 gate node (fixed since, section 17), so its runs are missing from the sum:
 the 74 runs took 8,007 s of one core (2.22 CPU-hours), the longest tune_lo
 at tt with 405 s, and the whole call took 25.3 minutes on 6 cores.
+
+18.5 Finger width and fringe
+----------------------------
+
+The kit sets the outer fringe per finger as cfrw/ng, and a scratch AC run
+at tt with the gate and drain at 0 V (``/tmp/fr/fr.sp``, outside the
+project) showed that this fringe scales with W, not with the finger count.
+Five fingers of 2/0.35 µm read 13.91 fF of gate capacitance, one finger of
+10/0.35 µm 13.52 fF, one card of 2 µm with m=5 13.91 fF, and one 10 µm
+instance with ng=5 10.73 fF. Fewer, wider fingers would save about
+0.1 fF a finger (3% of the fringe), while the bank's gate poly resistance
+grows with the square of the finger width. The varactor keeps its 2 µm
+fingers and the pairs their 5 µm fingers, and the fringe was taken out
+of the tank by cutting the pairs' W instead (section 18.2).
