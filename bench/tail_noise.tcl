@@ -65,8 +65,11 @@ proc spice {deck} {
     if {$status} {
         error "tail_noise: ngspice failed on $deck ($message), see $log"
     }
+    # A singular-matrix warning at the operating point (EN low floats the
+    # buffers' feedback nodes) is resolved by gmin stepping, and one that
+    # is not resolved aborts the run, which the patterns below catch.
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small} $line]} {
             error "tail_noise: $deck: $line"
         }
     }
@@ -83,7 +86,8 @@ proc check_tail_net {} {
     if {![regexp -nocase {\.subckt\s+laitune_core\s[^\n]*\n(.*?)\n\.ends} $text -> body]} {
         error "tail_noise: $netlist holds no laitune_core"
     }
-    if {![regexp -line -nocase {^[xm]\S*\s(\S+\s+){0,3}tail\s} $body]} {
+    # the reduction's route resistors join the star's branches at tail
+    if {![regexp -line -nocase {^[xmr]\S*\s(\S+\s+){0,3}tail\s} $body]} {
         error "tail_noise: laitune_core in $netlist has no net tail"
     }
 }

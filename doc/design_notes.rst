@@ -2278,3 +2278,55 @@ instance with ng=5 10.73 fF. Fewer, wider fingers would save about
 grows with the square of the finger width. The varactor keeps its 2 µm
 fingers and the pairs their 5 µm fingers, and the fringe was taken out
 of the tank by cutting the pairs' W instead (section 18.2).
+
+19. Records outside CI on the re-centred core
+=============================================
+
+The runs below were made on the drawn core with the dummies (commit
+ac0970a, whose netlist every later commit of this section keeps) and are
+kept here because no row of CI covers them.
+
+19.1 Crossings
+--------------
+
+``make crossings JOBS=5`` (``build/crossings``, 9.6 minutes) met every
+printed row at the seven crossing corners and at the steepest one. The
+table gives the worst figure of each.
+
+=================================  ===========  ==============  =========
+Row                                Worst        Where           Limit
+=================================  ===========  ==============  =========
+Clock swing (% of vdd)             103.7        ff_bcs_hot      ≥ 80
+Start-up t90 (ns)                  11.3         ss_wcs_cold     ≤ 100
+Clock full swing (ns)              11.8         ss_wcs_cold     ≤ 100
+Buffer loop phase margin (deg)     73.6         ss_cold_low     ≥ 60
+Supply current (mA)                3.69         ff_bcs_hot      ≤ 5
+Amplitude, sim bench (V)           0.625        ff_hot_low      ≥ 0.4
+Tail loop phase margin (deg)       62.1         ff_bcs_cold     ≥ 60
+Tail on after EN (ns)              4.72         ss_wcs_cold     ≤ 5
+Buffer swing, block bench (%)      103.5        ff_bcs_hot      ≥ 80
+Band switch Q                      36.6         ss_wcs_hot      ≥ 30
+Open-switch oxide (V)              0.918        ff_bcs_cold     ≤ 1.65
+=================================  ===========  ==============  =========
+
+At the steepest crossing (ff_steep) the low band spans 2.4852 to
+2.2588 GHz with a peak KVCO of 496.1 MHz/V, and the high band 2.6256 to
+2.3711 GHz with 531.4 MHz/V, the least amplitude 0.679 V.
+
+19.2 Idle current and oxide with vtune at the supply
+----------------------------------------------------
+
+``make idle`` read 226.1 / 235.7 / 254.3 / 230.5 µA with EN low at tt /
+ss / ff / ss_hot (``build/idle``), the reference's 50 µA included, as
+before the re-centring. ``make oxide-rail`` read 1.578 / 1.544 / 1.601 /
+1.667 V (``build/oxide_rail``). With vtune held at the supply the varactor
+oxide still exceeds the kit's 1.65 V at ss_hot, as it did at 1.707 V
+before, so vtune must stay at or below 1.1 V.
+
+19.3 The first command on a clean clone
+---------------------------------------
+
+``make sim CORNER=tt BAND=lo VTUNE=0.6`` on a fresh clone of commit
+a1dfa08 with an empty HOME (``/tmp/simcheck``) drew and
+extracted the core, then printed 2.2806 GHz, 0.699 V, 9.78 ns start-up,
+105.8% clock swing and 3.392 mA.
