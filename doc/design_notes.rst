@@ -2063,6 +2063,14 @@ next change of the varactor, with the whole sign-off rerun on it. The tail
 path lies 12 dB or more above the gate term at every point, so it, not
 R_b, sets the VCO's real phase noise.
 
+The re-centring of section 18 made that change, with R_b at 1.1 kΩ (rppd
+1 × 4 µm), and the whole sign-off ran on it (the CI run of commit 3c84195).
+There the row reads −116.4 / −118.9 / −116.3 / −115.9 dBc/Hz at tt / ss /
+ff / ss_hot, the worst point again ss_hot, high band, 0.45 V, with the gate
+term at −117.5 and Leeson's form at −121.1 dBc/Hz (``make pn-estimate
+JOBS=2 MODEL_OUT=build/lead/pn`` on the same netlist). Against 2.25 kΩ the
+row gained 2.4 dB at ss_hot.
+
 Failures met
 ------------
 
@@ -2330,3 +2338,27 @@ before, so vtune must stay at or below 1.1 V.
 a1dfa08 with an empty HOME (``/tmp/simcheck``) drew and
 extracted the core, then printed 2.2806 GHz, 0.699 V, 9.78 ns start-up,
 105.8% clock swing and 3.392 mA.
+
+20. CI of the re-centred core
+=============================
+
+``.ci/run`` on a clean clone of commit 3c84195 (``git clone``, a copy of
+``shared`` beside it, an empty HOME, ``CI=true``, 8 cores) exited 0.
+``laitune_core.toml`` ended SIGNOFF PASS (DRC, LVS, pex, core_osc, the
+layout fault) and ``laitune.toml`` SIGNOFF PASS (18 of 18 rows, both
+faults caught). ``make test`` took 1564 s, and the ngspice runs added up
+to 10,382 s over 74 runs (2.88 CPU-hours), the longest tune_lo at ff with
+451 s. One scratch simulation (the reference run of section 15.3 on
+Magic's resistance extraction) and, for the first few minutes, two tail
+noise runs shared the machine, so the wall time is a little pessimistic.
+Against the run of section 18.4 (8,007 s without the model bench) the
+model bench and its fault added about 2,400 s.
+
+The model row read 0.210 / 0.805 / 0.134 / 0.208% at tt / ss / ff /
+ss_hot, against 0.238 / 0.279 / 0.143 / 0.259% on the former netlist. The
+worst point is ss, high band at 0.1 V, where the model's amplitude reads
+0.968 V against 0.921 V from the transistors. The model takes the varactor
+and band switch as lossless charge, so the varactor branch's loss through
+the 1.1 kΩ gate bias and the gate route resistance is missing from it, and
+a larger swing reads a larger large-signal capacitance. It is within the
+1% limit and was left as it is.

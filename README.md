@@ -51,86 +51,88 @@ The top level `laitune_vco` has the pins below.
 ## 3. Results
 
 The table below gives each specification row at the corners tt, ss, ff and
-ss_hot. The VCO figures come from the extracted core (the project's reduced
-netlist of the drawn `laitune_core`, with its parasitic capacitance and
-route resistance) with the buffers as schematics. The buffer-loop and
-tail-loop margins come from benches of those blocks' schematics alone, and
-the model row compares the fitted tank model with the extracted
-transistors. The figures were made by the whole `make test` that `.ci/run`
-ran on a clean clone of commit b582b0d with 8 cores (1394 s for `make
-test`). Every row other than the model's read exactly as in the earlier CI
-run of commit 89ef3d4. The tail-loop and oxide rows are the project's own.
-The oxide limit is the kit's rating of the LV MOS, and the figure covers
-the varactor, the band switch and both pairs.
+ss_hot. The VCO figures come from the extracted core with the buffers as
+schematics. The extracted core is the project's reduced netlist of the
+drawn `laitune_core`: every group of fingers as one single-finger card
+with m set to the count, so that it carries every finger's fringe as
+Magic's own netlist does, all of Magic's parasitic capacitance, and the
+resistance of every net that carries RF or tail current with every via
+counted. The buffer-loop and tail-loop margins come from benches of those
+blocks' schematics alone, and the model row compares the fitted tank model
+with the extracted transistors. The figures were made by `.ci/run` on a
+clean clone of commit 3c84195 with an empty HOME and 8 cores (1564 s for
+`make test`). The tail-loop and oxide rows are the project's own. The
+oxide limit is the kit's rating of the LV MOS, and the figure covers the
+varactor, the band switch and both pairs.
 
 | Row | Limit | tt | ss | ff | ss_hot | Status |
 |---|---|---|---|---|---|---|
-| Clock swing at the prescaler (% of vdd) | ≥ 80 | 106.3 | 110.1 | 103.8 | 105.8 | met |
-| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.252 | 2.310 | 2.188 | 2.256 | met |
-| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.659 | 2.723 | 2.571 | 2.691 | met |
-| Band overlap (MHz) | ≥ 30 | 109.1 | 136.6 | 72.9 | 91.1 | met |
-| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 70.3 (least) | | met |
-| Peak KVCO, low band (MHz/V) | ≤ 700 | 454 | 444 | 456 | 436 | met |
-| Peak KVCO, high band (MHz/V) | ≤ 700 | 509 | 492 | 521 | 495 | met |
-| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.773 | 0.851 | 0.708 | 0.791 | met |
-| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.819 | 0.895 | 0.753 | 0.851 | met |
-| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 6.2 | 6.7 | 6.1 | 6.9 | met |
-| EN to full-swing clock (ns) | ≤ 100 | 6.8 | 7.1 | 7.2 | 7.5 | met |
+| Clock swing at the prescaler (% of vdd) | ≥ 80 | 105.8 | 109.6 | 103.6 | 105.4 | met |
+| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.250 | 2.306 | 2.193 | 2.241 | met |
+| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.643 | 2.701 | 2.570 | 2.655 | met |
+| Band overlap (MHz) | ≥ 30 | 100.9 | 122.7 | 69.3 | 83.9 | met |
+| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 67.0 (least) | | met |
+| Peak KVCO, low band (MHz/V) | ≤ 700 | 479 | 470 | 481 | 461 | met |
+| Peak KVCO, high band (MHz/V) | ≤ 700 | 518 | 499 | 531 | 500 | met |
+| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.680 | 0.746 | 0.623 | 0.677 | met |
+| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.737 | 0.802 | 0.681 | 0.754 | met |
+| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 8.5 | 10.5 | 8.4 | 9.9 | met |
+| EN to full-swing clock (ns) | ≤ 100 | 9.0 | 10.8 | 8.9 | 10.4 | met |
 | Buffer self-bias loop phase margin (deg) | ≥ 60 | 87.1 | 73.7 | 102.2 | 85.9 | met |
-| Tail reference loop phase margin (deg) | ≥ 60 | 66.1 | 68.7 | 72.0 | 68.6 | met |
-| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 28.6 | 23.2 | 19.1 | 32.2 | met |
-| Supply current at 1.2 V, 27 °C (mA) | ≤ 5 | 3.40 | | | | met |
-| Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.515 | 1.550 | 1.482 | 1.546 | met |
-| Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.773 | 0.851 | 0.708 | | met |
-| Core area (µm², stretch) | ≤ 50000 | 72690 | | | | missed |
-| Model frequency against transistors (%) | ≤ 1 | 0.238 | 0.279 | 0.143 | 0.259 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate from the model, stretch) | ≤ −112 | −120.7 | −121.8 | −119.8 | −120.6 | met |
+| Tail reference loop phase margin (deg) | ≥ 60 | 66.5 | 66.8 | 71.4 | 69.3 | met |
+| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 23.2 | 21.0 | 3.1 | 26.4 | met |
+| Supply current at 1.2 V, 27 °C (mA) | ≤ 5 | 3.39 | | | | met |
+| Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.477 | 1.503 | 1.441 | 1.505 | met |
+| Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.679 | 0.746 | 0.623 | | met |
+| Core area (µm², stretch) | ≤ 50000 | 81174 | | | | missed |
+| Model frequency against transistors (%) | ≤ 1 | 0.210 | 0.805 | 0.134 | 0.208 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate from the model with the gate bias, stretch) | ≤ −112 | −116.4 | −118.9 | −116.3 | −115.9 | met |
 
-The schematic of the same sizes reads far higher (a scratch deck of the
-four band edges by continuation, as the overlap bench takes them, run with
-`signoff sim --schematic` outside CI, with gear integration and the plain
-10 kΩ drive), because pre_layout=0 leaves the devices' fringe and the MIM
-plates to the extraction. The table below compares the band edges. The
-extracted edges are those of the table above; the trapezoidal integration
-and the sense drive moved them by +1.1 to +2.8 MHz against the CI run of
-commit 0e22d44, far less than the gap to the schematic.
+The bands were re-centred on this netlist with margins for silicon: the
+high band at ff ends 49.8 MHz above 2.52 GHz, the low band at ss 54.1 MHz
+below 2.36 GHz, the least overlap is 69.3 MHz (67.0 MHz over the mismatch
+samples) and the steepest KVCO 531 MHz/V. The tune benches drive the
+vtune pin through its 10 kΩ with a sense drive (design notes, section 13),
+and print the drop that a plain source would have left across the 10 kΩ:
+at most 2.63 mV in that run, under 1.4 MHz at the peak KVCO.
 
-| Band edge (GHz) | tt | ss | ff | ss_hot |
+The phase-noise row's figure includes the varactor gate-bias resistors,
+and only the 10 kΩ tune-line resistor is printed apart by `make
+pn-estimate`. That call also prints the tail noise path, an estimate
+outside the row: the tail's `.noise` at the VCO's tail voltage times the
+measured df/dI_tail gives about −98 to −105 dBc/Hz at 1 MHz (datasheet,
+section 10), far above the row's figure, so the IP's full phase noise is
+set by the tail until its mirror is filtered.
+
+The former netlist wrote each group of fingers as one ng = N instance,
+which carries one finger's fringe, and left out the via resistance and
+the varactor's return path. Written as m cards, the former layout's band
+top at tt fell from 2.659 to 2.501 GHz (design notes, section 18.2), and
+with its 54 Ω varactor return path in place the low band at vtune 1.1 V
+read 2.527 GHz and 0.353 V at tt (section 16.1). Its figures from the CI
+run of commit b582b0d are kept below only as history.
+
+| Former netlist (b582b0d) | tt | ss | ff | ss_hot |
 |---|---|---|---|---|
-| High band at 0.1 V, extracted | 2.659 | 2.723 | 2.571 | 2.691 |
-| High band at 0.1 V, schematic | 2.971 | 3.057 | 2.861 | 3.034 |
-| Low band at 1.1 V, extracted | 2.252 | 2.310 | 2.188 | 2.256 |
-| Low band at 1.1 V, schematic | 2.408 | 2.474 | 2.332 | 2.423 |
+| Low band at vtune 1.1 V (GHz) | 2.252 | 2.310 | 2.188 | 2.256 |
+| High band at vtune 0.1 V (GHz) | 2.659 | 2.723 | 2.571 | 2.691 |
+| Band overlap (MHz) | 109.1 | 136.6 | 72.9 | 91.1 |
+| Tank amplitude, low band (V) | 0.773 | 0.851 | 0.708 | 0.791 |
 
 With vtune held at the supply, as an unlocked loop leaves it, the varactor
-oxide reached 1.615, 1.590, 1.642 and 1.707 V at tt, ss, ff and ss_hot in
-the CI run of commit 0e22d44. These runs now sit in `make oxide-rail`,
-outside CI, which read 1.707 V at ss_hot again on the current sources. A
-loop must keep vtune at or below 1.1 V.
+oxide reached 1.578, 1.544, 1.601 and 1.667 V at tt, ss, ff and ss_hot
+(`make oxide-rail`, outside CI), so a loop must keep vtune at or below
+1.1 V.
 
-The simulator runs of `make test` (the deck runs and the model bench, which
-runs its ngspice runs one after another) add up to 9,935 s over 74 runs
-(2.76 CPU-hours, the longest tune_lo at tt with 396 s), within the
-3 CPU-hours that a 2-core machine affords within CI's 120 minutes. The
-model bench takes 182 to 202 s of one core per corner, and its planted
-fault as much again. The run itself printed 8,448 s over 66 runs, because
-`scripts/runtimes.tcl` then counted deck runs only. It now counts the
-command benches too and read the 9,935 s from that run's folders. The CI
-run of the review commit c0840d8 gave the same figures, but took 3458 s
-and 24,722 s of runs (6.87 CPU-hours) on a machine that ran about 1.8
-times slower per core (design notes, section 14, "CI with the model"), so the budget holds on
-a machine as fast as the one that ran b582b0d and not on a slower one. The
-tune, overlap and push benches drive the vtune pin
-through its 10 kΩ with a sense drive and integrate with the trapezoidal
-rule (design notes, section 13). The tune benches print the drop that a
-plain source would have left across the 10 kΩ: at most 2.32 / 1.70 / 2.79 /
-2.24 mV at tt / ss / ff / ss_hot, under 1.5 MHz at the peak KVCO.
+The simulator runs of `make test` in that CI run added up to 10,382 s over
+74 runs (2.88 CPU-hours, the longest tune_lo at ff with 451 s), within the
+4 CPU-hours budget. One scratch simulation ran beside it on the same
+machine, so its 1564 s are a little pessimistic.
 
 The datasheet, `doc/datasheet.rst`, gives these figures with the tuning
 points, KVCO, start-up, pushing, current, oxide, phase-noise and model
-figures by corner, and names the run behind each. Its plots are drawn by `scripts/plots.py`
-through `make plots`, outside CI, which needs Python with matplotlib
-(`pip install matplotlib`).
+figures by corner, and names the run behind each. Its plots are drawn by
+`scripts/plots.py` through `make plots`, outside CI.
 
 ## 4. Getting started
 
@@ -201,6 +203,8 @@ The other calls are listed below.
 ## 6. Open items
 
 Rows not met and parts not built yet stand in `signoff/pending`, which
-`make test` prints. Only the core-area stretch row stands there: the drawn
-core's bounding box is 72,690 µm² against the 50,000 µm² of the stretch
-row, which is printed and gates nothing.
+`make test` prints. Three items stand there. The core-area stretch row is
+missed (the drawn core's bounding box is 81,174 µm² against 50,000 µm²),
+printed and gating nothing. The model is judged only at the vtune points
+where it is fitted (design review, DR-23). The tail noise path (DR-25) is
+estimated but not fixed.
