@@ -1141,10 +1141,21 @@ foreach net {tank_p tank_n} side {p n} line [list $tankp $tankn] sign {1 -1} {
     set via [viaohms via6 [expr {[lindex $line 0] + 0.5}] [expr {$yb - $width / 2.0 + 0.5}] \
                  [expr {[lindex $line 1] - 0.5}] [expr {$yb + $width / 2.0 - 0.5}]]
     set wire [expr {[wireohms m6 $span $width] / 3.0}]
-    set drops [dropohms $net $yb m*]
-    route $net [expr {$via + $wire + $drops}] \
-        [format "pairs: TopVia2 %.3f, TopMetal1 bus %.3f, drop stacks and Via1 columns %.3f" $via $wire $drops] \
-        [list model=sg13_lv_nmos l=$lpairn] [list model=sg13_lv_pmos l=$lpair]
+
+    # Each pair group reaches the bus through its own drops, so drains and
+    # gates of either type are separate branches. The TopVia2 and the bus
+    # are counted in every branch, which errs high by about 0.3 ohm.
+    set own [expr {$net eq "tank_p" ? "a" : "b"}]
+    set other [expr {$net eq "tank_p" ? "b" : "a"}]
+    foreach pattern [list mn$own* mp$own* mn$other* mp$other*] \
+            what {"NMOS drains" "PMOS drains" "NMOS gates" "PMOS gates"} \
+            selector [list [list model=sg13_lv_nmos l=$lpairn s=$net] [list model=sg13_lv_pmos l=$lpair d=$net] \
+                           [list model=sg13_lv_nmos l=$lpairn g=$net] [list model=sg13_lv_pmos l=$lpair g=$net]] {
+        set drops [dropohms $net $yb $pattern]
+        route $net [expr {$via + $wire + $drops}] \
+            [format "pair %s: TopVia2 %.3f, TopMetal1 bus %.3f, drop stacks and Via1 columns %.3f" $what $via $wire $drops] \
+            $selector
+    }
 
     foreach cell [list cci_$side cm_$side] plate [list xvar_gate_$side xband_node_$side] what {coupling band} {
         lassign [bbox $cell] bx0 by0 bx1 by1
@@ -1158,10 +1169,12 @@ foreach net {tank_p tank_n} side {p n} line [list $tankp $tankn] sign {1 -1} {
         set why [format "%s capacitor plates: TopMetal2 line %.1f um %.3f, TopVia2 %.3f, TopVia1 %.3f, Metal5 plates %.3f" \
                      $what $length $wire $via6 $via5 $spread]
 
-        # half of the coupling capacitors sit in the far column, fed over the top strap
+        # Half of the coupling capacitors sit in the far column, fed over the
+        # top strap. The capacitors split the current evenly, so each half
+        # carries half of it and the two resistances add in quarters.
         if {$what eq "coupling"} {
-            set r [parallel $r [expr {$r + $farstrap}]]
-            append why [format ", far column over the %.3f ohm strap in parallel" $farstrap]
+            set r [expr {($r + $r + $farstrap) / 4.0}]
+            append why [format ", far column over the %.3f ohm strap, halves weighted by their current" $farstrap]
         }
         route $net $r $why [list model=cap_cmim t1=$plate]
     }
