@@ -1536,6 +1536,78 @@ Reduced, the former five routes     2.180866    0.75449      19
 The reduced netlist equals the finger-by-finger one to 0.5 ppm in
 frequency and to the printed digit in amplitude, 26 times faster.
 
+Magic's own resistance extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparison above shares the route resistors, so it checks the merge
+and not the routes. Magic's full resistance extraction of the re-centred
+core (``signoff extract`` of a scratch copy of ``laitune_core.toml`` with
+``parasitics = "rc"``, 22 s, 25,247 resistors and 1597 MOS fingers) was
+simulated with ``bench/reference.sp`` in place of the reduced netlist, in
+a scratch worktree of commit 11ec6ba (before the varactor dummies,
+``/work/h-ref``). It took 53.3 minutes of one core and read 2.2798 GHz and
+0.6558 V, where the reduced netlist of the same layout read 2.2770 GHz
+and 0.6984 V: 0.12% in frequency, but 6.5% in amplitude, past the 3% that
+the comparison allows.
+
+The cause was found by reducing Magic's network per net (a scratch script
+that solves each net's resistor network with the pin grounded and the
+current injected evenly into one group of device terminals, and reads the
+dissipated power). Most nets agreed with the route stars within a third
+(tail 2.26 against 1.96 Ω, varactor gates 1.39 and 1.47 against 1.70 and
+1.77 Ω, vtune from p to n 0.41 against 0.34 Ω, band-switch nodes 3.8 and
+4.1 against 4.3 and 4.5 Ω). The tank did not. The stars had put the drains
+and gates of both pairs behind one branch of 1.13 Ω with all their drop
+stacks in parallel, but each group reaches the bus through its own drops
+only: Magic's network gave 5.9 and 5.6 Ω to the NMOS drains, 4.1 and 4.3 Ω
+to the PMOS drains, and 5.0 to 7.6 Ω to the gates. It also gave 0.37 and
+0.45 Ω to the coupling capacitors, where the star had 0.06 Ω.
+
+.. list-table:: The table below gives the reference bench at tt on the
+   reduced netlist of that layout as the tank routes were changed
+   (Magic's resistance extraction: 2.2798 GHz, 0.6558 V).
+   :header-rows: 1
+
+   * - Tank routes in the reduced netlist
+     - f (GHz)
+     - Amplitude (V)
+     - Amplitude against Magic
+   * - One pair branch of 1.13 Ω, coupling 0.06 Ω (as first written)
+     - 2.2770
+     - 0.6984
+     - +6.5%
+   * - Magic's figures: one pair branch of 1.54 Ω, coupling 0.35 and 0.43 Ω
+     - 2.2793
+     - 0.6810
+     - +3.8%
+   * - A branch for each pair group from the drawn drops (4.2 to 6.7 Ω),
+       coupling 0.06 Ω
+     - 2.2749
+     - 0.6907
+     - +5.3%
+   * - As above, coupling at Magic's 0.37 and 0.45 Ω
+     - 2.2772
+     - 0.6722
+     - +2.5%
+   * - As above, coupling from the geometry with each half of the
+       capacitors weighted by its current (0.20 Ω), kept
+     - 2.2758
+     - 0.6835
+     - +4.2%
+
+The layout script now writes a branch for the drains and the gates of
+each pair type, from their own drops, and weights the near and far halves
+of the coupling capacitors by the current each carries (they split it
+evenly, so the two path resistances add in quarters). Magic's network
+still puts more resistance on the coupling capacitors (0.55 Ω to the
+nearest single capacitor, up to 1.48 Ω to the farthest). The likely
+reason is that a device terminal is one node of its network, so the
+current of a whole MIM plate enters at one point, while the plate's own
+spreading resistance for a current drawn evenly over it is about 0.03 Ω.
+This was not checked further. The remaining 4.2% sits in the coupling
+capacitors' branch, and the comparison stands in ``signoff/pending`` as
+unmet against the 3%.
+
 15.4 Failures met
 -----------------
 
@@ -2349,7 +2421,7 @@ layout fault) and ``laitune.toml`` SIGNOFF PASS (18 of 18 rows, both
 faults caught). ``make test`` took 1564 s, and the ngspice runs added up
 to 10,382 s over 74 runs (2.88 CPU-hours), the longest tune_lo at ff with
 451 s. One scratch simulation (the reference run of section 15.3 on
-Magic's resistance extraction) and, for the first few minutes, two tail
+Magic's resistance extraction) and, for the first 11 minutes, two tail
 noise runs shared the machine, so the wall time is a little pessimistic.
 Against the run of section 18.4 (8,007 s without the model bench) the
 model bench and its fault added about 2,400 s.
