@@ -1503,8 +1503,11 @@ vss                 pin to the spine                11.4      one Via4 cut at th
 vss                 mirror sources                  2.75      four buses, one Via4 cut each
 ==================  ==============================  ========  ==================================
 
-The varactor nets (vtune between the p and n banks, xvar_gate_p and
-xvar_gate_n) are written by the varactor sides through the ``route``
+The single pair branch and the coupling figure of this table were later
+found too low against Magic's own resistance extraction and were split
+and reweighted (section 15.3), and the single Via4 cuts gave way to
+arrays (section 18.1). The varactor nets (vtune between the p and n banks,
+xvar_gate_p and xvar_gate_n) are written by the varactor sides through the ``route``
 procedure of ``layout/laitune_core.tcl``, so reduce-real-1 stays a listed
 miss until they are.
 
