@@ -505,23 +505,23 @@ tt). The period-by-period frequency and the supply are both fitted with a
 sine at the ripple frequency plus a linear drift. The phase is positive
 where the frequency lags the supply.
 
-The table below gives the figures of ``make ripple CORNER=ss``, run
+The table below gives the figures of ``make ripple`` at ss and tt, run
 outside CI through ``bench/datasheet.toml`` on the extracted core of the CI
-run of commit 3c84195, beside the former netlist's at ss (``make ripple``
-on commit 9dd0056). ``make ripple CORNER=tt`` on the present netlist had
-not finished when this table was written, so tt is not given.
+run of commit 3c84195.
 
-==========  ===============  ==========  ===============  ============
-Ripple      ss (MHz/V)       ss (deg)    Former (MHz/V)   Former (deg)
-==========  ===============  ==========  ===============  ============
-1 MHz       30.0             −39.6       48.1             −47.4
-5 MHz       71.4             −3.6        123.3            8.1
-20 MHz      85.3             69.4        154.6            86.0
-==========  ===============  ==========  ===============  ============
+==========  ===============  ==========  ===============  ==========
+Ripple      ss (MHz/V)       ss (deg)    tt (MHz/V)       tt (deg)
+==========  ===============  ==========  ===============  ==========
+1 MHz       30.0             −39.6       29.7             −30.9
+5 MHz       71.4             −3.6        62.6             5.0
+20 MHz      85.3             69.4        77.9             80.2
+==========  ===============  ==========  ===============  ==========
 
-At ss the dynamic pushing is 2.1 to 5.9 times the settled figure of the low
-band (section 8.1), because the varactor gates follow the tank common mode.
-It has no row in the specification.
+The dynamic pushing is 1.8 to 5.9 times the settled figure of the low band
+(section 8.1), because the varactor gates follow the tank common mode. It
+has no row in the specification. On the former netlist (``make ripple`` on
+commit 9dd0056) the same bench read 48.1 / 123.3 / 154.6 MHz/V at ss and
+48.6 / 111.5 / 135.0 MHz/V at tt, at 1 / 5 / 20 MHz.
 
 9. Supply current
 =================
@@ -943,10 +943,11 @@ The table below lists the runs behind the figures of this datasheet.
    * - ``make pn-estimate`` on commit 14822f9 (former netlist)
      - model against the former extracted core, tail noise bench
      - 4, 10 (history)
-   * - ``make ripple CORNER=ss``, outside CI, on the netlist of the CI run
+   * - ``make ripple`` at ss and tt, outside CI, on the netlist of the CI
+       run
      - extracted core
      - 8.2
-   * - ``make ripple`` at ss, outside CI on commit 9dd0056 (former
+   * - ``make ripple`` at ss and tt, outside CI on commit 9dd0056 (former
        netlist)
      - former extracted core
      - 8.2 (history)
