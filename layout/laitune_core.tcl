@@ -1207,12 +1207,19 @@ lassign [lindex $bus(tail) 0] yb layer width
 set pair [expr {[spinevia $width] + [busohms $width] + [dropohms tail $yb mn*]}]
 route tail $pair [format "pair sources: Via4 to the spine %.3f, Metal4 bus fed at the spine, drop stacks and Via1 columns" [spinevia $width]] \
     [list model=sg13_lv_nmos l=$lpairn]
-set legs {}
-foreach b $bus(tail) {
-    lassign $b yb layer width
-    if {[catch {dropohms tail $yb mo*} drops]} continue
-    lappend legs [expr {[spinevia $width] + [busohms $width] + $drops}]
+# The mirror rows hang on several buses of one net in parallel
+proc mirrorlegs {net} {
+    global bus
+    set legs {}
+    foreach b $bus($net) {
+        lassign $b yb layer width
+        if {[catch {dropohms $net $yb mo*} drops]} continue
+        lappend legs [expr {[spinevia $width] + [busohms $width] + $drops}]
+    }
+    return $legs
 }
+
+set legs [mirrorlegs tail]
 route tail [parallel {*}$legs] "mirror drains: [llength $legs] Metal4 buses in parallel, each Via4 to the spine, bus, drops" \
     [list model=sg13_lv_nmos l=[format %gu [lindex $mo 1]]]
 
@@ -1235,12 +1242,7 @@ lassign [lindex $bus(vdd) 0] yb layer width
 route vdd [expr {[spinevia $width] + [busohms $width] + [dropohms vdd $yb mp*]}] \
     "PMOS pair sources: Via4 to the spine, Metal4 bus fed at the spine, drop stacks and Via1 columns" \
     [list model=sg13_lv_pmos l=$lpair]
-set legs {}
-foreach b $bus(vss) {
-    lassign $b yb layer width
-    if {[catch {dropohms vss $yb mo*} drops]} continue
-    lappend legs [expr {[spinevia $width] + [busohms $width] + $drops}]
-}
+set legs [mirrorlegs vss]
 route vss [parallel {*}$legs] "mirror sources: [llength $legs] Metal4 buses in parallel, each Via4 to the spine, bus, drops" \
     [list model=sg13_lv_nmos l=[format %gu [lindex $mo 1]]]
 
