@@ -51,29 +51,10 @@ proc point_name {band vtune} {
     return ${band}_[string map {. p} [format %.2f $vtune]]
 }
 
-# ngspice in batch mode. A run fails on a non-zero exit and on any error
-# line in its log.
+# ngspice in batch mode, failing on any error line in its log
 proc spice {deck} {
     global work
-    set log [file rootname $deck].log
-    set status [catch {
-        exec ngspice -b [file join $work $deck] >[file join $work $log] 2>@1
-    } message]
-    set channel [open [file join $work $log] r]
-    set text [read $channel]
-    close $channel
-    if {$status} {
-        error "tail_noise: ngspice failed on $deck ($message), see $log"
-    }
-    # A singular-matrix warning at the operating point (EN low floats the
-    # buffers' feedback nodes) is resolved by gmin stepping, and one that
-    # is not resolved aborts the run, which the patterns below catch.
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small} $line]} {
-            error "tail_noise: $deck: $line"
-        }
-    }
-    return $text
+    run_spice $work $deck tail_noise
 }
 
 # The core's tail net must exist under its name in the simulated netlist,

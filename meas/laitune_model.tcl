@@ -10,7 +10,8 @@ namespace eval ::laitune::model {
     namespace export least_squares iv_fit charge_fit describing_g1 \
         amplitude_for coil_parallel_g tank_figures leeson eq3 \
         tune_line_term gate_bias_term power_sum step_sensitivity \
-        current_noise_term noise_share noise_densities device_density
+        current_noise_term noise_share noise_densities device_density \
+        run_spice
 
     variable boltzmann 1.380649e-23
 }
@@ -436,3 +437,27 @@ proc ::laitune::model::device_density {devices instance} {
 }
 
 package provide laitune::model 1.0
+
+# ngspice in batch mode on DECK in WORK, returning its log. A run fails on
+# a non-zero exit and on any error line in its log, so a failed analysis
+# never passes. A singular-matrix warning at the
+# operating point is resolved by gmin stepping, and one that is not
+# resolved aborts the run, which the patterns catch.
+proc ::laitune::model::run_spice {work deck caller} {
+    set log [file rootname $deck].log
+    set status [catch {
+        exec ngspice -b [file join $work $deck] >[file join $work $log] 2>@1
+    } message]
+    set channel [open [file join $work $log] r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "$caller: ngspice failed on $deck ($message), see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small} $line]} {
+            error "$caller: $deck: $line"
+        }
+    }
+    return $text
+}

@@ -83,25 +83,10 @@ proc preamble {title} {
 "
 }
 
-# ngspice in batch mode. A run fails on a non-zero exit and on any error
-# line in its log, so a missing vector or a failed analysis never passes.
+# ngspice in batch mode, failing on any error line in its log
 proc spice {deck} {
     global work
-    set log [file rootname $deck].log
-    set status [catch {
-        exec ngspice -b [file join $work $deck] >[file join $work $log] 2>@1
-    } message]
-    set channel [open [file join $work $log] r]
-    set text [read $channel]
-    close $channel
-    if {$status} {
-        error "model: ngspice failed on $deck ($message), see $log"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small} $line]} {
-            error "model: $deck: $line"
-        }
-    }
+    run_spice $work $deck model
 }
 
 # ---------------------------------------------------------------- core I-V

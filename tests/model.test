@@ -30,6 +30,12 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
     laitune_model_[pid]]
 file mkdir $scratch
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc case {name} {
     file join $::caseDirectory $name
 }
@@ -612,6 +618,19 @@ test model-7.47 {missing device fails} -body {
 test model-7.48 {two devices of one name fail} -body {
     model::device_density {n.x_a.xmd.nsg13_lv_nmos 1e-10 n.x_b.xmd.nsg13_lv_nmos 2e-10} xmd
 } -returnCodes error -result {device_density: 2 devices named xmd, 1 expected}
+
+# ---------------------------------------------------------------- ngspice runs
+test model-spice-1 {a clean batch run returns its log} -setup {
+    write_text $scratch/divider.sp "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+} -body {
+    regexp {v\(b\) = 7\.50*e-01} [::laitune::model::run_spice $scratch divider.sp test]
+} -result 1
+
+test model-spice-2 {an error line in the log fails the run} -setup {
+    write_text $scratch/broken.sp "* broken\nv1 a 0 1\nr1 a b 1k\nxq a b nosuchcell\n.control\nop\nprint v(b)\n.endc\n.end\n"
+} -body {
+    ::laitune::model::run_spice $scratch broken.sp test
+} -returnCodes error -match glob -result {test: *broken.sp*}
 
 file delete -force $scratch
 cleanupTests
