@@ -60,41 +60,43 @@ resistance of every net that carries RF or tail current with every via
 counted. The buffer-loop and tail-loop margins come from benches of those
 blocks' schematics alone, and the model row compares the fitted tank model
 with the extracted transistors. The figures were made by `.ci/run` on a
-clean clone of commit 3c84195 with an empty HOME and 8 cores (1564 s for
+clean clone of commit 22fcec3 with an empty HOME and 8 cores (1497 s for
 `make test`). The tail-loop and oxide rows are the project's own. The
 oxide limit is the kit's rating of the LV MOS, and the figure covers the
 varactor, the band switch and both pairs.
 
 | Row | Limit | tt | ss | ff | ss_hot | Status |
 |---|---|---|---|---|---|---|
-| Clock swing at the prescaler (% of vdd) | ≥ 80 | 105.8 | 109.6 | 103.6 | 105.4 | met |
-| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.250 | 2.306 | 2.193 | 2.241 | met |
-| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.643 | 2.701 | 2.570 | 2.655 | met |
-| Band overlap (MHz) | ≥ 30 | 100.9 | 122.7 | 69.3 | 83.9 | met |
-| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 67.0 (least) | | met |
-| Peak KVCO, low band (MHz/V) | ≤ 700 | 479 | 470 | 481 | 461 | met |
-| Peak KVCO, high band (MHz/V) | ≤ 700 | 518 | 499 | 531 | 500 | met |
-| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.680 | 0.746 | 0.623 | 0.677 | met |
-| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.737 | 0.802 | 0.681 | 0.754 | met |
-| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 8.5 | 10.5 | 8.4 | 9.9 | met |
-| EN to full-swing clock (ns) | ≤ 100 | 9.0 | 10.8 | 8.9 | 10.4 | met |
+| Clock swing at the prescaler (% of vdd) | ≥ 80 | 105.8 | 109.5 | 103.5 | 105.4 | met |
+| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.250 | 2.306 | 2.193 | 2.240 | met |
+| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.646 | 2.704 | 2.573 | 2.658 | met |
+| Band overlap (MHz) | ≥ 30 | 101.0 | 122.7 | 69.5 | 83.7 | met |
+| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 67.3 (least) | | met |
+| Peak KVCO, low band (MHz/V) | ≤ 700 | 487 | 479 | 490 | 469 | met |
+| Peak KVCO, high band (MHz/V) | ≤ 700 | 530 | 511 | 543 | 510 | met |
+| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.664 | 0.731 | 0.607 | 0.661 | met |
+| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.720 | 0.785 | 0.663 | 0.736 | met |
+| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 8.8 | 11.0 | 8.8 | 10.3 | met |
+| EN to full-swing clock (ns) | ≤ 100 | 9.2 | 11.2 | 9.3 | 10.6 | met |
 | Buffer self-bias loop phase margin (deg) | ≥ 60 | 87.1 | 73.7 | 102.2 | 85.9 | met |
 | Tail reference loop phase margin (deg) | ≥ 60 | 66.5 | 66.8 | 71.4 | 69.3 | met |
-| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 23.2 | 21.0 | 3.1 | 26.4 | met |
+| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 22.1 | 20.3 | 3.3 | 25.6 | met |
 | Supply current at 1.2 V, 27 °C (mA) | ≤ 5 | 3.39 | | | | met |
-| Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.477 | 1.503 | 1.441 | 1.505 | met |
-| Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.679 | 0.746 | 0.623 | | met |
+| Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.470 | 1.492 | 1.433 | 1.497 | met |
+| Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.664 | 0.730 | 0.606 | | met |
 | Core area (µm², stretch) | ≤ 50000 | 81174 | | | | missed |
-| Model frequency against transistors (%) | ≤ 1 | 0.210 | 0.805 | 0.134 | 0.208 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate from the model with the gate bias, stretch) | ≤ −112 | −116.4 | −118.9 | −116.3 | −115.9 | met |
+| Model frequency against transistors (%) | ≤ 1 | 0.209 | 0.885 | 0.159 | 0.207 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate from the model with the gate bias, stretch) | ≤ −112 | −116.3 | −118.8 | −116.3 | −115.8 | met |
 
 The bands were re-centred on this netlist with margins for silicon: the
-high band at ff ends 49.8 MHz above 2.52 GHz, the low band at ss 54.1 MHz
-below 2.36 GHz, the least overlap is 69.3 MHz (67.0 MHz over the mismatch
-samples) and the steepest KVCO 531 MHz/V. The tune benches drive the
+high band at ff ends 53.2 MHz above 2.52 GHz, the low band at ss 54.2 MHz
+below 2.36 GHz, the least overlap is 69.5 MHz (67.3 MHz over the mismatch
+samples) and the steepest KVCO 543 MHz/V. The model row has the least
+margin, 0.885% at ss against 1%, because the model takes the varactor and
+the band switch as lossless charge (design notes, section 20). The tune benches drive the
 vtune pin through its 10 kΩ with a sense drive (design notes, section 13),
 and print the drop that a plain source would have left across the 10 kΩ:
-at most 2.63 mV in that run, under 1.4 MHz at the peak KVCO.
+at most 2.60 mV in that run, under 1.5 MHz at the peak KVCO.
 
 The phase-noise row's figure includes the varactor gate-bias resistors,
 and only the 10 kΩ tune-line resistor is printed apart by `make
@@ -124,10 +126,10 @@ oxide reached 1.578, 1.544, 1.601 and 1.667 V at tt, ss, ff and ss_hot
 (`make oxide-rail`, outside CI), so a loop must keep vtune at or below
 1.1 V.
 
-The simulator runs of `make test` in that CI run added up to 10,382 s over
-74 runs (2.88 CPU-hours, the longest tune_lo at ff with 451 s), within the
-4 CPU-hours budget. One scratch simulation ran beside it on the same
-machine, so its 1564 s are a little pessimistic.
+The simulator runs of `make test` in that CI run added up to 10,191 s over
+74 runs (2.83 CPU-hours, the longest tune_lo at ss with 346 s), within the
+4 CPU-hours budget. Niced simulations outside CI ran beside it on the same
+machine, so its 1497 s are a little pessimistic.
 
 The datasheet, `doc/datasheet.rst`, gives these figures with the tuning
 points, KVCO, start-up, pushing, current, oxide, phase-noise and model
