@@ -2437,3 +2437,17 @@ and band switch as lossless charge, so the varactor branch's loss through
 the 1.1 kΩ gate bias and the gate route resistance is missing from it, and
 a larger swing reads a larger large-signal capacitance. It is within the
 1% limit and was left as it is.
+
+The route change of section 15.3 (a branch for each pair group, the
+coupling capacitors weighted by current) came after that run, and CI ran
+again on a clean clone of commit 22fcec3 in the same way. Both
+configurations ended SIGNOFF PASS. ``make test`` took 1497 s, with niced
+runs outside CI (crossings, the reference runs, tail noise, ripple) beside
+it, and the ngspice runs added up to 10,191 s over 74 runs (2.83
+CPU-hours), the longest tune_lo at ss with 346 s. Against the run of
+3c84195 the amplitudes fell by 2.1 to 2.7%, the band edges rose by 0 to
+3.5 MHz, peak KVCO rose by 1.6 to 2.3%, and the model row's worst point
+moved from 0.805 to 0.885% (ss, high band at 0.1 V), the least margin of
+any row. The datasheet plots were redrawn by ``scripts/plots.py`` from that
+run's folders (``python3 scripts/plots.py build/signoff/laitune doc`` in
+the clone), not by ``make plots``, which would rerun the benches.
