@@ -2445,8 +2445,8 @@ configurations ended SIGNOFF PASS. ``make test`` took 1497 s, with niced
 runs outside CI (crossings, the reference runs, tail noise, ripple) beside
 it, and the ngspice runs added up to 10,191 s over 74 runs (2.83
 CPU-hours), the longest tune_lo at ss with 346 s. Against the run of
-3c84195 the amplitudes fell by 2.1 to 2.7%, the band edges rose by 0 to
-3.5 MHz, peak KVCO rose by 1.6 to 2.3%, and the model row's worst point
+3c84195 the amplitudes fell by 2.1 to 2.7%, the band tops rose by 2.3 to
+3.5 MHz and the bottoms moved by less than 0.5 MHz, peak KVCO rose by 1.6 to 2.3%, and the model row's worst point
 moved from 0.805 to 0.885% (ss, high band at 0.1 V), the least margin of
 any row. The datasheet plots were redrawn by ``scripts/plots.py`` from that
 run's folders (``python3 scripts/plots.py build/signoff/laitune doc`` in
