@@ -2365,26 +2365,29 @@ of the tank by cutting the pairs' W instead (section 18.2).
 19. Records outside CI on the re-centred core
 =============================================
 
-The runs below were made on the drawn core with the dummies (commit
-ac0970a, whose netlist every later commit of this section keeps) and are
-kept here because no row of CI covers them.
+The runs below were made on the drawn core with the dummies and are kept
+here because no row of CI covers them. Each names the netlist it ran on:
+that of commit ac0970a, or that of commit 22fcec3, which adds the pair
+branches of section 15.3.
 
 19.1 Crossings
 --------------
 
-``make crossings JOBS=5`` (``build/crossings``, 9.6 minutes) met every
-printed row at the seven crossing corners and at the steepest one. The
-table gives the worst figure of each.
+``make crossings JOBS=5`` on commit ac0970a (``build/crossings``, 9.6
+minutes) met every printed row at the seven crossing corners and at the
+steepest one, and so did ``make crossings JOBS=3`` again on the netlist of
+commit 22fcec3, with the pair branches of section 15.3. The table gives
+the worst figure of each in the second run.
 
 =================================  ===========  ==============  =========
 Row                                Worst        Where           Limit
 =================================  ===========  ==============  =========
 Clock swing (% of vdd)             103.7        ff_bcs_hot      ≥ 80
-Start-up t90 (ns)                  11.3         ss_wcs_cold     ≤ 100
-Clock full swing (ns)              11.8         ss_wcs_cold     ≤ 100
+Start-up t90 (ns)                  11.9         ss_wcs_cold     ≤ 100
+Clock full swing (ns)              12.4         ss_wcs_cold     ≤ 100
 Buffer loop phase margin (deg)     73.6         ss_cold_low     ≥ 60
-Supply current (mA)                3.69         ff_bcs_hot      ≤ 5
-Amplitude, sim bench (V)           0.625        ff_hot_low      ≥ 0.4
+Supply current (mA)                3.68         ff_bcs_hot      ≤ 5
+Amplitude, sim bench (V)           0.610        ff_hot_low      ≥ 0.4
 Tail loop phase margin (deg)       62.1         ff_bcs_cold     ≥ 60
 Tail on after EN (ns)              4.72         ss_wcs_cold     ≤ 5
 Buffer swing, block bench (%)      103.5        ff_bcs_hot      ≥ 80
@@ -2392,16 +2395,17 @@ Band switch Q                      36.6         ss_wcs_hot      ≥ 30
 Open-switch oxide (V)              0.918        ff_bcs_cold     ≤ 1.65
 =================================  ===========  ==============  =========
 
-At the steepest crossing (ff_steep) the low band spans 2.4852 to
-2.2588 GHz with a peak KVCO of 496.1 MHz/V, and the high band 2.6256 to
-2.3711 GHz with 531.4 MHz/V, the least amplitude 0.679 V.
+At the steepest crossing (ff_steep) the low band spans 2.4867 to
+2.2587 GHz with a peak KVCO of 505.6 MHz/V, and the high band 2.6298 to
+2.3721 GHz with 545.3 MHz/V, the least amplitude 0.665 V.
 
 19.2 Idle current and oxide with vtune at the supply
 ----------------------------------------------------
 
-``make idle`` read 226.1 / 235.7 / 254.3 / 230.5 µA with EN low at tt /
-ss / ff / ss_hot (``build/idle``), the reference's 50 µA included, as
-before the re-centring. ``make oxide-rail`` read 1.578 / 1.544 / 1.601 /
+On the netlist of commit ac0970a (before the pair branches of section
+15.3, not rerun after them), ``make idle`` read 226.1 / 235.7 / 254.3 /
+230.5 µA with EN low at tt / ss / ff / ss_hot (``build/idle``), the
+reference's 50 µA included, as before the re-centring. ``make oxide-rail`` read 1.578 / 1.544 / 1.601 /
 1.667 V (``build/oxide_rail``). With vtune held at the supply the varactor
 oxide still exceeds the kit's 1.65 V at ss_hot, as it did at 1.707 V
 before, so vtune must stay at or below 1.1 V.
