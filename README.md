@@ -102,9 +102,9 @@ The phase-noise row's figure includes the varactor gate-bias resistors,
 and only the 10 kΩ tune-line resistor is printed apart by `make
 pn-estimate`. That call also prints the tail noise path, an estimate
 outside the row: the tail's `.noise` at the VCO's tail voltage times the
-measured df/dI_tail gives about −98 to −105 dBc/Hz at 1 MHz (datasheet,
-section 10), far above the row's figure, so the IP's full phase noise is
-set by the tail until its mirror is filtered.
+measured df/dI_tail gives −102.6 to −112.3 dBc/Hz at 1 MHz (datasheet,
+section 10), above the row's figure at every point, so the IP's full phase
+noise is set by the tail until its mirror is filtered.
 
 The former netlist wrote each group of fingers as one ng = N instance,
 which carries one finger's fringe, and left out the via resistance and
