@@ -14,8 +14,8 @@ xmn_n tank_n tank_p tail vss sg13_lv_nmos w=130u l=0.35u ng=26 pre_layout=0 ; 5 
 
 * PMOS pair
 * Minimum L: unlike the NMOS, |V_GS| only grows with L at ss and -40 C.
-* W = 240 um keeps gm_p close to gm_n at 1.0 to 1.25 mA a side, in the
-* same ratio to the NMOS as before.
+* W = 240 um keeps gm_p close to gm_n at 1.0 to 1.25 mA a side, in about
+* the same ratio to the NMOS as before.
 xmp_p tank_p tank_n vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48 pre_layout=0 ; 5 um fingers
 xmp_n tank_n tank_p vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48 pre_layout=0 ; 5 um fingers
 
