@@ -7,6 +7,9 @@
 # A run folder is OUT/spec/model/CORNER of a signoff sim run, and TAIL_OUT
 # the --out of the tail_noise bench of bench/datasheet.toml.
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] meas]
+package require laitune::model
+
 namespace eval ::model_report {
     variable points      {lo_1p10 lo_0p45 hi_0p10 hi_0p45}
     variable tail_points {lo_0p45 hi_0p45}
@@ -153,7 +156,7 @@ proc ::model_report::noise {folders {tail_root {}}} {
                 [figure $figures dfdi_up_mhz_ma_$point $tail_folder] \
                 [figure $figures dfdi_down_mhz_ma_$point $tail_folder] \
                 [figure $figures amplitude_v_$point $tail_folder] \
-                $pn [expr {10 * log10(10 ** ($pn / 10.0) + 10 ** ($total / 10.0))}]]
+                $pn [::laitune::model::power_sum $pn $total]]
         }
     }
     puts [format "Worst tail-path estimate %.1f dBc/Hz (outside the row, gates nothing)" $worst_tail]
