@@ -258,13 +258,21 @@ proc reduce::same {a b} {
 }
 
 proc reduce::matches {e net selector} {
-    if {$net ni [dict get $e nodes]} {return 0}
+    variable mosmodels
+    set nodes [dict get $e nodes]
+    if {$net ni $nodes} {return 0}
+
+    # An unmerged finger (-fingers) keeps Magic's orientation, so its
+    # diffusion nets are put in the merge's order before they are compared.
+    if {[dict get $e model] in $mosmodels && [string compare [lindex $nodes 0] [lindex $nodes 2]] > 0} {
+        set nodes [list [lindex $nodes 2] [lindex $nodes 1] [lindex $nodes 0] [lindex $nodes 3]]
+    }
     foreach {key value} $selector {
         set at [lsearch -exact [dict get $e terms] $key]
         if {$key eq "model"} {
             if {![string equal -nocase [dict get $e model] $value]} {return 0}
         } elseif {$at >= 0} {
-            if {[lindex [dict get $e nodes] $at] ne $value} {return 0}
+            if {[lindex $nodes $at] ne $value} {return 0}
         } elseif {[dict exists $e params $key]} {
             if {![same [dict get $e params $key] $value]} {return 0}
         } else {

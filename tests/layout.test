@@ -129,6 +129,17 @@ test reduce-star-3 {every named net of the small core carries resistance} -body 
         [reduce::routes [file join $caseDirectory reduce_star.routes]]] $routedNets
 } -result {}
 
+test reduce-star-swap-1 {a diffusion selector matches fingers of both orientations, merged or not} -body {
+    set text ".subckt core tank_p tank_n tail vss\nX1 tank_p tank_n tail vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.35u\nX2 tail tank_n tank_p vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.35u\n.ends\n"
+    set routes {{tank_p 0.01 {pin}} {tank_p 5.0 {drains} {model=sg13_lv_nmos s=tank_p}}}
+    set result {}
+    foreach merge {1 0} {
+        lappend result [llength [regexp -all -inline -line {^X\S* \S+ tank_n_?\S* tank_p_branch1 } [reduce::run $text $routes $merge]]] \
+            [llength [regexp -all -inline -line {^X\S* tank_p_branch1 } [reduce::run $text $routes $merge]]]
+    }
+    set result
+} -result {1 0 1 1}
+
 test reduce-star-4 {a net without its route line is reported} -body {
     set routes [lsearch -all -inline -not [reduce::routes [file join $caseDirectory reduce_star.routes]] xband_node_n*]
     reduce::unrouted [reduce::run [readcase reduce_star.spice] $routes] $routedNets
