@@ -1539,6 +1539,16 @@ Reduced, the former five routes     2.180866    0.75449      19
 The reduced netlist equals the finger-by-finger one to 0.5 ppm in
 frequency and to the printed digit in amplitude, 26 times faster.
 
+On the final layout and routes (commit 7ff6f4f, ``make reference
+REFERENCE=build/lead/reference4``) the reduced netlist read 2.2755 GHz and
+0.68233 V in 22 s and the finger-by-finger one 2.2755 GHz and 0.6824 V in
+610 s. The first such run (``build/lead/reference3``) read 2.2786 GHz and
+0.69409 V on the fingers, because the new branch selectors on a drain or
+source net compared the nets as Magic writes them, and Magic writes half
+of the fingers with drain and source swapped, so those fingers stayed on
+the trunk. The selectors now put an unmerged finger's diffusion nets in
+the merge's order first (tcltest reduce-star-swap-1).
+
 Magic's own resistance extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
