@@ -205,8 +205,11 @@ The other calls are listed below.
 ## 6. Open items
 
 Rows not met and parts not built yet stand in `signoff/pending`, which
-`make test` prints. Three items stand there. The core-area stretch row is
+`make test` prints. Four items stand there. The core-area stretch row is
 missed (the drawn core's bounding box is 81,174 µm² against 50,000 µm²),
 printed and gating nothing. The model is judged only at the vtune points
 where it is fitted (design review, DR-23). The tail noise path (DR-25) is
-estimated but not fixed.
+estimated but not fixed. Against Magic's own resistance extraction, run
+once outside CI, the reduced netlist reads the frequency within 0.2% but
+the amplitude 4.2% high, past the 3% that the comparison allows (design
+notes, section 15.3).
