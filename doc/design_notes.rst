@@ -2465,3 +2465,12 @@ moved from 0.805 to 0.885% (ss, high band at 0.1 V), the least margin of
 any row. The datasheet plots were redrawn by ``scripts/plots.py`` from that
 run's folders (``python3 scripts/plots.py build/signoff/laitune doc`` in
 the clone), not by ``make plots``, which would rerun the benches.
+
+The last code changes (one ngspice runner for the model and tail-noise
+benches, the mirror legs in one procedure of the layout script, and the
+selector fix of section 15.3) went through CI once more, on a clean clone
+of commit 7ff6f4f. Both configurations ended SIGNOFF PASS with every figure
+equal to the run of 22fcec3 (``spec/values.csv`` of both runs compared),
+tcltest gave 283 passed and 0 failed, ``make test`` took 1461 s, and the
+ngspice runs 9,888 s over 74 runs (2.75 CPU-hours), the longest tune_lo at
+ss with 397 s.

@@ -129,7 +129,11 @@ oxide reached 1.578, 1.544, 1.601 and 1.667 V at tt, ss, ff and ss_hot
 The simulator runs of `make test` in that CI run added up to 10,191 s over
 74 runs (2.83 CPU-hours, the longest tune_lo at ss with 346 s), within the
 4 CPU-hours budget. Niced simulations outside CI ran beside it on the same
-machine, so its 1497 s are a little pessimistic.
+machine, so its 1497 s are a little pessimistic. CI ran once more on a
+clean clone of commit 7ff6f4f, after a fix of the reference netlist and a
+shared ngspice runner for the model benches: every figure of both
+configurations was the same, `make test` took 1461 s and the runs 9,888 s
+(2.75 CPU-hours, the longest tune_lo at ss with 397 s).
 
 The datasheet, `doc/datasheet.rst`, gives these figures with the tuning
 points, KVCO, start-up, pushing, current, oxide, phase-noise and model
