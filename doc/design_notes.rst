@@ -1621,6 +1621,13 @@ This was not checked further. The remaining 4.2% sits in the coupling
 capacitors' branch, and the comparison stands in ``signoff/pending`` as
 unmet against the 3%.
 
+The same comparison ran once more on the final layout with the dummies
+(commit 22fcec3, a scratch worktree ``/work/h-ref2``, 26,053 resistors,
+niced beside CI runs, about 70 minutes of one core). Magic's resistance
+extraction read 2.2795 GHz and 0.65477 V against 2.2755 GHz and 0.68233 V
+on the reduced netlist: 0.18% in frequency and 4.2% in amplitude, as on
+the earlier layout.
+
 15.4 Failures met
 -----------------
 
