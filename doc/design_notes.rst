@@ -2481,3 +2481,38 @@ equal to the run of 22fcec3 (``spec/values.csv`` of both runs compared),
 tcltest gave 283 passed and 0 failed, ``make test`` took 1461 s, and the
 ngspice runs 9,888 s over 74 runs (2.75 CPU-hours), the longest tune_lo at
 ss with 397 s.
+
+20.1 Failures met after the merge
+---------------------------------
+
+.. list-table:: The table below lists the failures met once the blocks
+   were merged.
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench stopped at every corner with "0 rppd resistors
+       found on the gate_p net" (``build/lead/full1_laitune``)
+     - the route star renames the gate-bias resistor's net to
+       ``xvar_gate_p_branch2``, which the bench's pattern did not take
+     - the pattern takes the branch suffix
+   * - The tail-noise bench stopped on the new netlist
+     - it failed on ngspice's singular-matrix warning at the operating
+       point (EN low floats the buffers' feedback nodes, and gmin
+       stepping resolves it, as in every signoff bench), and its check
+       for the tail net looked only at device lines, where the routed
+       netlist has tail only on its route resistors
+     - the warning no longer fails the run, an aborted run still does,
+       and the net check takes route resistors too
+   * - ``make reference`` read the fingers 0.14% and 1.7% off the reduced
+       netlist
+     - the diffusion selectors missed Magic's swapped fingers in
+       ``-fingers`` mode
+     - section 15.3, tcltest reduce-star-swap-1
+   * - The sim, ripple and reference runs of one afternoon rebuilt the
+       core under each other after a comment edit in ``ip/``
+     - the file targets rebuild whenever an ``ip/`` file is newer, and
+       runs that had started kept their copied netlist, whose content
+       was the same
+     - none needed; runs that name a netlist copy it at their start
