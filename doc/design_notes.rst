@@ -2510,9 +2510,3 @@ ss with 397 s.
      - the diffusion selectors missed Magic's swapped fingers in
        ``-fingers`` mode
      - section 15.3, tcltest reduce-star-swap-1
-   * - The sim, ripple and reference runs of one afternoon rebuilt the
-       core under each other after a comment edit in ``ip/``
-     - the file targets rebuild whenever an ``ip/`` file is newer, and
-       runs that had started kept their copied netlist, whose content
-       was the same
-     - none needed; runs that name a netlist copy it at their start
