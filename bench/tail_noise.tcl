@@ -37,20 +37,6 @@ set settle_hz 0.15e6
 set offset    1e6
 
 # ---------------------------------------------------------------- helpers
-proc write_file {name text} {
-    set channel [open $name w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc fmt {value} {
-    format %.6g $value
-}
-
-proc point_name {band vtune} {
-    return ${band}_[string map {. p} [format %.2f $vtune]]
-}
-
 # ngspice in batch mode, failing on any error line in its log
 proc spice {deck} {
     global work
@@ -133,7 +119,7 @@ wrdata step_$name.dat v(tank_p) v(tank_n) vtail
 # current is read as a voltage through a noiseless 1 ohm transresistance.
 proc tail_noise {name v_tail} {
     global work header netlist offset
-    write_file [file join $work noise_$name.sp] "* Laitune tail noise: .noise of the tail at [fmt $v_tail] V
+    write_file [file join $work noise_$name.sp] "* Laitune tail noise: .noise of the tail at [figure_text $v_tail] V
 .include $header
 .include $netlist
 v_supply vdd_src   0 {vdd}
@@ -141,7 +127,7 @@ r_supply vdd_src   vdd 1
 v_en     en_src    0 {vdd}
 r_en     en_src    en  200
 i_ref    vdd       iref dc 50u ac 1
-v_hold   tail      0 [fmt $v_tail]
+v_hold   tail      0 [figure_text $v_tail]
 h_sense  sense     0 v_hold 1
 x_tail   iref en tail vdd 0 laitune_tail
 .control
@@ -199,23 +185,23 @@ proc main {} {
             [expr {[dict get $noise current] * 1e3}] [expr {$density * 1e12}] \
             [expr {100 * [dict get $noise reference_share]}] [expr {100 * [dict get $noise output_share]}] \
             $a_before $pn]
-        puts "tail_v_$name = [fmt $v_tail_before]"
-        puts "tail_current_ma_$name = [fmt [expr {[dict get $noise current] * 1e3}]]"
-        puts "f0_ghz_$name = [fmt [expr {$f_before / 1e9}]]"
-        puts "f_up_ghz_$name = [fmt [expr {$f_up / 1e9}]]"
-        puts "f_down_ghz_$name = [fmt [expr {$f_down / 1e9}]]"
-        puts "amplitude_v_$name = [fmt $a_before]"
-        puts "dfdi_up_mhz_ma_$name = [fmt [expr {[dict get $sensitivity up] / 1e9}]]"
-        puts "dfdi_down_mhz_ma_$name = [fmt [expr {[dict get $sensitivity down] / 1e9}]]"
-        puts "tail_noise_pa_rthz_$name = [fmt [expr {$density * 1e12}]]"
-        puts "tail_reference_share_pct_$name = [fmt [expr {100 * [dict get $noise reference_share]}]]"
-        puts "tail_output_share_pct_$name = [fmt [expr {100 * [dict get $noise output_share]}]]"
-        puts "pn_tail_dbc_hz_$name = [fmt $pn]"
+        puts "tail_v_$name = [figure_text $v_tail_before]"
+        puts "tail_current_ma_$name = [figure_text [expr {[dict get $noise current] * 1e3}]]"
+        puts "f0_ghz_$name = [figure_text [expr {$f_before / 1e9}]]"
+        puts "f_up_ghz_$name = [figure_text [expr {$f_up / 1e9}]]"
+        puts "f_down_ghz_$name = [figure_text [expr {$f_down / 1e9}]]"
+        puts "amplitude_v_$name = [figure_text $a_before]"
+        puts "dfdi_up_mhz_ma_$name = [figure_text [expr {[dict get $sensitivity up] / 1e9}]]"
+        puts "dfdi_down_mhz_ma_$name = [figure_text [expr {[dict get $sensitivity down] / 1e9}]]"
+        puts "tail_noise_pa_rthz_$name = [figure_text [expr {$density * 1e12}]]"
+        puts "tail_reference_share_pct_$name = [figure_text [expr {100 * [dict get $noise reference_share]}]]"
+        puts "tail_output_share_pct_$name = [figure_text [expr {100 * [dict get $noise output_share]}]]"
+        puts "pn_tail_dbc_hz_$name = [figure_text $pn]"
     }
     puts "note: pn_tail_dbc_hz is an estimate, the tail's .noise output current at 1 MHz (the tail\
           alone, its output held at the VCO's mean tail voltage) times df/dI_tail from a current\
           step into the tail node of the VCO. It lies outside the specification's phase-noise row."
-    puts "pn_tail_worst_dbc_hz = [fmt $worst]"
+    puts "pn_tail_worst_dbc_hz = [figure_text $worst]"
 }
 
 if {[catch main message]} {

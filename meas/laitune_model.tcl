@@ -11,7 +11,7 @@ namespace eval ::laitune::model {
         amplitude_for coil_parallel_g tank_figures leeson eq3 \
         tune_line_term gate_bias_term power_sum step_sensitivity \
         current_noise_term noise_share noise_densities device_density \
-        run_spice
+        run_spice write_file figure_text point_name
 
     variable boltzmann 1.380649e-23
 }
@@ -460,4 +460,21 @@ proc ::laitune::model::run_spice {work deck caller} {
         }
     }
     return $text
+}
+
+# ---------------------------------------------------------------- bench helpers
+proc ::laitune::model::write_file {name text} {
+    set channel [open $name w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A printed figure, six significant digits
+proc ::laitune::model::figure_text {value} {
+    format %.6g $value
+}
+
+# The point's name in printed figures: lo_0p45
+proc ::laitune::model::point_name {band vtune} {
+    return ${band}_[string map {. p} [format %.2f $vtune]]
 }

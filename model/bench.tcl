@@ -58,21 +58,6 @@ set r_tune            10e3
 set offset            1e6
 
 # ---------------------------------------------------------------- helpers
-proc write_file {name text} {
-    set channel [open $name w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc fmt {value} {
-    format %.6g $value
-}
-
-# The point's name in printed figures: lo_0p45
-proc point_name {band vtune} {
-    return ${band}_[string map {. p} [format %.2f $vtune]]
-}
-
 proc preamble {title} {
     global header netlist root
     return "* Laitune model: $title
@@ -199,12 +184,12 @@ proc model_parameters {charge slope vtune} {
     global l_half r_half c_side charge_orders conduction_orders
     set list [list l_half=$l_half r_half=$r_half c_side=$c_side vtune0=$vtune]
     foreach k $conduction_orders {
-        lappend list g$k=[fmt [dict get $charge gi$k]]
+        lappend list g$k=[figure_text [dict get $charge gi$k]]
     }
     foreach k $charge_orders {
-        lappend list q$k=[fmt [dict get $charge q$k]] dq$k=[fmt [dict get $slope q$k]]
+        lappend list q$k=[figure_text [dict get $charge q$k]] dq$k=[figure_text [dict get $slope q$k]]
     }
-    lappend list vcm=[fmt [dict get $charge cm_v]]
+    lappend list vcm=[figure_text [dict get $charge cm_v]]
     return $list
 }
 
@@ -220,7 +205,7 @@ proc run_model {name osdi parameters vtune vcm amplitude} {
 .model tank laitune_tank [join $parameters { }]
 n_tank tank_p tank_n vtune tank
 v_tune vtune 0 $vtune
-.ic v(tank_p)=[fmt [expr {$vcm + $kick}]] v(tank_n)=[fmt [expr {$vcm - $kick}]]
+.ic v(tank_p)=[figure_text [expr {$vcm + $kick}]] v(tank_n)=[figure_text [expr {$vcm - $kick}]]
 .option reltol=1e-6
 .control
 pre_osdi $osdi
@@ -306,8 +291,8 @@ proc main {} {
     set osdi [compile_model]
     set iv [core_iv]
     set g_small [dict get $iv g_small]
-    puts "model: DC I-V fit within +-$iv_limit V, rms [fmt [expr {[dict get $iv rms_a] * 1e6}]] uA,\
-          small-signal [fmt [expr {$g_small * 1e3}]] mS"
+    puts "model: DC I-V fit within +-$iv_limit V, rms [figure_text [expr {[dict get $iv rms_a] * 1e6}]] uA,\
+          small-signal [figure_text [expr {$g_small * 1e3}]] mS"
     set r_gate [gate_resistance]
 
     set slope_zero [dict create]
@@ -347,7 +332,7 @@ proc main {} {
                 }
                 set amplitude [expr {$a2 - $h2 * ($a2 - $a1) / ($h2 - $h1)}]
                 if {$amplitude < 0.3 * $iv_limit || $amplitude > $iv_limit} {
-                    error "model: $name: the secant amplitude [fmt $amplitude] V lies outside\
+                    error "model: $name: the secant amplitude [figure_text $amplitude] V lies outside\
                            [expr {0.3 * $iv_limit}] to $iv_limit V"
                 }
             }
@@ -441,19 +426,19 @@ proc main {} {
         puts [format "%-9s %10.5f %10.5f %8.3f %9.4f %9.4f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f" \
             $name [expr {$f_transistor / 1e9}] [expr {$f_model / 1e9}] $error $a_transistor \
             $a_model [expr {$kvco / 1e6}] $pn_leeson $pn_eq3 $pn_gate $pn_total $pn_tune]
-        puts "f_transistor_ghz_$name = [fmt [expr {$f_transistor / 1e9}]]"
-        puts "f_model_ghz_$name = [fmt [expr {$f_model / 1e9}]]"
-        puts "model_amplitude_v_$name = [fmt $a_model]"
-        puts "transistor_amplitude_v_$name = [fmt $a_transistor]"
-        puts "model_kvco_mhz_v_$name = [fmt [expr {$kvco / 1e6}]]"
-        puts "startup_ratio_$name = [fmt [dict get $tank startup_ratio]]"
-        puts "tank_rp_ohm_$name = [fmt [dict get $tank r_p_ohm]]"
-        puts "pn_leeson_dbc_hz_$name = [fmt $pn_leeson]"
-        puts "pn_eq3_dbc_hz_$name = [fmt $pn_eq3]"
-        puts "pn_gate_bias_dbc_hz_$name = [fmt $pn_gate]"
-        puts "pn_total_dbc_hz_$name = [fmt $pn_total]"
-        puts "pn_total_eq3_dbc_hz_$name = [fmt $pn_total_eq3]"
-        puts "pn_excluded_tune_line_dbc_hz_$name = [fmt $pn_tune]"
+        puts "f_transistor_ghz_$name = [figure_text [expr {$f_transistor / 1e9}]]"
+        puts "f_model_ghz_$name = [figure_text [expr {$f_model / 1e9}]]"
+        puts "model_amplitude_v_$name = [figure_text $a_model]"
+        puts "transistor_amplitude_v_$name = [figure_text $a_transistor]"
+        puts "model_kvco_mhz_v_$name = [figure_text [expr {$kvco / 1e6}]]"
+        puts "startup_ratio_$name = [figure_text [dict get $tank startup_ratio]]"
+        puts "tank_rp_ohm_$name = [figure_text [dict get $tank r_p_ohm]]"
+        puts "pn_leeson_dbc_hz_$name = [figure_text $pn_leeson]"
+        puts "pn_eq3_dbc_hz_$name = [figure_text $pn_eq3]"
+        puts "pn_gate_bias_dbc_hz_$name = [figure_text $pn_gate]"
+        puts "pn_total_dbc_hz_$name = [figure_text $pn_total]"
+        puts "pn_total_eq3_dbc_hz_$name = [figure_text $pn_total_eq3]"
+        puts "pn_excluded_tune_line_dbc_hz_$name = [figure_text $pn_tune]"
         puts "model: $name parameters [join $parameters { }]"
 
         # estimate against offset, for the datasheet's plot
@@ -462,8 +447,8 @@ proc main {} {
                 [dict get $tank q_loaded] $factor $temp_c]
             set curve_eq3 [eq3 $f_model $decade $a_model [dict get $tank r_eff_ohm] $factor $temp_c]
             set curve_gate [gate_bias_term $kvco $decade $r_gate $temp_c]
-            lappend curves [list $corner $name $decade [fmt $curve_leeson] [fmt $curve_eq3] \
-                [fmt [power_sum $curve_leeson $curve_gate]] [fmt [power_sum $curve_eq3 $curve_gate]]]
+            lappend curves [list $corner $name $decade [figure_text $curve_leeson] [figure_text $curve_eq3] \
+                [figure_text [power_sum $curve_leeson $curve_gate]] [figure_text [power_sum $curve_eq3 $curve_gate]]]
         }
     }
     set channel [open [file join $work pn_curve.csv] w]
@@ -478,10 +463,10 @@ proc main {} {
           factor is not simulated: F = 1 plus the start-up ratio, as the reference paper on the\
           complementary -Gm VCO assumes for its equation 3 (Section II). Only the tune-line resistor is\
           left out and printed apart. The tail's noise path is measured outside CI (make pn-estimate)."
-    puts "gate_resistor_ohm = [fmt $r_gate]"
-    puts "core_small_signal_ms = [fmt [expr {$g_small * 1e3}]]"
-    puts "freq_error_pct = [fmt $worst_error]"
-    puts "pn_1mhz_dbc_hz = [fmt $worst_pn]"
+    puts "gate_resistor_ohm = [figure_text $r_gate]"
+    puts "core_small_signal_ms = [figure_text [expr {$g_small * 1e3}]]"
+    puts "freq_error_pct = [figure_text $worst_error]"
+    puts "pn_1mhz_dbc_hz = [figure_text $worst_pn]"
 }
 
 # Resistance of the varactor-gate resistor at this corner, from its size in
