@@ -11,7 +11,7 @@ OUT    ?= build/$@/$(CORNER)
 
 band_sel = $(if $(filter hi,$(BAND)),1,0)
 
-.PHONY: reference sim tune-curve core-iv block ripple idle plots oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
+.PHONY: reference sim tune-curve core-iv block ripple idle restart tune-return plots oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -42,16 +42,49 @@ block:
 	tclsh scripts/args.tcl -config bench/blocks/blocks.toml -corner $(CORNER)
 	signoff sim bench/blocks/blocks.toml $(BLOCK) --corner $(CORNER) --out build/blocks
 
-# Datasheet figures without a row: dynamic pushing and the EN-low current
+# Datasheet figures without a row: dynamic pushing and the EN-low current.
+# The mirror's gate filter has a time constant of tens of microseconds, so
+# the ripple runs at and below 1 MHz give the frozen-gate pushing, which the
+# report prints apart. SCHEMATIC=1 runs these benches on the schematic core
+# while the drawn core lags it.
+RIPPLE_HZ = 1e5,1e6,5e6
+FROZEN_HZ = 1e5,1e6
+GAPS_NS   = 3,20,60
+
+view_flag    = $(if $(SCHEMATIC),--schematic)
+core_netlist = $(if $(SCHEMATIC),@true,$(MAKE) --no-print-directory $(REDUCED))
+
 ripple:
 	$(check) -corner $(CORNER)
-	$(MAKE) --no-print-directory $(REDUCED)
-	signoff sim bench/datasheet.toml ripple --corner $(CORNER) --at ripple_hz=1e6,5e6,20e6 -j 2 --out build/ripple/$(CORNER)
+	$(core_netlist)
+	mkdir -p build/ripple
+	status=0; \
+	signoff sim bench/datasheet.toml ripple --corner $(CORNER) --at ripple_hz=$(RIPPLE_HZ) -j 2 $(view_flag) \
+	  --out build/ripple/$(CORNER) >build/ripple/$(CORNER).log 2>&1 || status=1; \
+	cat build/ripple/$(CORNER).log; \
+	tclsh scripts/ripple_report.tcl -frozen $(FROZEN_HZ) build/ripple/$(CORNER).log || status=1; \
+	exit $$status
 
 idle:
 	$(check) -corner $(CORNER)
 	$(MAKE) --no-print-directory $(REDUCED)
 	signoff sim bench/datasheet.toml idle --corner $(CORNER) --out build/idle/$(CORNER)
+
+# Start-up after an EN-low gap of GAPS_NS, t90 after the second edge
+restart:
+	$(check) -corner $(CORNER)
+	$(core_netlist)
+	signoff sim bench/datasheet.toml restart --corner $(CORNER) --at gap_ns=$(GAPS_NS) -j 2 $(view_flag) \
+	  --out build/restart/$(CORNER)
+
+# The coarse tune sweep that reads its first point (0.1 V) again at the
+# end, run at ss in the high band, where the tail gate's slow offsets move
+# the frequency most
+tune-return:
+	$(check) -corner $(CORNER) -band $(BAND)
+	$(core_netlist)
+	signoff sim bench/datasheet.toml tune_return --corner $(CORNER) --at band_sel=$(band_sel) $(view_flag) \
+	  --out build/tune_return/$(CORNER)_$(BAND)
 
 # Datasheet plots in doc/, outside CI. The script needs Python with
 # matplotlib, numpy and Pillow, and the model bench needs OpenVAF, so both
@@ -122,7 +155,7 @@ signoff:
 GDS     = build/layout/laitune_core.gds
 REDUCED = build/extracted/laitune_core_reduced.spice
 CORE_SOURCES = layout/laitune_core.tcl layout/extblock.tcl \
-  $(addprefix ip/laitune_,$(addsuffix .spice,core gm tail varactor band_switch))
+  layout/netlist.tcl $(addprefix ip/laitune_,$(addsuffix .spice,core gm tail varactor band_switch))
 
 define draw
 rm -rf build/layout && mkdir -p build/layout
@@ -195,8 +228,11 @@ model-fit:
 
 # Every locked corner, both bands: the row's estimate with the gate bias,
 # the tune line apart, and the tail noise path from bench/datasheet.toml,
-# which runs outside CI on the extracted core
-pn-estimate: $(REDUCED)
-	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) --out $(MODEL_OUT)/noise || true
-	signoff sim bench/datasheet.toml tail_noise --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) --out $(MODEL_OUT)/tail || true
+# which runs outside CI on the extracted core. The tail bench takes about
+# 24 minutes of one core a corner (schematic core, tt), so about 1.6
+# CPU-hours for the four corners.
+pn-estimate:
+	$(core_netlist)
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) $(view_flag) --out $(MODEL_OUT)/noise || true
+	signoff sim bench/datasheet.toml tail_noise --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) $(view_flag) --out $(MODEL_OUT)/tail || true
 	tclsh scripts/model_report.tcl noise --tail $(MODEL_OUT)/tail $(foreach corner,$(LOCKED_CORNERS),$(MODEL_OUT)/noise/spec/model/$(corner))

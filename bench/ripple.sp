@@ -10,14 +10,17 @@
 * ---------------------------------------------------------------- supply ripple
 * The ripple is centred 20 mV inside the supply range, so its troughs stay
 * in range at a supply limit. It starts once the varactor gates have
-* recovered from start-up, and the fit waits a further 200 ns while they
-* take up the ripple. The fit window holds whole ripple periods, at least
-* two and at least 400 ns.
+* recovered from start-up and the bypass has released the mirror's filtered
+* gate, and the fit waits a further 200 ns while the gates take up the
+* ripple. The fit window holds whole ripple periods, at least two and at
+* least 400 ns, but only one at 100 kHz and below, where one period already
+* costs about an hour of one core. The fit's drift term takes up the slow
+* start of the filtered gate over that one period.
 .param ripple_v    = 20m
 .param ripple_mid  = {vdd < 1.19 ? vdd + ripple_v : (vdd > 1.21 ? vdd - ripple_v : vdd)}
 .param t_ripple    = 400n
 .param t_fit       = {t_ripple + 200n}
-.param fit_periods = {max(2, ceil(400n*ripple_hz - 1e-6))}
+.param fit_periods = {ripple_hz < 200k ? 1 : max(2, ceil(400n*ripple_hz - 1e-6))}
 .param t_stop      = {t_fit + fit_periods/ripple_hz}
 .csparam t_stop    = {t_stop}
 

@@ -23,18 +23,19 @@ set netlist $env(SIGNOFF_NETLIST)
 # ---------------------------------------------------------------- settings
 # Band and vtune of each point
 set points {
-    lo 0.45
-    hi 0.45
+    lo 0.1  lo 0.45  lo 1.1
+    hi 0.1  hi 0.45  hi 1.1
 }
 
 # Step of current injected into the tail node: settled before, then +step,
 # then -step. Each hold ends in two 50-cycle windows that must agree within
-# settle_hz, a few percent of the shift that a step gives.
+# settle_hz, a few percent of the shift that a step gives. The settling
+# starts from EN and covers the bypass release, 40 to 90 ns after it.
 set step      100e-6
-set t_settle  350e-9
-set t_hold    250e-9
+set t_settle  300e-9
+set t_hold    200e-9
 set settle_hz 0.15e6
-set offset    1e6
+set offsets   {100e3 1e6}
 
 # ---------------------------------------------------------------- helpers
 # ngspice in batch mode, failing on any error line in its log
@@ -117,9 +118,11 @@ wrdata step_$name.dat v(tank_p) v(tank_n) vtail
 # ---------------------------------------------------------------- tail noise
 # The tail alone, its output held at the VCO's mean tail voltage. The held
 # current is read as a voltage through a noiseless 1 ohm transresistance.
-proc tail_noise {name v_tail} {
-    global work header netlist offset
-    write_file [file join $work noise_$name.sp] "* Laitune tail noise: .noise of the tail at [figure_text $v_tail] V
+# One run per offset, each printing its own noise1 plot.
+proc tail_noise {name v_tail offset} {
+    global work header netlist
+    set label [offset_name $offset]
+    write_file [file join $work noise_${name}_$label.sp] "* Laitune tail noise: .noise of the tail at [figure_text $v_tail] V, [figure_text $offset] Hz
 .include $header
 .include $netlist
 v_supply vdd_src   0 {vdd}
@@ -140,68 +143,105 @@ print all
 .endc
 .end
 "
-    set log [spice noise_$name.sp]
-
-    # densities at the offset, total and by device
+    set log [spice noise_${name}_$label.sp]
     if {![regexp -line {^i_tail\s*=\s*(\S+)} $log -> current] || ![string is double -strict $current]} {
-        error "tail_noise: noise_$name.log holds no tail current"
+        error "tail_noise: noise_${name}_$label.log holds no tail current"
+    }
+    if {![regexp -line {^frequency\s*=\s*(\S+)} $log -> frequency]
+            || ![string is double -strict $frequency]
+            || abs($frequency - $offset) > 1e-6 * $offset} {
+        error "tail_noise: noise_${name}_$label.log is not at $offset Hz"
     }
     set noise [noise_densities $log]
-    set total [dict get $noise total]
-    set devices [dict get $noise devices]
-    set reference [device_density $devices xmd]
-    set output [device_density $devices xmo]
-    dict create current $current density $total \
-        reference_share [noise_share $total $reference] \
-        output_share [noise_share $total $output]
+    dict create current $current density [dict get $noise total] \
+        terms [instance_terms $noise x_tail]
+}
+
+proc offset_name {offset} {
+    expr {$offset >= 1e6 ? "[figure_text [expr {$offset / 1e6}]]mhz" : "[figure_text [expr {$offset / 1e3}]]khz"}
 }
 
 # ---------------------------------------------------------------- run
 proc main {} {
-    global work points step offset
+    global work points step offsets
     cd $work
     check_tail_net
 
-    puts [format "%-8s %8s %10s %10s %10s %9s %9s %9s %9s %8s %9s" point v_tail_mv \
-        f0_ghz up_mhz_ma down_mhz_ma i_tail_ma noise_pa ref_pct out_pct amp_v pn_tail]
+    set rows {}
     set worst -1e9
+    set worst_point {}
     foreach {band vtune} $points {
         set name [point_name $band $vtune]
         set run [step_run $band $vtune]
         dict with run {}
         set sensitivity [step_sensitivity $f_before $f_up $f_down $step]
-        set noise [tail_noise $name $v_tail_before]
-        set density [dict get $noise density]
 
         # The larger of the two slopes, because the step's two signs bound
         # the small-signal slope.
         set slope [expr {max(abs([dict get $sensitivity up]), abs([dict get $sensitivity down]))}]
-        set pn [current_noise_term $slope $density $offset]
-        set worst [expr {max($worst, $pn)}]
 
-        puts [format "%-8s %8.1f %10.5f %10.3f %10.3f %9.3f %9.1f %9.1f %9.1f %8.4f %9.1f" $name \
-            [expr {$v_tail_before * 1e3}] [expr {$f_before / 1e9}] \
-            [expr {[dict get $sensitivity up] / 1e9}] [expr {[dict get $sensitivity down] / 1e9}] \
-            [expr {[dict get $noise current] * 1e3}] [expr {$density * 1e12}] \
-            [expr {100 * [dict get $noise reference_share]}] [expr {100 * [dict get $noise output_share]}] \
-            $a_before $pn]
         puts "tail_v_$name = [figure_text $v_tail_before]"
-        puts "tail_current_ma_$name = [figure_text [expr {[dict get $noise current] * 1e3}]]"
         puts "f0_ghz_$name = [figure_text [expr {$f_before / 1e9}]]"
         puts "f_up_ghz_$name = [figure_text [expr {$f_up / 1e9}]]"
         puts "f_down_ghz_$name = [figure_text [expr {$f_down / 1e9}]]"
         puts "amplitude_v_$name = [figure_text $a_before]"
         puts "dfdi_up_mhz_ma_$name = [figure_text [expr {[dict get $sensitivity up] / 1e9}]]"
         puts "dfdi_down_mhz_ma_$name = [figure_text [expr {[dict get $sensitivity down] / 1e9}]]"
-        puts "tail_noise_pa_rthz_$name = [figure_text [expr {$density * 1e12}]]"
-        puts "tail_reference_share_pct_$name = [figure_text [expr {100 * [dict get $noise reference_share]}]]"
-        puts "tail_output_share_pct_$name = [figure_text [expr {100 * [dict get $noise output_share]}]]"
-        puts "pn_tail_dbc_hz_$name = [figure_text $pn]"
+
+        set row [list $name [expr {$v_tail_before * 1e3}] [expr {$f_before / 1e9}] \
+            [expr {[dict get $sensitivity up] / 1e9}] [expr {[dict get $sensitivity down] / 1e9}] $a_before]
+        set terms [dict create]
+        set totals [dict create]
+        foreach offset $offsets {
+            set label [offset_name $offset]
+            set noise [tail_noise $name $v_tail_before $offset]
+            set density [dict get $noise density]
+            set pn [current_noise_term $slope $density $offset]
+            if {$offset == [lindex $offsets end]} {
+                puts "tail_current_ma_$name = [figure_text [expr {[dict get $noise current] * 1e3}]]"
+                if {$pn > $worst} {
+                    set worst $pn
+                    set worst_point $name
+                }
+            }
+            puts "tail_noise_${label}_pa_rthz_$name = [figure_text [expr {$density * 1e12}]]"
+            puts "pn_tail_${label}_dbc_hz_$name = [figure_text $pn]"
+            dict for {device value} [dict get $noise terms] {
+                puts "term_${label}_pa_rthz_${name}_$device = [figure_text [expr {$value * 1e12}]]"
+                dict set terms $device $label $value
+            }
+            dict set totals $label $density
+            lappend row [expr {$density * 1e12}] $pn
+        }
+        lappend rows $row
+
+        # every device's term, largest at the highest offset first
+        set labels [lmap offset $offsets {offset_name $offset}]
+        set last [lindex $labels end]
+        puts [format "%-8s %-10s [join [lrepeat [llength $labels] %12s] { }] %10s" $name device \
+            {*}[lmap label $labels {string cat pa_ $label}] share_$last]
+        set order [lsort -real -decreasing -stride 2 -index 1 \
+            [dict map {device values} $terms {dict get $values $last}]]
+        foreach {device value} $order {
+            set values [lmap label $labels {expr {[dict get $terms $device $label] * 1e12}}]
+            puts [format "%-8s %-10s [join [lrepeat [llength $labels] %12.2f] { }] %9.2f%%" {} $device \
+                {*}$values [expr {100.0 * ($value / [dict get $totals $last]) ** 2}]]
+        }
+        puts [format "%-8s %-10s [join [lrepeat [llength $labels] %12.2f] { }]" {} sum \
+            {*}[lmap label $labels {expr {[dict get $totals $label] * 1e12}}]]
     }
-    puts "note: pn_tail_dbc_hz is an estimate, the tail's .noise output current at 1 MHz (the tail\
-          alone, its output held at the VCO's mean tail voltage) times df/dI_tail from a current\
-          step into the tail node of the VCO. It lies outside the specification's phase-noise row."
+
+    puts ""
+    puts [format "%-8s %8s %10s %10s %10s %8s %10s %9s %10s %9s" point v_tail_mv f0_ghz \
+        up_mhz_ma down_mhz_ma amp_v noise_100k pn_100k noise_1m pn_1m]
+    foreach row $rows {
+        puts [format "%-8s %8.1f %10.5f %10.3f %10.3f %8.4f %10.1f %9.1f %10.1f %9.1f" {*}$row]
+    }
+    puts "note: pn_tail is an estimate, the tail's .noise output current (the tail alone, its output\
+          held at the VCO's mean tail voltage) times df/dI_tail from a current step into the tail node\
+          of the VCO. The noise terms are in pA/rtHz. It lies outside the specification's phase-noise row."
     puts "pn_tail_worst_dbc_hz = [figure_text $worst]"
+    puts "worst point: $worst_point"
 }
 
 if {[catch main message]} {

@@ -12,13 +12,14 @@ v_band   band_src 0 {band_sel*vdd}
 * Sweep source
 * Segment k holds one vtune point. The sense drive of the fixture brings
 * the pin to each step within about 20 ns, and the varactor gates then
-* recover with a time constant near 12 ns. The first point is held 140 ns,
-* because the gates also recover from the common-mode step at EN. A coarse
-* step of 0.1 V is held 100 ns and a fine step of 0.025 V 80 ns.
+* recover with a time constant near 12 ns. The first point is held 180 ns,
+* because the gates also recover from the common-mode step at EN and the
+* tail's bypass releases up to about 100 ns after EN. A coarse step of
+* 0.1 V is held 100 ns and a fine step of 0.025 V 80 ns.
 .param coarse = 1
 .param hold = {coarse*100n + (1 - coarse)*80n}
 .func vseg(k) {coarse*(0.1 + 0.1*k) + (1 - coarse)*(vfine + 0.025*min(k, 4))}
-.func tseg(k) {140n + hold*k}
+.func tseg(k) {180n + hold*k}
 v_tune vtune_src 0 pwl(0 {vseg(0)} {tseg(0)} {vseg(0)}
 + {tseg(0)+0.1n} {vseg(1)}  {tseg(1)}  {vseg(1)}  {tseg(1)+0.1n} {vseg(2)}  {tseg(2)}  {vseg(2)}
 + {tseg(2)+0.1n} {vseg(3)}  {tseg(3)}  {vseg(3)}  {tseg(3)+0.1n} {vseg(4)}  {tseg(4)}  {vseg(4)}
@@ -35,7 +36,7 @@ v_tune vtune_src 0 pwl(0 {vseg(0)} {tseg(0)} {vseg(0)}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p 1140n 0 4p
+tran 4p 1180n 0 4p
 wrdata tune_coarse.dat v(tank_p) v(tank_n) v(vtune_src) v(vtune) v(vtune_drive)
 
 * Steepest coarse interval
@@ -45,7 +46,7 @@ let vd = v(tank_p) - v(tank_n)
 let fk = vector(11)
 let k = 0
 while k < 11
-  let td = 98n + 100n*k
+  let td = 138n + 100n*k
   meas tran ta when vd=0 rise=1 td=$&td
   meas tran tb when vd=0 rise=41 td=$&td
   let fk[k] = 40/(tb-ta)
@@ -68,6 +69,6 @@ let vstart = 0.1*kbest
 alterparam vfine = $&vstart
 alterparam coarse = 0
 reset
-tran 4p 460n 0 4p
+tran 4p 500n 0 4p
 wrdata tune_fine.dat v(tank_p) v(tank_n) v(vtune_src) v(vtune) v(vtune_drive)
 .endc

@@ -104,9 +104,12 @@ is least.
 ================
 
 The table below gives every row of the specification at the four corners.
-The figures come from the CI run of commit 22fcec3 (``.ci/run``, which runs
-``make test`` on a clean clone with an empty HOME, with 8 cores). Both
-sign-off configurations of that run ended SIGNOFF PASS. In the column
+The figures come from the CI run of commit fabf1f2 (``.ci/run``, which runs
+``make test`` on a clean clone with an empty HOME, with 8 cores). The core's
+configuration ended SIGNOFF PASS and the VCO's SIGNOFF FAIL, because the
+model row missed at ss and so left the coil fault nothing to catch. The
+tail's turn-on row (section 7.1) misses at ss and stands in the pending
+list. In the column
 Netlist, "extracted" stands for the project's reduced extraction of the
 drawn ``laitune_core`` with the buffers as schematics, and "schematic" for
 a block bench that simulates the named blocks' schematics alone. The
@@ -142,82 +145,82 @@ that configuration holds the extracted core.
      - met
    * - Low band at vtune 1.1 V (GHz)
      - ≤ 2.36
-     - 2.250
+     - 2.249
      - 2.306
-     - 2.193
+     - 2.194
      - 2.240
      - extracted
      - met
    * - High band at vtune 0.1 V (GHz)
      - ≥ 2.52
-     - 2.646
-     - 2.704
-     - 2.573
-     - 2.658
+     - 2.645
+     - 2.703
+     - 2.575
+     - 2.657
      - extracted
      - met
    * - Band overlap (MHz)
      - ≥ 30
-     - 101.0
-     - 122.7
-     - 69.5
-     - 83.7
+     - 101.9
+     - 123.2
+     - 71.7
+     - 84.4
      - extracted
      - met
    * - Band overlap, 20 mismatch samples (MHz)
      - ≥ 30
      -
      -
-     - 67.3 (least)
+     - 68.5 (least)
      -
      - extracted
      - met
    * - Peak KVCO, low band (MHz/V)
      - ≤ 700
-     - 487
-     - 479
-     - 490
-     - 469
+     - 486
+     - 478
+     - 493
+     - 467
      - extracted
      - met
    * - Peak KVCO, high band (MHz/V)
      - ≤ 700
      - 530
-     - 511
-     - 543
-     - 510
+     - 513
+     - 545
+     - 509
      - extracted
      - met
    * - Tank amplitude, low band (V peak, diff.)
      - ≥ 0.4
-     - 0.664
-     - 0.731
-     - 0.607
-     - 0.661
+     - 0.671
+     - 0.737
+     - 0.604
+     - 0.666
      - extracted
      - met
    * - Tank amplitude, high band (V peak, diff.)
      - ≥ 0.4
-     - 0.720
-     - 0.785
-     - 0.663
-     - 0.736
+     - 0.731
+     - 0.797
+     - 0.662
+     - 0.746
      - extracted
      - met
    * - Start-up, EN to 90% amplitude (ns)
      - ≤ 100
-     - 8.8
+     - 11.6
+     - 16.4
      - 11.0
-     - 8.8
-     - 10.3
+     - 13.5
      - extracted
      - met
    * - EN to full-swing clock (ns)
      - ≤ 100
-     - 9.2
-     - 11.2
-     - 9.3
-     - 10.6
+     - 11.4
+     - 15.7
+     - 10.9
+     - 13.3
      - extracted
      - met
    * - Buffer self-bias loop phase margin (deg)
@@ -230,23 +233,23 @@ that configuration holds the extracted core.
      - met
    * - Tail reference loop phase margin (deg)
      - ≥ 60
-     - 66.5
-     - 66.8
-     - 71.4
-     - 69.3
+     - 71.5
+     - 71.7
+     - 75.3
+     - 73.2
      - schematic (tail and pair)
      - met
    * - Supply pushing at vtune 0.6 V (MHz/V)
      - ≤ 60
-     - 22.1
-     - 20.3
+     - 19.1
+     - 18.3
      - 3.3
-     - 25.6
+     - 19.9
      - extracted
      - met
    * - Supply current at 1.2 V, 27 °C (mA)
      - ≤ 5
-     - 3.39
+     - 4.58
      -
      -
      -
@@ -254,23 +257,23 @@ that configuration holds the extracted core.
      - met
    * - Peak gate-oxide voltage (V)
      - ≤ 1.65 (kit)
-     - 1.470
-     - 1.492
-     - 1.433
-     - 1.497
+     - 1.444
+     - 1.461
+     - 1.417
+     - 1.473
      - extracted
      - met
    * - Tank amplitude of the core alone (V peak, diff.)
      - ≥ 0.4
-     - 0.664
-     - 0.730
-     - 0.606
+     - 0.666
+     - 0.732
+     - 0.602
      -
      - extracted
      - met
    * - Core area (µm², stretch)
      - ≤ 50000
-     - 81174
+     - 140317
      -
      -
      -
@@ -278,31 +281,35 @@ that configuration holds the extracted core.
      - missed
    * - Model frequency against transistors (%)
      - ≤ 1
-     - 0.209
-     - 0.885
-     - 0.159
-     - 0.207
+     - 0.280
+     - 1.285
+     - 0.287
+     - 0.267
      - model against extracted
-     - met
+     - missed at ss
    * - Phase noise at 1 MHz (dBc/Hz, estimate, stretch)
      - ≤ −112
      - −116.3
-     - −118.8
-     - −116.3
+     - −119.6
+     - −116.1
      - −115.8
      - model
      - met
 
 The tail-loop and oxide rows are the project's own, and the oxide limit is
-the kit's rating of the LV MOS. The 20 mismatch samples read 67.3 to
-72.3 MHz of overlap (least at sample 20). The core-alone row comes from
-``signoff/laitune_core.toml``, which runs the drawn core with the lumped
-coil in the low band at vtune 1.1 V at tt, ss and ff. The phase-noise row
-includes the varactor gate-bias term (section 10). The stretch rows are
-printed and gate nothing. The sign-off's pending list of that run held the
-missed area row and two open review items: DR-23 (the model refits its
-charge at each compared vtune, so the model row judges fitted points only)
-and DR-25 (the tail noise path, section 10).
+the kit's rating of the LV MOS. The tail's own rows are given in section
+7.1. The 20 mismatch samples read 68.5 MHz of overlap at the least. The
+core-alone row comes from ``signoff/laitune_core.toml``, which runs the
+drawn core with the lumped coil in the low band at vtune 1.1 V at tt, ss
+and ff. The phase-noise row includes the varactor gate-bias term (section
+10). The stretch rows are printed and gate nothing. The model row missed at ss in
+that run, where the model's amplitude read 0.840 V against 0.732 V from
+the transistors in the low band at 1.1 V, because the model bench's sine
+drive held the filtered tail gate at the level that the tracking loop sets
+without oscillation. The bench now starts each drive with the gate at the
+level of the transistor run at the same point, and read 0.281 / 0.225 /
+0.172 / 0.291% at tt / ss / ff / ss_hot in runs of its own (design notes,
+section 21.3). CI has not run since that change.
 
 The table below compares the worst figure of the rows that moved most with
 those of the former netlist, which was reduced with one instance of ng = N
@@ -310,7 +317,7 @@ per group and carried no via resistance, with pairs of 190 and 340 µm and
 R_b of 2.25 kΩ (CI run of commit b582b0d). Both are the extracted core.
 
 =========================================  ==============  ==============
-Row (worst corner)                         Former          Now
+Row (worst corner)                         Former          22fcec3
 =========================================  ==============  ==============
 Low band at vtune 1.1 V (GHz)              2.310 (ss)      2.306 (ss)
 High band at vtune 0.1 V (GHz)             2.571 (ff)      2.573 (ff)
@@ -453,19 +460,24 @@ vtune 1.1 V. It runs both signs of the imbalance and takes the larger time
 of the two. t90 is the time from the EN edge until the envelope stays above
 90% of its final amplitude, and the clock time is when both clocks reach
 full swing. The bench also prints the peak \|V_GS\| of both varactor
-halves. The table below gives the CI run of commit 22fcec3 (extracted
+halves. The table below gives the CI run of commit fabf1f2 (extracted
 core).
 
 ======  ==========  =================  =======================
 Corner  t90 (ns)    Clock (ns)         Varactor \|V_GS\| (V)
 ======  ==========  =================  =======================
-tt      8.82        9.17               1.452
-ss      11.03       11.22              1.480
-ff      8.78        9.31               1.413
-ss_hot  10.28       10.57              1.474
+tt      11.65       11.40              1.424
+ss      16.37       15.66              1.449
+ff      10.99       10.90              1.396
+ss_hot  13.47       13.27              1.448
 ======  ==========  =================  =======================
 
-On the former netlist (CI run of commit b582b0d) t90 read 6.1 to 6.9 ns.
+Before the tail's gate was filtered (CI run of commit 22fcec3) t90 read
+8.8 to 11.0 ns. The filtered tail turns on 4.1 to 5.2 ns after EN (section
+7.1), and the bypass keeps it on the reference loop for the first 57 to
+81 ns. When the tail never starts, as with the bypass tied off, the bench
+reads t90 and the clock time as the run's span after EN (149 ns), which
+fails the row.
 The plot below shows the envelope at tt.
 
 .. figure:: laitune_startup.png
@@ -475,27 +487,89 @@ The plot below shows the envelope at tt.
    ``scripts/plots.py`` from the ``startup`` run of the CI run of commit
    22fcec3.
 
+7.1 Tail enable and filter
+--------------------------
+
+The mirror's output gate is filtered by four rppd units (0.24 MΩ at tt)
+and eight NMOS capacitors of 700 µm × 2 µm to vss, so that the reference
+and its bias chain reach the tail only below a few kHz. A level bypass
+connects the fast bias straight to the gate while EN is low and for 57 to
+81 ns after EN rises. It is a main transmission gate released by a timer
+(a PMOS charging 1 pF through an rppd, reset by EN falling) and a trim gate
+an eighth of its size with half-size dummies, released about 20 ns later
+through its own RC delay, so that the main gate's charge decays through
+the trim gate and only the trim gate steps the filtered gate. With EN low
+the bias side of the filter is held at vss, and the bypass empties the gate
+with it.
+
+The tail testbench (``bench/blocks/tail.sp``, bench ``tail`` of
+``signoff/laitune.toml``) drives four EN edges, the first after a long
+EN-low state and the others after EN-low gaps of 3, 20 and 60 ns. The
+tail-on time runs from EN to 90% of the final current, the reset time from
+EN falling until the timer node is back near vss, and the release step is
+the gate's jump at the bypass release, corrected for the gate's slope over
+the 10 ns before. The gate-drain ratio is xmo's gate-drain capacitance
+against the whole gate node's, with the tail at 150 and 300 mV. The table
+below gives the testbench at each corner on the tail's schematic, as the
+CI run of commit fabf1f2 read it. The testbench holds the tail node on a
+fixed pair at its DC point, so at ss it sits at 32 mV, in triode, where
+the VCO's tail stays at 165 mV or more in oscillation.
+
+==============================  ==========  ========  ========  ========  ========
+Figure                          Limit       tt        ss        ff        ss_hot
+==============================  ==========  ========  ========  ========  ========
+Tail on, worst edge (ns)        ≤ 5         4.11      5.22      4.15      4.36
+Bypass after EN (ns)            40 to 90    64.5      57.2      76.1      80.6
+Timer reset (ns)                ≤ 5         0.78      0.95      0.69      0.92
+Release step (mV)               ≤ 0.3       −0.179    −0.086    −0.023    +0.020
+Gate-drain ratio (%)            ≤ 1         0.70      0.56      0.95      0.97
+Gate node (pF)                              107.8     121.9     104.9     104.9
+Filter resistance (MΩ)                      0.239     0.216     0.251     0.269
+R·C² (1e-15 Ω·F²)               ≥ 2         2.78      3.21      2.76      2.96
+Settled gate offset (mV)                    −1.27     −0.62     −2.70     −0.25
+Tail current (mA)                           2.589     2.024     2.670     2.597
+==============================  ==========  ========  ========  ========  ========
+
+The tail-on time at ss misses the 5 ns budget by 0.22 ns on the first
+edge and stands in ``signoff/pending``. The VCO's start-up at ss (section
+7) includes it. The R·C² limit comes from the filter resistor's own noise
+(review item DR-29) and is printed, not a row.
+
+The settled gate offset is the gate's DC level against the fast bias with
+EN high. It comes from the thin-oxide gate leakage of the capacitors and
+xmo through the filter resistor, about 18 nA at ff and 85 °C, and lowers
+the tail current there by about 5%. It settles with the filter's time
+constant of about 25 µs, so no VCO testbench sees it, and the VCO's
+figures at ff hold a tail about 5% stronger than the settled one.
+
 8. Supply pushing
 =================
 
 8.1 Settled pushing
 -------------------
 
-The ``push`` bench holds each band at vtune 0.6 V and steps the supply
-between three points. At ss, ff and ss_hot these are the corner's supply,
-a point 60 mV inside the range and a point 10 mV from the corner's supply.
-At tt the first two are 1.17 and 1.23 V. The figure is the largest
-magnitude of both slopes. The table below gives each band in the CI run of
-commit 22fcec3 (extracted core).
+The ``push`` bench holds each band at vtune 0.6 V at three supply points.
+At ss, ff and ss_hot these are the corner's supply, a point 60 mV inside
+the range and a point 10 mV from the corner's supply. At tt the first two
+are 1.17 and 1.23 V. Each point is its own 215 ns run from the EN edge at
+that supply, and every run is read over the same span after EN, because
+the filtered tail gate holds its level for tens of microseconds once the
+bypass opens, so a supply step within one run would read a frozen gate
+(review item DR-30). The figure is the largest magnitude of both slopes.
+The table below gives each band in the CI run of commit fabf1f2 (extracted
+core), read 214 ns after EN.
 
 ======  ==================  ===================  ============
 Corner  Low band (MHz/V)    High band (MHz/V)    Row (MHz/V)
 ======  ==================  ===================  ============
-tt      15.7                22.1                 22.1
-ss      14.1                20.3                 20.3
-ff      2.5                 3.3                  3.3
-ss_hot  15.3                25.6                 25.6
+tt      13.0                19.1                 19.1
+ss      10.2                18.3                 18.3
+ff      1.3                 3.3                  3.3
+ss_hot  12.8                19.9                 19.9
 ======  ==================  ===================  ============
+
+Before the filter, when one run stepped the supply (CI run of commit
+22fcec3), the row read 22.1 / 20.3 / 3.3 / 25.6 MHz/V.
 
 8.2 Dynamic pushing
 -------------------
@@ -510,7 +584,12 @@ where the frequency lags the supply.
 
 The table below gives the figures of ``make ripple`` at ss and tt, run
 outside CI through ``bench/datasheet.toml`` on the extracted core of the CI
-run of commit 22fcec3.
+run of commit 22fcec3, before the tail's gate was filtered. The bench now
+runs at 100 kHz, 1 MHz and 5 MHz and reports the frozen-gate pushing at
+100 kHz and 1 MHz, where the filter holds the tail gate against the supply.
+It was not run on the filtered tail, because one period at 100 kHz takes
+about an hour of one core. A run of the 1 MHz point on the schematic core
+with the first cut of the filter read 50.1 MHz/V at tt.
 
 ==========  ===============  ==========  ===============  ==========
 Ripple      ss (MHz/V)       ss (deg)    tt (MHz/V)       tt (deg)
@@ -532,20 +611,23 @@ commit 9dd0056) the same bench read 48.1 / 123.3 / 154.6 MHz/V at ss and
 The table below gives the total supply current with EN high and with EN
 low. Both include the 50 µA reference, which the fixture draws from vdd,
 and both buffers. The enabled current is the mean over the settled span of
-the ``sim`` bench (low band, vtune 0.6 V) in the CI run of commit 22fcec3,
+the ``sim`` bench (low band, vtune 0.6 V) in the CI run of commit fabf1f2,
 on the extracted core. Only tt is a row of the specification. The EN-low
 current comes from ``make idle``, a 2 µs transient with EN low whose last
 two 200 ns windows agree within 1%, run outside CI on the extracted core
-of commit 3c84195 (design notes, section 19.2). It was not rerun on the
-netlist of commit 22fcec3.
+of commit 3c84195 (design notes, section 19.2), before the tail's filter.
+It was not rerun on the filtered tail, whose follower load draws current
+with EN high and low. The EN-high current at tt rose by 1.19 mA with the
+filter (3.39 to 4.58 mA), so the EN-low figures below are most likely low
+by about that much.
 
 ======  =============================  ===============================
-Corner  EN high, extracted (mA)        EN low, extracted (µA)
+Corner  EN high, extracted (mA)        EN low, 3c84195 (µA)
 ======  =============================  ===============================
-tt      3.390                          226.1
-ss      3.314                          235.7
-ff      3.696                          254.3
-ss_hot  3.426                          230.5
+tt      4.584                          226.1
+ss      4.671                          235.7
+ff      4.757                          254.3
+ss_hot  4.645                          230.5
 ======  =============================  ===============================
 
 With EN low the tail's reference loop keeps running, so that the tail
@@ -664,43 +746,63 @@ the mean of the two fine intervals beside that point), because each drive
 leaves the varactor gates a few millivolts from their settled bias. The
 resistor terms therefore err high by up to 1 dB.
 
-The tail's baseband noise lies outside the row, because the specification
-limits the estimate to the tank and core (review item DR-25). It modulates
-the amplitude, and the amplitude moves the frequency through the varactor's
-large-signal capacitance. The ``tail_noise`` bench of
+The tail's baseband noise lies outside the row, because the row's estimate
+covers the tank, the core and the varactor bank (review item DR-25). It
+modulates the amplitude, and the amplitude moves the frequency through the
+varactor's large-signal capacitance. The ``tail_noise`` bench of
 ``bench/datasheet.toml`` (outside CI) takes df/dI from a ±100 µA step into
 the tail node of the VCO on the extracted core, against the pairs' current,
 and the tail's output noise current from ``.noise`` of ``laitune_tail``
 alone with its output held at the VCO's mean tail voltage. The estimate is
-L = (K i_n)² / (2 df²) at 1 MHz, with K the larger of the two slopes. The
-table below gives it at vtune 0.45 V. The ``tail_noise`` bench was run
-outside CI on the netlist of the CI run of commit 22fcec3, and the
-phase-noise report combined it with the model runs of that CI run. The last
-column adds the path to the row's total at the same point. It is an
-estimate, not a simulation of the oscillator's noise.
+L = (K i_n)² / (2 df²), with K the larger of the two slopes. The table
+below gives it at all six points at tt and ss, as ``scripts/model_report.tcl
+tail`` prints it from the bench run on the netlist of commit fabf1f2. It is
+an estimate, not a simulation of the oscillator's noise.
 
-======  =====  ========  =================  ===========  ==========  ==========  ============
-Corner  Band   Tail (V)  df/dI, +/− step    Tail noise   Reference   Tail path   With the
-                         (MHz/mA)           (pA/√Hz)     device (%)  (dBc/Hz)    row's total
-======  =====  ========  =================  ===========  ==========  ==========  ============
-tt      low    0.340     −27.4 / −27.8      204.6        80.8        −107.9      −107.4
-tt      high   0.325     −36.7 / −36.7      204.7        80.5        −105.5      −105.1
-ss      low    0.203     −40.5 / −40.2      208.8        76.6        −104.5      −104.3
-ss      high   0.189     −50.2 / −49.6      209.1        76.2        −102.6      −102.5
-ff      low    0.476     −18.0 / −18.1      189.0        94.4        −112.3      −111.1
-ff      high   0.461     −24.1 / −24.2      188.8        94.0        −109.8      −108.9
-ss_hot  low    0.342     −23.2 / −23.6      206.5        78.2        −109.3      −108.5
-ss_hot  high   0.327     −33.7 / −33.6      206.8        77.8        −106.2      −105.7
-======  =====  ========  =================  ===========  ==========  ==========  ============
+======  =====  =========  ========  =================  ===========  ==========  ==========
+Corner  Band   vtune (V)  Tail (V)  df/dI, +/− step    Tail noise   Tail path   Tail path
+                                    (MHz/mA)           1 MHz        100 kHz     1 MHz
+                                                       (pA/√Hz)     (dBc/Hz)    (dBc/Hz)
+======  =====  =========  ========  =================  ===========  ==========  ==========
+tt      low    0.1        0.319     −42.7 / −41.9      31.7         −85.4       −120.4
+tt      low    0.45       0.327     −24.2 / −24.2      31.7         −90.4       −125.3
+tt      low    1.1        0.336     −23.2 / −23.0      31.7         −90.7       −125.7
+tt      high   0.1        0.295     −53.5 / −52.4      31.6         −83.5       −118.4
+tt      high   0.45       0.312     −31.7 / −31.4      31.7         −88.0       −123.0
+tt      high   1.1        0.328     −29.5 / −29.1      31.7         −88.6       −123.6
+ss      low    0.1        0.185     −39.3 / −39.0      32.4         −85.5       −120.9
+ss      low    0.45       0.191     −33.8 / −33.3      32.4         −86.8       −122.2
+ss      low    1.1        0.199     −23.5 / −23.5      32.5         −89.9       −125.4
+ss      high   0.1        0.163     −49.0 / −48.1      32.3         −83.6       −119.0
+ss      high   0.45       0.176     −40.7 / −40.0      32.4         −85.2       −120.6
+ss      high   1.1        0.194     −29.2 / −29.1      32.4         −88.1       −123.5
+======  =====  =========  ========  =================  ===========  ==========  ==========
 
-The frequency falls as the pairs' current rises at every point, and the two
-signs of the step agree within 1.8%. The tail path lies 5 to 16 dB above the
-row's total at the same point, and its worst, −102.6 dBc/Hz at ss in the
-high band, misses −112 dBc/Hz by 9 dB. It is printed beside the row and
-gates nothing. Most of it is the mirror's reference device (``xmd``, 76 to
-94% of the tail's output noise at 1 MHz), multiplied by the 1:50 ratio. On
-the former netlist the same path read −97.8 to −104.8 dBc/Hz (``make
-pn-estimate`` on commit 14822f9), with df/dI about twice the present one.
+The worst point is the high band at vtune 0.1 V at tt, −118.4 dBc/Hz at
+1 MHz, 6.4 dB inside the −112 dBc/Hz of the stretch row, where the tail
+path read −100.4 dBc/Hz before the gate was filtered (tt and ss, review
+item DR-26). At ff and ss_hot only the low band at 0.1 V ran, with −120.6
+and −121.7 dBc/Hz. The other points of those corners were stopped to leave
+the machine to the CI run, so they have no figure on the filtered tail. The
+frequency falls as the pairs' current rises at every point, and the two
+signs of the step agree within 2.3%.
+
+The table below gives the largest terms of the tail's output noise at the
+worst point (tt, high band, 0.1 V). Above the filter's corner of about
+6 kHz the output device's own channel noise sets the tail, and the four
+filter resistors add the rest, while the reference device, multiplied by
+the 1:50 mirror, no longer shows at 1 MHz. At 100 kHz the filter resistors
+lead.
+
+=====================================  ================  ==============  ====================
+Device                                 100 kHz (pA/√Hz)  1 MHz (pA/√Hz)  Share at 1 MHz (%)
+=====================================  ================  ==============  ====================
+xmo (output)                           50.2              26.3            69.4
+xrf1 to xrf4 (filter), each            82.7              8.3             6.9
+xcf1 to xcf8 (capacitors), each        9.0               1.8             0.33
+xmd (reference)                        20.7              1.1             0.12
+Total                                  176.4             31.6            100
+=====================================  ================  ==============  ====================
 
 ``scripts/plots.py`` draws the estimate with the gate bias against offset
 (``laitune_phase_noise.png``) at each corner for the point with the
@@ -753,37 +855,40 @@ vtune is 0.34 Ω, against 54 Ω with the vias counted on the former drawing
 (review item DR-22). Every varactor row ends in a four-finger dummy on
 vtune at each side. The Metal4 buses of the supplies, the tail and the band
 switch meet their Metal5 spines through Via4 arrays (design notes,
-sections 16 and 18.1).
+sections 16 and 18.1). The tail's filter, bypass and timer sit in a band
+below the core. The filter's eight NMOS capacitors lie under its rppd
+chain, and the gate, fast and bias buses of the bypass run in the band's
+first channel, so that each branch of the path that charges the gate at EN
+is 1.3 to 3.4 Ω (design notes, section 21.2). The gate reaches the mirror
+through a TopMetal1 strap 4.2 µm wide.
 
-The table below gives the layout checks of the CI run of commit 22fcec3
+The table below gives the layout checks of the CI run of commit fabf1f2
 (``signoff/laitune_core.toml`` and the project's kit-rule script in
 ``make test``).
 
 =========================================  ===============================
 Check                                      Result
 =========================================  ===============================
-Area, bounding box                         81,174 µm²
+Area, bounding box                         140,317 µm²
 Specification's stretch row                ≤ 50,000 µm², missed
 DRC                                        no violation
-LVS                                        56 devices and 8 ports match
-Extracted wiring                           3905 fF and 36 resistors
+LVS                                        103 devices and 8 ports match
+Extracted wiring                           11,294 fF and 53 resistors
 Planted layout fault (pair finger moved)   caught by LVS
 LU.b (project's script)                    0 violations
 Wide-metal spacing (project's script)      0 violations
 =========================================  ===============================
 
 The area row is a stretch row, printed as missed, and gates nothing. The
-former drawing measured 72,690 µm², and the redrawn varactor adds the
-plate straps above the core and wider capacitor columns. The sign-off ran
+core measured 81,174 µm² before the tail's filter, which adds 59,143 µm²,
+mostly for the 11,200 µm² of filter capacitors with their chain and the
+bypass rows. The sign-off ran
 no density and no antenna rules on the core.
 
 .. figure:: laitune_core.png
 
-   The drawn core with the redrawn varactor (``make layout-png``). The
-   picture was committed with commit 33acf91. The layout script of commit
-   22fcec3 changed only the route resistances that it writes for the
-   extraction, and its drawing matches that of commit 3c84195 shape for
-   shape.
+   The drawn core with the filtered tail in its lower band (``make
+   layout-png`` on the layout of commit fabf1f2).
 
 13. Model agreement
 ===================
@@ -931,22 +1036,27 @@ The table below lists the runs behind the figures of this datasheet.
    * - Run
      - Netlist
      - Sections
-   * - CI run of commit 22fcec3, ``make test`` on a clean clone with an
+   * - CI run of commit fabf1f2, ``make test`` on a clean clone with an
        empty HOME and 8 cores
+     - extracted core with the filtered tail, buffers as schematics, the
+       tail's testbench on its schematic, and the model
+     - 4, 7, 7.1, 8.1, 9 (EN high), 12
+   * - ``tail_noise`` bench of ``bench/datasheet.toml`` at tt and ss,
+       outside CI, on the netlist of commit fabf1f2, printed by
+       ``scripts/model_report.tcl tail``
+     - extracted core, the tail schematic alone for ``.noise``
+     - 10 (tail path)
+   * - CI run of commit 22fcec3, ``make test`` on a clean clone with an
+       empty HOME and 8 cores, before the tail's filter
      - extracted core, buffers as schematics (block benches on
        schematics), and the model
-     - 4 to 9, 10 (row and model tables), 11 to 13
+     - 5, 6, 10 (row and model tables), 11, 13, and the figures before
+       the filter
    * - Fine end points, amplitudes at 0.1 V and KVCO intervals, from the
        waveform files of that CI run through the benches' measurement
        package, outside CI
      - extracted core
      - 5.2, 6
-   * - ``tail_noise`` bench of ``bench/datasheet.toml``, outside CI, on
-       the netlist of the CI run of commit 22fcec3, reported with that CI
-       run's model runs by ``scripts/model_report.tcl noise``
-     - model against the extracted core, tail noise bench on the extracted
-       core with the tail schematic alone for ``.noise``
-     - 10 (tail path)
    * - ``make idle`` and ``make oxide-rail`` at the four corners, outside
        CI, on the netlist of commit 3c84195 (not rerun on that of commit
        22fcec3)
@@ -974,11 +1084,14 @@ The table below lists the runs behind the figures of this datasheet.
      - extracted core, and the model
      - plots of 5, 7 and 10
 
-The CI run's ``make test`` took 1497 s. Its ngspice runs added up to
-10,191 s over 74 runs (2.83 CPU-hours), the longest ``tune_lo`` at ss with
-346 s. Niced runs outside CI (crossings, reference, tail noise and ripple)
-shared the machine during that run, so these times are somewhat
-pessimistic.
+The CI run of commit fabf1f2 took about 75 minutes, and its ngspice runs
+added up to 29,061 s over 83 runs (8.07 CPU-hours), the longest
+``tune_lo`` at ss_hot with 1261 s. Two tail-noise runs shared the machine
+for its first 40 minutes and a model run for its last 10, so these times
+read high, but the filtered tail makes each VCO run about 1.76 times
+slower, and the run misses the budget of 30 minutes and 4 CPU-hours
+(``signoff/pending``). The CI run of commit 22fcec3, before the filter,
+took 1497 s for ``make test`` and 10,191 s of runs (2.83 CPU-hours).
 
 ``make plots`` reruns the tune benches at the four corners, the start-up
 bench at tt and the model bench at the four corners on the current tree,

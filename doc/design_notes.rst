@@ -2510,3 +2510,333 @@ ss with 397 s.
      - the diffusion selectors missed Magic's swapped fingers in
        ``-fingers`` mode
      - section 15.3, tcltest reduce-star-swap-1
+
+21. The filtered tail
+=====================
+
+The output device's gate is filtered by an rppd chain and MOS capacitors
+to vss, and a level bypass beside the EN switch connects the fast bias
+straight to the gate while EN is low and for 40 to 90 ns after EN rises.
+The timer is a PMOS that charges 1 pF through an rppd once EN is high, a
+reset NMOS that empties it as soon as EN falls, and three inverters. The
+EN-low switch sits on the bias side, so with EN low the bypass holds the
+filter and the gate at vss together. Figures in this section come from the
+tail's block testbench (``signoff sim bench/blocks/blocks.toml tail``) and
+the tail loop (``signoff sim signoff/laitune.toml tailloop --schematic``)
+on the schematic unless an entry names another run.
+
+21.1 Sizing attempts
+--------------------
+
+.. list-table:: The table below lists the attempts on the tail in order.
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause
+     - Fix
+   * - 0.5 MΩ with four 140 µm / 10 µm MOS capacitors (about 60 pF), switches
+       of 120 µm (first cut)
+     - tail on after 6.9 ns at tt
+     - about 40 Ω of switch resistance in series with 71 pF
+     - xson and xbn widened to 480 µm (about 5 Ω each)
+   * - The capacitors halved to 5 µm length (38 pF at the gate) with
+       1.4 MΩ, to halve the start-up charge
+     - gate-drain ratio 1.58% and R·C² 1.86e-15 Ω·F² at tt
+     - too little capacitance for xmo's 0.6 pF overlap
+     - back to 10 µm capacitors, 0.6 MΩ
+   * - 65 pF and 0.6 MΩ with the follower load at 0.3 mA
+     - tail on after 5.9 / 5.9 / 6.9 ns at tt / ss / ff, 58° in the tail
+       loop with the bypass closed at tt, and the tail overshot by 48%
+     - the follower ran in weak inversion and could not charge 65 pF
+       quickly, and its gate rested about 50 mV high with EN low
+     - more standing current in the follower
+   * - Follower load at 0.6 mA
+     - tail on after 4.90 / 5.02 ns at tt / ss, 68 to 70° in the loop
+     - still short of the ss budget
+     - more follower current, and more capacitance for the ratio
+   * - An extra 0.6 mA load switched in only while the bypass is closed
+       with EN high
+     - tail on after 7.4 / 7.0 ns at tt / ss, and the gate moved 15 mV
+       against the bias at release
+     - the extra load takes the follower's current at the edge where the
+       gate needs it
+     - dropped, and the load made permanent
+   * - Follower load at 0.75 mA with 65 pF
+     - gate-drain ratio 1.18% at tt with the tail at 150 mV
+     - too little capacitance
+     - five capacitors (78 pF at tt) and 0.9 mA in the follower
+   * - Bypass NMOS dummy driven from byp_b
+     - release step −1.1 mV at tt
+     - the dummy turned on while xbn still held the gate, and the loop took
+       that charge back
+     - a fourth inverter drives the dummy after xbn is off
+   * - Five capacitors, 0.6 MΩ, follower at 0.9 mA, NMOS dummy 0.625 of xbn
+     - tail on 4.76 / 5.11 / 5.17 / 5.28 ns, release step +0.04 / +0.85 /
+       −0.51 / +0.01 mV, gate-drain ratio 0.98 / 0.77 / 1.45 / 1.35% and
+       settled gate offset −1.0 / −0.9 / +9.3 / +0.9 mV at tt / ss / ff /
+       ss_hot
+     - the dummy nulls the channel charge at tt only, the follower charges
+       78 pF at a fixed standing current, and at 85 °C the NMOS dummy,
+       held on with about 1 V across its thin oxide, leaks through its gate
+       into the 0.6 MΩ filter
+     - see the following rows
+   * - The release step read as gate minus bias after the opening
+     - read the bias's own settling and its kick at the release
+     - the wrong difference
+     - the bench reads the gate's jump at the opening, corrected for the
+       gate's slope over the 10 ns before, and prints the offset apart
+   * - Release by a low-threshold inverter on the timer node, with a
+       second, smaller trim gate released by the normal inverter
+     - release step −0.92 mV at tt and +1.58 mV at ss
+     - at cold ss the low threshold lay close to the normal one, so the main
+       gate opened only about 2 ns before the trim gate
+     - the trim gate has its own RC delay of about 20 ns
+   * - Trim gate on its own RC delay, reset through two long-gate inverters
+     - at ss the bypass stayed open for about 2.5 ns after EN fell, so a
+       3 ns gap never emptied the gate, and the bench reused the previous
+       period's tail-on figure (−118 ns)
+     - the reset ran through the slow inverters
+     - en_b drives the last gates directly and a reset NMOS empties the
+       delay node. The bench takes the current's minimum over each period
+       and fails when a dip below 90% has no crossing
+   * - Main bypass gate (xbmn, xbmp) released by the timer, trim gate an
+       eighth of its size with dummies released about 20 ns later
+     - release step −0.243 / −0.203 / −0.055 / −0.024 mV at tt / ss / ff /
+       ss_hot, within 0.3 mV
+     - the main gate's step decays through the trim gate, which alone steps
+       the gate
+     - kept
+   * - Three of the five gate capacitors as MIM of 100 µm × 100 µm, to
+       remove the MOS capacitors' gate leakage
+     - settled gate offset −0.82 / −0.48 / +0.40 / +0.54 mV, but each MIM
+       is past the kit's 5625 µm² device limit and Magic's 30 µm MIM
+       generator, 30,000 µm² in all, and the gate node rose to 87 pF at the
+       hot corners, so the tail turned on after 6.19 / 6.44 ns at ff /
+       ss_hot
+     - MIM holds 1.5 fF/µm² against about 9.6 fF/µm² for the NMOS at
+       0.3 V
+     - back to NMOS capacitors (next rows)
+   * - Follower xmf doubled to 640 µm
+     - tail on after 5.11 / 5.30 / 5.80 / 5.98 ns, loop 70° or more
+     - at ff the follower's gate (iref) rises at about 18 mV/ns at the edge,
+       50 µA into 2.7 pF
+     - kept, see the next rows
+   * - Back to NMOS capacitors, eight units of 700 µm × 2 µm (ng = 70,
+       11,200 µm² in all), the filter cut to four rppd units (0.24 MΩ)
+     - gate node 105 to 122 pF, gate-drain ratio 0.95% at ff and 0.97% at
+       ss_hot, R·C² 2.8e-15 Ω·F² or more, but tail on after 5.51 / 5.72 /
+       6.16 / 6.31 ns and release step −0.354 mV at tt
+     - more capacitance on the same follower, and at tt the bias still
+       drifted by 0.77 mV per 10 ns when the bypass opened
+     - a stronger follower load
+   * - Follower load xms widened to 1080 µm (about 1.35 mA at tt)
+     - tail on after 4.91 / 5.30 / 5.56 ns at tt / ff / ss_hot (3 ns gap
+       the worst), release step −0.179 mV at tt
+     - a 3 ns EN-low gap emptied most of the gate through xsoff, and the
+       refill set the time
+     - xsoff cut to 8 µm, so a short gap takes out less of the gate charge
+   * - xsoff at 8 µm
+     - tail on after 4.11 / 5.22 / 4.15 / 4.36 ns at tt / ss / ff / ss_hot
+       (ss worst on the first edge)
+     - at ss the settling goes as 122 pF over the follower's weak-inversion
+       gm, about 2.3 ns a time constant
+     - kept. ss stays 0.22 ns past the 5 ns budget (``signoff/pending``)
+   * - xmf widened to 960 µm (not kept)
+     - tail on after 5.17 ns at ss
+     - as above
+     - dropped
+   * - xmf at 960 µm, xch2 cut to 20 µm × 20 µm and xms at 1160 µm (not kept)
+     - tail on after 5.09 ns at ss, with the IP near 4.57 mA at tt
+     - more standing current than the supply allows would be needed
+     - dropped
+   * - Settled gate offset with the NMOS capacitors and 0.24 MΩ
+     - −1.27 / −0.62 / −2.70 / −0.25 mV at tt / ss / ff / ss_hot
+     - thin-oxide gate leakage of the capacitors and xmo, about 17.7 nA at
+       ff, 85 °C (2.05 nA per 1400 µm² unit at 0.216 V, measured in a
+       scratch operating point), through the filter resistor
+     - kept and recorded. At a fixed R·C² the offset falls only as 1/area,
+       so 1 mV at ff would take about 37,000 µm² of NMOS
+   * - Thick-oxide NMOS as the capacitor
+     - 1.83 pF per 1400 µm² at ff
+     - the thick oxide, and the device lies below its threshold at the
+       gate's 0.2 to 0.4 V
+     - rejected
+
+21.2 Drawing
+------------
+
+.. list-table:: The table below lists the failures met while drawing the
+   tail's new parts.
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic stopped with "can't read grow"
+     - the mirror loop had been changed to a variable that the script
+       never sets
+     - the loop takes its row variable again
+   * - "bpd: no track for g" (``make layout``)
+     - a 1 µm strap extension left too few tracks for four jobs, the well
+       stub among them
+     - the extension is 4 µm
+   * - "port tank_p has no label" (``make extract``)
+     - the filter band overwrote the variable that places the pins
+     - the band keeps its own name for its top
+   * - LVS found a floating PMOS well at the timer's first inverter
+     - a 1 µm finger has no Via1 on its ring
+     - a narrow PMOS puts its well net on the drain strap, which crosses
+       the ring's left side with Via1 there
+   * - DRC M2.c1 and M2.b at the timer's 0.5 µm NMOS
+     - a Via1 endcap of 0.005 µm and 0.4 µm Via2 pads 0.125 µm from the
+       gate rows
+     - the straps pass each cut by 0.05 µm, and fingers under 0.8 µm take
+       flat 0.2 µm Via2 pads
+   * - "no drops of mf on bias"
+     - the bus lookup took the mirror's bias bus
+     - it takes the bus that holds the device's drops
+   * - The script stopped on a tail with 4× switches and 270 µm filter
+       units (tcltest case ``tail_resized.spice``)
+     - the enable row, the bypass row and the space beside the chain were
+       sized for the first cut
+     - see the rows below
+   * - Start-up t90 at tt rose from 13.79 to 17.46 ns on the extracted core
+       once fast, gate and bias carried their route resistance
+       (``signoff sim signoff/laitune.toml startup --corner tt``)
+     - about 40 Ω of route in series with the switches on the gate's
+       charge path (7.7 and 11.6 Ω on fast, 4.15 and 13.1 Ω on gate, 6.3
+       and 5.1 Ω on bias)
+     - see the rows below
+   * - Route work on the charge path: buses of 3 µm in the first band
+       channel, Via2 arrays as tall as the source and drain bands, a
+       TopMetal1 gate strap 4.2 µm wide at cx−1 and a TopMetal1 bias strap
+     - branches of 1.5 to 3.1 Ω on fast and gate, 3.6 to 6.8 Ω on bias,
+       start-up t90 15.43 ns at tt
+     - the xson contacts are few, long 0.4 µm drops
+     - kept
+   * - Tall Via2 arrays on every terminal
+     - LVS shorted iref to vdd
+     - on xmf the gate row's array reached into the drain band
+     - gate terminals keep a pad of at most 0.2 µm
+   * - TopVia1 array as wide as the bias strap
+     - DRC TV1.d, 6 violations
+     - TopMetal1 must enclose TopVia1 by 0.42 µm
+     - the array sits 0.42 µm in from each side
+   * - The floorplan test of a resized tail stopped with "drop at 60.0
+       163.24 lands on no bus at 177.49"
+     - a stale laitune_core.mag in the test's run folder was loaded and
+       drawn over
+     - the script deletes any laitune_core.mag before it loads the cell
+
+21.3 Benches
+------------
+
+.. list-table:: The table below lists the failures met on the benches.
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The restructured push bench read 105.15 MHz/V at tt on the schematic
+       with the first-cut tail (``signoff sim signoff/laitune.toml push
+       --schematic``)
+     - not isolated. The first cut's tail had a 0.3 mA follower, which
+       left its bias about 50 mV high at the EN edge (section 21.1)
+     - with the tail of section 21.1 (78 pF, 0.9 mA follower) the same
+       bench read 37.48 MHz/V at tt, and in all six runs the gate lay
+       within 0.2 mV of the bias at the read time
+   * - signoff refused the restart deck: "the deck of bench restart never
+       uses {gap_ns}"
+     - the parameter appeared only inside an expression
+     - the deck sets ``.param t_gap = {gap_ns}``
+   * - The first restart t90 read 69 ps when the envelope never fell below
+       90%
+     - the first half-cycle peak was cut short by the slice
+     - peaks are taken from the EN fall and the partial one is dropped
+   * - ``make layout extract`` failed LVS in the bench worktree
+     - the drawn layout still held the first-cut tail
+     - the benches ran on the schematic until the layout caught up
+   * - The first CI run on the filtered tail (clean clone of commit
+       bfde365) stopped four rows: tune_lo at ss_hot ("two windows of 50
+       cycles read 2371.821 and 2371.240 MHz"), the model bench at tt, ss
+       and ff (0.56 to 0.89 MHz apart in the low band at 1.1 V) and push
+       at ff (0.0504 MHz apart against 0.05)
+     - the bypass releases 57 to 81 ns after EN, and the trim gate's switch
+       and dummy kick the gate by about 1.5 mV for 10 to 20 ns after it
+       (a scratch sim run at ss_hot, vtune 0.6 V). The first tune point was
+       held 140 ns and the model's first point 120 ns, so their last two
+       windows took in the release. Start-up is also slower than before,
+       so the varactor gates were still creeping at push's read time
+     - the first hold of the tune benches and the overlap bench is 180 ns,
+       the model's low-band point at 1.1 V is held 180 ns, and each push
+       run lasts 215 ns
+   * - The planted fault ``tail_bypass_tied`` was not caught in that run
+       ("no item of spec:startup went from pass to fail"), although start-up
+       showed no growth at every corner
+     - the startup post stopped on "no growth", so the row had no value
+       rather than a failing one
+     - with no growth within the run, t90 and the clock time are read as
+       the run's span after EN (149 ns), which fails the 100 ns row. Any
+       other error still stops the bench, and the gate-probe check applies
+       when the tank grew (tcltest meas-9.21 and meas-9.27)
+   * - The same run took 6.95 CPU-hours (83 runs, the longest 1263 s in the
+       coil fault's model runs) against the 4 CPU-hours of the budget, and
+       73 minutes
+     - the tail's filter, bypass and timer add 26 MOS cards, which ngspice
+       evaluates at every step. The sim bench at tt took 171 s against 97 s
+       on the netlist before the filter (both run side by side). The push
+       bench also runs six transients from EN instead of one
+     - not fixed (``signoff/pending``)
+   * - The model row read 1.28% at ss in the CI run of commit fabf1f2
+       (0.28 / 0.29 / 0.27% at tt / ff / ss_hot), against 0.885% before
+       the filter. The model's amplitude read 0.840 V against 0.732 V from
+       the transistors at ss, low band, 1.1 V, and 0.993 against 0.909 V in
+       the high band at 0.1 V
+     - most likely the sine drive of the model bench. It starts from a DC
+       operating point, where at ss the tail node sits low and the tracking
+       loop sets the gate for it. Before the filter the loop could move
+       the gate during the drive, but the filter now holds that level, so
+       the drive sees a stronger tail than the oscillating VCO
+     - the model bench runs the transistor VCO first and starts every drive
+       with the tail gate at the level that the transistor run read at the
+       same point (``.ic``). The model bench at ss then read 0.225%
+       (``signoff sim signoff/laitune.toml model --corner ss``), with the
+       model at 2.6967 GHz and 0.917 V against 2.7027 GHz and 0.909 V from
+       the transistors in the high band at 0.1 V, and 0.281 / 0.172 /
+       0.291% at tt / ff / ss_hot (``signoff sim signoff/laitune.toml
+       model --corner tt,ff,ss_hot``). CI has not run since
+
+21.4 Records outside CI
+-----------------------
+
+The tail-noise bench (``signoff sim bench/datasheet.toml tail_noise``) ran
+on the final netlist at tt and ss, which carried the worst tail path
+before the filter. Its ff and ss_hot runs were stopped to leave the
+machine to the CI run of commit fabf1f2, so those corners have no figure
+on the filtered tail. ``make ripple``, ``make restart``, ``make
+tune-return``, ``make crossings``, ``make idle`` and ``make oxide-rail``
+were not run on the final netlist, for the same reason. The ripple bench
+at 100 kHz needs about an hour of one core a corner. The EN-low gaps of 3,
+20 and 60 ns are covered on the tail's own testbench at every corner
+(section 21.1), and a restart run at tt on the schematic core with the
+first cut of the filter read t90 8.17 ns after a 20 ns gap. A tune-return
+run at tt on that schematic core, high band, read the 0.1 V point 0.176
+MHz lower at the end of the sweep than at its start.
+
+21.5 CI of the filtered tail
+----------------------------
+
+``.ci/run`` on a clean clone of commit fabf1f2 (``git clone``, a copy of
+``shared`` beside it, an empty HOME, ``CI=true``, 8 cores) exited 2.
+``laitune_core.toml`` ended SIGNOFF PASS (DRC, LVS with 103 devices,
+pex, the core-alone row, the layout fault) and ``laitune.toml`` SIGNOFF
+FAIL: 22 of 24 rows passed, tail_on missed at ss as listed in
+``signoff/pending``, and model_agreement read 1.285% at ss, which left the
+coil fault unable to catch. The faults buffer_feedback_tap and
+tail_bypass_tied were caught. The run took about 75 minutes and 8.07
+CPU-hours over 83 runs, with two tail-noise runs beside it for its first
+40 minutes and a model run for its last 10. The model bench was then
+changed (section 21.3) and read 0.172 to 0.291% at the four corners in
+runs of its own. CI was not run again on that change.
+

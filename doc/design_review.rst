@@ -267,5 +267,86 @@ open for later work.
      - The IP's phase noise is far past the stretch row
      - Measured and printed as an estimate beside the row: the tail's
        ``.noise`` at the VCO's tail voltage times df/dI_tail from a current
-       step into the VCO's tail node. The fix is later work
+       step into the VCO's tail node. The mirror's output gate is now
+       filtered (section 5)
      - ``make pn-estimate``, datasheet noise table
+
+5. Findings on the tail's noise
+===============================
+
+A review of the silicon-true core found that the tail-path estimate was
+made at one tuning point (DR-26) and that the core's own wiring costs a
+tenth of the amplitude (DR-27). A review of the plan to filter the mirror
+gate then found DR-29 to DR-33. The tail's output gate is now filtered by
+an rppd chain and NMOS capacitors to vss, with a level bypass beside the EN
+switch (design notes, section 21). DR-27 and DR-28 belong to later work and
+DR-31 to the amplitude loop, so they stay open here.
+
+.. list-table:: The table below holds these findings and what covers them.
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-26
+     - The tail path was estimated at vtune 0.45 V only, while the
+       amplitude-to-frequency conversion is steepest at the top of each
+       band
+     - Understated the IP's phase noise by 2 to 5 dB
+     - Every term is evaluated at vtune 0.1, 0.45 and 1.1 V in both bands
+       at every corner, and the worst point is named
+     - ``make pn-estimate`` (``bench/tail_noise.tcl``), datasheet tail
+       table
+   * - DR-27
+     - The cross-coupling and drain routes carry 4.2 to 6.7 Ω a branch
+     - Costs about 9% of the amplitude at ff
+     - Open, later work
+     - Not covered yet
+   * - DR-28
+     - With EN low the IP still draws its reference and follower current,
+       and it has no power-down state
+     - Costs standby current in use
+     - Open, later work with the placeable macro
+     - Idle current recorded by ``make idle``
+   * - DR-29
+     - An rppd of tens of kΩ on the output's own 11 pF gate makes the tail
+       noisier
+     - Blocked the change's purpose
+     - The filter is sized from its own resistor's noise, R·C² at least
+       2e-15 Ω·F² with the capacitors to vss. The capacitors are short,
+       wide NMOS, so their channel noise stays small
+     - ``filter_rc2`` of the tail testbench at every corner, every device's
+       term at 100 kHz and 1 MHz in ``make pn-estimate``
+   * - DR-30
+     - A filter of tens of µs freezes the drain tracking, so the push
+       bench's hold reads the frozen gate, and xmo's overlap kicks the
+       gate
+     - Blocked the pushing row
+     - Each supply point of the push bench is its own run from EN, read at
+       the same time after EN. The output's gate-drain capacitance is held
+       to 1% of the gate node's
+     - pushing row at every corner, gate_drain_ratio row, ``make ripple``
+       at tt and ss for the frozen-gate pushing
+   * - DR-31
+     - The amplitude loop's DAC switches segments behind the filter
+     - Would block the loop's rows
+     - Open, with the amplitude loop
+     - Not covered yet
+   * - DR-32
+     - The bypass release steps the gate by 1 to 2 mV, which outlasts every
+       bench window
+     - Costs KVCO and model margin
+     - A main bypass gate released by the timer and a trim gate an eighth
+       of its size with dummies released about 20 ns later
+     - release_step row at every corner, ``make tune-return`` at ss
+   * - DR-33
+     - A one-shot of the usual form gives no bypass after a short EN-low
+       gap
+     - Blocked start-up after a short gap
+     - A level bypass, closed while EN is low and for 40 to 90 ns after EN
+       rises, its timer reset by EN falling
+     - tail_on, bypass_window and bypass_reset rows of the tail testbench
+       (EN-low gaps of 3, 20 and 60 ns), ``make restart`` at ss and ff

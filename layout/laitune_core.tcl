@@ -8,31 +8,9 @@ set ip [file normalize [file join [file dirname [info script]] .. ip]]
 if {[info exists env(LAITUNE_IP)]} {set ip [file normalize $env(LAITUNE_IP)]}
 
 # ---------------------------------------------------------------- sizes
-# Device sizes are read from the schematic so that the drawing follows a
-# re-sizing in ip/. Each entry is file, instance.
-proc ipdev {file inst} {
-    global ip
-    set f [open [file join $ip $file]]
-    set text [read $f]
-    close $f
-    foreach line [split $text \n] {
-        if {[lindex $line 0] ne $inst} continue
-        set size [dict create ng 1]
-        foreach word [lrange [lindex [split $line ";"] 0] 1 end] {
-            if {[regexp {^(w|l|ng)=([0-9.]+)u?$} $word -> key value]} {
-                dict set size $key $value
-            }
-        }
-        return $size
-    }
-    error "$inst not found in $file"
-}
-
-proc finger {file inst} {
-    set size [ipdev $file $inst]
-    set ng [dict get $size ng]
-    return [list [expr {[dict get $size w] / $ng}] [dict get $size l] $ng]
-}
+# Device sizes and nets are read from the schematic, so that the drawing
+# follows a re-sizing in ip/
+source [file join [file dirname [info script]] netlist.tcl]
 
 foreach {key file inst} {
     mn   laitune_gm.spice          xmn_p
@@ -68,8 +46,50 @@ foreach {key file inst} {
     rdb  laitune_band_switch.spice xrd_b
     rv   laitune_varactor.spice    xrb_p
     rb   laitune_band_switch.spice xrb_p
+    bn   laitune_tail.spice        xbn
+    bp   laitune_tail.spice        xbp
+    bnd  laitune_tail.spice        xbnd
+    bpd  laitune_tail.spice        xbpd
+    tp   laitune_tail.spice        xtp
+    tr   laitune_tail.spice        xtr
+    t1p  laitune_tail.spice        xt1p
+    t1n  laitune_tail.spice        xt1n
+    t2p  laitune_tail.spice        xt2p
+    t2n  laitune_tail.spice        xt2n
+    t3p  laitune_tail.spice        xt3p
+    t3n  laitune_tail.spice        xt3n
+    rtm  laitune_tail.spice        xrtm
+    ctm  laitune_tail.spice        xctm
 } {
     set size($key) [finger $file $inst]
+}
+
+# Trim delay, drawn when the tail has one
+set delays {}
+foreach {key inst} {rdm xrdm cdm xcdm} {
+    if {![catch {finger laitune_tail.spice $inst} found]} {
+        set size($key) $found
+        lappend delays $key
+    }
+}
+if {[llength $delays] == 1} {error "the trim delay needs both xrdm and xcdm"}
+
+set filterres [lmap inst [instances laitune_tail.spice xrf] {finger laitune_tail.spice $inst}]
+set tailnets [ipnets laitune_tail.spice]
+
+# The band draws the filter capacitors as MOS rows only
+set filtercap {}
+foreach inst [instances laitune_tail.spice xcf] {
+    if {![dict exists $tailnets $inst]} {error "filter capacitor $inst is no MOS"}
+    lappend filtercap [finger laitune_tail.spice $inst]
+}
+
+# A tail MOS as drawn, named without its leading x
+proc tailmos {inst args} {
+    global tailnets
+    set nets [dict get $tailnets $inst]
+    mos [string range $inst 1 end] [dict get $nets type] [finger laitune_tail.spice $inst] \
+        [lmap t {d g s b} {dict get $nets $t}] {*}$args
 }
 
 # Split counts must divide the schematic's fingers exactly
@@ -174,16 +194,45 @@ proc mos {name type finger nets args} {
     lassign $finger w l nf
     set d [dict create name $name type $type w $w l $l nf $nf \
                d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] \
-               b [lindex $nets 3] ext 0.0 dummy 0 shared 0 inset 0.0]
+               b [lindex $nets 3] ext 0.0 dummy 0 shared 0 inset 0.0 charge 0]
     foreach {key value} $args {dict set d $key $value}
+
+    # A narrow PMOS ties its well through the drain strap, which crosses
+    # the ring's left side, so its well net goes on the drain
+    if {$type eq "p" && $w < 1.6 && [dict get $d b] eq [dict get $d s] && [dict get $d b] ne [dict get $d d]} {
+        dict set d s [dict get $d d]
+        dict set d d [dict get $d b]
+    }
+    dict set d ringtie [expr {$type eq "p" && [dict get $d b] ni [list [dict get $d d] [dict get $d s]]}]
     return $d
 }
 
-# A finger too short for two bands takes its drain strap to the left
-proc leftext {d} {expr {[dict get $d w] < 1.6 ? [dict get $d ext] : 0.0}}
+# A finger too short for two bands takes its drain strap to the left, and
+# a PMOS whose well shares no band takes a stub from its ring
+set ringstub 2.4
+proc leftext {d} {
+    global ringstub
+    expr {([dict get $d w] < 1.6 ? [dict get $d ext] : 0.0) + ([dict get $d ringtie] ? $ringstub : 0.0)}
+}
 
 proc pitch {d} {expr {[dict get $d l] + 0.38}}
 proc devwidth {d} {expr {[dict get $d nf] * [pitch $d] + 1.94}}
+
+# Fewest equal parts of a MOS that are each at most maxw wide, named
+# with a part number (bn_1)
+proc cut {d maxw} {
+    set nf [dict get $d nf]
+    for {set n 1} {$n <= $nf} {incr n} {
+        if {$nf % $n} continue
+        if {[devwidth [dict replace $d nf [expr {$nf / $n}]]] + [dict get $d ext] <= $maxw} break
+    }
+    if {$n > $nf} {error "[dict get $d name]: one finger is wider than $maxw um"}
+    set parts {}
+    for {set k 1} {$k <= $n} {incr k} {
+        lappend parts [dict replace $d name [dict get $d name]_$k nf [expr {$nf / $n}]]
+    }
+    return $parts
+}
 
 # Draw one MOS at lower-left x, top edge ytop; gate side top or bot
 proc drawmos {d x ytop gside} {
@@ -194,8 +243,8 @@ proc drawmos {d x ytop gside} {
     # the implant too close to the open gate end (pSD.i, pSD.j). The ring
     # is tied on its left side through the band that shares its net.
     lappend params topc 1 botc 1
-    if {$w >= 1.6} {lappend params viagl 100}
     set tie [expr {[dict get $d b] eq [dict get $d s] ? "s" : ([dict get $d b] eq [dict get $d d] ? "d" : "")}]
+    if {$w >= 1.6 || ($type eq "p" && $tie eq "d")} {lappend params viagl 100}
     set gen [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     place $gen $name $x 0 $params
     lassign [bbox $name] x1 y1 x2 y2
@@ -222,7 +271,9 @@ proc drawmos {d x ytop gside} {
         set dband [list [expr {$cy - $edge}] [expr {$cy - $edge + $hb}]]
         set sband [list [expr {$cy + $edge - $hb}] [expr {$cy + $edge}]]
     } else {
-        set dband [list [expr {$cy - $w / 2.0 + 0.23}] [expr {$cy + $w / 2.0 - 0.23}]]
+        # A finger under 0.66 um keeps one 0.2 um cut row, clear of the gate rows
+        set hv [expr {max($w / 2.0 - 0.23, 0.1)}]
+        set dband [list [expr {$cy - $hv}] [expr {$cy + $hv}]]
         set sband $dband
     }
     set columns [dict create d 0.0 s 0.0]
@@ -249,8 +300,9 @@ proc drawmos {d x ytop gside} {
         set sx [list [expr {$xa + $p}] $xb]
     } else {
         # narrow device: drain leaves to the left, source to the right
-        rect m2 [expr {$xa - $ext}] [lindex $dband 0] [expr {$xa + 0.2}] [lindex $dband 1]
-        rect m2 [expr {$xa + $p}] [lindex $sband 0] $xb [lindex $sband 1]
+        # The straps pass each cut by 0.05 um, an endcap of the Via1 rule
+        rect m2 [expr {$xa - $ext}] [lindex $dband 0] [expr {$xa + 0.25}] [lindex $dband 1]
+        rect m2 [expr {$xa + $p - 0.05}] [lindex $sband 0] $xb [lindex $sband 1]
         set dx [list [expr {$xa - $ext}] [expr {$xa + 0.2}]]
         set sx [list [expr {$xa + $p}] $xb]
     }
@@ -259,8 +311,9 @@ proc drawmos {d x ytop gside} {
     set gtop [expr {$cy + $w / 2.0 + 0.22}]
     set gbot [expr {$cy - $w / 2.0 - 0.22}]
     set gx [list [expr {$cx - $half}] [expr {$cx + $half + $ext}]]
-    rect m2 {*}[list [lindex $gx 0]] [expr {$gtop - 0.2}] [lindex $gx 1] [expr {$gtop + 0.2}]
-    rect m2 {*}[list [lindex $gx 0]] [expr {$gbot - 0.2}] [lindex $gx 1] [expr {$gbot + 0.2}]
+    set gh [expr {$w < 0.8 ? 0.145 : 0.2}]
+    rect m2 {*}[list [lindex $gx 0]] [expr {$gtop - $gh}] [lindex $gx 1] [expr {$gtop + $gh}]
+    rect m2 {*}[list [lindex $gx 0]] [expr {$gbot - $gh}] [lindex $gx 1] [expr {$gbot + $gh}]
     set gy [expr {$gside eq "top" ? $gtop : $gbot}]
 
     # dummies: every terminal on one strap
@@ -272,7 +325,19 @@ proc drawmos {d x ytop gside} {
         d [list [expr {([lindex $dband 0] + [lindex $dband 1]) / 2.0}] {*}$dx] \
         s [list [expr {([lindex $sband 0] + [lindex $sband 1]) / 2.0}] {*}$sx] \
         g [list $gy {*}$gx]]
+
+    # well tie: m2 stub at mid height onto the Via1 column of the ring's left side
+    if {[dict get $d ringtie]} {
+        global ringstub
+        if {$hb < 0.4 || [dict get $d shared]} {error "$name: no room for a ring stub"}
+        rect m2 [expr {$x1 - $ringstub}] [expr {$cy - 0.3}] [expr {$x1 + 0.6}] [expr {$cy + 0.3}]
+        dict set terms r [list $cy [expr {$x1 - $ringstub}] [expr {$x1 + 0.6}]]
+        dict set d r [dict get $d b]
+    }
     dict set d terms $terms
+    # Devices on the gate's charge path take a Via2 array as tall as
+    # their bands and a Via3 array across the bus
+    dict set d pad [expr {$w < 0.8 ? 0.1 : ([dict get $d charge] && $hb >= 0.4 ? $hb / 2.0 : 0.2)}]
     dict set d columns $columns
     dict set d box [list $x1 $y1 $x2 $y2]
     lappend placed $d
@@ -293,7 +358,7 @@ proc channel {ytop buses {x0 {}} {x1 {}}} {
         }
         set yc [expr {$y - $width / 2.0}]
         rect $layer $x0 [expr {$yc - $width / 2.0}] $x1 [expr {$yc + $width / 2.0}]
-        lappend bus($net) [list $yc $layer $width]
+        lappend bus($net) [list $yc $layer $width $x0 $x1]
         set y [expr {$y - $width - ($layer eq "m6" ? 2.0 : 0.8)}]
     }
     return $y
@@ -309,13 +374,33 @@ proc findbus {net ylo yhi} {
     return {}
 }
 
-# m3 drop from a terminal row at yt to a bus at yb
-proc reach {x yt b} {
+# Rows on both sides share the y of their buses, so a drop is checked
+# against every bus at that y
+proc onbus {x b} {
+    global bus
+    lassign $b yb layer
+    foreach net [array names bus] {
+        foreach entry $bus($net) {
+            lassign $entry y l w x0 x1
+            if {abs($y - $yb) < 1e-6 && $l eq $layer && $x >= $x0 + 0.2 && $x <= $x1 - 0.2} {return 1}
+        }
+    }
+    return 0
+}
+
+# m3 drop from a terminal row at yt to a bus at yb. A device under
+# 0.8 um takes a flat Via2 pad, clear of its gate rows.
+proc reach {x yt b {pad 0.2}} {
     lassign $b yb layer width
-    rect m3 [expr {$x - 0.2}] [expr {min($yt, $yb) - 0.2}] [expr {$x + 0.2}] [expr {max($yt, $yb) + 0.2}]
-    square via2 $x $yt 0.2
-    square via3 $x $yb 0.2
-    set r [expr {[wireohms m3 [expr {$yt - $yb}] 0.4] + 2 * [viaohms via2 0 0 0.4 0.4]}]
+    if {![onbus $x $b]} {error "drop at $x $yt lands on no bus at $yb"}
+    set hv [expr {$pad > 0.2 && $layer eq "m4" ? $width / 2.0 - 0.1 : 0.2}]
+    set pv [expr {max($pad, 0.2)}]
+    rect m3 [expr {$x - 0.2}] [expr {min($yt - $pv, $yb - $hv)}] [expr {$x + 0.2}] [expr {max($yt + $pv, $yb + $hv)}]
+    rect via2 [expr {$x - 0.2}] [expr {$yt - $pad}] [expr {$x + 0.2}] [expr {$yt + $pad}]
+    rect via3 [expr {$x - 0.2}] [expr {$yb - $hv}] [expr {$x + 0.2}] [expr {$yb + $hv}]
+    lappend ::dropx($yb) $x
+    set r [expr {[wireohms m3 [expr {$yt - $yb}] 0.4] + [viaohms via2 0 0 0.4 [expr {2 * max($pad, 0.2)}]] \
+                     + [viaohms via3 0 0 0.4 [expr {2 * $hv}]]}]
     if {$layer eq "m6"} {
         square via4 $x $yb 0.2
         square via5 $x $yb 0.4
@@ -366,7 +451,9 @@ proc wirerow {row yabove ybelow} {
                     set job [lindex $list $n]
                     lassign [dict get $terms [lindex $job 0]] yt a b
                     if {$x >= $a + 0.25 && $x <= $b - 0.25} {
-                        set r [reach $x $yt [lindex $job 1]]
+                        set pad [dict get $d pad]
+                        if {[lindex $job 0] eq "g"} {set pad [expr {min($pad, 0.2)}]}
+                        set r [reach $x $yt [lindex $job 1] $pad]
                         set key [dict get $d [lindex $job 0]],[lindex $job 1 0],[dict get $d name]
                         if {![info exists dropg($key)]} {set dropg($key) 0.0}
                         set dropg($key) [expr {$dropg($key) + 1.0 / $r}]
@@ -380,7 +467,7 @@ proc wirerow {row yabove ybelow} {
                 set ::dropcount([dict get $d name],[lindex $job 0]) $c
                 if {$c == 0} {error "[dict get $d name]: no track for [lindex $job 0]"}
                 set t [lindex $job 0]
-                if {$t eq "g" || [dict get $d dummy]} continue
+                if {$t ni {d s} || [dict get $d dummy]} continue
                 set key [dict get $d $t],[lindex $job 1 0],[dict get $d name]
                 if {![info exists colg($key)]} {set colg($key) 0.0}
                 set colg($key) [expr {$colg($key) + [dict get $d columns $t]}]
@@ -449,6 +536,9 @@ proc pin {net layer x y} {
 # ============================================================================
 # floorplan
 # ============================================================================
+# A laitune_core.mag left in the run folder would be loaded and drawn
+# over, which moves the generated cells, so the cell starts empty
+file delete laitune_core.mag
 load laitune_core -silent
 set placed {}
 
@@ -523,17 +613,24 @@ for {set i 1} {$i <= 4} {incr i} {
 }
 
 # ---------------------------------------------------------------- tail bias and enable
+# The follower is cut into parts that fill the left half, then the right.
+# The switches and the follower load are placed in the filter band.
 set ya $c2
-lassign [row \
-    [list [mos mc n $size(mc) {iref sense ref vss} ext 4.0] \
-          [mos mf n $size(mf) {vdd iref bias vss} ext 1.0] \
-          [mos ms n $size(ms) {bias bias vss vss}]] \
-    [list [mos son n $size(son) {bias en_on gate vss} ext 1.0] \
-          [mos soff n $size(soff) {gate en_b vss vss} ext 4.0] \
-          [mos st n $size(st) {track en_on tail vss} ext 4.0]] \
-    $cl $cr $y $ya] lrow ybot
+set halfwidth [expr {$cl - $xc0 - 1.0}]
+set left  [list [mos mc n $size(mc) {iref sense ref vss} ext 4.0]]
+set right [list [mos st n $size(st) {track en_on tail vss} ext 4.0]]
+set room(left)  [expr {$halfwidth - [devwidth [lindex $left 0]] - 5.0}]
+set room(right) [expr {$halfwidth - [devwidth [lindex $right 0]] - 5.0}]
+foreach d [cut [mos mf n $size(mf) {vdd iref bias vss} ext 1.0 charge 1] [expr {max($room(left), $room(right))}]] {
+    set need [expr {[devwidth $d] + [dict get $d ext] + 1.0}]
+    set side [expr {$need <= $room(left) ? "left" : "right"}]
+    if {$need > $room($side)} {error "[dict get $d name] does not fit the enable row"}
+    lappend $side $d
+    set room($side) [expr {$room($side) - $need}]
+}
+lassign [row $left $right $cl $cr $y $ya] lrow ybot
 set c6 $ybot
-set y [channel [expr {$ybot - 0.4}] {iref m4 1.0 sense m4 1.0 en_on m4 1.0 en_b m4 1.0 track m4 1.0 bias m4 1.0 vss m4 2.0 vdd m4 1.5}]
+set y [channel [expr {$ybot - 0.4}] {bias m4 3.0 iref m4 1.0 sense m4 1.0 en_on m4 1.0 en_b m4 1.0 track m4 1.0 vss m4 2.0 vdd m4 1.5}]
 wirerow $lrow $ya $y
 
 set ya $c6
@@ -907,6 +1004,365 @@ foreach {xh xt b} [list \
 set ybottom $ybot2
 spine track [expr {$cx + 6}]
 
+# ============================================================================
+# tail filter band
+# ============================================================================
+# Below the divider: rows of the switches, the bypass gates, the timer
+# and trim delay with their resistors, around their channels, then the
+# filter resistor chain across the band and the filter capacitors under
+# it. The timer capacitor sits under ch1, the delay capacitor under ch2.
+
+# ---------------------------------------------------------------- timer and delay capacitors
+# Bottom plates drop onto the vss rail below, top plates are strapped
+# down on TopMetal1 to the band once the channel exists. Each sits beside
+# the bottom-plate drop of its reference capacitor.
+set yrailvss [findbus vss -1e9 [expr {$yrail + 1.0}]]
+set ybase [expr {[lindex $yrailvss 0] + [lindex $yrailvss 2] / 2.0 + 0.4}]
+foreach name {ctm cdm} above {ch1 ch2} sign {1 -1} line [list $tankp $tankn] {
+    if {![info exists size($name)]} continue
+    lassign $size($name) mimw miml
+    lassign [bbox $above] hx0 hy0 hx1 hy1
+    if {$sign > 0} {
+        set mimlo [expr {$hx0 + 6.8}]
+        set mimhi [expr {[lindex $line 0] - 0.8}]
+    } else {
+        set mimlo [expr {[lindex $line 1] + 0.8}]
+        set mimhi [expr {$hx1 - 6.8}]
+    }
+    place cap_cmim $name 0 0 [list w $mimw l $miml]
+    lassign [bbox $name] bx0 by0 bx1 by1
+    if {$bx1 - $bx0 > $mimhi - $mimlo || $ybase + $by1 - $by0 > $hy0 - 0.8} {
+        error "$name does not fit under $above"
+    }
+    select cell $name
+    move to [fmt [expr {$sign > 0 ? $mimlo : $mimhi - ($bx1 - $bx0)}]]um [fmt $ybase]um
+    select clear
+    set mimbox($name) [bbox $name]
+    lassign $mimbox($name) bx0 by0 bx1 by1
+    set xplate [expr {$sign > 0 ? $bx0 + 4.0 : $bx1 - 4.0}]
+    rect m5 [expr {$xplate - 2.0}] [lindex $yrailvss 0] [expr {$xplate + 2.0}] [expr {$by0 + 1.0}]
+    square via4 $xplate [lindex $yrailvss 0] 0.6
+}
+
+# ---------------------------------------------------------------- band devices
+# Every tail MOS outside the mirror, the enable rows and the filter
+# capacitors is placed here, the charge path first. Wide devices are cut
+# into parts, and the parts fill rows on both sides of each channel.
+set elsewhere {xmo xmd xmc xmf xst xi1p xi1n xi2p xi2n xpb xpd xmi xmb}
+set order {xson xbmn xbmp xbn xbp xbnd xbpd xsoff xms xtp xtr}
+foreach inst [timerstages $tailnets] {lappend order $inst}
+foreach inst [lsort [dict keys $tailnets]] {
+    if {$inst ni $order && $inst ni $elsewhere && ![string match xcf* $inst]} {lappend order $inst}
+}
+set bandright [expr {max($xright, $xleft + [lindex $filterres 0 1] + 12.0)}]
+set bandwidth [expr {$bandright - $xleft - 1.0}]
+set bandparts {}
+foreach inst $order {
+    if {![dict exists $tailnets $inst]} continue
+    set fingers [lindex [finger laitune_tail.spice $inst] 2]
+    set ext [expr {$fingers <= 2 ? 4.8 : ($fingers <= 12 ? 4.0 : 1.0)}]
+    set charge [expr {$inst in {xson xbmn xbmp xbn xbp xbnd xbpd xms}}]
+    lappend bandparts {*}[cut [tailmos $inst ext $ext charge $charge] [expr {min(64.0, $bandwidth)}]]
+}
+
+# Every signal of the band gets a bus in each channel. Of them only en_b,
+# en_on and bias have buses outside the band, joined by their spines.
+set signals {}
+foreach d $bandparts {
+    foreach t {d g s} {
+        set net [dict get $d $t]
+        if {$net ni {vdd vss fast gate} && $net ni $signals} {lappend signals $net}
+    }
+}
+set passivenets {tcharge tnode}
+if {[llength $delays]} {lappend passivenets dcharge dnode}
+foreach net $passivenets {if {$net ni $signals} {lappend signals $net}}
+foreach net $signals {
+    if {$net ni {en_b en_on bias} && [info exists bus($net)]} {error "$net of the filter band needs a spine"}
+}
+# The charge path's buses lie on top, next to the first row, and the
+# TopMetal1 straps come down onto gate and bias from above in that order
+set chargewidth 3.0
+set buses [list gate m4 $chargewidth fast m4 $chargewidth bias m4 $chargewidth]
+foreach net $signals {if {$net ne "bias"} {lappend buses $net m4 1.0}}
+lappend buses vdd m4 1.5 vss m4 2.0
+
+# ---------------------------------------------------------------- timer and delay resistors
+# Both lie at the band's left, the delay resistor under the timer's and
+# moved right, so that no head drop of one lands on the track of the other
+set ya [expr {$ybottom - 0.6}]
+set ystack $ya
+set resbottom $ya
+set resright 0.0
+foreach name {rtm rdm} shift {0.5 3.7} {
+    if {![info exists size($name)]} continue
+    lassign $size($name) rw rl
+    place rppd $name 0 0 [list w $rw l $rl bar 0 viagr 100]
+    select cell $name
+    rotate 90
+    select clear
+    lassign [bbox $name] bx0 by0 bx1 by1
+    select cell $name
+    move to [fmt [expr {$xleft + $shift}]]um [fmt [expr {$ystack - ($by1 - $by0)}]]um
+    select clear
+    set resbox($name) [bbox $name]
+    set ystack [expr {[lindex $resbox($name) 1] - 0.6}]
+    set resright [expr {max($resright, [lindex $resbox($name) 2])}]
+    set resbottom [lindex $resbox($name) 1]
+}
+
+# ---------------------------------------------------------------- band rows
+# Row 1 starts right of the two resistors and far enough right of the
+# corridor that the bias pad left of the EN-low switch clears the Metal5
+# spines. Odd rows lie above their channel and drop down, even rows below
+# it and drop up.
+set rowstart [list [expr {max($resright + 1.0, $cx + $corridor / 2.0 + 15.0)}]]
+set bandrows {}
+set current {}
+set x [lindex $rowstart 0]
+foreach d $bandparts {
+    set need [expr {[leftext $d] + [devwidth $d] + [dict get $d ext] + 1.0}]
+    if {$x + $need > $bandright - 0.5 && [llength $current]} {
+        lappend bandrows $current
+        set current {}
+        set x [expr {$xleft + 0.5}]
+        lappend rowstart $x
+    }
+    if {$x + $need > $bandright - 0.5} {error "[dict get $d name] runs past the band"}
+    lappend current $d
+    set x [expr {$x + $need}]
+}
+lappend bandrows $current
+
+set channels {}
+set yrow $ya
+set i 0
+foreach devices $bandrows start $rowstart {
+    incr i
+    if {$i % 2} {
+        lassign [row {} $devices 0 $start $yrow $yrow] placedrow ybot
+        if {$i == 1} {set ybot [expr {min($ybot, $resbottom)}]}
+        set ychan [channel [expr {$ybot - 0.4}] $buses $xleft $bandright]
+        lappend channels [list $ychan [expr {$ybot - 0.4}]]
+        wirerow $placedrow $yrow $ychan
+        set yrow [expr {$ychan - 0.4}]
+        set yabove [expr {$ybot - 0.4}]
+    } else {
+        lassign [row {} $devices 0 $start $yrow $yabove] placedrow ybot
+        wirerow $placedrow $yabove $ybot
+        set yrow [expr {$ybot - 1.2}]
+    }
+}
+if {[llength $bandrows] % 2 == 0} {
+    set ychan [channel [expr {$yrow + 0.8}] {fast m4 2.0 gate m4 2.0 vss m4 2.0} $xleft $bandright]
+    lappend channels [list $ychan [expr {$yrow + 0.8}]]
+}
+set ychannel [lindex $channels end 0]
+set ya [lindex $channels end 1]
+set filterband [list $ychannel $ya]
+set ylo $ychannel
+
+# Nets of the band that sit in more than one channel meet on spines at
+# the band's left edge
+if {[llength $channels] > 1} {
+    set k 0
+    foreach net $signals {
+        if {$net in {en_b en_on bias}} continue
+        spine $net [expr {$xleft + 1.5 + 2.0 * $k}] [lindex $channels 0 1] [lindex $channels end 0]
+        incr k
+    }
+}
+
+# Rotated rppd: heads at the ends, the ring's Via1 row along the bottom
+proc heads {box} {
+    lassign $box bx0 by0 bx1 by1
+    list [expr {$bx0 + 1.16}] [expr {$bx1 - 1.16}] [expr {($by0 + $by1) / 2.0}] [expr {$by0 + 0.46}]
+}
+
+# m2 stub from a head at xh to the nearest track of the given parity
+# toward dir, then a drop to the bus
+proc headdrop {xh y parity dir b} {
+    global track
+    set k [expr {$dir > 0 ? int(ceil($xh / $track)) : int(floor($xh / $track))}]
+    if {($k % 2 + 2) % 2 != $parity} {incr k $dir}
+    set xt [expr {$k * $track}]
+    rect m2 [expr {min($xh, $xt) - 0.3}] [expr {$y - 0.3}] [expr {max($xh, $xt) + 0.3}] [expr {$y + 0.3}]
+    return [reach $xt $y $b]
+}
+
+proc track {x parity} {
+    global track
+    set k [expr {int(round($x / $track))}]
+    if {($k % 2 + 2) % 2 != $parity} {incr k}
+    return [expr {$k * $track}]
+}
+
+lassign [lindex $channels 0] c1lo c1hi
+set c1top [expr {$ybottom}]
+foreach name {rtm rdm} head {tcharge dcharge} tail {tnode dnode} cap {ctm cdm} sign {1 -1} {
+    if {![info exists resbox($name)]} continue
+    lassign [heads $resbox($name)] hl hr ym ystrip
+    headdrop $hl $ym 0 1 [findbus $head $c1lo $c1top]
+    headdrop $hr $ym 0 -1 [findbus $tail $c1lo $c1top]
+    reach [track [expr {($hl + $hr) / 2.0 + ($name eq "rdm" ? 3.2 : 0.0)}] 0] $ystrip [findbus vss $c1lo $c1top]
+
+    # capacitor top plate down to its bus
+    set bt [findbus $tail $c1lo $c1top]
+    lassign $mimbox($cap) bx0 by0 bx1 by1
+    set xtop [expr {$sign > 0 ? $bx1 - 4.0 : $bx0 + 4.0}]
+    rect m6 [expr {$xtop - 1.5}] [expr {[lindex $bt 0] - 1.0}] [expr {$xtop + 1.5}] [expr {$by0 + 4.0}]
+    square via5 $xtop [lindex $bt 0] 0.5
+    square via4 $xtop [lindex $bt 0] 0.3
+}
+
+# ---------------------------------------------------------------- filter resistors
+# Horizontal units stacked down from the last channel across the band,
+# linked end to end on Metal3 at alternate ends. The chain's free ends
+# take m2 stubs out to odd tracks left of the stack, the rings one Metal3
+# line down the middle.
+set xchain [expr {$xleft + 4.5}]
+set ystack [expr {$ychannel - 0.4}]
+set chain {}
+set i 0
+foreach finger $filterres {
+    incr i
+    lassign $finger w l
+    place rppd rf$i 0 0 [list w $w l $l bar 0 viagr 100]
+    select cell rf$i
+    rotate 90
+    select clear
+    lassign [bbox rf$i] bx0 by0 bx1 by1
+    select cell rf$i
+    move to [fmt $xchain]um [fmt [expr {$ystack - ($by1 - $by0)}]]um
+    select clear
+    set b [bbox rf$i]
+    if {[lindex $b 2] > $bandright - 0.5} {error "filter resistor rf$i runs past the band"}
+    lappend chain $b
+    set ystack [expr {[lindex $b 1] - 0.2}]
+}
+
+set units [llength $chain]
+for {set i 0} {$i < $units - 1} {incr i} {
+    lassign [heads [lindex $chain $i]] hl hr ya1
+    lassign [heads [lindex $chain [expr {$i + 1}]]] hl2 hr2 ya2
+    set xh [expr {$i % 2 ? $hl : $hr}]
+    foreach yh [list $ya1 $ya2] {
+        rect m2 [expr {$xh - 0.3}] [expr {$yh - 0.3}] [expr {$xh + 0.3}] [expr {$yh + 0.3}]
+        square via2 $xh $yh 0.2
+    }
+    rect m3 [expr {$xh - 0.2}] [expr {$ya2 - 0.2}] [expr {$xh + 0.2}] [expr {$ya1 + 0.2}]
+}
+
+# free ends: the first unit's left head to fast, the last unit's to gate
+lassign [heads [lindex $chain 0]] hl hr ym
+set xt [track [expr {$xchain - 1.6}] 1]
+rect m2 [expr {$xt - 0.3}] [expr {$ym - 0.3}] [expr {$hl + 0.3}] [expr {$ym + 0.3}]
+set chainfast [reach $xt $ym [findbus fast $ylo $ya]]
+set chainfastx $xt
+lassign [heads [lindex $chain end]] hl hr ym
+set xe [expr {($units - 1) % 2 ? $hl : $hr}]
+if {$xe == $hl} {
+    set xt [track [expr {$xchain - 3.2}] 1]
+} else {
+    set xt [track [expr {[lindex [lindex $chain end] 2] + 1.6}] 1]
+}
+rect m2 [expr {min($xt, $xe) - 0.3}] [expr {$ym - 0.3}] [expr {max($xt, $xe) + 0.3}] [expr {$ym + 0.3}]
+set chaingate [reach $xt $ym [findbus gate $ylo $ya]]
+set chaingatex $xt
+
+# Rings: the tie runs on an even track
+lassign [lindex $chain 0] bx0 by0 bx1 by1
+set xt [track [expr {($bx0 + $bx1) / 2.0}] 0]
+rect m3 [expr {$xt - 0.2}] [expr {[lindex [heads [lindex $chain end]] 3] - 0.2}] [expr {$xt + 0.2}] [lindex [findbus vss $ylo $ya] 0]
+square via3 $xt [lindex [findbus vss $ylo $ya] 0] 0.2
+foreach b $chain {square via2 $xt [lindex [heads $b] 3] 0.2}
+
+# Cap drops cross the chain clear of its links and risers
+set keepout [list [list [expr {$xchain - 4.0}] [expr {$xchain + 2.6}]] \
+                  [list [expr {$bx1 - 2.6}] [expr {max($bx1, $chaingatex) + 0.6}]]]
+set chainbottom [expr {[lindex [lindex $chain end] 1]}]
+
+# ---------------------------------------------------------------- filter capacitors
+# Each instance is drawn in the fewest equal parts that go two to a row
+# under the resistor chain. The rows sit without channels between them:
+# their drops run up through the rows above and the chain on odd tracks
+# (gate and vss alternating), so the same track holds the same net in
+# every row.
+set capspan [expr {$bandright - $xleft - 1.0}]
+set capmax [expr {($capspan - 1.0) / 2.0}]
+set capparts {}
+set i 0
+foreach finger $filtercap {
+    incr i
+    lassign $finger w l ng
+    for {set parts 1} {$parts < $ng} {incr parts} {
+        if {$ng % $parts == 0 && [devwidth [mos probe n [list $w $l [expr {$ng / $parts}]] {vss gate vss vss}]] <= $capmax} break
+    }
+    if {$ng % $parts} {set parts $ng}
+    for {set k 1} {$k <= $parts} {incr k} {
+        lappend capparts [mos cf${i}_$k n [list $w $l [expr {$ng / $parts}]] {vss gate vss vss}]
+    }
+}
+
+set ystack [expr {$chainbottom - 0.6}]
+set x [expr {$xleft + 0.5}]
+set caprows {}
+set rowparts {}
+foreach d $capparts {
+    if {$x + [devwidth $d] > $xleft + 0.5 + $capspan && [llength $rowparts]} {
+        lappend caprows $rowparts
+        set rowparts {}
+        set x [expr {$xleft + 0.5}]
+        set ystack [expr {$ybot - 0.4}]
+    }
+    drawmos $d $x $ystack top
+    set d [lindex $placed end]
+    lappend rowparts $d
+    lassign [dict get $d box] px0 py0 px1 py1
+    set ybot $py0
+    set x [expr {$px1 + 1.0}]
+}
+lappend caprows $rowparts
+set capbottom $ybot
+
+set capgate [findbus gate $ylo $ya]
+set capvss  [findbus vss $ylo $ya]
+set capg(gate) 0.0
+set capg(vss) 0.0
+set capg(columns) 0.0
+foreach rowparts $caprows {
+    foreach d $rowparts {
+        set terms [dict get $d terms]
+        set turn 0
+        set count 0
+        for {set k [expr {int(ceil([lindex [dict get $d box] 0] / $track))}]} {$k * $track < [lindex [dict get $d box] 2]} {incr k} {
+            if {$k % 2 == 0} continue
+            set xk [expr {$k * $track}]
+            set blocked 0
+            foreach zone $keepout {
+                if {$xk >= [lindex $zone 0] && $xk <= [lindex $zone 1]} {set blocked 1}
+            }
+            if {$blocked} continue
+            if {$k % 4 == 1} {
+                set t g
+            } else {
+                set t [expr {$turn ? "s" : "d"}]
+            }
+            lassign [dict get $terms $t] yt a b
+            if {$xk < $a + 0.25 || $xk > $b - 0.25} continue
+            set net [expr {$t eq "g" ? "gate" : "vss"}]
+            set r [reach $xk $yt [expr {$t eq "g" ? $capgate : $capvss}]]
+            set capg($net) [expr {$capg($net) + 1.0 / $r}]
+            if {$t ne "g"} {set turn [expr {!$turn}]}
+            incr count
+        }
+        if {$count < 3} {error "[dict get $d name]: too few drops"}
+        set capg(columns) [expr {$capg(columns) + [dict get $d columns d] + [dict get $d columns s]}]
+    }
+}
+
+set ybottom [expr {$capbottom - 0.4}]
+
 # ---------------------------------------------------------------- varactor resistors
 foreach side {p n} {
     lassign $rvbox($side) rx0 ry0 rx1 ry1
@@ -926,6 +1382,9 @@ foreach side {p n} {
 foreach net {vdd tail gate ref bias vss} dx {-6 -4 -2 0 2 4} {
     spine $net [expr {$cx + $dx}] {} {} $spinewidth
 }
+spine fast [expr {$cx - 9}] {} {} 2.4
+spine en_b [expr {$cx + 9}]
+spine en_on [expr {$cx + 11}]
 # The two halves of each gate net meet only on the bottom rail, which
 # carries no RF current while the halves match.
 foreach side {p n} {
@@ -963,6 +1422,7 @@ proc supplystrap {net x} {
 }
 lassign [supplystrap vdd [expr {$cx - 6}]] vddlo vddhi
 lassign [supplystrap vss [expr {$cx + 4}]] vsslo vsshi
+
 
 # ---------------------------------------------------------------- varactor resistance
 # Cut counts and resistance per cut as in the route ledger
@@ -1111,8 +1571,10 @@ proc dropohms {net y pattern} {
     global dropg colg
     set drops 0.0
     set columns 0.0
-    foreach key [array names dropg $net,$y,$pattern] {set drops [expr {$drops + $dropg($key)}]}
-    foreach key [array names colg $net,$y,$pattern] {set columns [expr {$columns + $colg($key)}]}
+    foreach p $pattern {
+        foreach key [array names dropg $net,$y,$p] {set drops [expr {$drops + $dropg($key)}]}
+        foreach key [array names colg $net,$y,$p] {set columns [expr {$columns + $colg($key)}]}
+    }
     if {$drops == 0.0} {error "no drops of $pattern on $net at $y"}
     set r [expr {1.0 / $drops}]
     if {$columns > 0.0} {set r [expr {$r + 1.0 / $columns}]}
@@ -1246,6 +1708,248 @@ set legs [mirrorlegs vss]
 route vss [parallel {*}$legs] "mirror sources: [llength $legs] Metal4 buses in parallel, each Via4 to the spine, bus, drops" \
     [list model=sg13_lv_nmos l=[format %gu [lindex $mo 1]]]
 
+# ---------------------------------------------------------------- charge path straps
+# TopMetal1 straps carry the gate and bias charge at the EN edge: the gate
+# from the band up to the mirror rows, the bias from the follower's
+# channel down to the band. Magic cannot stack vias, so each TopVia1 array
+# sits on a Metal5 pad beside its bus, and the Via4 strips on the bus keep
+# off the tracks where drops land.
+proc via4strips {x0 x1 b} {
+    global track dropx
+    lassign $b yb layer width
+    set taken [expr {[info exists dropx($yb)] ? $dropx($yb) : {}}]
+    set n 0
+    for {set k [expr {int(ceil(($x0 + 0.2) / $track))}]} {$k * $track <= $x1 - 0.2} {incr k} {
+        set x [expr {$k * $track}]
+        set busy 0
+        foreach xd $taken {if {abs($xd - $x) < 0.7} {set busy 1}}
+        if {$busy} continue
+        rect via4 [expr {$x - 0.2}] [expr {$yb - $width / 2.0 + 0.1}] [expr {$x + 0.2}] [expr {$yb + $width / 2.0 - 0.1}]
+        incr n [cuts via4 0 0 0.4 [expr {$width - 0.2}]]
+    }
+    if {$n == 0} {error "no room for Via4 on the bus at $yb"}
+    return [expr {9.0 / $n}]
+}
+
+proc partbox {name} {
+    global placed
+    foreach d $placed {if {[dict get $d name] eq $name} {return [dict get $d box]}}
+    error "no part $name"
+}
+
+set strapwidth 4.2
+set xgatestrap [expr {$cx - 1.0}]
+set xbiasstrap [expr {$cx - 11.0}]
+lassign [lindex $channels 0] c1lo c1hi
+set gatebus [findbus gate $c1lo $c1hi]
+set biasbus [findbus bias $c1lo $c1hi]
+lassign $gatebus yg1 layer gw1
+lassign $biasbus yb1 layer bw1
+lassign [partbox son_1] sx0 sy0 sx1 sy1
+# The fast hub lies between the EN-low switch and the first bypass part
+foreach part {bmn_1 bn_1} {
+    if {![catch {partbox $part} nextbox]} break
+}
+lassign $nextbox nx0 ny0 nx1 ny1
+set xfasthub [expr {($sx1 + $nx0) / 2.0}]
+
+# gate pad under the EN-low switch, linked down to the capacitors' bus
+set xpad [expr {($sx0 + $sx1) / 2.0}]
+set gp0 [expr {$xpad - 4.0}]
+set gp1 [expr {$xpad + 4.0}]
+set gatelast [findbus gate $ylo $ya]
+set ytopv [expr {$yg1 + $gw1 / 2.0 + 0.4}]
+rect m5 $gp0 [expr {[lindex $gatelast 0] - [lindex $gatelast 2] / 2.0}] $gp1 [expr {$ytopv + 3.4}]
+rect via5 $gp0 $ytopv $gp1 [expr {$ytopv + 3.0}]
+set gatevia5 [viaohms via5 $gp0 $ytopv $gp1 [expr {$ytopv + 3.0}]]
+set gatevia4 [via4strips $gp0 $gp1 $gatebus]
+set capvia4 $gatevia4
+set link 0.0
+foreach b $bus(gate) {
+    if {[lindex $b 0] >= $yg1 || [lindex $b 0] < [lindex $gatelast 0] - 0.1} continue
+    set v [via4strips $gp0 $gp1 $b]
+    if {abs([lindex $b 0] - [lindex $gatelast 0]) < 1e-6} {set capvia4 $v}
+}
+set link [wireohms m5 [expr {$yg1 - [lindex $gatelast 0]}] [expr {$gp1 - $gp0}]]
+
+# gate strap up the corridor, TopVia1 on the gate spine below each mirror bus
+set mirrorgate {}
+foreach b $bus(gate) {
+    if {![catch {dropohms gate [lindex $b 0] mo*}]} {lappend mirrorgate $b}
+}
+set ymirror [lmap b $mirrorgate {lindex $b 0}]
+set yjog0 [expr {$yg1 - $gw1 / 2.0}]
+set yjog1 [expr {$ytopv + 3.42}]
+rect m6 [expr {$xgatestrap - $strapwidth / 2.0}] $yjog0 [expr {$gp1 + 0.42}] $yjog1
+rect m6 [expr {$xgatestrap - $strapwidth / 2.0}] $yjog0 [expr {$xgatestrap + $strapwidth / 2.0}] [expr {[tcl::mathfunc::max {*}$ymirror] + 0.5}]
+foreach b $mirrorgate {
+    lassign $b yb layer width
+    set v0 [expr {$yb - $width / 2.0 - 3.4}]
+    set v1 [expr {$yb - $width / 2.0 - 0.4}]
+    rect via5 [expr {$cx - 2.8}] $v0 [expr {$cx - 1.2}] $v1
+    set mirrorvia5($yb) [viaohms via5 [expr {$cx - 2.8}] $v0 [expr {$cx - 1.2}] $v1]
+}
+set gatejog [wireohms m6 [expr {$xpad - $xgatestrap}] [expr {$yjog1 - $yjog0}]]
+set gaterise [wireohms m6 [expr {[tcl::mathfunc::min {*}$ymirror] - $yjog1}] $strapwidth]
+set gateacross [expr {[wireohms m6 [expr {[tcl::mathfunc::max {*}$ymirror] - [tcl::mathfunc::min {*}$ymirror]}] $strapwidth] / 3.0}]
+
+# bias pads: under the corridor in the follower's channel, left of the
+# EN-low switch in the band
+set ybias [lindex [lindex [lsort -real -decreasing -index 0 [lmap b $bus(bias) {if {[catch {dropohms bias [lindex $b 0] mf_*}]} continue; set b}]] 0] 0]
+set biastop [findbus bias [expr {$ybias - 0.1}] [expr {$ybias + 0.1}]]
+lassign $biastop ybt layer btw
+set bp0 [expr {$xbiasstrap - $strapwidth / 2.0}]
+set bp1 [expr {$xbiasstrap + $strapwidth / 2.0}]
+set v1 [expr {$ybt - $btw / 2.0 - 0.4}]
+rect m5 $bp0 [expr {$v1 - 3.4}] $bp1 [expr {$ybt + $btw / 2.0}]
+rect via5 [expr {$bp0 + 0.42}] [expr {$v1 - 3.0}] [expr {$bp1 - 0.42}] $v1
+set biastopvias [expr {[via4strips $bp0 $bp1 $biastop] + [viaohms via5 [expr {$bp0 + 0.42}] [expr {$v1 - 3.0}] [expr {$bp1 - 0.42}] $v1]}]
+set ystraptop [expr {$v1 + 0.42}]
+
+set bb1 [expr {$sx0 - 1.0}]
+set bb0 [expr {$bb1 - 8.0}]
+set v1 [expr {$yb1 - $bw1 / 2.0 - 0.4}]
+rect m5 $bb0 [expr {$v1 - 3.4}] $bb1 [expr {$yb1 + $bw1 / 2.0}]
+rect via5 $bb0 [expr {$v1 - 3.0}] $bb1 $v1
+set biasbandvias [expr {[via4strips $bb0 $bb1 $biasbus] + [viaohms via5 $bb0 [expr {$v1 - 3.0}] $bb1 $v1]}]
+set yb0 [expr {$v1 - 3.42}]
+rect m6 $bp0 $yb0 [expr {$bb1 + 0.42}] [expr {$yb0 + $strapwidth}]
+rect m6 $bp0 $yb0 $bp1 $ystraptop
+set biasstrap [expr {[wireohms m6 [expr {$ystraptop - $yb0}] $strapwidth] \
+                         + [wireohms m6 [expr {($bb0 + $bb1) / 2.0 - $xbiasstrap}] $strapwidth]}]
+
+# ---------------------------------------------------------------- tail filter routes
+# fast, gate and bias are stars around their m5 spines, with the hub at
+# the first band channel for fast and gate and at the enable row's
+# channel for bias. A device group may sit on buses of more than one
+# channel. Its branch is then its legs in parallel, each the spine from
+# the hub, the spine's Via4, the bus from the spine to the devices and
+# their drops and Via1 columns.
+proc spinecut {busw width} {
+    set cut [expr {min($width / 2.0 - 0.1, 0.7)}]
+    viaohms via4 0 0 [expr {2.0 * $cut}] [expr {$busw - 0.2}]
+}
+
+proc groupohms {net xspine width patterns yhub {xhub {}} {hubohms 0.0}} {
+    global bus dropg placed
+    set legs {}
+    set feed 0.0
+    if {$xhub ne ""} {
+        set hubw [lindex [findbus $net [expr {$yhub - 0.1}] [expr {$yhub + 0.1}]] 2]
+        set feed [wireohms m4 [expr {$xhub - $xspine}] $hubw]
+    }
+    foreach b $bus($net) {
+        lassign $b yb layer busw
+        set names {}
+        foreach pattern $patterns {
+            foreach key [array names dropg $net,$yb,$pattern] {lappend names [lindex [split $key ,] 2]}
+        }
+        if {![llength $names]} continue
+        set lo 1e9
+        set hi -1e9
+        foreach d $placed {
+            if {[dict get $d name] ni $names} continue
+            lassign [dict get $d box] x0 y0 x1 y1
+            set lo [expr {min($lo, $x0)}]
+            set hi [expr {max($hi, $x1)}]
+        }
+        if {$xhub ne "" && abs($yb - $yhub) < 1e-6} {
+            lappend legs [expr {$hubohms + [drawoff 0.088 $busw $xhub $lo $hi] + [dropohms $net $yb $patterns]}]
+            continue
+        }
+        lappend legs [expr {$feed + [wireohms m5 [expr {$yb - $yhub}] $width] + [spinecut $busw $width] \
+                                + [drawoff 0.088 $busw $xspine $lo $hi] + [dropohms $net $yb $patterns]}]
+    }
+    if {![llength $legs]} {error "no drops of $patterns on $net"}
+    return [parallel {*}$legs]
+}
+
+# Magic's name of a tail net
+proc tailnet {net} {
+    expr {$net in {iref en tail vdd vss} ? $net : "xtail_$net"}
+}
+
+set fastx [expr {$cx - 9}]
+set gatex [expr {$cx - 2}]
+set biasx [expr {$cx + 2}]
+set yfast [lindex [findbus fast $c1lo $c1hi] 0]
+set fastw [lindex [findbus fast $c1lo $c1hi] 2]
+route xtail_fast [groupohms fast $fastx 2.4 son_* $yfast $xfasthub] "EN-low switch: Metal4 bus from the bypass, drops and Via1 columns" \
+    [list model=sg13_lv_nmos g=[tailnet [dict get $tailnets xson g]]]
+route xtail_fast [groupohms fast $fastx 2.4 soff_* $yfast $xfasthub] "filter clamp: Metal4 bus, drops and Via1 columns" \
+    [list model=sg13_lv_nmos g=[tailnet [dict get $tailnets xsoff g]]]
+
+# Both bypass gates sit between fast and gate, so they share one branch on
+# each side. Their selectors are those of every bypass MOS, once each.
+proc selectors {insts terminal} {
+    global tailnets
+    set found {}
+    foreach inst $insts {
+        if {![dict exists $tailnets $inst]} continue
+        set model [expr {[dict get $tailnets $inst type] eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        set selector [list model=$model]
+        if {$terminal eq "g"} {
+            lappend selector g=[tailnet [dict get $tailnets $inst g]]
+        } else {
+            lappend selector l=[format %gu [dict get $tailnets $inst l]]
+        }
+        if {$selector ni $found} {lappend found $selector}
+    }
+    return $found
+}
+set switches {bmn_* bmp_* bn_* bp_*}
+set fastbypass [groupohms fast $fastx 2.4 $switches $yfast $xfasthub]
+route xtail_fast $fastbypass "main and trim bypass gates: Metal4 bus from the EN-low switch, drops and Via1 columns" \
+    {*}[selectors {xbmn xbmp xbn xbp} g]
+set fastlow [findbus fast $ylo $ya]
+set fastspine [expr {[wireohms m4 [expr {$xfasthub - $fastx}] $fastw] + [spinecut $fastw 2.4] \
+                         + [wireohms m5 [expr {$yfast - [lindex $fastlow 0]}] 2.4] + [spinecut [lindex $fastlow 2] 2.4]}]
+route xtail_fast [expr {$fastspine + [wireohms m4 [expr {abs($chainfastx - $fastx)}] [lindex $fastlow 2]] + $chainfast}] \
+    "filter chain head: Metal4 bus, Metal5 spine, Metal4 bus, drop and head stub" {model=rppd}
+
+# The gate's hub is its Metal5 pad under the EN-low switch
+set gatebypass [groupohms gate $gatex $spinewidth {bmn_* bmp_* bn_* bp_* bnd_* bpd_*} $yg1 $xpad $gatevia4]
+route xtail_gate $gatebypass \
+    [format "main and trim bypass gates and dummies: Via4 strips %.3f, Metal4 bus, drops and Via1 columns" $gatevia4] \
+    {*}[selectors {xbmn xbmp xbn xbp xbnd xbpd} l]
+lassign $gatelast yg layer gatew
+set capohms [expr {$link + $capvia4 + [drawoff 0.088 $gatew $xpad $xleft $bandright] + 1.0 / $capg(gate)}]
+set capselectors {}
+foreach finger $filtercap {
+    set selector [list model=sg13_lv_nmos l=[format %gu [lindex $finger 1]]]
+    if {$selector ni $capselectors} {lappend capselectors $selector}
+}
+route xtail_gate $capohms [format "filter capacitors: Metal5 link %.3f, Via4 strips %.3f, Metal4 bus, drops through the chain and the rows above" $link $capvia4] \
+    {*}$capselectors
+route xtail_gate [expr {$link + $capvia4 + [wireohms m4 [expr {abs($chaingatex - $xpad)}] $gatew] + $chaingate}] \
+    "filter chain tail: Metal5 link, Via4, Metal4 bus, drop and head stub" {model=rppd}
+
+set legs {}
+foreach b $mirrorgate {
+    lassign $b yb layer width
+    lappend legs [expr {$mirrorvia5($yb) + [wireohms m5 2.0 $spinewidth] + [spinevia $width] + [busohms $width] + [dropohms gate $yb mo*]}]
+}
+set mirror [expr {$gatevia5 + $gatejog + $gaterise + $gateacross + [parallel {*}$legs]}]
+route xtail_gate $mirror \
+    [format "mirror gates: TopVia1 %.3f, TopMetal1 %.3f along the band, %.3f up the corridor, %d Metal4 buses in parallel" \
+         $gatevia5 $gatejog [expr {$gaterise + $gateacross}] [llength $legs]] \
+    [list model=sg13_lv_nmos l=[format %gu [lindex $mo 1]] g=xtail_gate]
+
+# The bias hub is its Metal5 pad in the follower's channel
+set down [expr {$biastopvias + $biasstrap + $biasbandvias}]
+foreach pattern {mf_* son_* ms_*} inst {xmf xson xms} what {"follower source" "EN-low switch" "follower load"} {
+    set selector [list model=sg13_lv_nmos g=[tailnet [dict get $tailnets $inst g]]]
+    if {$inst eq "xms"} {lappend selector s=xtail_bias}
+    if {$inst eq "xmf"} {
+        set r [groupohms bias $biasx $spinewidth $pattern $ybt $xbiasstrap $biastopvias]
+        set why "$what: Via4 strips, Metal4 bus, drops and Via1 columns"
+    } else {
+        set r [groupohms bias $biasx $spinewidth $pattern $yb1 [expr {$bb1 - 4.0}] $down]
+        set why [format "%s: TopMetal1 strap and its vias %.3f, Metal4 bus, drops and Via1 columns" $what $down]
+    }
+    route xtail_bias $r $why $selector
+}
+
 # varactor nets, from the varactor resistance section
 foreach entry $varroutes {
     lassign $entry net ohms why selectors
@@ -1271,5 +1975,5 @@ select top cell
 port renumber
 save laitune_core
 gds write laitune_core.gds
-puts "core area [expr {($xright - $xleft) * ($ycoretop - $ybottom)}] um^2"
+puts "core area [expr {(max($xright, $bandright) - $xleft) * ($ycoretop - $ybottom)}] um^2"
 quit -noprompt

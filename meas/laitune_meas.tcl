@@ -6,7 +6,7 @@ package require Tcl 8.6
 
 namespace eval ::laitune::meas {
     namespace export read_wrdata column difference segments segments_multi \
-        crossings settled_frequency amplitude envelope_t90 \
+        crossings settled_frequency amplitude envelope_t90 restart_t90 \
         clock_full_swing_time clock_swing_pct average peak_abs kvco_peak \
         kvco_merged overlap pushing largest smallest \
         instantaneous_frequency sine_fit ripple_pushing least_squares
@@ -572,14 +572,7 @@ proc ::laitune::meas::envelope_t90 {time signal t_edge {fraction 0.9}} {
 
     set peaks [HalfCyclePeaks $times $values]
     set threshold [expr {$fraction * $final}]
-    set below -1
-    set index 0
-    foreach point $peaks {
-        if {[lindex $point 1] < $threshold} {
-            set below $index
-        }
-        incr index
-    }
+    set below [LastBelow $peaks $threshold]
     if {$below < 0} {
         error "envelope_t90: the envelope never lies below $fraction of the\
                final amplitude"
@@ -591,6 +584,73 @@ proc ::laitune::meas::envelope_t90 {time signal t_edge {fraction 0.9}} {
     lassign [lindex $peaks $below] t0 e0
     lassign [lindex $peaks $below+1] t1 e1
     expr {$t0 + ($threshold - $e0) * ($t1 - $t0) / ($e1 - $e0) - $t_edge}
+}
+
+# Index of the last half-cycle peak below threshold, or -1
+proc ::laitune::meas::LastBelow {peaks threshold} {
+    set below -1
+    set index 0
+    foreach point $peaks {
+        if {[lindex $point 1] < $threshold} {
+            set below $index
+        }
+        incr index
+    }
+    return $below
+}
+
+# Start-up after an EN-low gap. The tank rings down from t_fall and
+# starts again at t_edge, so envelope_t90's growth test does not apply: a
+# short gap leaves part of the swing. t90 is the time after t_edge at which
+# the envelope last rises through fraction of the final amplitude, and 0
+# when it never falls below it or rises through it before the edge. Returns a dict of t90,
+# final (V) and dip, the least envelope between t_fall and the end as a
+# fraction of final.
+proc ::laitune::meas::restart_t90 {time signal t_fall t_edge {fraction 0.9}} {
+    if {!($t_edge > $t_fall)} {
+        error [format "restart_t90: the second edge at %.4g s does not follow\
+               the fall at %.4g s" $t_edge $t_fall]
+    }
+    lassign [Slice restart_t90 $time $signal $t_edge [lindex $time end]] times values
+    set final [amplitude $times $values $t_edge [lindex $times end]]
+    if {$final < 0.05} {
+        error [format "restart_t90: no oscillation after the second edge, the\
+               final amplitude is %.4g V (50 mV needed)" $final]
+    }
+
+    # final amplitude steady
+    set edges [crossings $times $values rising]
+    if {[llength $edges] < 21} {
+        error "restart_t90: [llength $edges] periods after the second edge, 21 needed"
+    }
+    set used [expr {min([llength $edges] - 1, 50)}]
+    set half [expr {$used / 2}]
+    set first [AmplitudeOver $times $values [lindex $edges end-$used] [lindex $edges end-$half]]
+    set second [AmplitudeOver $times $values [lindex $edges end-$half] [lindex $edges end]]
+    if {abs($second - $first) > 0.05 * $final} {
+        error [format "restart_t90: amplitude still moving at the end of the\
+               run (%.4g V, then %.4g V)" $first $second]
+    }
+
+    # Peaks are taken from the fall, so that a half cycle across the second
+    # edge counts whole. The first one is cut short by the slice.
+    lassign [Slice restart_t90 $time $signal $t_fall [lindex $time end]] gapTimes gapValues
+    set peaks [lrange [HalfCyclePeaks $gapTimes $gapValues] 1 end]
+    set least [smallest [lmap point $peaks {lindex $point 1}]]
+
+    set threshold [expr {$fraction * $final}]
+    set below [LastBelow $peaks $threshold]
+    if {$below == [llength $peaks] - 1} {
+        error "restart_t90: the envelope does not stay above $fraction of\
+               the final amplitude"
+    }
+    set t90 0.0
+    if {$below >= 0} {
+        lassign [lindex $peaks $below] t0 e0
+        lassign [lindex $peaks $below+1] t1 e1
+        set t90 [expr {max(0.0, $t0 + ($threshold - $e0) * ($t1 - $t0) / ($e1 - $e0) - $t_edge)}]
+    }
+    dict create t90 $t90 final $final dip [expr {$least / $final}]
 }
 
 proc ::laitune::meas::AmplitudeOver {times values t_start t_end} {
@@ -930,9 +990,11 @@ proc ::laitune::meas::sine_fit {times values frequency} {
     }
     set t_first [lindex $times 0]
     set t_last [lindex $times end]
-    if {($t_last - $t_first) * $frequency < 1.0} {
-        error [format "sine_fit: the span of %.4g s holds less than one period\
-               of %.4g Hz" [expr {$t_last - $t_first}] $frequency]
+    # Samples taken at the middle of each oscillation period span one
+    # oscillation period less than a whole ripple period.
+    if {($t_last - $t_first) * $frequency < 0.95} {
+        error [format "sine_fit: the span of %.4g s holds less than 0.95 of\
+               a period of %.4g Hz" [expr {$t_last - $t_first}] $frequency]
     }
     set omega [expr {2 * acos(-1) * $frequency}]
     set middle [expr {($t_first + $t_last) / 2.0}]
@@ -948,7 +1010,8 @@ proc ::laitune::meas::sine_fit {times values frequency} {
 }
 
 # Peak frequency deviation per volt of supply ripple at ripple_hz, taken
-# from the period-by-period frequency. The phase is positive where the
+# from the period-by-period frequency over whole ripple periods. One period
+# is enough for the fit, whose drift term takes up a slow settling. The phase is positive where the
 # frequency lags the supply, and a frequency that falls as the supply rises
 # reads near 180 degrees. Returns a dict of deviation_hz, ripple_v,
 # pushing_hz_v (a magnitude) and phase_deg.
@@ -957,9 +1020,15 @@ proc ::laitune::meas::ripple_pushing {time signal supply t_start t_end ripple_hz
     if {!($ripple_hz > 0)} {
         error "ripple_pushing: ripple frequency must be positive, not $ripple_hz"
     }
-    if {($t_end - $t_start) * $ripple_hz < 1.99} {
-        error [format "ripple_pushing: %.4g s from %.4g s holds fewer than two\
-               ripple periods of %.4g Hz" [expr {$t_end - $t_start}] $t_start $ripple_hz]
+    set periods [expr {($t_end - $t_start) * $ripple_hz}]
+    if {$periods < 0.99} {
+        error [format "ripple_pushing: %.4g s from %.4g s holds less than one\
+               ripple period of %.4g Hz" [expr {$t_end - $t_start}] $t_start $ripple_hz]
+    }
+    if {abs($periods - round($periods)) > 0.01} {
+        error [format "ripple_pushing: %.4g s from %.4g s holds %.3f ripple\
+               periods of %.4g Hz, whole periods needed" \
+               [expr {$t_end - $t_start}] $t_start $periods $ripple_hz]
     }
     lassign [instantaneous_frequency $time $signal $t_start $t_end] centres frequencies
     if {[llength $centres] < 20 * ($t_end - $t_start) * $ripple_hz} {

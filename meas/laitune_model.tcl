@@ -11,6 +11,7 @@ namespace eval ::laitune::model {
         amplitude_for coil_parallel_g tank_figures leeson eq3 \
         tune_line_term gate_bias_term power_sum step_sensitivity \
         current_noise_term noise_share noise_densities device_density \
+        instance_terms \
         run_spice write_file figure_text point_name
 
     variable boltzmann 1.380649e-23
@@ -434,6 +435,41 @@ proc ::laitune::model::device_density {devices instance} {
         error "device_density: [expr {[llength $found] / 2}] devices named $instance, 1 expected"
     }
     lindex $found 1
+}
+
+# Density of every device inside the instance scope (x_tail), summed in
+# power by the name that follows it, so that n.x_tail.xrf1.nr1 counts as
+# xrf1. Devices outside it are summed under outside. The terms must add up
+# to the total within tolerance (a fraction of the power), or a device was
+# not read.
+proc ::laitune::model::instance_terms {noise scope {tolerance 0.01}} {
+    set terms [dict create]
+    set inside 0
+    dict for {name value} [dict get $noise devices] {
+        set parts [split $name .]
+        set at [lsearch -exact $parts $scope]
+        if {$at < 0 || $at == [llength $parts] - 1} {
+            set key outside
+        } else {
+            set key [lindex $parts $at+1]
+            incr inside
+        }
+        set power [expr {[dict exists $terms $key] ? [dict get $terms $key] ** 2 : 0.0}]
+        dict set terms $key [expr {sqrt($power + $value ** 2)}]
+    }
+    if {$inside == 0} {
+        error "instance_terms: no device inside $scope"
+    }
+    set sum 0.0
+    foreach value [dict values $terms] {
+        set sum [expr {$sum + $value ** 2}]
+    }
+    set total [dict get $noise total]
+    if {abs($sum - $total ** 2) > $tolerance * $total ** 2} {
+        error [format "instance_terms: the devices add up to %.4g of the\
+               total %.4g, a device is missing or counted twice" [expr {sqrt($sum)}] $total]
+    }
+    return $terms
 }
 
 package provide laitune::model 1.0

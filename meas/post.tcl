@@ -12,18 +12,25 @@ namespace eval ::laitune::post {
     variable tank    {v(tank_p) v(tank_n)}
     variable clocks  {v(clk_p) v(clk_n)}
 
-    # bench    procedure       file             columns after the tank pair
+    # bench       procedure          file             columns after the tank pair
     variable benches {
-        sim      FiguresSim      sim.dat          {v(clk_p) v(clk_n) v(en_src) v(vdd) i(v_meter) v(settle_mark)}
-        tune_lo  FiguresTune     tune_coarse.dat  {v(vtune_src) v(vtune) v(vtune_drive)}
-        tune_lo  FiguresTune     tune_fine.dat    {v(vtune_src) v(vtune) v(vtune_drive)}
-        tune_hi  FiguresTune     tune_coarse.dat  {v(vtune_src) v(vtune) v(vtune_drive)}
-        tune_hi  FiguresTune     tune_fine.dat    {v(vtune_src) v(vtune) v(vtune_drive)}
-        overlap  FiguresOverlap  overlap.dat      {v(vtune_src) v(band_src)}
-        startup  FiguresStartup  startup_pos.dat  {v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)}
-        startup  FiguresStartup  startup_neg.dat  {v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)}
-        push     FiguresPush     push.dat         {v(vdd_src) v(band_src)}
-        ripple   FiguresRipple   ripple.dat       {v(vdd) v(fit_mark)}
+        sim         FiguresSim         sim.dat          {v(clk_p) v(clk_n) v(en_src) v(vdd) i(v_meter) v(settle_mark)}
+        tune_lo     FiguresTune        tune_coarse.dat  {v(vtune_src) v(vtune) v(vtune_drive)}
+        tune_lo     FiguresTune        tune_fine.dat    {v(vtune_src) v(vtune) v(vtune_drive)}
+        tune_hi     FiguresTune        tune_coarse.dat  {v(vtune_src) v(vtune) v(vtune_drive)}
+        tune_hi     FiguresTune        tune_fine.dat    {v(vtune_src) v(vtune) v(vtune_drive)}
+        overlap     FiguresOverlap     overlap.dat      {v(vtune_src) v(band_src)}
+        startup     FiguresStartup     startup_pos.dat  {v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)}
+        startup     FiguresStartup     startup_neg.dat  {v(clk_p) v(clk_n) v(en_src) v(vdd) vg_p vg_n v(vtune)}
+        push        FiguresPush        push_lo_b.dat    {v(vdd_src) v(band_src) v(en_src)}
+        push        FiguresPush        push_lo_a.dat    {v(vdd_src) v(band_src) v(en_src)}
+        push        FiguresPush        push_lo_f.dat    {v(vdd_src) v(band_src) v(en_src)}
+        push        FiguresPush        push_hi_b.dat    {v(vdd_src) v(band_src) v(en_src)}
+        push        FiguresPush        push_hi_a.dat    {v(vdd_src) v(band_src) v(en_src)}
+        push        FiguresPush        push_hi_f.dat    {v(vdd_src) v(band_src) v(en_src)}
+        ripple      FiguresRipple      ripple.dat       {v(vdd) v(fit_mark)}
+        restart     FiguresRestart     restart.dat      {v(en_src) v(vdd)}
+        tune_return FiguresTuneReturn  tune_return.dat  {v(vtune_src) v(vtune) v(vtune_drive)}
     }
 
     variable coarse_hz     0.5e6
@@ -287,20 +294,39 @@ proc ::laitune::post::FiguresStartup {datasets vdd} {
         set time [column $data time]
         set edge [enable_edge $data]
         check_supply $data $edge [lindex $time end] $vdd
-        lappend t90 [envelope_t90 $time [differential $data] $edge]
 
-        # both clocks at full swing
-        lappend clock [largest [lmap name $clocks {
-            clock_full_swing_time $time [column $data $name] $edge $vdd
-        }]]
+        # No growth within the run is taken as the run's span after EN for
+        # both times, so the row fails with a figure rather than with no
+        # value. Any other error still stops the bench.
+        if {[catch {envelope_t90 $time [differential $data] $edge} value]} {
+            if {![string match "envelope_t90: no growth*" $value]} {
+                error $value
+            }
+            set span [expr {[lindex $time end] - $edge}]
+            puts stderr [format "post.tcl startup: %s: %s, so t90 and the clock\
+                         time are past the run's %.4g ns" $file $value [expr {$span * 1e9}]]
+            lappend t90 $span
+            lappend clock $span
+            set grew 0
+        } else {
+            lappend t90 $value
+            set grew 1
+
+            # both clocks at full swing
+            lappend clock [largest [lmap name $clocks {
+                clock_full_swing_time $time [column $data $name] $edge $vdd
+            }]]
+        }
 
         # A gate probe on a net that the netlist lacks reads a flat line,
-        # so each gate must move by at least 0.1 V after the EN edge.
+        # so each gate must move by at least 0.1 V after the EN edge. Without
+        # growth the gates stay near their bias, and the t90 figure above
+        # already fails the row.
         set well [column $data v(vtune)]
         foreach name {vg_p vg_n} {
             set values [column $data $name]
             set swing [expr {[largest $values] - [smallest $values]}]
-            if {$swing < 0.1} {
+            if {$grew && $swing < 0.1} {
                 error [format "%s in %s moves by %.3g V, less than 0.1 V, so the\
                        gate probe reads no gate" $name $file $swing]
             }
@@ -313,47 +339,73 @@ proc ::laitune::post::FiguresStartup {datasets vdd} {
          vgs_peak_v [largest $gate]
 }
 
-# Each band holds the supply points b, a and f, in that order. The pair a
-# and f lies 10 mV apart and moves the frequency by well under 1 MHz, so
-# both are held to the tighter settling.
+# Level of a source that the deck holds for a whole run
+proc ::laitune::post::held_level {data name file} {
+    set values [column $data $name]
+    set spread [expr {[largest $values] - [smallest $values]}]
+    if {$spread > 1e-3} {
+        error [format "%s in %s moves by %.4g V, a held level was expected" $name $file $spread]
+    }
+    lindex $values end
+}
+
+# Each supply point b, a and f of each band is its own run from EN
+# (push_lo_a.dat), and every run is read over the same span after its EN
+# edge, so that start-up, the bypass release and the slow decay behind it
+# fall alike in all six. The pair a and f lies 10 mV apart and moves the
+# frequency by well under 1 MHz, so both are held to the tighter settling.
 proc ::laitune::post::FiguresPush {datasets vdd} {
     variable coarse_hz
     variable fine_hz
-    set data [dict get $datasets push.dat]
-    set time [column $data time]
-    set signal [differential $data]
 
-    set steps [dict create lo {} hi {}]
-    foreach segment [segments_multi $time \
-            [list [column $data v(vdd_src)] [column $data v(band_src)]]] {
-        lassign $segment t_start t_end values
-        lassign $values supply band_value
-        dict lappend steps [band_of $band_value $vdd] [list $t_start $t_end $supply]
+    # span read after EN, the shortest run
+    set spans {}
+    set runs [dict create]
+    foreach band {lo hi} {
+        foreach name {b a f} {
+            set file push_${band}_$name.dat
+            set data [dict get $datasets $file]
+            set edge [enable_edge $data]
+            lappend spans [expr {[lindex [column $data time] end] - $edge}]
+            dict set runs $band $name [list $data $edge]
+        }
     }
+    set span [smallest $spans]
 
-    set result {}
+    set result [list pushing_mhz_v {} push_read_ns [expr {$span * 1e9}]]
     set worst {}
     foreach band {lo hi} {
-        set points [dict get $steps $band]
-        if {[llength $points] != 3} {
-            error "band $band has [llength $points] supply steps, 3 needed (b, a, f)"
+        set points [dict create]
+        foreach name {b a f} {
+            set file push_${band}_$name.dat
+            lassign [dict get $runs $band $name] data edge
+            set supply [held_level $data v(vdd_src) $file]
+            set band_value [held_level $data v(band_src) $file]
+            if {[band_of $band_value $supply] ne $band} {
+                error [format "%s: v(band_src) is %.4g V at a supply of %.4g V,\
+                       which selects band %s" $file $band_value $supply \
+                       [band_of $band_value $supply]]
+            }
+            set tolerance [expr {$name eq "b" ? $coarse_hz : $fine_hz}]
+            set frequency [settled_frequency [column $data time] [differential $data] \
+                $edge [expr {$edge + $span}] 50 $tolerance]
+            dict set points $name [list $supply $frequency]
         }
-        lassign $points b a f
-        set vb [lindex $b 2]
-        set va [lindex $a 2]
-        set vf [lindex $f 2]
+        lassign [dict get $points b] vb fb
+        lassign [dict get $points a] va fa
+        lassign [dict get $points f] vf ff
         if {!(abs($vf - $va) < abs($vb - $va))} {
             error [format "band %s: supply points b, a, f read %.4g, %.4g and\
                    %.4g V, so f does not lie nearest a" $band $vb $va $vf]
         }
-        set fb [settled_frequency $time $signal {*}[lrange $b 0 1] 50 $coarse_hz]
-        set fa [settled_frequency $time $signal {*}[lrange $a 0 1] 50 $fine_hz]
-        set ff [settled_frequency $time $signal {*}[lrange $f 0 1] 50 $fine_hz]
         set slopes [list [pushing $fb $vb $fa $va] [pushing $fa $va $ff $vf]]
         lappend worst {*}$slopes
-        lappend result pushing_${band}_mhz_v [expr {[largest $slopes] / 1e6}]
+        lappend result pushing_${band}_mhz_v [expr {[largest $slopes] / 1e6}] \
+            slope_${band}_ab_mhz_v [expr {($fb - $fa) / ($vb - $va) / 1e6}] \
+            slope_${band}_af_mhz_v [expr {($ff - $fa) / ($vf - $va) / 1e6}]
     }
-    linsert $result 0 pushing_mhz_v [expr {[largest $worst] / 1e6}]
+    lset result 1 [expr {[largest $worst] / 1e6}]
+    return $result
 }
 
 # The fit window runs from the rise of v(fit_mark) to the end of the run,
@@ -387,6 +439,60 @@ proc ::laitune::post::FiguresRipple {datasets vdd} {
          deviation_mhz        [expr {[dict get $result deviation_hz] / 1e6}] \
          ripple_pushing_mhz_v [expr {[dict get $result pushing_hz_v] / 1e6}] \
          ripple_phase_deg     [dict get $result phase_deg]
+}
+
+# EN rises, falls for the gap and rises again. t90 is read after the
+# second edge.
+proc ::laitune::post::FiguresRestart {datasets vdd} {
+    set data [dict get $datasets restart.dat]
+    set time [column $data time]
+    set enable [column $data v(en_src)]
+    set level [expr {([smallest $enable] + [largest $enable]) / 2.0}]
+    set rises [crossings $time $enable rising $level]
+    set falls [crossings $time $enable falling $level]
+    if {[llength $rises] != 2 || [llength $falls] != 1} {
+        error "v(en_src) rises [llength $rises] and falls [llength $falls] times,\
+               twice and once needed"
+    }
+    lassign $rises t_first t_second
+    set t_fall [lindex $falls 0]
+    if {!($t_first < $t_fall && $t_fall < $t_second)} {
+        error "v(en_src) does not fall between its two rising edges"
+    }
+    check_supply $data $t_second [lindex $time end] $vdd
+
+    set result [restart_t90 $time [differential $data] $t_fall $t_second]
+    list restart_t90_ns [expr {[dict get $result t90] * 1e9}] \
+         gap_ns         [expr {($t_second - $t_fall) * 1e9}] \
+         gap_dip_pct    [expr {100.0 * [dict get $result dip]}] \
+         amp_v          [dict get $result final]
+}
+
+# A coarse sweep from 0.1 V that returns to 0.1 V at its end. The return
+# read shows an offset that decays more slowly than the sweep, such as the
+# bypass release on the filtered tail gate.
+proc ::laitune::post::FiguresTuneReturn {datasets vdd} {
+    variable point_window
+    set data [dict get $datasets tune_return.dat]
+    set time [column $data time]
+    set signal [differential $data]
+    set holds [segments $time [column $data v(vtune_src)]]
+    if {[llength $holds] < 3} {
+        error "[llength $holds] vtune steps found, at least 3 needed"
+    }
+    lassign [lindex $holds 0] first_start first_end first_vtune
+    lassign [lindex $holds end] last_start last_end last_vtune
+    if {abs($last_vtune - $first_vtune) > $point_window} {
+        error [format "the sweep starts at %.4g V and ends at %.4g V, the same\
+               point needed" $first_vtune $last_vtune]
+    }
+    set f_first [settled_frequency $time $signal $first_start $first_end]
+    set f_return [settled_frequency $time $signal $last_start $last_end]
+    list f_first_ghz      [expr {$f_first / 1e9}] \
+         f_return_ghz     [expr {$f_return / 1e9}] \
+         return_shift_mhz [expr {($f_return - $f_first) / 1e6}] \
+         return_vtune_v   $last_vtune \
+         pin_drop_mv      [expr {[pin_drop $data] * 1e3}]
 }
 
 # ---------------------------------------------------------------------------

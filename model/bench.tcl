@@ -22,13 +22,19 @@ set netlist $env(SIGNOFF_NETLIST)
 set temp_c  $env(SIGNOFF_TEMP)
 set corner  $env(SIGNOFF_CORNER)
 
+# The tail's filtered gate, named by the reduced extraction or the schematic
+set handle [open $netlist]
+set tail_gate [expr {[regexp {\mxtail_gate\M} [read $handle]]
+                     ? {x_vco.xcore.xtail_gate} : {x_vco.xcore.xtail.gate}}]
+close $handle
+
 # ---------------------------------------------------------------- settings
 # Comparison points: band, vtune and hold. Each band's transistor run starts
 # at its first point and steps to the next by continuation. The holds are
 # set by the varactor gates' recovery, and the low band at 1.1 V, where the
 # C-V is flat, settles soonest.
 set points {
-    lo 1.1  120e-9
+    lo 1.1  180e-9
     lo 0.45 180e-9
     hi 0.1  180e-9
     hi 0.45 180e-9
@@ -121,8 +127,15 @@ wrdata iv.dat i_core v(cm)
 # mode is first read in a short run and then held by .ic in the operating
 # point of the run that is fitted.
 proc drive_deck {name band vtune amplitude frequency stop {cm_ic {}}} {
-    global work drive_step
+    global work drive_step drive_gate tail_gate
     set ic [expr {$cm_ic eq {} ? {} : ".ic v(cm)=$cm_ic\n"}]
+
+    # The filtered tail gate keeps its operating-point level through the
+    # drive, and without oscillation the tracking loop sets it for a lower
+    # tail node, so it is started at the transistor VCO's level instead.
+    if {[info exists drive_gate]} {
+        append ic ".ic v($tail_gate)=[figure_text $drive_gate]\n"
+    }
     write_file [file join $work $name.sp] "[preamble "sine drive, band $band, vtune $vtune V"]
 .param tune_sense_gain = 10
 v_supply vdd_src   0 {vdd}
@@ -236,7 +249,7 @@ wrdata $name.dat v(tank_p) v(tank_n)
 # stepped to the others by continuation, as in the tune benches. holds is a
 # list of vtune and hold time.
 proc transistor_run {band holds} {
-    global work
+    global work tail_gate
     set pwl {}
     set t_end 0.0
     set ends {}
@@ -259,12 +272,12 @@ v_tune   vtune_src 0 pwl($pwl)
 set wr_singlescale
 set wr_vecnames
 tran 4p $t_end 0 4p
-wrdata vco_$band.dat v(tank_p) v(tank_n)
+wrdata vco_$band.dat v(tank_p) v(tank_n) v($tail_gate)
 .endc
 .end
 "
     spice vco_$band.sp
-    set data [read_wrdata [file join $work vco_$band.dat] {time v(tank_p) v(tank_n)}]
+    set data [read_wrdata [file join $work vco_$band.dat] [list time v(tank_p) v(tank_n) v($tail_gate)]]
     set time [column $data time]
     set vd [difference [column $data v(tank_p)] [column $data v(tank_n)]]
     set result {}
@@ -275,7 +288,9 @@ wrdata vco_$band.dat v(tank_p) v(tank_n)
         }
         set t_start [expr {$t_end - $hold + 20e-9}]
         lappend result $vtune [list [settled_frequency $time $vd $t_start $t_end] \
-                                    [amplitude $time $vd [expr {$t_end - 20e-9}] $t_end]]
+                                    [amplitude $time $vd [expr {$t_end - 20e-9}] $t_end] \
+                                    [average $time [column $data v($tail_gate)] \
+                                         [expr {$t_end - 20e-9}] $t_end]]
     }
     return $result
 }
@@ -300,11 +315,22 @@ proc main {} {
         dict set slope_zero q$k 0.0
     }
 
-    set rows {}
+    # transistors, first, for the tail gate's level at each point
     set bands {}
     foreach {band vtune hold} $points {
         dict lappend bands $band $vtune $hold
+    }
+    set transistors {}
+    dict for {band holds} $bands {
+        foreach {vtune figures} [transistor_run $band $holds] {
+            dict set transistors [point_name $band $vtune] $figures
+        }
+    }
+
+    set rows {}
+    foreach {band vtune hold} $points {
         set name [point_name $band $vtune]
+        lassign [dict get $transistors $name] f_transistor a_transistor ::drive_gate
 
         # The first drive is at the amplitude that the DC I-V gives against
         # the coil alone, at most 0.8 V, because the other tank losses bring
@@ -391,17 +417,10 @@ proc main {} {
         # shows beyond the DC I-V's describing function at that amplitude
         set g_loss [expr {[dict get $fit g_eff] - [describing_g1 $iv $drive_amplitude]}]
         dict set rows $name [dict create band $band vtune $vtune f_model $f_model a_model $a_model \
-            kvco $kvco g_loss $g_loss parameters $parameters]
+            kvco $kvco g_loss $g_loss parameters $parameters \
+            f_transistor $f_transistor a_transistor $a_transistor]
     }
 
-    # transistors
-    dict for {band holds} $bands {
-        foreach {vtune figures} [transistor_run $band $holds] {
-            set name [point_name $band $vtune]
-            dict set rows $name f_transistor [lindex $figures 0]
-            dict set rows $name a_transistor [lindex $figures 1]
-        }
-    }
 
     # figures
     puts [format "%-9s %10s %10s %8s %9s %9s %9s %9s %9s %9s %9s %9s" point f_tr_ghz f_model_ghz \

@@ -4,6 +4,7 @@
 # ============================================================================
 #   tclsh scripts/model_report.tcl fit RUN_FOLDER
 #   tclsh scripts/model_report.tcl noise [--tail TAIL_OUT] RUN_FOLDER...
+#   tclsh scripts/model_report.tcl tail TAIL_OUT CORNER...
 # A run folder is OUT/spec/model/CORNER of a signoff sim run, and TAIL_OUT
 # the --out of the tail_noise bench of bench/datasheet.toml.
 
@@ -12,7 +13,8 @@ package require laitune::model
 
 namespace eval ::model_report {
     variable points      {lo_1p10 lo_0p45 hi_0p10 hi_0p45}
-    variable tail_points {lo_0p45 hi_0p45}
+    variable tail_points {lo_0p10 lo_0p45 lo_1p10 hi_0p10 hi_0p45 hi_1p10}
+    variable offsets     {100khz 1mhz}
 }
 
 # Figures ("name = value") and parameter lines of one run's log
@@ -131,35 +133,83 @@ proc ::model_report::noise {folders {tail_root {}}} {
     if {$tail_root eq {}} {
         return
     }
-
     puts ""
-    puts "Tail noise path at 1 MHz, an estimate outside the row: the tail's .noise output current"
-    puts "at the VCO's mean tail voltage times df/dI_tail from a 100 uA step into the tail node"
-    puts "(extracted core), both signs. The last column adds it to the row's total at that point."
-    puts [format "%-7s %-8s %7s %7s %8s %8s %8s %8s %8s %7s %9s" corner point v_tail i_ma \
-        noise_pa ref_pct up_mhz_ma dn_mhz_ma amp_v tail with_tail]
+    tail $tail_root [lmap folder $folders {file tail $folder}] $totals
+}
+
+# The tail path at every point of the given corners. Totals are the row's
+# figures by corner and point, where a model run is at hand.
+proc ::model_report::tail {tail_root corners {totals {}}} {
+    variable tail_points
+    puts "Tail noise path, an estimate outside the row: the tail's .noise output current at the"
+    puts "VCO's mean tail voltage times df/dI_tail from a 100 uA step into the tail node, both signs"
+    puts "(the larger slope is taken). Noise in pA/rtHz, phase noise in dBc/Hz at 100 kHz and 1 MHz."
+    puts "The last column adds the 1 MHz figure to the row's total where the model has the point."
+    puts [format "%-7s %-8s %7s %7s %8s %8s %8s %8s %8s %8s %8s %9s" corner point v_tail i_ma \
+        up_mhz_ma dn_mhz_ma amp_v pa_100k pn_100k pa_1m pn_1m with_tail]
     set worst_tail -1e9
-    foreach folder $folders {
-        set corner [file tail $folder]
+    set worst_at {}
+    foreach corner $corners {
         set tail_folder [file join $tail_root spec tail_noise $corner]
         lassign [read_run $tail_folder] figures
         foreach point $tail_points {
-            set pn [figure $figures pn_tail_dbc_hz_$point $tail_folder]
-            set worst_tail [expr {max($worst_tail, $pn)}]
-            set total [dict get $totals $corner $point]
-            puts [format "%-7s %-8s %7.3f %7.3f %8.1f %8.1f %8.2f %8.2f %8.3f %7.1f %9.1f" \
+            set pn [figure $figures pn_tail_1mhz_dbc_hz_$point $tail_folder]
+            if {$pn > $worst_tail} {
+                set worst_tail $pn
+                set worst_at [list $corner $point $figures $tail_folder]
+            }
+            set with_tail -
+            if {[dict exists $totals $corner $point]} {
+                set with_tail [format %.1f [::laitune::model::power_sum $pn [dict get $totals $corner $point]]]
+            }
+            puts [format "%-7s %-8s %7.3f %7.3f %8.2f %8.2f %8.3f %8.1f %8.1f %8.1f %8.1f %9s" \
                 $corner $point \
                 [figure $figures tail_v_$point $tail_folder] \
                 [figure $figures tail_current_ma_$point $tail_folder] \
-                [figure $figures tail_noise_pa_rthz_$point $tail_folder] \
-                [figure $figures tail_reference_share_pct_$point $tail_folder] \
                 [figure $figures dfdi_up_mhz_ma_$point $tail_folder] \
                 [figure $figures dfdi_down_mhz_ma_$point $tail_folder] \
                 [figure $figures amplitude_v_$point $tail_folder] \
-                $pn [::laitune::model::power_sum $pn $total]]
+                [figure $figures tail_noise_100khz_pa_rthz_$point $tail_folder] \
+                [figure $figures pn_tail_100khz_dbc_hz_$point $tail_folder] \
+                [figure $figures tail_noise_1mhz_pa_rthz_$point $tail_folder] \
+                $pn $with_tail]
         }
     }
-    puts [format "Worst tail-path estimate %.1f dBc/Hz (outside the row, gates nothing)" $worst_tail]
+    lassign $worst_at corner point figures tail_folder
+    puts [format "Worst tail-path estimate %.1f dBc/Hz at %s, %s (outside the row, gates nothing)" \
+        $worst_tail $corner $point]
+    terms $figures $point $tail_folder
+}
+
+# Every device's term of the tail at one point, largest at 1 MHz first
+proc ::model_report::terms {figures point folder} {
+    variable offsets
+    set terms [dict create]
+    dict for {name value} $figures {
+        if {[regexp "^term_(\[0-9\]+\[km\]hz)_pa_rthz_${point}_(\\w+)\$" $name -> offset device]} {
+            dict set terms $device $offset $value
+        }
+    }
+    if {[dict size $terms] == 0} {
+        error "model_report: $folder printed no device terms for $point"
+    }
+    puts ""
+    puts "Tail noise terms at $point (pA/rtHz), the share at 1 MHz of the tail's total"
+    puts [format "%-10s %10s %10s %9s" device pa_100k pa_1m share_1m]
+    set total [figure $figures tail_noise_1mhz_pa_rthz_$point $folder]
+    set order [lsort -real -decreasing -stride 2 -index 1 [dict map {device values} $terms {
+        if {![dict exists $values 1mhz] || ![dict exists $values 100khz]} {
+            error "model_report: $folder printed $device at one offset only"
+        }
+        dict get $values 1mhz
+    }]]
+    set sums {0.0 0.0}
+    foreach {device high} $order {
+        set low [dict get $terms $device 100khz]
+        set sums [list [expr {[lindex $sums 0] + $low ** 2}] [expr {[lindex $sums 1] + $high ** 2}]]
+        puts [format "%-10s %10.2f %10.2f %8.2f%%" $device $low $high [expr {100.0 * ($high / $total) ** 2}]]
+    }
+    puts [format "%-10s %10.2f %10.2f" sum [expr {sqrt([lindex $sums 0])}] [expr {sqrt([lindex $sums 1])}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -170,16 +220,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set tail_root [lindex $folders 1]
         set folders [lrange $folders 2 end]
     }
-    if {$mode ni {fit noise} || [llength $folders] == 0 || ($mode eq "fit" && [llength $folders] != 1)
+    if {$mode ni {fit noise tail} || [llength $folders] == 0 || ($mode eq "fit" && [llength $folders] != 1)
+            || ($mode eq "tail" && [llength $folders] < 2)
             || ($tail_root eq {} && [lsearch $argv --tail] >= 0)} {
-        puts stderr "usage: model_report.tcl fit RUN_FOLDER | noise \[--tail TAIL_OUT\] RUN_FOLDER..."
+        puts stderr "usage: model_report.tcl fit RUN_FOLDER | noise \[--tail TAIL_OUT\] RUN_FOLDER...\
+                     | tail TAIL_OUT CORNER..."
         exit 2
     }
     if {[catch {
-        if {$mode eq "fit"} {
-            ::model_report::fit [lindex $folders 0]
-        } else {
-            ::model_report::noise $folders $tail_root
+        switch $mode {
+            fit   {::model_report::fit [lindex $folders 0]}
+            noise {::model_report::noise $folders $tail_root}
+            tail  {::model_report::tail [lindex $folders 0] [lrange $folders 1 end]}
         }
     } message]} {
         puts stderr $message

@@ -5,11 +5,14 @@
 
 set testDirectory [file dirname [file normalize [info script]]]
 
+# Scratch folders of makeDirectory go under build/, not the working folder
+set scratchDirectory [file join [file dirname $testDirectory] build tcltest]
+file mkdir $scratchDirectory
+
 # Listed misses
 # Test name and the reason it is known to fail. A case that fails is kept
 # and listed here, never deleted or rewritten to pass.
-set listed {
-}
+set listed {}
 
 set passed 0
 set failed 0
@@ -22,7 +25,7 @@ foreach file [lsort [glob -directory $testDirectory *.test]] {
 
     # Each file runs in its own tclsh, so one that dies cannot hide the rest
     set code [catch {
-        exec [info nameofexecutable] $file 2>@1
+        exec [info nameofexecutable] $file -tmpdir $scratchDirectory 2>@1
     } output options]
     puts $output
 

@@ -12,6 +12,7 @@ set caseDirectory [file join $testDirectory cases]
 source [file join $projectDirectory layout reduce.tcl]
 source [file join $projectDirectory layout kitrules.tcl]
 source [file join $projectDirectory layout gatecap.tcl]
+source [file join $projectDirectory layout netlist.tcl]
 
 # Nets that carry RF or tail current, named as in Magic's netlist, and
 # vtune between the p and n varactor gates
@@ -162,6 +163,47 @@ test reduce-real-1 {every RF and tail net of the reduced core carries resistance
     reduce::unrouted $text $routedNets
 } -result {}
 
+test reduce-real-2 {the tail's filter nets carry resistance} -constraints reducedCore -body {
+    set f [open $reducedCore]
+    set text [read $f]
+    close $f
+    reduce::unrouted $text {xtail_fast xtail_gate xtail_bias}
+} -result {}
+
+# ---------------------------------------------------------------- schematic sizes and nets
+# The layout script reads the tail from ip/, here from a resized copy
+set ip $caseDirectory
+
+test netlist-instances-1 {a repeated device comes in the order of its number} -body {
+    set names [instances tail_resized.spice xrf]
+    list [llength $names] [lindex $names 1] [lindex $names end]
+} -result {10 xrf2 xrf10}
+
+test netlist-instances-2 {a prefix without instances fails} -body {
+    instances tail_resized.spice xzz
+} -returnCodes error -result {no xzz instances in tail_resized.spice}
+
+test netlist-finger-1 {finger size of a resized switch} -body {
+    list [finger tail_resized.spice xson] [finger tail_resized.spice xrf10]
+} -result {{5 0.13 96} {0.5 270 1}}
+
+test netlist-finger-2 {a device missing from the schematic fails} -body {
+    finger tail_resized.spice xnone
+} -returnCodes error -result {xnone not found in tail_resized.spice}
+
+test netlist-nets-1 {terminal nets, length and type of a MOS} -body {
+    set nets [ipnets tail_resized.spice]
+    list [dict get $nets xbnd] [dict exists $nets xrf1] [dict exists $nets xctm]
+} -result {{d gate g bypd s gate b vss l 0.13 type n} 0 0}
+
+test netlist-stages-1 {an added inverter joins the timer in stage order} -body {
+    timerstages [ipnets tail_resized.spice]
+} -result {xt1p xt1n xt2p xt2n xt3p xt3n xt4p xt4n}
+
+test netlist-nets-2 {a file without MOS fails} -body {
+    ipnets reduce_garbled.routes
+} -returnCodes error -result {no MOS in reduce_garbled.routes}
+
 # ---------------------------------------------------------------- bad input
 test reduce-garbled-1 {a parameter without a value fails} -body {
     reduce::run [readcase reduce_garbled.spice]
@@ -220,5 +262,37 @@ test kitrules-missing-1 {kit-rules fails without a layout} -body {
     set env(SCRATCH) [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] kitrules_[pid]]
     exec tclsh [file join $projectDirectory layout kitrules.tcl] [file join $env(SCRATCH) none.cif]
 } -returnCodes error -match glob -result {*no such file*}
+
+# ---------------------------------------------------------------- floorplan
+# The layout script runs on a copy of ip/ with a resized tail and must
+# place every device
+testConstraint magic [expr {[auto_execok magic] ne "" && [info exists env(PDK_ROOT)]}]
+
+proc placetail {case} {
+    set folder [makeDirectory place_[file rootname $case]]
+    file mkdir [file join $folder ip]
+    foreach file [glob [file join $::projectDirectory ip *.spice]] {file copy -force $file [file join $folder ip]}
+    file copy -force [file join $::caseDirectory $case] [file join $folder ip laitune_tail.spice]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set script [file join $::projectDirectory layout laitune_core.tcl]
+    set log [exec sh -c "cd '$folder' && LAITUNE_IP=ip magic -dnull -noconsole -rcfile '$rc' '$script' </dev/null 2>&1"]
+    if {![regexp {core area ([0-9.]+)} $log -> area]} {
+        regexp {Error parsing[^\n]*} $log message
+        error [expr {[info exists message] ? $message : "no core area in the log"}]
+    }
+    return $area
+}
+
+test floorplan-resized-1 {the resized tail is placed} -constraints magic -body {
+    expr {[placetail tail_resized.spice] > 0}
+} -result 1
+
+test floorplan-large-1 {the tail at the top of the resize range is placed} -constraints magic -body {
+    expr {[placetail tail_large.spice] > 0}
+} -result 1
+
+test floorplan-moscap-1 {MOS filter capacitors in two lengths and the widest follower load are placed} -constraints magic -body {
+    expr {[placetail tail_moscap.spice] > 0}
+} -result 1
 
 cleanupTests

@@ -359,24 +359,53 @@ proc ::cases::overlap_file {directory f_lo_top f_hi_bottom f_hi_top} {
         [list 46e-9 {0.1 1.2} $f_hi_top    0.6]] 12 9]
 }
 
-# Slopes are df/dV (Hz/V) of the b-a and a-f pairs in each band, at the
-# typical supply points b 1.20 V, a 1.17 V and f 1.18 V
-proc ::cases::push_steps {lo_coarse lo_fine hi_coarse hi_fine} {
-    set steps {}
-    foreach band {0.0 1.17} centre {2.40e9 2.55e9} coarse [list $lo_coarse $hi_coarse] \
+# Push runs as bench/push.sp writes them, one file a supply point. Slopes
+# are df/dV (Hz/V) of the b-a and a-f pairs in each band, at the typical
+# points b 1.20 V, a 1.17 V and f 1.18 V. Options:
+#   edges   EN edge of each run, lo b a f then hi b a f (s)
+#   drift   frequency drift after EN, alike in every run (Hz/s)
+#   chirp   run given as band and point, and its extra drift (Hz/s)
+#   stop    end of every run (s)
+proc ::cases::push_runs {lo_coarse lo_fine hi_coarse hi_fine {options {}}} {
+    variable pi
+    set option [dict merge {
+        edges {1e-9 1e-9 1e-9 1e-9 1e-9 1e-9} drift 0.0 chirp {} stop 60e-9 seed 10
+    } $options]
+    dict with option {}
+    seed $seed
+
+    set runs [dict create]
+    set index 0
+    foreach band {lo hi} centre {2.40e9 2.55e9} coarse [list $lo_coarse $hi_coarse] \
             fine [list $lo_fine $hi_fine] {
-        set fb [expr {$centre + $coarse * (1.20 - 1.17)}]
-        set ff [expr {$centre + $fine * (1.18 - 1.17)}]
-        lappend steps [list 45e-9 [list 1.20 $band] $fb     0.6] \
-                      [list 45e-9 [list 1.17 $band] $centre 0.6] \
-                      [list 45e-9 [list 1.18 $band] $ff     0.6]
+        foreach name {b a f} supply {1.20 1.17 1.18} {
+            set edge [lindex $edges $index]
+            incr index
+            set slope [expr {$name eq "b" ? $coarse : $fine}]
+            set rate $drift
+            if {[lrange $chirp 0 1] eq [list $band $name]} {
+                set rate [expr {$rate + [lindex $chirp 2]}]
+            }
+            set frequency [list t [list expr "$centre + $slope * ($supply - 1.17)\
+                + $rate * max(0.0, \$t - $edge)"]]
+            set times [grid 0.0 $stop [expr {1.0 / $centre / 20}]]
+            set data [tank [dict create time $times] \
+                [oscillation $times $frequency [list t [list expr 0.6]]]]
+            set level [expr {$band eq "hi" ? $supply : 0.0}]
+            dict set data v(vdd_src) [lmap t $times {set supply}]
+            dict set data v(band_src) [lmap t $times {set level}]
+            dict set data v(en_src) [pwl $times [list 0.0 0.0 [expr {$edge - 50e-12}] 0.0 \
+                [expr {$edge + 50e-12}] $supply $stop $supply]]
+            dict set runs push_${band}_$name.dat $data
+        }
     }
-    return $steps
+    return $runs
 }
 
-proc ::cases::push_file {directory lo_coarse lo_fine hi_coarse hi_fine} {
-    save $directory push.dat [stepped {v(vdd_src) v(band_src)} \
-        [push_steps $lo_coarse $lo_fine $hi_coarse $hi_fine] 20 10]
+proc ::cases::push_files {directory args} {
+    dict for {name data} [push_runs {*}$args] {
+        save $directory $name $data
+    }
 }
 
 # Supply ripple of amplitude (V peak) at ripple_hz about 1.16 V, and a tank
@@ -408,6 +437,61 @@ proc ::cases::ripple_file {directory args} {
 # ---------------------------------------------------------------------------
 # Committed cases
 # ---------------------------------------------------------------------------
+
+# EN high, low for a gap and high again, as bench/restart.sp writes it.
+# The envelope grows from the first edge, rings down with tau in the gap
+# and grows again from what is left, at least the 1 mV kick. Options:
+#   first fall gap    first edge, its fall and the EN-low gap (s)
+#   stop              end of the run, after the second edge (s)
+#   final sigma tau   amplitude (V), growth rate (1/s), ring-down (s)
+proc ::cases::restart_run {options} {
+    set option [dict merge {
+        first 2e-9 fall 40e-9 gap 20e-9 after 40e-9 frequency 2.437e9
+        final 0.6 sigma 3.6e8 tau 1.3e-9 vdd 1.2 seed 12
+    } $options]
+    dict with option {}
+    seed $seed
+    variable pi
+
+    set second [expr {$fall + $gap}]
+    set stop [expr {$second + $after}]
+    set at_fall [growth $fall $first 1e-3 $final $sigma]
+    set left [expr {max($at_fall * exp(-$gap / $tau), 1e-3)}]
+    set times [grid 0.0 $stop [expr {1.0 / $frequency / 40}]]
+    set angular [expr {2 * $pi * $frequency}]
+    set signal [lmap t $times {
+        if {$t <= $first} {
+            set envelope 0.0
+        } elseif {$t <= $fall} {
+            set envelope [growth $t $first 1e-3 $final $sigma]
+        } elseif {$t <= $second} {
+            set envelope [expr {$at_fall * exp(-($t - $fall) / $tau)}]
+        } else {
+            set envelope [growth $t $second $left $final $sigma]
+        }
+        expr {$envelope * sin($angular * ($t - $first))}
+    }]
+    set data [tank [dict create time $times] $signal]
+    dict set data v(en_src) [pwl $times [list 0.0 0.0 [expr {$first - 50e-12}] 0.0 \
+        [expr {$first + 50e-12}] $vdd [expr {$fall - 50e-12}] $vdd [expr {$fall + 50e-12}] 0.0 \
+        [expr {$second - 50e-12}] 0.0 [expr {$second + 50e-12}] $vdd $stop $vdd]]
+    dict set data v(vdd) [lmap t $times {set vdd}]
+    dict create data $data left $left
+}
+
+# The coarse sweep of tune_files and one more hold at 0.1 V, whose
+# frequency lies shift (Hz) from the first
+proc ::cases::tune_return_file {directory band shift {last 0.1}} {
+    set steps {}
+    for {set k 0} {$k <= 10} {incr k} {
+        set vtune [expr {0.1 + 0.1 * $k}]
+        lappend steps [list 48e-9 [list $vtune $vtune $vtune] \
+            [tune_frequency $band $vtune] [tune_amplitude $vtune]]
+    }
+    lappend steps [list 48e-9 [list $last $last $last] \
+        [expr {[tune_frequency $band $last] + $shift}] [tune_amplitude $last]]
+    save $directory tune_return.dat [stepped {v(vtune_src) v(vtune) v(vtune_drive)} $steps 12 9]
+}
 
 proc ::cases::make {} {
     set compact {%.8e %.6e %.6e %.6e}

@@ -11,7 +11,8 @@ tuned by PMOS inversion-mode varactors that are AC-coupled to it, and one band
 bit adds a switched MIM pair, so two overlapping bands cover 2.36 to 2.52 GHz.
 An NMOS tail mirror fed from a 50 µA reference sets the core current and is
 switched by EN. Its reference drain tracks the tail node, so the current
-does not follow the supply. Two self-biased inverter buffers drive the 30 fF
+does not follow the supply, and its output gate is filtered by an RC to
+vss, with a bypass that holds it on the bias for 57 to 81 ns after EN. Two self-biased inverter buffers drive the 30 fF
 prescaler inputs.
 
 ## 1. Block diagram
@@ -60,51 +61,69 @@ resistance of every net that carries RF or tail current with every via
 counted. The buffer-loop and tail-loop margins come from benches of those
 blocks' schematics alone, and the model row compares the fitted tank model
 with the extracted transistors. The figures were made by `.ci/run` on a
-clean clone of commit 22fcec3 with an empty HOME and 8 cores (1497 s for
-`make test`). The tail-loop and oxide rows are the project's own. The
+clean clone of commit fabf1f2 with an empty HOME and 8 cores, which ended
+SIGNOFF PASS for the core and SIGNOFF FAIL for the VCO, because the model
+row missed at ss and so left the coil fault nothing to catch. The tail's
+turn-on misses at ss and stands in the pending list (section 6). The tail-loop, tail
+and oxide rows are the project's own, and the tail rows come from the
+tail's testbench on its schematic. The
 oxide limit is the kit's rating of the LV MOS, and the figure covers the
 varactor, the band switch and both pairs.
 
 | Row | Limit | tt | ss | ff | ss_hot | Status |
 |---|---|---|---|---|---|---|
 | Clock swing at the prescaler (% of vdd) | ≥ 80 | 105.8 | 109.5 | 103.5 | 105.4 | met |
-| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.250 | 2.306 | 2.193 | 2.240 | met |
-| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.646 | 2.704 | 2.573 | 2.658 | met |
-| Band overlap (MHz) | ≥ 30 | 101.0 | 122.7 | 69.5 | 83.7 | met |
-| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 67.3 (least) | | met |
-| Peak KVCO, low band (MHz/V) | ≤ 700 | 487 | 479 | 490 | 469 | met |
-| Peak KVCO, high band (MHz/V) | ≤ 700 | 530 | 511 | 543 | 510 | met |
-| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.664 | 0.731 | 0.607 | 0.661 | met |
-| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.720 | 0.785 | 0.663 | 0.736 | met |
-| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 8.8 | 11.0 | 8.8 | 10.3 | met |
-| EN to full-swing clock (ns) | ≤ 100 | 9.2 | 11.2 | 9.3 | 10.6 | met |
+| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.249 | 2.306 | 2.194 | 2.240 | met |
+| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.645 | 2.703 | 2.575 | 2.657 | met |
+| Band overlap (MHz) | ≥ 30 | 101.9 | 123.2 | 71.7 | 84.4 | met |
+| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 68.5 (least) | | met |
+| Peak KVCO, low band (MHz/V) | ≤ 700 | 486 | 478 | 493 | 467 | met |
+| Peak KVCO, high band (MHz/V) | ≤ 700 | 530 | 513 | 545 | 509 | met |
+| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.671 | 0.737 | 0.604 | 0.666 | met |
+| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.731 | 0.797 | 0.662 | 0.746 | met |
+| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 11.6 | 16.4 | 11.0 | 13.5 | met |
+| EN to full-swing clock (ns) | ≤ 100 | 11.4 | 15.7 | 10.9 | 13.3 | met |
 | Buffer self-bias loop phase margin (deg) | ≥ 60 | 87.1 | 73.7 | 102.2 | 85.9 | met |
-| Tail reference loop phase margin (deg) | ≥ 60 | 66.5 | 66.8 | 71.4 | 69.3 | met |
-| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 22.1 | 20.3 | 3.3 | 25.6 | met |
-| Supply current at 1.2 V, 27 °C (mA) | ≤ 5 | 3.39 | | | | met |
-| Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.470 | 1.492 | 1.433 | 1.497 | met |
-| Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.664 | 0.730 | 0.606 | | met |
-| Core area (µm², stretch) | ≤ 50000 | 81174 | | | | missed |
-| Model frequency against transistors (%) | ≤ 1 | 0.209 | 0.885 | 0.159 | 0.207 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate from the model with the gate bias, stretch) | ≤ −112 | −116.3 | −118.8 | −116.3 | −115.8 | met |
+| Tail reference loop phase margin (deg) | ≥ 60 | 71.5 | 71.7 | 75.3 | 73.2 | met |
+| Tail on after EN, worst of four edges (ns) | ≤ 5 | 4.11 | 5.22 | 4.15 | 4.36 | missed at ss |
+| Bypass release after EN (ns) | 40 to 90 | 64.5 | 57.2 | 76.1 | 80.6 | met |
+| Bypass timer reset after EN falls (ns) | ≤ 5 | 0.78 | 0.95 | 0.69 | 0.92 | met |
+| Tail gate step at the bypass release (mV) | ≤ 0.3 | 0.179 | 0.086 | 0.023 | 0.020 | met |
+| Output gate-drain against gate-node capacitance (%) | ≤ 1 | 0.70 | 0.56 | 0.95 | 0.97 | met |
+| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 19.1 | 18.3 | 3.3 | 19.9 | met |
+| Supply current at 1.2 V, 27 °C (mA) | ≤ 5 | 4.58 | | | | met |
+| Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.444 | 1.461 | 1.417 | 1.473 | met |
+| Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.666 | 0.732 | 0.602 | | met |
+| Core area (µm², stretch) | ≤ 50000 | 140317 | | | | missed |
+| Model frequency against transistors (%) | ≤ 1 | 0.280 | 1.285 | 0.287 | 0.267 | missed at ss, 0.291 at most after the bench fix |
+| Phase noise at 1 MHz (dBc/Hz, estimate from the model with the gate bias, stretch) | ≤ −112 | −116.3 | −119.6 | −116.1 | −115.8 | met |
 
-The bands were re-centred on this netlist with margins for silicon: the
-high band at ff ends 53.2 MHz above 2.52 GHz, the low band at ss 54.2 MHz
-below 2.36 GHz, the least overlap is 69.5 MHz (67.3 MHz over the mismatch
-samples) and the steepest KVCO 543 MHz/V. The model row has the least
-margin, 0.885% at ss against 1%, because the model takes the varactor and
-the band switch as lossless charge (design notes, section 20). The tune benches drive the
-vtune pin through its 10 kΩ with a sense drive (design notes, section 13),
-and print the drop that a plain source would have left across the 10 kΩ:
-at most 2.60 mV in that run, under 1.5 MHz at the peak KVCO.
+The bands keep their margins for silicon with the filtered tail: the high
+band at ff ends 54.5 MHz above 2.52 GHz, the low band at ss 54.3 MHz below
+2.36 GHz, the least overlap is 71.7 MHz (68.5 MHz over the mismatch
+samples) and the steepest KVCO 545 MHz/V. In that run the model row
+missed at ss (1.285% against 1%, 0.885% before the filter), because the
+model bench's sine drive held the filtered tail gate at the level that the
+tracking loop sets without oscillation. The bench now starts each drive
+with the gate at the level of the transistor run at the same point, and
+read 0.281 / 0.225 / 0.172 / 0.291% at tt / ss / ff / ss_hot in runs of
+its own (design notes, section 21.3), with the phase-noise estimate at
+−116.3 / −118.6 / −116.2 / −115.7 dBc/Hz. CI has not run since that
+change. The tail draws 1.2 mA
+more than before, mostly in the follower that charges the filter at EN,
+so the supply current at tt is 4.58 mA. The tune benches drive the vtune
+pin through its 10 kΩ with a sense drive (design notes, section 13), and
+print the drop that a plain source would have left across the 10 kΩ: at
+most 2.60 mV in that run, under 1.5 MHz at the peak KVCO.
 
 The phase-noise row's figure includes the varactor gate-bias resistors,
 and only the 10 kΩ tune-line resistor is printed apart by `make
 pn-estimate`. That call also prints the tail noise path, an estimate
 outside the row: the tail's `.noise` at the VCO's tail voltage times the
-measured df/dI_tail gives −102.6 to −112.3 dBc/Hz at 1 MHz (datasheet,
-section 10), above the row's figure at every point, so the IP's full phase
-noise is set by the tail until its mirror is filtered.
+measured df/dI_tail. With the mirror's output gate filtered it reads
+−118.4 to −125.7 dBc/Hz at 1 MHz at all six points at tt and ss (datasheet,
+section 10), against −100.4 dBc/Hz before the filter, and the output
+device's own channel noise now sets it.
 
 The former netlist wrote each group of fingers as one ng = N instance,
 which carries one finger's fringe, and left out the via resistance and
@@ -126,14 +145,10 @@ oxide reached 1.578, 1.544, 1.601 and 1.667 V at tt, ss, ff and ss_hot
 (`make oxide-rail`, outside CI), so a loop must keep vtune at or below
 1.1 V.
 
-The simulator runs of `make test` in that CI run added up to 10,191 s over
-74 runs (2.83 CPU-hours, the longest tune_lo at ss with 346 s), within the
-4 CPU-hours budget. Niced simulations outside CI ran beside it on the same
-machine, so its 1497 s are a little pessimistic. CI ran once more on a
-clean clone of commit 7ff6f4f, after a fix of the reference netlist and a
-shared ngspice runner for the model benches: every figure of both
-configurations was the same, `make test` took 1461 s and the runs 9,888 s
-(2.75 CPU-hours, the longest tune_lo at ss with 397 s).
+The simulator runs of `make test` in that CI run are given in section 6
+against the run-time budget. Before the filter, the CI run of commit
+7ff6f4f took 1461 s for `make test` and 9,888 s of runs (2.75
+CPU-hours).
 
 The datasheet, `doc/datasheet.rst`, gives these figures with the tuning
 points, KVCO, start-up, pushing, current, oxide, phase-noise and model
@@ -183,10 +198,13 @@ The other calls are listed below.
 | `make kit-rules`                     | Counts LU.b and wide-metal spacing violations on the drawn core |
 | `make layout-png`                    | Writes `doc/laitune_core.png` from the layout      |
 | `make crossings`                     | Runs the short benches at the crossing corners, outside CI |
-| `make ripple CORNER=ss`              | Dynamic pushing at 1, 5 and 20 MHz of supply ripple, on the extracted core |
+| `make ripple CORNER=ss`              | Dynamic pushing at 100 kHz, 1 MHz and 5 MHz of supply ripple, and the frozen-gate pushing at 100 kHz and 1 MHz, on the extracted core |
+| `make restart CORNER=ff`             | Start-up after EN-low gaps of 3, 20 and 60 ns, t90 after the second edge |
+| `make tune-return CORNER=ss BAND=hi` | The coarse tune sweep, then vtune 0.1 V read again at its end |
 | `make idle CORNER=tt`                | Supply current with EN low, from a transient, on the extracted core |
 | `make oxide-rail CORNER=ss_hot`      | Peak oxide voltage with vtune held at the supply  |
 | `make test-meas`                     | The tcltest cases alone (the reduced-netlist case needs `make extract` first) |
+| `SCHEMATIC=1`                        | Runs `ripple`, `restart`, `tune-return` or `pn-estimate` on the schematic core instead of the extracted one |
 | `make model-fit CORNER=ss`           | Fits the tank model at one corner and prints its parameters beside the agreement |
 | `make pn-estimate JOBS=2`            | Runs the model bench and the tail noise bench (`bench/datasheet.toml`) at the four corners, and prints the phase-noise estimate, the tune-line term apart and the tail path beside it |
 | `make reference`                     | Simulates 80 ns of the sim bench on the reduced netlist and on Magic's finger-by-finger netlist with the same routes, outside CI |
@@ -209,11 +227,17 @@ The other calls are listed below.
 ## 6. Open items
 
 Rows not met and parts not built yet stand in `signoff/pending`, which
-`make test` prints. Four items stand there. The core-area stretch row is
-missed (the drawn core's bounding box is 81,174 µm² against 50,000 µm²),
-printed and gating nothing. The model is judged only at the vtune points
-where it is fitted (design review, DR-23). The tail noise path (DR-25) is
-estimated but not fixed. Against Magic's own resistance extraction, run
-once outside CI, the reduced netlist reads the frequency within 0.2% but
-the amplitude 4.2% high, past the 3% that the comparison allows (design
-notes, section 15.3).
+`make test` prints. Six items stand there. The tail's own turn-on row reads
+5.22 ns at ss against its 5 ns budget, on a testbench that holds the tail
+node at 32 mV there (datasheet, section 7.1). The core-area stretch row is
+missed (the drawn core's bounding box is 140,320 µm² with the filtered
+tail, against 50,000 µm²), printed and gating nothing. The model is judged
+only at the vtune points where it is fitted (design review, DR-23). The
+tail noise path is within the stretch row at every point where it ran, but
+ten points at ff and ss_hot were not run on the final netlist, and the
+row's own figure still leaves it out. Against Magic's own resistance
+extraction, run once outside CI on the former tail, the reduced netlist
+reads the frequency within 0.2% but the amplitude 4.2% high, past the 3%
+that the comparison allows (design notes, section 15.3). The CI run
+exceeds the run-time budget of 30 minutes and 4 CPU-hours, because the
+tail's filter, bypass and timer make each VCO run about 1.76 times slower.
