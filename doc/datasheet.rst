@@ -104,12 +104,14 @@ is least.
 ================
 
 The table below gives every row of the specification at the four corners.
-The figures come from the CI run of commit fabf1f2 (``.ci/run``, which runs
-``make test`` on a clean clone with an empty HOME, with 8 cores). The core's
-configuration ended SIGNOFF PASS and the VCO's SIGNOFF FAIL, because the
-model row missed at ss and so left the coil fault nothing to catch. The
-tail's turn-on row (section 7.1) misses at ss and stands in the pending
-list. In the column
+The figures come from the CI run of commit 1c6e07d (``.ci/run``, which runs
+``make test`` on a clean clone with an empty HOME, with 8 cores). It exited
+0: the core's configuration ended SIGNOFF PASS and the VCO's SIGNOFF OPEN,
+because the tail's turn-on row (section 7.1) misses at ss and stands in the
+pending list. All three planted faults were caught. Every figure of that run
+that this datasheet shows from the former run of the same design (commit
+fabf1f2, which did not land) read the same to the last printed digit,
+except the model and phase-noise rows, whose bench changed between them. In the column
 Netlist, "extracted" stands for the project's reduced extraction of the
 drawn ``laitune_core`` with the buffers as schematics, and "schematic" for
 a block bench that simulates the named blocks' schematics alone. The
@@ -281,18 +283,18 @@ that configuration holds the extracted core.
      - missed
    * - Model frequency against transistors (%)
      - ≤ 1
-     - 0.280
-     - 1.285
-     - 0.287
-     - 0.267
+     - 0.281
+     - 0.225
+     - 0.172
+     - 0.291
      - model against extracted
-     - missed at ss
+     - met
    * - Phase noise at 1 MHz (dBc/Hz, estimate, stretch)
      - ≤ −112
      - −116.3
-     - −119.6
-     - −116.1
-     - −115.8
+     - −118.6
+     - −116.2
+     - −115.7
      - model
      - met
 
@@ -302,14 +304,13 @@ the kit's rating of the LV MOS. The tail's own rows are given in section
 core-alone row comes from ``signoff/laitune_core.toml``, which runs the
 drawn core with the lumped coil in the low band at vtune 1.1 V at tt, ss
 and ff. The phase-noise row includes the varactor gate-bias term (section
-10). The stretch rows are printed and gate nothing. The model row missed at ss in
-that run, where the model's amplitude read 0.840 V against 0.732 V from
-the transistors in the low band at 1.1 V, because the model bench's sine
-drive held the filtered tail gate at the level that the tracking loop sets
-without oscillation. The bench now starts each drive with the gate at the
-level of the transistor run at the same point, and read 0.281 / 0.225 /
-0.172 / 0.291% at tt / ss / ff / ss_hot in runs of its own (design notes,
-section 21.3). CI has not run since that change.
+10). The stretch rows are printed and gate nothing. The model row missed at
+ss (1.285%) in the former run of commit fabf1f2, where the model's
+amplitude read 0.840 V against 0.732 V from the transistors in the low band
+at 1.1 V, because the model bench's sine drive held the filtered tail gate
+at the level that the tracking loop sets without oscillation. The bench
+now starts each drive with the gate at the level of the transistor run at
+the same point (design notes, section 21.3).
 
 The table below compares the worst figure of the rows that moved most with
 those of the former netlist, which was reduced with one instance of ng = N
@@ -350,25 +351,26 @@ source would have left across the 10 kΩ, at most 2.60 mV (ff, low band),
 which is under 1.5 MHz at the peak KVCO.
 
 The table below gives the coarse points of both bands, read from the
-benches' ``post.log`` files of the CI run of commit 22fcec3 (extracted
-core).
+benches' ``post.log`` files of the CI run of commit 1c6e07d (extracted
+core with the filtered tail). Against the CI run of commit 22fcec3, before
+the filter, no point moved by more than 3.2 MHz.
 
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 Band       Low band (GHz)                  High band (GHz)
 ---------  ------------------------------  ------------------------------
 vtune (V)  tt      ss      ff      ss_hot  tt      ss      ff      ss_hot
 =========  ======  ======  ======  ======  ======  ======  ======  ======
-0.1        2.4810  2.5488  2.4008  2.4712  2.6460  2.7038  2.5732  2.6576
-0.2        2.4557  2.5343  2.3649  2.4483  2.6149  2.6836  2.5319  2.6286
-0.3        2.4169  2.5045  2.3192  2.4125  2.5716  2.6490  2.4814  2.5882
-0.4        2.3702  2.4633  2.2707  2.3685  2.5209  2.6041  2.4274  2.5402
-0.5        2.3220  2.4162  2.2311  2.3219  2.4682  2.5536  2.3804  2.4894
-0.6        2.2823  2.3693  2.2109  2.2815  2.4221  2.5030  2.3541  2.4426
-0.7        2.2632  2.3308  2.2018  2.2587  2.3972  2.4590  2.3425  2.4124
-0.8        2.2556  2.3140  2.1972  2.2488  2.3876  2.4369  2.3369  2.3992
-0.9        2.2522  2.3086  2.1948  2.2440  2.3833  2.4300  2.3339  2.3930
-1.0        2.2506  2.3065  2.1937  2.2415  2.3813  2.4274  2.3325  2.3899
-1.1        2.2499  2.3058  2.1932  2.2403  2.3805  2.4265  2.3320  2.3883
+0.1        2.4813  2.5492  2.4031  2.4718  2.6450  2.7027  2.5745  2.6569
+0.2        2.4567  2.5355  2.3677  2.4496  2.6145  2.6832  2.5336  2.6285
+0.3        2.4186  2.5064  2.3222  2.4145  2.5719  2.6491  2.4834  2.5886
+0.4        2.3725  2.4660  2.2735  2.3711  2.5217  2.6048  2.4293  2.5413
+0.5        2.3245  2.4194  2.2330  2.3248  2.4694  2.5550  2.3816  2.4909
+0.6        2.2838  2.3725  2.2118  2.2837  2.4226  2.5047  2.3542  2.4438
+0.7        2.2633  2.3330  2.2024  2.2596  2.3958  2.4600  2.3421  2.4121
+0.8        2.2553  2.3146  2.1976  2.2491  2.3855  2.4356  2.3362  2.3979
+0.9        2.2517  2.3088  2.1952  2.2441  2.3809  2.4279  2.3332  2.3913
+1.0        2.2500  2.3065  2.1940  2.2415  2.3788  2.4251  2.3317  2.3880
+1.1        2.2493  2.3057  2.1935  2.2402  2.3780  2.4241  2.3311  2.3864
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 
 The fine points lie between 0.3 and 0.4 V at ff in both bands, between 0.5
@@ -460,7 +462,7 @@ vtune 1.1 V. It runs both signs of the imbalance and takes the larger time
 of the two. t90 is the time from the EN edge until the envelope stays above
 90% of its final amplitude, and the clock time is when both clocks reach
 full swing. The bench also prints the peak \|V_GS\| of both varactor
-halves. The table below gives the CI run of commit fabf1f2 (extracted
+halves. The table below gives the CI run of commit 1c6e07d (extracted
 core).
 
 ======  ==========  =================  =======================
@@ -511,7 +513,7 @@ the gate's jump at the bypass release, corrected for the gate's slope over
 the 10 ns before. The gate-drain ratio is xmo's gate-drain capacitance
 against the whole gate node's, with the tail at 150 and 300 mV. The table
 below gives the testbench at each corner on the tail's schematic, as the
-CI run of commit fabf1f2 read it. The testbench holds the tail node on a
+CI run of commit 1c6e07d read it. The testbench holds the tail node on a
 fixed pair at its DC point, so at ss it sits at 32 mV, in triode, where
 the VCO's tail stays at 165 mV or more in oscillation.
 
@@ -542,6 +544,33 @@ the tail current there by about 5%. It settles with the filter's time
 constant of about 25 µs, so no VCO testbench sees it, and the VCO's
 figures at ff hold a tail about 5% stronger than the settled one.
 
+7.2 Restart after a short EN-low gap
+------------------------------------
+
+The ``restart`` bench of ``bench/datasheet.toml`` (``make restart``) runs
+the VCO in the low band at vtune 1.1 V, drops EN for a gap of 3, 20 or
+60 ns after the oscillation has settled, and reads t90 from the second EN
+edge. The dip is the least envelope after EN falls, against the settled
+amplitude. The table below gives ``make restart CORNER=ss`` and ``make
+restart CORNER=ff`` on the extracted core of commit 1c6e07d, outside CI.
+
+======  ========  ===========  ==========  ==================
+Corner  Gap (ns)  t90 (ns)     Dip (%)     Amplitude (V)
+======  ========  ===========  ==========  ==================
+ss      3         9.09         82.9        0.731
+ss      20        14.94        0.0002      0.731
+ss      60        15.19        0.0000      0.731
+ff      3         4.73         80.6        0.601
+ff      20        11.20        0.017       0.601
+ff      60        10.81        0.0000      0.601
+======  ========  ===========  ==========  ==================
+
+A 3 ns gap leaves about four fifths of the amplitude, and the tank
+recovers within 9.1 ns at ss. After 20 and 60 ns the oscillation has died,
+and the restart takes about as long as the first start-up (16.4 ns at ss
+and 11.0 ns at ff in section 7), because the level bypass is closed again
+at the second edge.
+
 8. Supply pushing
 =================
 
@@ -556,7 +585,7 @@ that supply, and every run is read over the same span after EN, because
 the filtered tail gate holds its level for tens of microseconds once the
 bypass opens, so a supply step within one run would read a frozen gate
 (review item DR-30). The figure is the largest magnitude of both slopes.
-The table below gives each band in the CI run of commit fabf1f2 (extracted
+The table below gives each band in the CI run of commit 1c6e07d (extracted
 core), read 214 ns after EN.
 
 ======  ==================  ===================  ============
@@ -611,24 +640,31 @@ commit 9dd0056) the same bench read 48.1 / 123.3 / 154.6 MHz/V at ss and
 The table below gives the total supply current with EN high and with EN
 low. Both include the 50 µA reference, which the fixture draws from vdd,
 and both buffers. The enabled current is the mean over the settled span of
-the ``sim`` bench (low band, vtune 0.6 V) in the CI run of commit fabf1f2,
+the ``sim`` bench (low band, vtune 0.6 V) in the CI run of commit 1c6e07d,
 on the extracted core. Only tt is a row of the specification. The EN-low
 current comes from ``make idle``, a 2 µs transient with EN low whose last
-two 200 ns windows agree within 1%, run outside CI on the extracted core
-of commit 3c84195 (design notes, section 19.2), before the tail's filter.
-It was not rerun on the filtered tail, whose follower load draws current
-with EN high and low. The EN-high current at tt rose by 1.19 mA with the
-filter (3.39 to 4.58 mA), so the EN-low figures below are most likely low
-by about that much.
+two 200 ns windows agree within 1%, run outside CI on the extracted core of
+commit 1c6e07d. The last column gives the same bench on the extracted core
+of commit 3c84195, before the tail's filter (design notes, section 19.2).
 
-======  =============================  ===============================
-Corner  EN high, extracted (mA)        EN low, 3c84195 (µA)
-======  =============================  ===============================
-tt      4.584                          226.1
-ss      4.671                          235.7
-ff      4.757                          254.3
-ss_hot  4.645                          230.5
-======  =============================  ===============================
+======  =======================  =====================  ======================
+Corner  EN high, 1c6e07d (mA)    EN low, 1c6e07d (µA)   EN low, 3c84195 (µA)
+======  =======================  =====================  ======================
+tt      4.584                    2155                   226.1
+ss      4.671                    2262                   235.7
+ff      4.757                    2097                   254.3
+ss_hot  4.645                    2205                   230.5
+======  =======================  =====================  ======================
+
+The filtered tail raised the EN-low current about ninefold. The follower
+load xms, sized at 1080 µm for about 1.35 mA so that the follower charges
+the filter's 105 to 122 pF within the tail-on budget, runs whatever the
+state of EN. With EN low its bias rests higher than with EN high, because
+the reference's drain then rests on xrt at 40 to 80 mV: an operating point
+of the tail's schematic alone with EN low and its tail node at 0.7 V (a
+scratch run at tt) drew 2.32 mA from vdd with the bias at 0.319 V. The
+specification has no EN-low row. A power-down state (review item DR-28)
+is later work.
 
 With EN low the tail's reference loop keeps running, so that the tail
 turns on within a few nanoseconds. The attempts to lower the EN-low
@@ -827,20 +863,21 @@ extracted core.
 ======  ======================  ======================  =========================
 Corner  Oxide bench (V)         Start-up (V)            vtune at the supply (V)
 ======  ======================  ======================  =========================
-tt      1.470                   1.452                   1.578
-ss      1.492                   1.480                   1.544
-ff      1.433                   1.413                   1.601
-ss_hot  1.497                   1.474                   1.667
+tt      1.444                   1.424                   1.544
+ss      1.461                   1.449                   1.501
+ff      1.417                   1.396                   1.576
+ss_hot  1.473                   1.448                   1.634
 ======  ======================  ======================  =========================
 
-The first two columns come from the CI run of commit 22fcec3. In that run
-the oxide probes read gate swings of at least 0.64 V, tail swings of at
-least 0.54 V, the switch gate at 1.14 V or more and the open switch nodes
-at 0.93 V or more. The last column comes from ``make oxide-rail``, run
-outside CI on the extracted core of commit 3c84195 (design notes, section
-19.2), and was not rerun on the netlist of commit 22fcec3. At ss_hot it
-exceeds the kit's rating, as the former netlist's 1.707 V did, so a loop
-must hold vtune at or below 1.1 V.
+The first two columns come from the CI run of commit 1c6e07d. The last
+column comes from ``make oxide-rail`` at the four corners, run outside CI
+on the extracted core of commit 1c6e07d. On the filtered tail every figure
+is within the kit's rating, also with vtune at the supply. Before the
+filter (CI run of commit 22fcec3, and ``make oxide-rail`` on commit
+3c84195) they read 1.470 / 1.492 / 1.433 / 1.497 V, 1.452 / 1.480 /
+1.413 / 1.474 V and 1.578 / 1.544 / 1.601 / 1.667 V, the last past the
+rating at ss_hot. Why the rail figure fell by 33 mV at ss_hot was not
+looked into.
 
 12. Layout and area
 ===================
@@ -862,7 +899,7 @@ first channel, so that each branch of the path that charges the gate at EN
 is 1.3 to 3.4 Ω (design notes, section 21.2). The gate reaches the mirror
 through a TopMetal1 strap 4.2 µm wide.
 
-The table below gives the layout checks of the CI run of commit fabf1f2
+The table below gives the layout checks of the CI run of commit 1c6e07d
 (``signoff/laitune_core.toml`` and the project's kit-rule script in
 ``make test``).
 
@@ -888,7 +925,7 @@ no density and no antenna rules on the core.
 .. figure:: laitune_core.png
 
    The drawn core with the filtered tail in its lower band (``make
-   layout-png`` on the layout of commit fabf1f2).
+   layout-png`` on the layout of commit 1c6e07d).
 
 13. Model agreement
 ===================

@@ -2840,3 +2840,43 @@ CPU-hours over 83 runs, with two tail-noise runs beside it for its first
 changed (section 21.3) and read 0.172 to 0.291% at the four corners in
 runs of its own. CI was not run again on that change.
 
+21.6 CI of commit 1c6e07d
+-------------------------
+
+``.ci/run`` on a clean clone of commit 1c6e07d (``git clone``, a copy of
+``shared`` beside it, an empty HOME, ``CI=true``, 8 cores) exited 0.
+``laitune_core.toml`` ended SIGNOFF PASS (DRC, LVS with 103 devices and 8
+ports, pex with 11,290 fF and 53 resistors, the core-alone row at 0.666 /
+0.732 / 0.602 V, the layout fault caught) and ``laitune.toml`` SIGNOFF
+OPEN: 23 of 24 rows passed, tail_on missed at ss (5.22 ns) as listed in
+``signoff/pending``, and the three faults buffer_feedback_tap,
+coil_series_resistance and tail_bypass_tied were caught. The model row
+read 0.281 / 0.225 / 0.172 / 0.291% and the phase-noise row −116.3 /
+−118.6 / −116.2 / −115.7 dBc/Hz at tt / ss / ff / ss_hot. Every other
+figure that the datasheet had taken from the run of commit fabf1f2 read
+the same to the last printed digit.
+
+.. list-table:: The table below lists the failure met in that run.
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``make test`` took 6775 s (113 minutes) and ``scripts/runtimes.tcl``
+       printed 47,262 s over 83 runs (13.13 hours), against 73 to 75
+       minutes for the same design before. The records of section 21.4
+       ran beside it from its first minute, started with ``nice -n 19``
+     - the kernel's autogroup scheduling shares the processor between
+       sessions before it applies nice, and both jobs were started with
+       ``setsid``. For its first 92 minutes the CI run had about half of
+       the machine: its push runs read 11 minutes of processor time in 22
+       minutes. The run-time script reads each run's wall time, so its sum
+       reads high by up to about two times
+     - the records' session was set to autogroup nice 19 after 92 minutes,
+       from which the CI runs had the processor to themselves. The figures
+       of that run are not a measure of its run time. The last clean
+       measure is the CI run of commit bfde365 (73 minutes, 6.95
+       CPU-hours over 83 runs, section 21.3), whose tune, overlap and push
+       runs were shorter than now, and ``ci_runtime`` stays in
+       ``signoff/pending``. A run beside CI needs its own session's
+       autogroup lowered, or a machine of its own

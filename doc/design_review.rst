@@ -308,9 +308,11 @@ DR-31 to the amplitude loop, so they stay open here.
    * - DR-28
      - With EN low the IP still draws its reference and follower current,
        and it has no power-down state
-     - Costs standby current in use
+     - Costs standby current in use. With the filtered tail's follower
+       load the EN-low current rose from 226 µA to 2155 µA at tt
+       (``make idle`` on commit 1c6e07d)
      - Open, later work with the placeable macro
-     - Idle current recorded by ``make idle``
+     - Idle current recorded by ``make idle`` (datasheet, section 9)
    * - DR-29
      - An rppd of tens of kΩ on the output's own 11 pF gate makes the tail
        noisier

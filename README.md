@@ -61,10 +61,10 @@ resistance of every net that carries RF or tail current with every via
 counted. The buffer-loop and tail-loop margins come from benches of those
 blocks' schematics alone, and the model row compares the fitted tank model
 with the extracted transistors. The figures were made by `.ci/run` on a
-clean clone of commit fabf1f2 with an empty HOME and 8 cores, which ended
-SIGNOFF PASS for the core and SIGNOFF FAIL for the VCO, because the model
-row missed at ss and so left the coil fault nothing to catch. The tail's
-turn-on misses at ss and stands in the pending list (section 6). The tail-loop, tail
+clean clone of commit 1c6e07d with an empty HOME and 8 cores, which exited
+0 and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the VCO: the
+tail's turn-on misses at ss and stands in the pending list (section 6),
+and every other row passed and all three planted faults were caught. The tail-loop, tail
 and oxide rows are the project's own, and the tail rows come from the
 tail's testbench on its schematic. The
 oxide limit is the kit's rating of the LV MOS, and the figure covers the
@@ -95,21 +95,17 @@ varactor, the band switch and both pairs.
 | Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.444 | 1.461 | 1.417 | 1.473 | met |
 | Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.666 | 0.732 | 0.602 | | met |
 | Core area (µm², stretch) | ≤ 50000 | 140317 | | | | missed |
-| Model frequency against transistors (%) | ≤ 1 | 0.280 | 1.285 | 0.287 | 0.267 | missed at ss, 0.291 at most after the bench fix |
-| Phase noise at 1 MHz (dBc/Hz, estimate from the model with the gate bias, stretch) | ≤ −112 | −116.3 | −119.6 | −116.1 | −115.8 | met |
+| Model frequency against transistors (%) | ≤ 1 | 0.281 | 0.225 | 0.172 | 0.291 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate from the model with the gate bias, stretch) | ≤ −112 | −116.3 | −118.6 | −116.2 | −115.7 | met |
 
 The bands keep their margins for silicon with the filtered tail: the high
 band at ff ends 54.5 MHz above 2.52 GHz, the low band at ss 54.3 MHz below
 2.36 GHz, the least overlap is 71.7 MHz (68.5 MHz over the mismatch
-samples) and the steepest KVCO 545 MHz/V. In that run the model row
-missed at ss (1.285% against 1%, 0.885% before the filter), because the
-model bench's sine drive held the filtered tail gate at the level that the
-tracking loop sets without oscillation. The bench now starts each drive
-with the gate at the level of the transistor run at the same point, and
-read 0.281 / 0.225 / 0.172 / 0.291% at tt / ss / ff / ss_hot in runs of
-its own (design notes, section 21.3), with the phase-noise estimate at
-−116.3 / −118.6 / −116.2 / −115.7 dBc/Hz. CI has not run since that
-change. The tail draws 1.2 mA
+samples) and the steepest KVCO 545 MHz/V. The model row reads 0.291% at
+worst (0.885% before the filter). Its bench starts each sine drive with
+the tail gate at the level that the transistor run read at the same point,
+because the filter would otherwise hold the gate where the tracking loop
+sets it without oscillation (design notes, section 21.3). The tail draws 1.2 mA
 more than before, mostly in the follower that charges the filter at EN,
 so the supply current at tt is 4.58 mA. The tune benches drive the vtune
 pin through its 10 kΩ with a sense drive (design notes, section 13), and
@@ -141,9 +137,14 @@ run of commit b582b0d are kept below only as history.
 | Tank amplitude, low band (V) | 0.773 | 0.851 | 0.708 | 0.791 |
 
 With vtune held at the supply, as an unlocked loop leaves it, the varactor
-oxide reached 1.578, 1.544, 1.601 and 1.667 V at tt, ss, ff and ss_hot
-(`make oxide-rail`, outside CI), so a loop must keep vtune at or below
-1.1 V.
+oxide reached 1.544, 1.501, 1.576 and 1.634 V at tt, ss, ff and ss_hot
+(`make oxide-rail` on commit 1c6e07d, outside CI), within the kit's
+1.65 V. Before the filter the same call read 1.667 V at ss_hot.
+
+With EN low the IP draws 2.16 mA at tt (`make idle` on commit 1c6e07d),
+against 0.23 mA before the filter, mostly in the tail follower's load,
+which runs whatever the state of EN (datasheet, section 9). The
+specification has no EN-low row, and a power-down state is later work.
 
 The simulator runs of `make test` in that CI run are given in section 6
 against the run-time budget. Before the filter, the CI run of commit
