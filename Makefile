@@ -228,9 +228,9 @@ model-fit:
 
 # Every locked corner, both bands: the row's estimate with the gate bias,
 # the tune line apart, and the tail noise path from bench/datasheet.toml,
-# which runs outside CI on the extracted core. The tail bench takes about
-# 24 minutes of one core a corner (schematic core, tt), so about 1.6
-# CPU-hours for the four corners.
+# which runs outside CI on the extracted core. The tail bench took 28 to
+# 32 minutes of one core a corner (make pn-estimate JOBS=4 on commit
+# 1c6e07d), so about 2 CPU-hours for the four corners.
 pn-estimate:
 	$(core_netlist)
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) $(view_flag) --out $(MODEL_OUT)/noise || true

@@ -544,6 +544,16 @@ the tail current there by about 5%. It settles with the filter's time
 constant of about 25 µs, so no VCO testbench sees it, and the VCO's
 figures at ff hold a tail about 5% stronger than the settled one.
 
+The release step shows in the frequency only where the gate's slow offsets
+move it most, at ss in the high band. The ``tune_return`` bench of
+``bench/datasheet.toml`` (``make tune-return CORNER=ss BAND=hi``) runs the
+coarse tune sweep from vtune 0.1 to 1.1 V and then holds 0.1 V again for
+180 ns. On the extracted core of commit 1c6e07d, outside CI, it read
+2.7027 GHz at the first 0.1 V point and 2.7028 GHz at the return, a shift
+of +0.069 MHz, with at most 1.65 mV across the bench's 10 kΩ tune-line
+resistor. A run at tt on the schematic core with the first cut of the
+filter had read the return 0.176 MHz lower.
+
 7.2 Restart after a short EN-low gap
 ------------------------------------
 
@@ -612,27 +622,33 @@ sine at the ripple frequency plus a linear drift. The phase is positive
 where the frequency lags the supply.
 
 The table below gives the figures of ``make ripple`` at ss and tt, run
-outside CI through ``bench/datasheet.toml`` on the extracted core of the CI
-run of commit 22fcec3, before the tail's gate was filtered. The bench now
-runs at 100 kHz, 1 MHz and 5 MHz and reports the frozen-gate pushing at
-100 kHz and 1 MHz, where the filter holds the tail gate against the supply.
-It was not run on the filtered tail, because one period at 100 kHz takes
-about an hour of one core. A run of the 1 MHz point on the schematic core
-with the first cut of the filter read 50.1 MHz/V at tt.
+outside CI through ``bench/datasheet.toml`` on the extracted core of commit
+1c6e07d, with the tail's gate filtered. At 100 kHz and 1 MHz the filter
+holds the tail gate against the supply (a time constant of about 25 µs),
+so these are the frozen-gate pushing, and the report prints the larger of
+the two as such: 21.8 MHz/V at tt and 35.9 MHz/V at ss. One period at
+100 kHz took about 90 minutes of one core.
 
 ==========  ===============  ==========  ===============  ==========
 Ripple      ss (MHz/V)       ss (deg)    tt (MHz/V)       tt (deg)
 ==========  ===============  ==========  ===============  ==========
-1 MHz       29.2             −40.7       28.7             −31.6
-5 MHz       72.6             −4.6        61.0             4.9
-20 MHz      83.3             67.0        76.7             80.2
+100 kHz     35.7             −180.0      21.0             −179.7
+1 MHz       35.9             −139.9      21.8             −127.5
+5 MHz       34.8             −36.0       25.0             −15.2
 ==========  ===============  ==========  ===============  ==========
 
-The dynamic pushing is 1.8 to 5.9 times the settled figure of the low band
-(section 8.1), because the varactor gates follow the tank common mode. It
-has no row in the specification. On the former netlist (``make ripple`` on
-commit 9dd0056) the same bench read 48.1 / 123.3 / 154.6 MHz/V at ss and
-48.6 / 111.5 / 135.0 MHz/V at tt, at 1 / 5 / 20 MHz.
+The frozen-gate pushing is 1.7 (tt) to 3.5 (ss) times the settled figure
+of the low band (13.0 and 10.2 MHz/V, section 8.1), most likely because
+the tail's current then follows the supply through the output device's
+drain while the filter holds its gate, where the settled figure lets the
+tracking loop set the gate (not isolated by a run). At 100 kHz the frequency falls as the
+supply rises (−180°). It has no row in the specification. Before the
+filter (CI netlist of commit 22fcec3) the same bench read 29.2 / 72.6 /
+83.3 MHz/V at ss and 28.7 / 61.0 / 76.7 MHz/V at tt, at 1 / 5 / 20 MHz,
+and on the former netlist (``make ripple`` on commit 9dd0056) 48.1 /
+123.3 / 154.6 MHz/V at ss and 48.6 / 111.5 / 135.0 MHz/V at tt. A run of
+the 1 MHz point on the schematic core with the first cut of the filter
+had read 50.1 MHz/V at tt.
 
 9. Supply current
 =================
@@ -703,7 +719,8 @@ and the two are uncorrelated:
 
 R_b is the resistance that the model bench measures on the kit's rppd at
 the corner (1098 Ω at tt, 991 Ω at ss and 1209 Ω at ff and ss_hot in the
-CI run of commit 22fcec3). The row's figure is the sum of Leeson's form and
+model runs of ``make pn-estimate`` on commit 1c6e07d, as in the CI run of
+commit 22fcec3). The row's figure is the sum of Leeson's form and
 the gate-bias term, at the worst point of a corner. The thermal noise of
 the 10 kΩ tune-line resistance is the one contribution left out, and it is
 printed apart for the loop design.
@@ -711,9 +728,12 @@ printed apart for the loop design.
 The model bench evaluates each band at two points: the band edge (vtune
 1.1 V in the low band, 0.1 V in the high band) and vtune 0.45 V, next to
 the KVCO peak. The table below gives the model's tank figures there, from
-the ``model`` bench of the CI run of commit 22fcec3, as the project's
-phase-noise report (``scripts/model_report.tcl noise``) reprints them from
-that run's folders. R_p is the coil's
+the ``model`` bench run by ``make pn-estimate JOBS=4`` on the extracted
+core of commit 1c6e07d (outside CI, the same bench and netlist as that
+commit's CI run; the phase-noise row read that run's worst total at each
+corner, and the model row its least and largest figures, 0.172 and
+0.291%), as the project's phase-noise report
+(``scripts/model_report.tcl noise``) prints them. R_p is the coil's
 parallel resistance with the loss that the sine drive shows beyond the
 core's DC I-V (the varactor, band switch and bias resistors, and what the
 core loses at the oscillation frequency), and the start-up ratio is the
@@ -722,63 +742,64 @@ core's small-signal conductance from the DC I-V times R_p.
 ======  =====  =========  =========  ========  ========  ===============
 Corner  Band   vtune (V)  f0 (GHz)   A (V)     R_p (Ω)   Start-up ratio
 ======  =====  =========  =========  ========  ========  ===============
-tt      low    1.1        2.2471     0.681     208.2     3.01
-tt      low    0.45       2.3495     0.727     221.9     3.21
-tt      high   0.1        2.6405     0.843     258.5     3.74
-tt      high   0.45       2.4993     0.791     241.2     3.49
-ss      low    1.1        2.2986     0.776     238.5     3.23
-ss      low    0.45       2.4329     0.857     253.1     3.43
-ss      high   0.1        2.6799     0.963     297.6     4.03
-ss      high   0.45       2.5743     0.907     280.2     3.80
-ff      low    1.1        2.1917     0.614     182.0     2.39
-ff      low    0.45       2.2511     0.640     189.1     2.49
-ff      high   0.1        2.5715     0.765     227.9     3.00
-ff      high   0.45       2.4057     0.703     207.8     2.73
-ss_hot  low    1.1        2.2382     0.681     209.8     2.72
-ss_hot  low    0.45       2.3485     0.736     225.9     2.93
-ss_hot  high   0.1        2.6521     0.876     269.2     3.49
-ss_hot  high   0.45       2.5199     0.819     251.3     3.26
+tt      low    1.1        2.2489     0.672     210.0     3.00
+tt      low    0.45       2.3547     0.719     224.6     3.20
+tt      high   0.1        2.6415     0.838     262.0     3.74
+tt      high   0.45       2.5025     0.789     247.2     3.53
+ss      low    1.1        2.3047     0.742     230.8     2.82
+ss      low    0.45       2.4495     0.808     252.4     3.08
+ss      high   0.1        2.6967     0.917     283.8     3.46
+ss      high   0.45       2.5854     0.880     272.5     3.33
+ff      low    1.1        2.1931     0.606     189.6     2.41
+ff      low    0.45       2.2544     0.632     197.5     2.51
+ff      high   0.1        2.5731     0.758     239.5     3.04
+ff      high   0.45       2.4077     0.699     217.8     2.77
+ss_hot  low    1.1        2.2402     0.668     205.9     2.68
+ss_hot  low    0.45       2.3537     0.724     223.8     2.91
+ss_hot  high   0.1        2.6543     0.868     267.9     3.48
+ss_hot  high   0.45       2.5234     0.815     250.9     3.26
 ======  =====  =========  =========  ========  ========  ===============
 
 The table below gives the estimate at 1 MHz offset (dBc/Hz) with the
 model's KVCO (MHz/V) that converts the gate-bias and tune-line terms. The
 total is Leeson's form with the gate bias, and the stretch row takes the
 largest total of a corner, against −112 dBc/Hz. The figures come from the
-same model runs (CI run of commit 22fcec3, model against the extracted
-core).
+same model runs (``make pn-estimate`` on commit 1c6e07d, model against
+the extracted core).
 
 ======  =====  =========  ========  ========  ==========  =========  ========  ============  =================
 Corner  Band   vtune (V)  KVCO      Leeson    Equation 3  Gate bias  Total     Eq. 3 + gate  Tune line (apart)
 ======  =====  =========  ========  ========  ==========  =========  ========  ============  =================
-tt      low    1.1        1         −121.6    −118.6      −171.5     −121.6    −118.6        −158.9
-tt      low    0.45       524       −121.5    −118.4      −119.0     −117.1    −115.7        −106.4
-tt      high   0.1        286       −120.9    −117.9      −124.3     −119.2    −117.0        −111.7
-tt      high   0.45       589       −121.2    −118.2      −118.0     −116.3    −115.1        −105.4
-ss      low    1.1        1         −123.8    −120.8      −172.2     −123.8    −120.8        −159.1
-ss      low    0.45       471       −123.7    −120.7      −121.5     −119.5    −118.1        −108.5
-ss      high   0.1        188       −123.2    −120.2      −129.5     −122.3    −119.7        −116.4
-ss      high   0.45       520       −123.3    −120.3      −120.6     −118.8    −117.5        −107.6
-ff      low    1.1        0         −120.5    −117.5      −187.9     −120.5    −117.5        −175.7
-ff      low    0.45       391       −120.4    −117.4      −120.4     −117.4    −115.7        −108.2
-ff      high   0.1        384       −119.9    −116.9      −120.5     −117.2    −115.3        −108.4
-ff      high   0.45       488       −120.2    −117.2      −118.5     −116.3    −114.8        −106.3
-ss_hot  low    1.1        6         −121.2    −118.2      −156.1     −121.2    −118.2        −143.9
-ss_hot  low    0.45       493       −121.2    −118.2      −118.4     −116.5    −115.3        −106.2
-ss_hot  high   0.1        262       −120.8    −117.7      −123.9     −119.0    −116.8        −111.7
-ss_hot  high   0.45       555       −121.0    −118.0      −117.3     −115.8    −114.6        −105.2
+tt      low    1.1        2         −121.5    −118.5      −168.9     −121.5    −118.5        −156.3
+tt      low    0.45       533       −121.4    −118.4      −118.9     −116.9    −115.6        −106.3
+tt      high   0.1        270       −120.9    −117.8      −124.8     −119.4    −117.0        −112.2
+tt      high   0.45       591       −121.2    −118.2      −118.0     −116.3    −115.1        −105.4
+ss      low    1.1        2         −123.7    −120.6      −169.9     −123.7    −120.6        −156.8
+ss      low    0.45       495       −123.4    −120.4      −121.1     −119.1    −117.7        −108.0
+ss      high   0.1        156       −123.0    −120.0      −131.1     −122.4    −119.6        −118.0
+ss      high   0.45       533       −123.3    −120.3      −120.4     −118.6    −117.4        −107.4
+ff      low    1.1        0         −120.5    −117.5      −183.3     −120.5    −117.5        −171.1
+ff      low    0.45       406       −120.5    −117.5      −120.1     −117.3    −115.6        −107.9
+ff      high   0.1        376       −120.0    −117.0      −120.7     −117.3    −115.4        −108.5
+ff      high   0.45       499       −120.3    −117.3      −118.3     −116.2    −114.8        −106.1
+ss_hot  low    1.1        7         −121.0    −118.0      −155.6     −121.0    −118.0        −143.4
+ss_hot  low    0.45       501       −121.0    −118.0      −118.2     −116.4    −115.1        −106.0
+ss_hot  high   0.1        251       −120.6    −117.6      −124.2     −119.1    −116.8        −112.0
+ss_hot  high   0.45       557       −120.9    −117.9      −117.3     −115.7    −114.6        −105.1
 ======  =====  =========  ========  ========  ==========  =========  ========  ============  =================
 
 The high band at 0.45 V sets the row at every corner. The estimate meets
-the −112 dBc/Hz stretch row by 3.8 dB at the worst point (ss_hot), where
+the −112 dBc/Hz stretch row by 3.7 dB at the worst point (ss_hot), where
 the former netlist with R_b of 2.25 kΩ had left 1.5 dB (``make
 pn-estimate`` on commit 14822f9). At the high band's 0.45 V point the
-gate-bias term lies 1.8 to 3.6 dB above Leeson's form. The tune-line term
-(−105.2 to −108.5 dBc/Hz at 0.45 V) exceeds the total there by 9 to 11 dB,
+gate-bias term lies 2.0 to 3.6 dB above Leeson's form. The tune-line term
+(−105.1 to −108.0 dBc/Hz at 0.45 V) exceeds the total there by 9 to 11 dB,
 so a loop filter must be designed with it in view. Both resistor terms
 leave out the pole of their node, so they err high. The model's KVCO is the
-difference of two model runs 50 mV apart, and it reads up to 11% above the
-tune benches' local slope (589 against 529 MHz/V at tt, high band, 0.45 V,
-the mean of the two fine intervals beside that point), because each drive
+difference of two model runs 50 mV apart, and it reads up to 12% above the
+tune benches' local slope (591 against 529 MHz/V at tt, high band, 0.45 V,
+the latter the mean of the two fine intervals beside that point in the CI
+run of commit 22fcec3, before the filter), because each drive
 leaves the varactor gates a few millivolts from their settled bias. The
 resistor terms therefore err high by up to 1 dB.
 
@@ -791,9 +812,9 @@ the tail node of the VCO on the extracted core, against the pairs' current,
 and the tail's output noise current from ``.noise`` of ``laitune_tail``
 alone with its output held at the VCO's mean tail voltage. The estimate is
 L = (K i_n)² / (2 df²), with K the larger of the two slopes. The table
-below gives it at all six points at tt and ss, as ``scripts/model_report.tcl
-tail`` prints it from the bench run on the netlist of commit fabf1f2. It is
-an estimate, not a simulation of the oscillator's noise.
+below gives it at all six points at the four corners, as ``make
+pn-estimate JOBS=4`` printed it on the netlist of commit 1c6e07d, outside
+CI. It is an estimate, not a simulation of the oscillator's noise.
 
 ======  =====  =========  ========  =================  ===========  ==========  ==========
 Corner  Band   vtune (V)  Tail (V)  df/dI, +/− step    Tail noise   Tail path   Tail path
@@ -812,16 +833,40 @@ ss      low    1.1        0.199     −23.5 / −23.5      32.5         −89.9 
 ss      high   0.1        0.163     −49.0 / −48.1      32.3         −83.6       −119.0
 ss      high   0.45       0.176     −40.7 / −40.0      32.4         −85.2       −120.6
 ss      high   1.1        0.194     −29.2 / −29.1      32.4         −88.1       −123.5
+ff      low    0.1        0.455     −42.4 / −41.2      31.2         −86.0       −120.6
+ff      low    0.45       0.467     −17.3 / −17.3      31.2         −93.8       −128.4
+ff      low    1.1        0.473     −22.6 / −22.3      31.3         −91.5       −126.0
+ff      high   0.1        0.432     −52.8 / −51.2      31.0         −84.2       −118.7
+ff      high   0.45       0.452     −23.4 / −23.1      31.1         −91.2       −125.8
+ff      high   1.1        0.462     −29.1 / −28.5      31.2         −89.3       −123.9
+ss_hot  low    0.1        0.325     −37.5 / −37.3      30.9         −87.4       −121.7
+ss_hot  low    0.45       0.330     −20.7 / −20.9      31.0         −92.5       −126.8
+ss_hot  low    1.1        0.334     −18.4 / −18.7      31.0         −93.5       −127.8
+ss_hot  high   0.1        0.299     −49.1 / −48.7      30.9         −85.1       −119.4
+ss_hot  high   0.45       0.314     −29.0 / −29.0      30.9         −89.7       −123.9
+ss_hot  high   1.1        0.330     −25.2 / −25.3      31.0         −90.8       −125.1
 ======  =====  =========  ========  =================  ===========  ==========  ==========
 
 The worst point is the high band at vtune 0.1 V at tt, −118.4 dBc/Hz at
 1 MHz, 6.4 dB inside the −112 dBc/Hz of the stretch row, where the tail
 path read −100.4 dBc/Hz before the gate was filtered (tt and ss, review
-item DR-26). At ff and ss_hot only the low band at 0.1 V ran, with −120.6
-and −121.7 dBc/Hz. The other points of those corners were stopped to leave
-the machine to the CI run, so they have no figure on the filtered tail. The
-frequency falls as the pairs' current rises at every point, and the two
-signs of the step agree within 2.3%.
+item DR-26). The worst point of each corner is the high band at 0.1 V:
+−118.4 / −119.0 / −118.7 / −119.4 dBc/Hz at tt / ss / ff / ss_hot. df/dI
+lies between −17.3 MHz/mA (ff, low band, 0.45 V) and −53.5 MHz/mA (tt,
+high band, 0.1 V). The frequency falls as the pairs' current rises at
+every point, and the two signs of the step agree within 3.2%. Added to
+the row's total where the model has the point, the tail path gives −115.0
+dBc/Hz at worst (ff, high band, 0.1 V), −115.5 / −116.5 / −115.0 / −115.1
+dBc/Hz at tt / ss / ff / ss_hot, which the row itself does not count (the
+band-switch bias resistors are not estimated yet, ``signoff/pending``).
+
+Of what could move df/dI, only the pairs' current does. Scratch copies of
+the bench's step deck at the worst point (tt, high band, 0.1 V) read
+−58.0 and −49.1 MHz/mA with 0.5 mA less and 0.5 mA more in the pairs,
+against −53.5 MHz/mA at 2.55 mA, while both gate-bias resistors doubled
+(−53.7) or the coupling capacitors cut to 80% of their area (−53.6) left
+it where it was (design notes, section 21.4). The supply current leaves
+no room for more pair current, so the design keeps it.
 
 The table below gives the largest terms of the tail's output noise at the
 worst point (tt, high band, 0.1 V). Above the filter's corner of about
@@ -955,52 +1000,57 @@ are printed by ``make model-fit CORNER=...``.
 
 The table below compares the model with the transistor VCO (extracted core,
 coil, buffers and prescaler loads, as the tune benches run it) at the same
-points, in the CI run of commit 22fcec3. The row takes the largest error of
+points, from the model runs of ``make pn-estimate JOBS=4`` on commit
+1c6e07d (the bench and netlist of that commit's CI run, whose row read the
+same largest error at each corner). The row takes the largest error of
 a corner, against the specification's 1%. The amplitudes are differential
 peak values.
 
 ======  =====  =========  ===========  ============  =========  ==========  =========
 Corner  Band   vtune (V)  Model (GHz)  Trans. (GHz)  Error (%)  A mod. (V)  A tr. (V)
 ======  =====  =========  ===========  ============  =========  ==========  =========
-tt      low    1.1        2.2471       2.2499        0.122      0.681       0.665
-tt      low    0.45       2.3495       2.3458        0.157      0.727       0.715
-tt      high   0.1        2.6405       2.6460        0.209      0.843       0.835
-tt      high   0.45       2.4993       2.4944        0.196      0.791       0.780
-ss      low    1.1        2.2986       2.3057        0.310      0.776       0.731
-ss      low    0.45       2.4329       2.4401        0.294      0.857       0.800
-ss      high   0.1        2.6799       2.7038        0.885      0.963       0.910
-ss      high   0.45       2.5743       2.5792        0.189      0.907       0.864
-ff      low    1.1        2.1917       2.1932        0.069      0.614       0.607
-ff      low    0.45       2.2511       2.2486        0.109      0.640       0.635
-ff      high   0.1        2.5715       2.5733        0.070      0.765       0.762
-ff      high   0.45       2.4057       2.4019        0.159      0.703       0.698
-ss_hot  low    1.1        2.2382       2.2402        0.087      0.681       0.661
-ss_hot  low    0.45       2.3485       2.3450        0.146      0.736       0.720
-ss_hot  high   0.1        2.6521       2.6576        0.207      0.876       0.865
-ss_hot  high   0.45       2.5199       2.5147        0.206      0.819       0.807
+tt      low    1.1        2.2489       2.2500        0.048      0.672       0.667
+tt      low    0.45       2.3547       2.3490        0.241      0.719       0.716
+tt      high   0.1        2.6415       2.6450        0.135      0.838       0.836
+tt      high   0.45       2.5025       2.4954        0.281      0.789       0.787
+ss      low    1.1        2.3047       2.3065        0.079      0.742       0.732
+ss      low    0.45       2.4495       2.4441        0.222      0.808       0.799
+ss      high   0.1        2.6967       2.7027        0.225      0.917       0.909
+ss      high   0.45       2.5854       2.5802        0.200      0.880       0.870
+ff      low    1.1        2.1931       2.1939        0.035      0.606       0.602
+ff      low    0.45       2.2544       2.2513        0.138      0.632       0.631
+ff      high   0.1        2.5731       2.5745        0.056      0.758       0.757
+ff      high   0.45       2.4077       2.4036        0.172      0.699       0.698
+ss_hot  low    1.1        2.2402       2.2405        0.015      0.668       0.663
+ss_hot  low    0.45       2.3537       2.3481        0.236      0.724       0.722
+ss_hot  high   0.1        2.6543       2.6569        0.101      0.868       0.865
+ss_hot  high   0.45       2.5234       2.5160        0.291      0.815       0.814
 ======  =====  =========  ===========  ============  =========  ==========  =========
 
-The largest errors are 0.209 / 0.885 / 0.159 / 0.207% at tt / ss / ff /
-ss_hot. The worst lies at ss in the high band at 0.1 V, where the model's
-amplitude reads 6% above the transistors (0.963 against 0.910 V) and its
-frequency 0.9% below. This leaves a margin of 0.115% to the
-specification's 1% limit at ss. The model takes the varactor and the band
-switch as lossless charge, so it misses the loss of the varactor branch
-through the 1.1 kΩ gate bias and the gate route resistance. Its swing is
-therefore larger, and a larger swing reads a larger large-signal
-capacitance. On the former netlist the row read 0.238 / 0.279 / 0.143 /
-0.259% (CI run of commit b582b0d). With the planted coil fault (each coil
+The largest errors are 0.281 / 0.225 / 0.172 / 0.291% at tt / ss / ff /
+ss_hot, which leaves a margin of 0.709% to the specification's 1% limit at
+ss_hot (high band, 0.45 V). Before the filter (CI run of commit 22fcec3)
+they were 0.209 / 0.885 / 0.159 / 0.207%, the worst at ss in the high band
+at 0.1 V, where the model's amplitude read 6% above the transistors. The
+bench now starts each drive with the tail gate at the level of the
+transistor run at the same point (section 4), and the model's amplitude
+lies 0.1 to 1.4% above the transistors' at every point. The model takes
+the varactor and the band switch as lossless charge, so it misses the
+loss of the varactor branch through the 1.1 kΩ gate bias and the gate
+route resistance. Its swing is therefore larger, and a larger swing reads
+a larger large-signal capacitance. On the former netlist the row read
+0.238 / 0.279 / 0.143 / 0.259% (CI run of commit b582b0d). With the planted coil fault (each coil
 half given the series resistance of the whole coil) the CI run of commit
 22fcec3 read 1.46 to 2.04%, so the row failed as it must.
 
 14. Crossing corners
 ====================
 
-``make crossings JOBS=3`` runs the short benches of every block at seven
+``make crossings JOBS=6`` runs the short benches of every block at seven
 corners that no locked corner visits, and the tune benches at the steepest
-one, outside CI, with the extracted core of the CI run of commit 22fcec3 in
-the VCO benches and the blocks' schematics in the block benches (design
-notes, section 19.1). The table below gives its figures. The sim and
+one, outside CI, with the extracted core of commit 1c6e07d in the VCO
+benches and the blocks' schematics in the block benches (design notes,
+section 21.4). The table below gives its figures. The sim and
 start-up columns are on the extracted core, and the others on the blocks'
 schematics.
 
@@ -1014,53 +1064,59 @@ schematics.
      - Buffer swing (%), PM (deg)
      - Switch Q, core_iv gm (mS)
    * - ss, 1.14 V, −40 °C
-     - 2.335, 0.755, 109.2
-     - 11.5, 11.8
-     - 68.7, 4.55
+     - 2.338, 0.757, 109.1
+     - 17.3, 16.7
+     - 72.8, 5.33
      - 106.9, 73.6
-     - 48.3, 29.6
+     - 48.3, 29.3
    * - ss, 1.26 V, −40 °C
-     - 2.336, 0.764, 107.4
-     - 8.9, 9.4
-     - 67.7, 3.37
+     - 2.340, 0.769, 107.4
+     - 12.4, 12.3
+     - 72.1, 4.22
      - 106.2, 77.8
-     - 57.9, 33.3
+     - 57.9, 33.1
    * - ff, 1.14 V, 85 °C
-     - 2.236, 0.610, 104.4
-     - 8.7, 9.0
-     - 67.2, 2.88
+     - 2.237, 0.609, 104.3
+     - 11.2, 11.0
+     - 71.8, 3.76
      - 104.2, 95.4
-     - 43.5, 26.2
+     - 43.5, 25.4
    * - ff, cap and res bcs, 1.26 V, −40 °C
-     - 2.280, 0.686, 105.2
-     - 7.4, 7.8
-     - 62.1, 2.69
+     - 2.281, 0.689, 105.1
+     - 9.7, 9.5
+     - 68.7, 3.66
      - 104.5, 96.8
-     - 66.9, 33.5
+     - 66.9, 32.7
    * - ff, cap and res bcs, 1.26 V, 85 °C
-     - 2.267, 0.642, 103.7
-     - 8.1, 8.2
-     - 68.2, 2.71
+     - 2.268, 0.639, 103.6
+     - 10.3, 9.7
+     - 73.0, 3.98
      - 103.5, 100.3
-     - 53.6, 26.6
+     - 53.6, 26.0
    * - ss, cap and res wcs, 1.14 V, −40 °C
-     - 2.306, 0.739, 108.9
-     - 11.9, 12.4
-     - 70.3, 4.72
-     - 106.9, 73.7
-     - 43.9, 29.6
+     - 2.310, 0.742, 108.8
+     - 18.3, 17.9
+     - 73.8, 5.45
+     - 106.8, 73.7
+     - 43.9, 29.3
    * - ss, cap and res wcs, 1.14 V, 85 °C
-     - 2.276, 0.679, 106.5
-     - 11.7, 11.9
-     - 75.1, 4.58
+     - 2.279, 0.683, 106.4
+     - 16.3, 15.8
+     - 77.0, 5.26
      - 105.7, 79.3
-     - 36.6, 26.9
+     - 36.6, 26.7
 
 Tuning is steepest at ff with cap bcs, −40 °C and 1.14 V. There the high
-band gave 545.3 MHz/V peak KVCO (2.372 to 2.630 GHz, amplitude at least
-0.707 V) and the low band 505.6 MHz/V (2.259 to 2.487 GHz, amplitude at
-least 0.665 V). The open band switch's oxide read 0.851 to 0.918 V at the
-crossings. Every printed row was met.
+band gave 547.2 MHz/V peak KVCO (2.369 to 2.628 GHz, amplitude at least
+0.717 V) and the low band 505.1 MHz/V (2.257 to 2.487 GHz, amplitude at
+least 0.673 V). The open band switch's oxide read 0.851 to 0.918 V at the
+crossings, and the supply current 4.75 mA at most (ff, bcs, 85 °C). Every
+printed row was met except the tail testbench's turn-on at three ss
+crossings (5.33, 5.45 and 5.26 ns against 5 ns), where, as at the locked
+ss corner (section 7.1), the testbench's fixed pair holds the tail node
+in triode, at 32 mV at −40 °C and 87 mV at 85 °C. Before the filter (CI netlist of commit
+22fcec3) every printed row was met, with 545.3 / 505.6 MHz/V at the
+steepest corner.
 
 15. Runs
 ========
@@ -1073,22 +1129,27 @@ The table below lists the runs behind the figures of this datasheet.
    * - Run
      - Netlist
      - Sections
-   * - CI run of commit fabf1f2, ``make test`` on a clean clone with an
+   * - CI run of commit 1c6e07d, ``make test`` on a clean clone with an
        empty HOME and 8 cores
      - extracted core with the filtered tail, buffers as schematics, the
        tail's testbench on its schematic, and the model
      - 4, 7, 7.1, 8.1, 9 (EN high), 12
-   * - ``tail_noise`` bench of ``bench/datasheet.toml`` at tt and ss,
-       outside CI, on the netlist of commit fabf1f2, printed by
-       ``scripts/model_report.tcl tail``
-     - extracted core, the tail schematic alone for ``.noise``
-     - 10 (tail path)
+   * - ``make pn-estimate JOBS=4`` (the model bench, then the
+       ``tail_noise`` bench of ``bench/datasheet.toml``) at the four
+       corners, outside CI, on the netlist of commit 1c6e07d
+     - extracted core and the model, the tail schematic alone for
+       ``.noise``
+     - 10, 13
+   * - ``make restart`` at ss and ff, ``make tune-return CORNER=ss
+       BAND=hi``, ``make idle`` and ``make oxide-rail`` at the four
+       corners, outside CI, on the netlist of commit 1c6e07d
+     - extracted core
+     - 7.1, 7.2, 9 (EN low), 11
    * - CI run of commit 22fcec3, ``make test`` on a clean clone with an
        empty HOME and 8 cores, before the tail's filter
      - extracted core, buffers as schematics (block benches on
        schematics), and the model
-     - 5, 6, 10 (row and model tables), 11, 13, and the figures before
-       the filter
+     - 5.2, 6, and the figures before the filter
    * - Fine end points, amplitudes at 0.1 V and KVCO intervals, from the
        waveform files of that CI run through the benches' measurement
        package, outside CI
@@ -1099,8 +1160,8 @@ The table below lists the runs behind the figures of this datasheet.
        22fcec3)
      - extracted core
      - 9, 11
-   * - ``make crossings JOBS=3``, outside CI, on the netlist of the CI run
-       of commit 22fcec3
+   * - ``make crossings JOBS=6``, outside CI, on the netlist of commit
+       1c6e07d
      - extracted core, block benches on schematics
      - 14
    * - CI run of commit b582b0d (former netlist)
@@ -1109,10 +1170,14 @@ The table below lists the runs behind the figures of this datasheet.
    * - ``make pn-estimate`` on commit 14822f9 (former netlist)
      - model against the former extracted core, tail noise bench
      - 4, 10 (history)
+   * - ``make ripple`` at ss and tt, outside CI, on the netlist of commit
+       1c6e07d
+     - extracted core
+     - 8.2
    * - ``make ripple`` at ss and tt, outside CI, on the netlist of the CI
        run of commit 22fcec3
      - extracted core
-     - 8.2
+     - 8.2 (before the filter)
    * - ``make ripple`` at ss and tt, outside CI on commit 9dd0056 (former
        netlist)
      - former extracted core

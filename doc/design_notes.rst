@@ -2810,19 +2810,83 @@ on the schematic unless an entry names another run.
 21.4 Records outside CI
 -----------------------
 
-The tail-noise bench (``signoff sim bench/datasheet.toml tail_noise``) ran
-on the final netlist at tt and ss, which carried the worst tail path
-before the filter. Its ff and ss_hot runs were stopped to leave the
-machine to the CI run of commit fabf1f2, so those corners have no figure
-on the filtered tail. ``make ripple``, ``make restart``, ``make
+The first records on the final netlist were made beside the CI run of
+commit fabf1f2 and were stopped to leave it the machine: the tail-noise
+bench ran at tt and ss only, and ``make ripple``, ``make restart``, ``make
 tune-return``, ``make crossings``, ``make idle`` and ``make oxide-rail``
-were not run on the final netlist, for the same reason. The ripple bench
-at 100 kHz needs about an hour of one core a corner. The EN-low gaps of 3,
-20 and 60 ns are covered on the tail's own testbench at every corner
-(section 21.1), and a restart run at tt on the schematic core with the
-first cut of the filter read t90 8.17 ns after a 20 ns gap. A tune-return
-run at tt on that schematic core, high band, read the 0.1 V point 0.176
-MHz lower at the end of the sweep than at its start.
+did not run. A later try ran them beside the CI run of commit 1c6e07d, but
+its machine was shut down before its tail-noise, ripple and crossing runs
+ended, and their folders were lost. The records below name the run that
+made them, each on the extracted core of commit 1c6e07d.
+
+.. list-table:: The table below lists the records and their figures.
+   :header-rows: 1
+
+   * - Run
+     - Figures
+   * - ``make restart CORNER=ss`` and ``CORNER=ff`` (gaps of 3, 20 and 60
+       ns)
+     - t90 after the second edge 9.09 / 14.94 / 15.19 ns at ss and 4.73 /
+       11.20 / 10.81 ns at ff; a 3 ns gap leaves 82.9% (ss) and 80.6% (ff)
+       of the amplitude (datasheet, section 7.2)
+   * - ``make tune-return CORNER=ss BAND=hi``
+     - 2.7027 GHz at the first 0.1 V point and 2.7028 GHz at the return,
+       +0.069 MHz, at most 1.65 mV across the bench's 10 kΩ tune-line
+       resistor (datasheet, section 7.1)
+   * - ``make idle`` at the four corners
+     - EN-low current 2155 / 2262 / 2097 / 2205 µA at tt / ss / ff /
+       ss_hot, against 226 / 236 / 254 / 231 µA before the filter. The
+       follower's load xms runs with EN low, and the bias rests higher
+       (an operating point of the tail schematic alone with EN low and the
+       tail at 0.7 V read 2.32 mA and the bias at 0.319 V). Recorded as a
+       finding, DR-28
+   * - ``make oxide-rail`` at the four corners
+     - 1.544 / 1.501 / 1.576 / 1.634 V with vtune at the supply, against
+       1.578 / 1.544 / 1.601 / 1.667 V before the filter and the kit's
+       1.65 V
+   * - ``make pn-estimate JOBS=4`` (model at the four corners, then the
+       tail-noise bench at all 24 points)
+     - model row 0.172 to 0.291% and phase-noise row −118.6 to −115.7
+       dBc/Hz, as in the CI run of commit 1c6e07d. Tail path −118.4 to
+       −128.4 dBc/Hz at 1 MHz, worst at tt, high band, vtune 0.1 V; the
+       worst of each corner is the high band at 0.1 V, −118.4 / −119.0 /
+       −118.7 / −119.4 dBc/Hz at tt / ss / ff / ss_hot. df/dI −17.3 to
+       −53.5 MHz/mA. At the worst point xmo gives 69.4% of the tail's
+       noise power at 1 MHz, the four filter resistors 27.5% and the eight
+       capacitors 2.6%. The four corners took 28 to 32 minutes side by
+       side, about 5 minutes of one core a point
+   * - ``make crossings JOBS=6`` (19 minutes)
+     - every printed row met at the seven crossing corners and at the
+       steepest one except the tail testbench's turn-on, 5.33 / 5.26 /
+       5.45 ns at ss at 1.14 V and −40 °C, ss with cap and res wcs at
+       85 °C and at −40 °C, against 5 ns, the same cause as at ss
+       (section 21.1, ``signoff/pending``). Start-up t90 18.3 ns at worst
+       (ss, wcs, −40 °C), supply current 4.75 mA at worst (ff, bcs, 85 °C)
+       against 5 mA, tail loop 68.7° at least, and at the steepest corner
+       547.2 / 505.1 MHz/V peak KVCO in the high / low band, coverage
+       2.2574 to 2.6284 GHz and amplitude at least 0.673 V (datasheet,
+       section 14)
+   * - df/dI at tt, high band, vtune 0.1 V (the worst point) with one
+       quantity moved at a time, scratch copies of the bench's step deck
+       of ``make pn-estimate`` run by hand in ``build/dfdi`` (not a
+       project bench)
+     - the bench's own deck −53.5 / −52.4 MHz/mA (+/− step) at 2.55 mA in
+       the pairs and 0.836 V. A steady 0.5 mA taken from the pairs
+       (2.05 mA): −58.0 / −56.7 MHz/mA at 0.750 V; 0.5 mA added (3.05 mA):
+       −49.1 / −48.0 MHz/mA at 0.914 V. Both gate-bias resistors doubled:
+       −53.7 / −52.5 MHz/mA. The coupling capacitors cut to 80% of their
+       area (the coupling ratio lower, 2.6679 GHz): −53.6 / −52.5 MHz/mA.
+       So only the pairs' current moves df/dI, by about 0.4% per 1% of
+       current, which gains about 0.8 dB for 20% more current, while the tail's
+       own noise and the supply current rise with it (4.75 mA against the
+       5 mA row at the ff crossing). Neither R_b nor the coupling ratio
+       moves it. Nothing was changed
+   * - ``make ripple CORNER=tt`` and ``CORNER=ss`` (100 kHz, 1 MHz and
+       5 MHz, side by side)
+     - 21.0 / 21.8 / 25.0 MHz/V at tt and 35.7 / 35.9 / 34.8 MHz/V at ss;
+       frozen-gate pushing 21.8 MHz/V at tt and 35.9 MHz/V at ss
+       (datasheet, section 8.2). The 100 kHz runs took about 90 minutes
+       of one core each
 
 21.5 CI of the filtered tail
 ----------------------------

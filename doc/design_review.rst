@@ -268,7 +268,9 @@ open for later work.
      - Measured and printed as an estimate beside the row: the tail's
        ``.noise`` at the VCO's tail voltage times df/dI_tail from a current
        step into the VCO's tail node. The mirror's output gate is now
-       filtered (section 5)
+       filtered (section 5). The row's own figure still leaves the tail
+       path out; one estimate with every source inside the IP is later
+       work (``signoff/pending``)
      - ``make pn-estimate``, datasheet noise table
 
 5. Findings on the tail's noise
@@ -299,7 +301,8 @@ DR-31 to the amplitude loop, so they stay open here.
      - Every term is evaluated at vtune 0.1, 0.45 and 1.1 V in both bands
        at every corner, and the worst point is named
      - ``make pn-estimate`` (``bench/tail_noise.tcl``), datasheet tail
-       table
+       table. Run at all 24 points on the netlist of commit 1c6e07d: worst
+       −118.4 dBc/Hz at 1 MHz at tt, high band, vtune 0.1 V
    * - DR-27
      - The cross-coupling and drain routes carry 4.2 to 6.7 Ω a branch
      - Costs about 9% of the amplitude at ff

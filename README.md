@@ -117,9 +117,11 @@ and only the 10 kΩ tune-line resistor is printed apart by `make
 pn-estimate`. That call also prints the tail noise path, an estimate
 outside the row: the tail's `.noise` at the VCO's tail voltage times the
 measured df/dI_tail. With the mirror's output gate filtered it reads
-−118.4 to −125.7 dBc/Hz at 1 MHz at all six points at tt and ss (datasheet,
-section 10), against −100.4 dBc/Hz before the filter, and the output
-device's own channel noise now sets it.
+−118.4 to −128.4 dBc/Hz at 1 MHz at all six points of the four corners
+(`make pn-estimate JOBS=4` on commit 1c6e07d, outside CI; datasheet,
+section 10), worst at tt in the high band at vtune 0.1 V, against −100.4
+dBc/Hz before the filter, and the output device's own channel noise now
+sets it. Added to the row's total, it gives −115.0 dBc/Hz at worst.
 
 The former netlist wrote each group of fingers as one ng = N instance,
 which carries one finger's fringe, and left out the via resistance and
@@ -145,6 +147,14 @@ With EN low the IP draws 2.16 mA at tt (`make idle` on commit 1c6e07d),
 against 0.23 mA before the filter, mostly in the tail follower's load,
 which runs whatever the state of EN (datasheet, section 9). The
 specification has no EN-low row, and a power-down state is later work.
+
+A 20 mV supply ripple at 100 kHz or 1 MHz, which finds the tail's gate
+held by its filter, moves the low band by 21.8 MHz/V at tt and 35.9 MHz/V
+at ss, against 13.0 and 10.2 MHz/V settled (`make ripple` on commit
+1c6e07d, outside CI; datasheet, section 8.2). At the seven crossing
+corners (`make crossings JOBS=6` on commit 1c6e07d) every printed row is
+met except the tail testbench's turn-on at three ss crossings, up to 5.45
+ns against 5 ns, the same miss as at the locked ss corner.
 
 The simulator runs of `make test` in that CI run are given in section 6
 against the run-time budget. Before the filter, the CI run of commit
@@ -234,9 +244,9 @@ node at 32 mV there (datasheet, section 7.1). The core-area stretch row is
 missed (the drawn core's bounding box is 140,320 µm² with the filtered
 tail, against 50,000 µm²), printed and gating nothing. The model is judged
 only at the vtune points where it is fitted (design review, DR-23). The
-tail noise path is within the stretch row at every point where it ran, but
-ten points at ff and ss_hot were not run on the final netlist, and the
-row's own figure still leaves it out. Against Magic's own resistance
+tail noise path is within the stretch row at all 24 points, but the row's
+own figure still leaves it out, and no one estimate counts every source
+inside the IP yet (design review, DR-25). Against Magic's own resistance
 extraction, run once outside CI on the former tail, the reduced netlist
 reads the frequency within 0.2% but the amplitude 4.2% high, past the 3%
 that the comparison allows (design notes, section 15.3). The CI run
