@@ -1134,6 +1134,10 @@ The table below lists the runs behind the figures of this datasheet.
      - extracted core with the filtered tail, buffers as schematics, the
        tail's testbench on its schematic, and the model
      - 4, 7, 7.1, 8.1, 9 (EN high), 12
+   * - CI run of commit c14002d, the same design, ``make test`` on a clean
+       clone with an empty HOME and 8 cores
+     - as above
+     - 15 (run time)
    * - ``make pn-estimate JOBS=4`` (the model bench, then the
        ``tail_noise`` bench of ``bench/datasheet.toml``) at the four
        corners, outside CI, on the netlist of commit 1c6e07d
@@ -1186,14 +1190,18 @@ The table below lists the runs behind the figures of this datasheet.
      - extracted core, and the model
      - plots of 5, 7 and 10
 
-The CI run of commit fabf1f2 took about 75 minutes, and its ngspice runs
-added up to 29,061 s over 83 runs (8.07 CPU-hours), the longest
-``tune_lo`` at ss_hot with 1261 s. Two tail-noise runs shared the machine
-for its first 40 minutes and a model run for its last 10, so these times
-read high, but the filtered tail makes each VCO run about 1.76 times
-slower, and the run misses the budget of 30 minutes and 4 CPU-hours
-(``signoff/pending``). The CI run of commit 22fcec3, before the filter,
-took 1497 s for ``make test`` and 10,191 s of runs (2.83 CPU-hours).
+The CI run of commit c14002d, which changes only documents, the
+pending list and a Makefile comment against commit 1c6e07d, exited 0 with the least and largest
+figure of every row as in the run of commit 1c6e07d. With the machine to
+itself, ``make test`` took 3362 s (56 minutes) and its ngspice runs added
+up to 21,075 s over 83 runs (5.85 CPU-hours), the longest the coil fault's
+model run with 840 s. The filtered tail makes each VCO run about 1.76
+times slower, and the run misses the budget of 30 minutes and 4 CPU-hours
+(``signoff/pending``). The CI run of commit 1c6e07d read 113 minutes and
+13.13 CPU-hours, because records ran beside it for its first 92 minutes
+(design notes, section 21.6). The CI run of commit 22fcec3, before the
+filter, took 1497 s for ``make test`` and 10,191 s of runs (2.83
+CPU-hours).
 
 ``make plots`` reruns the tune benches at the four corners, the start-up
 bench at tt and the model bench at the four corners on the current tree,

@@ -2710,17 +2710,15 @@ on the schematic unless an entry names another run.
      - see the rows below
    * - Route work on the charge path: buses of 3 µm in the first band
        channel, Via2 arrays as tall as the source and drain bands, a
-       TopMetal1 gate strap 4.2 µm wide at cx−1 and a TopMetal1 bias strap
-     - branches of 1.5 to 3.1 Ω on fast and gate, 3.6 to 6.8 Ω on bias,
-       start-up t90 15.43 ns at tt
+       TopMetal1 gate strap 4.2 µm wide at cx−1 and a TopMetal1 bias
+       strap left branches of 1.5 to 3.1 Ω on fast and gate and 3.6 to
+       6.8 Ω on bias, and start-up t90 15.43 ns at tt
      - the xson contacts are few, long 0.4 µm drops
      - kept
-   * - Tall Via2 arrays on every terminal
-     - LVS shorted iref to vdd
+   * - Tall Via2 arrays on every terminal: LVS shorted iref to vdd
      - on xmf the gate row's array reached into the drain band
      - gate terminals keep a pad of at most 0.2 µm
-   * - TopVia1 array as wide as the bias strap
-     - DRC TV1.d, 6 violations
+   * - TopVia1 array as wide as the bias strap: DRC TV1.d, 6 violations
      - TopMetal1 must enclose TopVia1 by 0.42 µm
      - the array sits 0.42 µm in from each side
    * - The floorplan test of a resized tail stopped with "drop at 60.0
@@ -2944,3 +2942,22 @@ the same to the last printed digit.
        runs were shorter than now, and ``ci_runtime`` stays in
        ``signoff/pending``. A run beside CI needs its own session's
        autogroup lowered, or a machine of its own
+
+21.7 CI of commit c14002d
+-------------------------
+
+``.ci/run`` on a clean clone of commit c14002d, which changes only
+documents, ``signoff/pending`` and a comment of the Makefile against commit
+1c6e07d (``git clone``, a
+copy of ``shared`` beside it, an empty HOME, ``CI=true``, 8 cores, no
+other run on the machine), exited 0. ``laitune_core.toml`` ended SIGNOFF
+PASS, with the core's area at 140,316.6 µm², and ``laitune.toml`` SIGNOFF
+OPEN: 23 of 24 rows passed, tail_on missed at ss (5.22 ns) as listed in
+``signoff/pending``, and all three planted faults were caught. The least
+and largest figure of every row read as in the CI run of commit 1c6e07d.
+``make test`` took 3362 s (56 minutes) and ``scripts/runtimes.tcl``
+printed 21,075 s over 83 runs (5.85 CPU-hours), the longest 840 s in the
+coil fault's run. This is the clean measure of the filtered tail's run
+time, and it still misses the 30 minutes and 4 CPU-hours of the budget
+(``signoff/pending``).
+

@@ -334,7 +334,8 @@ DR-31 to the amplitude loop, so they stay open here.
        the same time after EN. The output's gate-drain capacitance is held
        to 1% of the gate node's
      - pushing row at every corner, gate_drain_ratio row, ``make ripple``
-       at tt and ss for the frozen-gate pushing
+       at tt and ss for the frozen-gate pushing (21.8 and 35.9 MHz/V on the
+       netlist of commit 1c6e07d)
    * - DR-31
      - The amplitude loop's DAC switches segments behind the filter
      - Would block the loop's rows
@@ -346,7 +347,8 @@ DR-31 to the amplitude loop, so they stay open here.
      - Costs KVCO and model margin
      - A main bypass gate released by the timer and a trim gate an eighth
        of its size with dummies released about 20 ns later
-     - release_step row at every corner, ``make tune-return`` at ss
+     - release_step row at every corner, ``make tune-return`` at ss (the
+       0.1 V point read again +0.069 MHz from the first, commit 1c6e07d)
    * - DR-33
      - A one-shot of the usual form gives no bypass after a short EN-low
        gap
@@ -355,3 +357,4 @@ DR-31 to the amplitude loop, so they stay open here.
        rises, its timer reset by EN falling
      - tail_on, bypass_window and bypass_reset rows of the tail testbench
        (EN-low gaps of 3, 20 and 60 ns), ``make restart`` at ss and ff
+       (t90 at most 15.19 ns after the second edge, commit 1c6e07d)

@@ -156,8 +156,11 @@ corners (`make crossings JOBS=6` on commit 1c6e07d) every printed row is
 met except the tail testbench's turn-on at three ss crossings, up to 5.45
 ns against 5 ns, the same miss as at the locked ss corner.
 
-The simulator runs of `make test` in that CI run are given in section 6
-against the run-time budget. Before the filter, the CI run of commit
+`.ci/run` on a clean clone of commit c14002d, which changes only
+documents, the pending list and a Makefile comment against commit 1c6e07d, exited 0 with the least and largest
+figure of every row as above. With the machine to itself `make test` took
+56 minutes and its simulator runs 5.85 CPU-hours over 83 runs, against the
+run-time budget of section 6. Before the filter, the CI run of commit
 7ff6f4f took 1461 s for `make test` and 9,888 s of runs (2.75
 CPU-hours).
 
@@ -250,5 +253,6 @@ inside the IP yet (design review, DR-25). Against Magic's own resistance
 extraction, run once outside CI on the former tail, the reduced netlist
 reads the frequency within 0.2% but the amplitude 4.2% high, past the 3%
 that the comparison allows (design notes, section 15.3). The CI run
-exceeds the run-time budget of 30 minutes and 4 CPU-hours, because the
-tail's filter, bypass and timer make each VCO run about 1.76 times slower.
+(56 minutes and 5.85 CPU-hours for commit c14002d) exceeds the run-time
+budget of 30 minutes and 4 CPU-hours, because the tail's filter, bypass
+and timer make each VCO run about 1.76 times slower.
