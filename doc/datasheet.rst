@@ -727,7 +727,10 @@ printed apart for the loop design.
 
 The model bench evaluates each band at two points: the band edge (vtune
 1.1 V in the low band, 0.1 V in the high band) and vtune 0.45 V, next to
-the KVCO peak. The table below gives the model's tank figures there, from
+the KVCO peak. The other band ends (0.1 V in the low band, 1.1 V in the
+high band) are not evaluated for the row's terms, and the band-switch bias
+resistors are not estimated at all; both stand in ``signoff/pending``
+(``noise_every_source``), and the report prints them as left out. The table below gives the model's tank figures there, from
 the ``model`` bench run by ``make pn-estimate JOBS=4`` on the extracted
 core of commit 1c6e07d (outside CI, the same bench and netlist as that
 commit's CI run; the phase-noise row read that run's worst total at each
@@ -861,7 +864,8 @@ dBc/Hz at tt / ss / ff / ss_hot, which the row itself does not count (the
 band-switch bias resistors are not estimated yet, ``signoff/pending``).
 
 Of what could move df/dI, only the pairs' current does. Scratch copies of
-the bench's step deck at the worst point (tt, high band, 0.1 V) read
+the bench's step deck on the extracted core of commit 1c6e07d at the worst
+point (tt, high band, 0.1 V), run by hand outside any bench, read
 −58.0 and −49.1 MHz/mA with 0.5 mA less and 0.5 mA more in the pairs,
 against −53.5 MHz/mA at 2.55 mA, while both gate-bias resistors doubled
 (−53.7) or the coupling capacitors cut to 80% of their area (−53.6) left

@@ -88,6 +88,19 @@ test report-tail-sum {the tail column adds to the row's total where the model ha
         [regexp -line {^Worst tail-path estimate -99\.6 dBc/Hz at tt, hi_0p45 } $text]
 } -result {0 1 1 1 1 1}
 
+test report-left-out {the report names the sources and points that its totals leave out} -setup {
+    file delete -force $scratch
+    model_run [file join $scratch model tt] {-122.4 -115.2 -117.2 -114.1}
+    tail_run [file join $scratch tail spec tail_noise tt] [tail_points -104.0]
+} -body {
+    lassign [report --tail [file join $scratch tail] [file join $scratch model tt]] status text
+    list $status \
+        [regexp {Left out of these totals: the tail path} $text] \
+        [regexp {the band-switch bias resistors \(not estimated yet\)} $text] \
+        [regexp {low band at 0\.1 V and the\nhigh band at 1\.1 V} $text] \
+        [regexp {it still leaves out the band-switch bias resistors} $text]
+} -result {0 1 1 1 1}
+
 test report-tail-worst-first {the worst tail point is named, worst in the first corner} -setup {
     file delete -force $scratch
     foreach corner {ss ff} {

@@ -118,10 +118,14 @@ pn-estimate`. That call also prints the tail noise path, an estimate
 outside the row: the tail's `.noise` at the VCO's tail voltage times the
 measured df/dI_tail. With the mirror's output gate filtered it reads
 −118.4 to −128.4 dBc/Hz at 1 MHz at all six points of the four corners
-(`make pn-estimate JOBS=4` on commit 1c6e07d, outside CI; datasheet,
+(`make pn-estimate JOBS=4` on commit 1c6e07d, outside CI, the step on
+the extracted core and `.noise` on the tail's schematic; datasheet,
 section 10), worst at tt in the high band at vtune 0.1 V, against −100.4
 dBc/Hz before the filter, and the output device's own channel noise now
-sets it. Added to the row's total, it gives −115.0 dBc/Hz at worst.
+sets it. Added to the row's total (the model's estimate), it gives −115.0
+dBc/Hz at worst. Neither figure counts the band-switch bias resistors, and
+the row's terms are evaluated at one band end and 0.45 V of each band
+only; both stand in `signoff/pending`.
 
 The former netlist wrote each group of fingers as one ng = N instance,
 which carries one finger's fringe, and left out the via resistance and
@@ -140,10 +144,11 @@ run of commit b582b0d are kept below only as history.
 
 With vtune held at the supply, as an unlocked loop leaves it, the varactor
 oxide reached 1.544, 1.501, 1.576 and 1.634 V at tt, ss, ff and ss_hot
-(`make oxide-rail` on commit 1c6e07d, outside CI), within the kit's
+(`make oxide-rail` on commit 1c6e07d, outside CI, extracted core), within the kit's
 1.65 V. Before the filter the same call read 1.667 V at ss_hot.
 
-With EN low the IP draws 2.16 mA at tt (`make idle` on commit 1c6e07d),
+With EN low the IP draws 2.16 mA at tt (`make idle` on commit 1c6e07d,
+extracted core),
 against 0.23 mA before the filter, mostly in the tail follower's load,
 which runs whatever the state of EN (datasheet, section 9). The
 specification has no EN-low row, and a power-down state is later work.
@@ -151,13 +156,15 @@ specification has no EN-low row, and a power-down state is later work.
 A 20 mV supply ripple at 100 kHz or 1 MHz, which finds the tail's gate
 held by its filter, moves the low band by 21.8 MHz/V at tt and 35.9 MHz/V
 at ss, against 13.0 and 10.2 MHz/V settled (`make ripple` on commit
-1c6e07d, outside CI; datasheet, section 8.2). At the seven crossing
-corners (`make crossings JOBS=6` on commit 1c6e07d) every printed row is
-met except the tail testbench's turn-on at three ss crossings, up to 5.45
+1c6e07d, outside CI, extracted core; datasheet, section 8.2). At the seven crossing
+corners (`make crossings JOBS=6` on commit 1c6e07d, extracted core in
+the VCO benches, the blocks' schematics in the block benches) every
+printed row is met except the tail testbench's turn-on (schematic) at three ss crossings, up to 5.45
 ns against 5 ns, the same miss as at the locked ss corner.
 
 `.ci/run` on a clean clone of commit c14002d, which changes only
-documents, the pending list and a Makefile comment against commit 1c6e07d, exited 0 with the least and largest
+documents, the pending list and a Makefile comment against commit
+1c6e07d, exited 0 with the least and largest
 figure of every row as above. With the machine to itself `make test` took
 56 minutes and its simulator runs 5.85 CPU-hours over 83 runs, against the
 run-time budget of section 6. Before the filter, the CI run of commit
