@@ -2961,3 +2961,13 @@ coil fault's run. This is the clean measure of the filtered tail's run
 time, and it still misses the 30 minutes and 4 CPU-hours of the budget
 (``signoff/pending``).
 
+
+After that run, commit f296917 added a short reason beside every sized
+device that lacked one (comments only, in the tail, band switch, varactor,
+coil and VCO netlists) and a line in the noise report that names what its
+totals leave out. On a clean clone of that commit with an empty HOME,
+``make sim CORNER=tt BAND=lo VTUNE=0.6``, with nothing built first, drew
+and extracted the core and read 105.7511% clock swing and 4.58444 mA, as
+in the CI run, in 175 s, and ``signoff run signoff/laitune_core.toml -j
+4`` ended SIGNOFF PASS (DRC, LVS, pex, the core-alone row and the layout
+fault). The whole CI was not run again on it.
