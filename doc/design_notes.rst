@@ -2971,3 +2971,16 @@ and extracted the core and read 105.7511% clock swing and 4.58444 mA, as
 in the CI run, in 175 s, and ``signoff run signoff/laitune_core.toml -j
 4`` ended SIGNOFF PASS (DRC, LVS, pex, the core-alone row and the layout
 fault). The whole CI was not run again on it.
+
+21.8 Fault patches broken by comment edits
+------------------------------------------
+
+Cause: commit f296917 added reason comments to the lines that the planted
+faults ``tail_bypass_tied`` and ``coil_series_resistance`` change, so
+their patches no longer applied. The CI run of commit 0dd824e stopped with
+``patch exited with 1`` on both faults (SIGNOFF FAIL for faults) after
+2785 s; the core's configuration and the rows were not affected. Fix: both
+patches were made again from the edited netlists, the coil patch's changed
+lines now say in their comments that they carry the test bug, and every
+patch in ``tests/faults`` is tried with ``patch -p1 --dry-run`` before a
+commit that touches a netlist or layout script it changes.
