@@ -2984,3 +2984,14 @@ patches were made again from the edited netlists, the coil patch's changed
 lines now say in their comments that they carry the test bug, and every
 patch in ``tests/faults`` is tried with ``patch -p1 --dry-run`` before a
 commit that touches a netlist or layout script it changes.
+
+``.ci/run`` on a clean clone of commit c519436, which carries the two
+remade patches (a copy of ``shared`` beside it, an empty HOME,
+``CI=true``, 8 cores), exited 0. ``laitune_core.toml`` ended SIGNOFF PASS
+and ``laitune.toml`` SIGNOFF OPEN with 23 of 24 rows (tail_on at ss,
+5.22 ns, as listed) and all three planted faults caught. ``make test``
+took 3988 s and the runs summed 25,783 s over 83 runs (7.16 CPU-hours),
+the longest 938 s in the coil fault's run. Two layout and noise runs at
+nice 19 shared the machine for the whole run, so these times are not a
+measure of the CI's own load; the clean measure stays that of commit
+c14002d.
