@@ -194,7 +194,8 @@ proc mos {name type finger nets args} {
     lassign $finger w l nf
     set d [dict create name $name type $type w $w l $l nf $nf \
                d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] \
-               b [lindex $nets 3] ext 0.0 dummy 0 shared 0 inset 0.0 charge 0]
+               b [lindex $nets 3] ext 0.0 dummy 0 shared 0 inset 0.0 charge 0 \
+               flip 0 strip 0 ends 0]
     foreach {key value} $args {dict set d $key $value}
 
     # A narrow PMOS ties its well through the drain strap, which crosses
@@ -216,7 +217,7 @@ proc leftext {d} {
 }
 
 proc pitch {d} {expr {[dict get $d l] + 0.38}}
-proc devwidth {d} {expr {[dict get $d nf] * [pitch $d] + 1.94}}
+proc devwidth {d} {expr {([dict get $d nf] + 2 * [dict get $d ends]) * [pitch $d] + 1.94}}
 
 # Fewest equal parts of a MOS that are each at most maxw wide, named
 # with a part number (bn_1)
@@ -237,8 +238,18 @@ proc cut {d maxw} {
 # Draw one MOS at lower-left x, top edge ytop; gate side top or bot
 proc drawmos {d x ytop gside} {
     global placed
-    foreach key {name type w l nf} {set $key [dict get $d $key]}
-    set params [list w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 100]
+    foreach key {name type w l nf ends} {set $key [dict get $d $key]}
+
+    # Dummy fingers at each end share the well and ring. The kit's cell
+    # then keeps each gate contact apart without gate vias, and the vias
+    # and gate rows are drawn below.
+    set nfall [expr {$nf + 2 * $ends}]
+    set params [list w $w l $l nf $nfall guard 1 viasrc 0 viadrn 0]
+    if {$ends} {
+        lappend params conn_gates 0 viagate 0
+    } else {
+        lappend params conn_gates 1 viagate 100
+    }
     # Gate contacts on both ends: with one end open the kit's deck finds
     # the implant too close to the open gate end (pSD.i, pSD.j). The ring
     # is tied on its left side through the band that shares its net.
@@ -256,7 +267,7 @@ proc drawmos {d x ytop gside} {
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     set p [pitch $d]
-    set half [expr {$nf * $p / 2.0}]
+    set half [expr {$nfall * $p / 2.0}]
     set ext [dict get $d ext]
 
     # source and drain bands on m2 over own vias
@@ -270,6 +281,7 @@ proc drawmos {d x ytop gside} {
         set edge [expr {$w / 2.0 - 0.25 - [dict get $d inset]}]
         set dband [list [expr {$cy - $edge}] [expr {$cy - $edge + $hb}]]
         set sband [list [expr {$cy + $edge - $hb}] [expr {$cy + $edge}]]
+        if {[dict get $d flip]} {lassign [list $sband $dband] dband sband}
     } else {
         # A finger under 0.66 um keeps one 0.2 um cut row, clear of the gate rows
         set hv [expr {max($w / 2.0 - 0.23, 0.1)}]
@@ -277,10 +289,11 @@ proc drawmos {d x ytop gside} {
         set sband $dband
     }
     set columns [dict create d 0.0 s 0.0]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xk [expr {$cx + ($k - $nf / 2.0) * $p}]
+    for {set k 0} {$k <= $nfall} {incr k} {
+        set xk [expr {$cx + ($k - $nfall / 2.0) * $p}]
         set band [expr {$k % 2 ? $sband : $dband}]
         rect via1 [expr {$xk - 0.1}] [lindex $band 0] [expr {$xk + 0.1}] [lindex $band 1]
+        if {$k < $ends || $k > $ends + $nf} continue
         dict set columns [expr {$k % 2 ? "s" : "d"}] [expr {[dict get $columns [expr {$k % 2 ? "s" : "d"}]] \
             + 1.0 / [viaohms via1 [expr {$xk - 0.1}] [lindex $band 0] [expr {$xk + 0.1}] [lindex $band 1]]}]
     }
@@ -290,6 +303,11 @@ proc drawmos {d x ytop gside} {
         set xd [expr {$tie ne "" ? $x1 + 0.3 : $xa}]
         rect m2 $xd [lindex $dband 0] $xb [lindex $dband 1]
         set dx [list $xa $xb]
+
+        # Drops stay over the active fingers, so the dummies carry none
+        if {$ends} {
+            set dx [list [expr {$xa + $ends * $p}] [expr {$xb - $ends * $p}]]
+        }
         set sx $dx
     } elseif {$hb >= 0.4} {
         set xd [expr {$tie eq "d" ? $x1 + 0.3 : $xa}]
@@ -312,9 +330,51 @@ proc drawmos {d x ytop gside} {
     set gbot [expr {$cy - $w / 2.0 - 0.22}]
     set gx [list [expr {$cx - $half}] [expr {$cx + $half + $ext}]]
     set gh [expr {$w < 0.8 ? 0.145 : 0.2}]
+    if {$ends} {
+        # The kit's gate vias with separate contacts come out 0.43 um wide,
+        # 0.13 um apart at the short fingers' pitch (M1.b), so each group of
+        # contacts takes one m1 line, 0.29 um wider than a contact at each
+        # end, and every contact one Via1. Lone 0.29 um pads would miss the
+        # m1 area rule (M1.d). Active and dummy segments of the m2 rows
+        # part 0.105 um past the column between them, and every dummy
+        # segment joins the centre band through a strap over the end
+        # finger.
+        foreach {first last} [list 0 [expr {$ends - 1}] $ends [expr {$ends + $nf - 1}] [expr {$ends + $nf}] [expr {$nfall - 1}]] {
+            set xf [expr {$cx + ($first + 0.5 - $nfall / 2.0) * $p - 0.145}]
+            set xl [expr {$cx + ($last + 0.5 - $nfall / 2.0) * $p + 0.145}]
+            foreach y [list $gtop $gbot] {rect m1 $xf [expr {$y - 0.105}] $xl [expr {$y + 0.105}]}
+        }
+        for {set j 0} {$j < $nfall} {incr j} {
+            set xj [expr {$cx + ($j + 0.5 - $nfall / 2.0) * $p}]
+            foreach y [list $gtop $gbot] {square via1 $xj $y 0.1}
+        }
+        set xlo [expr {$cx + ($ends - $nfall / 2.0) * $p}]
+        set xhi [expr {$cx + ($ends + $nf - $nfall / 2.0) * $p}]
+        set gx [list [expr {$xlo + 0.105}] [expr {$xhi - 0.105}]]
+        foreach y [list $gtop $gbot] {
+            rect m2 [expr {$cx - $half}] [expr {$y - $gh}] [expr {$xlo - 0.105}] [expr {$y + $gh}]
+            rect m2 [expr {$xhi + 0.105}] [expr {$y - $gh}] [expr {$cx + $half}] [expr {$y + $gh}]
+        }
+        rect m2 [expr {$cx - $half - 0.1}] [expr {$gbot - 0.2}] [expr {$cx - $half + $p + 0.2}] [expr {$gtop + 0.2}]
+        rect m2 [expr {$cx + $half - $p - 0.2}] [expr {$gbot - 0.2}] [expr {$cx + $half + 0.1}] [expr {$gtop + 0.2}]
+    }
     rect m2 {*}[list [lindex $gx 0]] [expr {$gtop - $gh}] [lindex $gx 1] [expr {$gtop + $gh}]
     rect m2 {*}[list [lindex $gx 0]] [expr {$gbot - $gh}] [lindex $gx 1] [expr {$gbot + $gh}]
     set gy [expr {$gside eq "top" ? $gtop : $gbot}]
+    set gpad 0.2
+
+    # Pair devices: an m3 strip with a Via2 array over the drain band, and
+    # the gate row on the bus side widened outward for seven-cut drops
+    if {[dict get $d strip]} {
+        rect via2 $xa [lindex $dband 0] $xb [lindex $dband 1]
+        dict set d stripohms [viaohms via2 $xa [lindex $dband 0] $xb [lindex $dband 1]]
+        set outward [expr {$gside eq "top" ? 1.0 : -1.0}]
+        set inner [expr {$gy - $outward * $gh}]
+        set outer [expr {$gy + $outward * ($gh + 2.4)}]
+        rect m2 [lindex $gx 0] [expr {min($inner, $outer)}] [lindex $gx 1] [expr {max($inner, $outer)}]
+        set gy [expr {($inner + $outer) / 2.0}]
+        set gpad [expr {abs($outer - $inner) / 2.0}]
+    }
 
     # dummies: every terminal on one strap
     if {[dict get $d dummy]} {
@@ -338,6 +398,7 @@ proc drawmos {d x ytop gside} {
     # Devices on the gate's charge path take a Via2 array as tall as
     # their bands and a Via3 array across the bus
     dict set d pad [expr {$w < 0.8 ? 0.1 : ([dict get $d charge] && $hb >= 0.4 ? $hb / 2.0 : 0.2)}]
+    dict set d gpad $gpad
     dict set d columns $columns
     dict set d box [list $x1 $y1 $x2 $y2]
     lappend placed $d
@@ -390,28 +451,44 @@ proc onbus {x b} {
 
 # m3 drop from a terminal row at yt to a bus at yb. A device under
 # 0.8 um takes a flat Via2 pad, clear of its gate rows.
-proc reach {x yt b {pad 0.2}} {
+proc reach {x yt b {pad 0.2} {ownvia2 1}} {
     lassign $b yb layer width
     if {![onbus $x $b]} {error "drop at $x $yt lands on no bus at $yb"}
     set hv [expr {$pad > 0.2 && $layer eq "m4" ? $width / 2.0 - 0.1 : 0.2}]
     set pv [expr {max($pad, 0.2)}]
-    rect m3 [expr {$x - 0.2}] [expr {min($yt - $pv, $yb - $hv)}] [expr {$x + 0.2}] [expr {max($yt + $pv, $yb + $hv)}]
-    rect via2 [expr {$x - 0.2}] [expr {$yt - $pad}] [expr {$x + 0.2}] [expr {$yt + $pad}]
-    rect via3 [expr {$x - 0.2}] [expr {$yb - $hv}] [expr {$x + 0.2}] [expr {$yb + $hv}]
-    lappend ::dropx($yb) $x
-    set r [expr {[wireohms m3 [expr {$yt - $yb}] 0.4] + [viaohms via2 0 0 0.4 [expr {2 * max($pad, 0.2)}]] \
-                     + [viaohms via3 0 0 0.4 [expr {2 * $hv}]]}]
+    set wire [wireohms m3 [expr {$yt - $yb}] 0.4]
+
+    # Drops onto a TopMetal1 bus run on m3 and m4 joined by Via3 over their
+    # whole length, and their stacks span the bus, 0.42 um in from its
+    # edges for the TopVia1 enclosure. The ledger still counts one bus-wide
+    # Via3 array in series, which errs high.
     if {$layer eq "m6"} {
-        square via4 $x $yb 0.2
-        square via5 $x $yb 0.4
-        set r [expr {$r + [viaohms via4 0 0 0.4 0.4] + [viaohms via5 0 0 0.8 0.8]}]
+        set hv [expr {$width / 2.0 - 0.42}]
+        set wire [expr {$wire / 2.0}]
+    }
+    set ylo [expr {min($yt - $pv, $yb - $hv)}]
+    set yhi [expr {max($yt + $pv, $yb + $hv)}]
+    rect m3 [expr {$x - 0.2}] $ylo [expr {$x + 0.2}] $yhi
+    rect via2 [expr {$x - 0.2}] [expr {$yt - $pad}] [expr {$x + 0.2}] [expr {$yt + $pad}]
+    if {$layer eq "m6"} {
+        rect via3 [expr {$x - 0.2}] $ylo [expr {$x + 0.2}] $yhi
+    } else {
+        rect via3 [expr {$x - 0.2}] [expr {$yb - $hv}] [expr {$x + 0.2}] [expr {$yb + $hv}]
+    }
+    lappend ::dropx($yb) $x
+    set r [expr {$wire + [viaohms via3 0 0 0.4 [expr {2 * $hv}]]}]
+    if {$ownvia2} {set r [expr {$r + [viaohms via2 0 0 0.4 [expr {2 * max($pad, 0.2)}]]}]}
+    if {$layer eq "m6"} {
+        rect via4 [expr {$x - 0.2}] [expr {$yb - $hv}] [expr {$x + 0.2}] [expr {$yb + $hv}]
+        rect via5 [expr {$x - 0.4}] [expr {$yb - $hv}] [expr {$x + 0.4}] [expr {$yb + $hv}]
+        set r [expr {$r + [viaohms via4 0 0 0.4 [expr {2 * $hv}]] + [viaohms via5 0 0 0.8 [expr {2 * $hv}]]}]
     }
     return $r
 }
 
 # Drops for every placed device of a row between two channels
 proc wirerow {row yabove ybelow} {
-    global track dropg colg
+    global track dropg colg stripg
     foreach d $row {
         set terms [dict get $d terms]
         foreach t [dict keys $terms] {
@@ -452,8 +529,15 @@ proc wirerow {row yabove ybelow} {
                     lassign [dict get $terms [lindex $job 0]] yt a b
                     if {$x >= $a + 0.25 && $x <= $b - 0.25} {
                         set pad [dict get $d pad]
+                        set ownvia2 1
                         if {[lindex $job 0] eq "g"} {set pad [expr {min($pad, 0.2)}]}
-                        set r [reach $x $yt [lindex $job 1] $pad]
+                        if {[dict get $d strip]} {
+                            switch [lindex $job 0] {
+                                g {set pad [dict get $d gpad]}
+                                d {set ownvia2 0}
+                            }
+                        }
+                        set r [reach $x $yt [lindex $job 1] $pad $ownvia2]
                         set key [dict get $d [lindex $job 0]],[lindex $job 1 0],[dict get $d name]
                         if {![info exists dropg($key)]} {set dropg($key) 0.0}
                         set dropg($key) [expr {$dropg($key) + 1.0 / $r}]
@@ -471,6 +555,10 @@ proc wirerow {row yabove ybelow} {
                 set key [dict get $d $t],[lindex $job 1 0],[dict get $d name]
                 if {![info exists colg($key)]} {set colg($key) 0.0}
                 set colg($key) [expr {$colg($key) + [dict get $d columns $t]}]
+                if {$t eq "d" && [dict get $d strip]} {
+                    if {![info exists stripg($key)]} {set stripg($key) 0.0}
+                    set stripg($key) [expr {$stripg($key) + 1.0 / [dict get $d stripohms]}]
+                }
             }
             unset jobs($d,$dir)
         }
@@ -573,17 +661,19 @@ set y [channel $y {vdd m4 3.0}]
 # The pair's bands sit 0.4 um in from the finger ends, clear of the gate
 # rows, which carry the other tank line
 lassign [row \
-    [list [mos mpb1 p $mp $pb inset 0.4] [mos mpa1 p $mp $pa inset 0.4] [mos mpd1 p $pd $pdum dummy 1]] \
-    [list [mos mpb2 p $mp $pb inset 0.4] [mos mpa2 p $mp $pa inset 0.4] [mos mpd2 p $pd $pdum dummy 1]] \
+    [list [mos mpb1 p $mp $pb inset 0.4 strip 1] [mos mpa1 p $mp $pa inset 0.4 strip 1] [mos mpd1 p $pd $pdum dummy 1]] \
+    [list [mos mpb2 p $mp $pb inset 0.4 strip 1] [mos mpa2 p $mp $pa inset 0.4 strip 1] [mos mpd2 p $pd $pdum dummy 1]] \
     $cl $cr $y $c0] pmrow ybot
 set c1 $ybot
 set y [channel [expr {$ybot - 0.4}] [list tank_p m6 $tm1bus tank_n m6 $tm1bus]]
 wirerow $pmrow $c0 $y
 
+# The NMOS bands are flipped, so the drain band faces the tank buses and
+# no tail drop crosses it
 set ya $c1
 lassign [row \
-    [list [mos mnb1 n $mn $nb inset 0.4] [mos mna1 n $mn $na inset 0.4] [mos mnd1 n $nd $ndum dummy 1]] \
-    [list [mos mnb2 n $mn $nb inset 0.4] [mos mna2 n $mn $na inset 0.4] [mos mnd2 n $nd $ndum dummy 1]] \
+    [list [mos mnb1 n $mn $nb inset 0.4 flip 1 strip 1] [mos mna1 n $mn $na inset 0.4 flip 1 strip 1] [mos mnd1 n $nd $ndum dummy 1]] \
+    [list [mos mnb2 n $mn $nb inset 0.4 flip 1 strip 1] [mos mna2 n $mn $na inset 0.4 flip 1 strip 1] [mos mnd2 n $nd $ndum dummy 1]] \
     $cl $cr $y $ya] nmrow ybot
 set c2 $ybot
 set y [channel [expr {$ybot - 0.4}] {tail m4 3.0 vss m4 2.0 gate m4 1.0 ref m4 1.0 bias m4 1.0}]
@@ -808,18 +898,8 @@ foreach side {p n} far {n p} sign {1 -1} line [list $tankp $tankn] {
     set i 0
     foreach {bank finger} $rows {
         incr i
-        set d [mos v${side}$i p $finger [list vtune gate_$bank vtune vtune] shared 1]
-
-        # Dummies at both ends, every terminal on vtune. Four fingers leave
-        # a short-finger dummy room for its one drop on the 1.6 um track
-        # pitch, and the names (vdp1a) stay outside the row pattern of the
-        # varactor resistance.
-        lassign $finger w l
-        set ends {}
-        foreach end {a b} {
-            lappend ends [mos vd${side}$i$end p [list $w $l 4] {vtune vtune vtune vtune} shared 1 dummy 1]
-        }
-        set devices [list [lindex $ends 0] $d [lindex $ends 1]]
+        # Four dummy fingers at each end, every terminal on vtune
+        set devices [list [mos v${side}$i p $finger [list vtune gate_$bank vtune vtune] shared 1 ends 4]]
 
         set yc [expr {$i % 2 ? $y : $yc}]
         if {$sign > 0} {
@@ -1561,24 +1641,28 @@ proc varactorroutes {} {
 # branch to each group of devices, written as route lines for
 # layout/reduce.tcl with Magic's net names. A branch is the via arrays on
 # its path, the bus (fed at one end, uniformly loaded: a third of its
-# resistance), the drop stacks in parallel and the Via1 columns of the
-# devices in parallel. Gate drops share the buses, and gate resistance is
+# resistance), the drop stacks in parallel, the Via2 strips of the pairs
+# and the Via1 columns of the devices in parallel. Gate drops share the buses, and gate resistance is
 # left to the model.
 
 # Drop stacks and Via1 columns of the devices whose name matches, on the
 # net's bus at y
-proc dropohms {net y pattern} {
-    global dropg colg
+proc dropohms {net y pattern {partsvar {}}} {
+    global dropg colg stripg
     set drops 0.0
     set columns 0.0
+    set strips 0.0
     foreach p $pattern {
         foreach key [array names dropg $net,$y,$p] {set drops [expr {$drops + $dropg($key)}]}
         foreach key [array names colg $net,$y,$p] {set columns [expr {$columns + $colg($key)}]}
+        foreach key [array names stripg $net,$y,$p] {set strips [expr {$strips + $stripg($key)}]}
     }
     if {$drops == 0.0} {error "no drops of $pattern on $net at $y"}
-    set r [expr {1.0 / $drops}]
-    if {$columns > 0.0} {set r [expr {$r + 1.0 / $columns}]}
-    return $r
+    set parts [dict create drops [expr {1.0 / $drops}] columns 0.0 strips 0.0]
+    if {$columns > 0.0} {dict set parts columns [expr {1.0 / $columns}]}
+    if {$strips > 0.0} {dict set parts strips [expr {1.0 / $strips}]}
+    if {$partsvar ne ""} {upvar 1 $partsvar out; set out $parts}
+    return [expr {[dict get $parts drops] + [dict get $parts columns] + [dict get $parts strips]}]
 }
 
 proc tankviaohms {xplate} {
@@ -1613,9 +1697,10 @@ foreach net {tank_p tank_n} side {p n} line [list $tankp $tankn] sign {1 -1} {
             what {"NMOS drains" "PMOS drains" "NMOS gates" "PMOS gates"} \
             selector [list [list model=sg13_lv_nmos l=$lpairn s=$net] [list model=sg13_lv_pmos l=$lpair d=$net] \
                            [list model=sg13_lv_nmos l=$lpairn g=$net] [list model=sg13_lv_pmos l=$lpair g=$net]] {
-        set drops [dropohms $net $yb $pattern]
+        set drops [dropohms $net $yb $pattern parts]
         route $net [expr {$via + $wire + $drops}] \
-            [format "pair %s: TopVia2 %.3f, TopMetal1 bus %.3f, drop stacks and Via1 columns %.3f" $what $via $wire $drops] \
+            [format "pair %s: TopVia2 %.3f, TopMetal1 bus %.3f, drop stacks %.3f, Via2 strips %.3f, Via1 columns %.3f" \
+                 $what $via $wire [dict get $parts drops] [dict get $parts strips] [dict get $parts columns]] \
             $selector
     }
 
