@@ -364,14 +364,16 @@ proc drawmos {d x ytop gside} {
     set gpad 0.2
 
     # Pair devices: an m3 strip with a Via2 array over the drain band, and
-    # the gate row on the bus side widened outward for seven-cut drops
+    # gate drops that reach 2.4 um outward from the gate row for seven-cut
+    # Via2 tongues. The tongues stay under their own drops, because a
+    # full-width m2 sheet there, under the drain drops of the other line,
+    # added about 6 fF between the lines.
     if {[dict get $d strip]} {
         rect via2 $xa [lindex $dband 0] $xb [lindex $dband 1]
         dict set d stripohms [viaohms via2 $xa [lindex $dband 0] $xb [lindex $dband 1]]
         set outward [expr {$gside eq "top" ? 1.0 : -1.0}]
         set inner [expr {$gy - $outward * $gh}]
         set outer [expr {$gy + $outward * ($gh + 2.4)}]
-        rect m2 [lindex $gx 0] [expr {min($inner, $outer)}] [lindex $gx 1] [expr {max($inner, $outer)}]
         set gy [expr {($inner + $outer) / 2.0}]
         set gpad [expr {abs($outer - $inner) / 2.0}]
     }
@@ -457,24 +459,36 @@ proc reach {x yt b {pad 0.2} {ownvia2 1}} {
     set hv [expr {$pad > 0.2 && $layer eq "m4" ? $width / 2.0 - 0.1 : 0.2}]
     set pv [expr {max($pad, 0.2)}]
     set wire [wireohms m3 [expr {$yt - $yb}] 0.4]
-
-    # Drops onto a TopMetal1 bus run on m3 and m4 joined by Via3 over their
-    # whole length, and their stacks span the bus, 0.42 um in from its
-    # edges for the TopVia1 enclosure. The ledger still counts one bus-wide
-    # Via3 array in series, which errs high.
-    if {$layer eq "m6"} {
-        set hv [expr {$width / 2.0 - 0.42}]
-        set wire [expr {$wire / 2.0}]
-    }
     set ylo [expr {min($yt - $pv, $yb - $hv)}]
     set yhi [expr {max($yt + $pv, $yb + $hv)}]
+
+    # Drops onto a TopMetal1 bus run on m3 and m4 joined by Via3 from the
+    # terminal up to the first TopMetal1 bus that they meet, and on m3
+    # alone past a bus of the other line, where m4 beside that bus's stacks
+    # added about 28 fF between the lines. Their stacks span the bus, 0.42
+    # um in from its edges for the TopVia1 enclosure. The ledger still
+    # counts one bus-wide Via3 array in series, which errs high.
+    if {$layer eq "m6"} {
+        set hv [expr {$width / 2.0 - 0.42}]
+        set ylo [expr {min($yt - $pv, $yb - $hv)}]
+        set yhi [expr {max($yt + $pv, $yb + $hv)}]
+        set dir [expr {$yb < $yt ? -1.0 : 1.0}]
+        set stop [expr {$yb + $dir * $hv}]
+        foreach net [array names ::bus] {
+            foreach entry $::bus($net) {
+                lassign $entry yo lo wo
+                if {$lo ne "m6" || ($yo - $yt) * $dir <= 0 || ($yb - $yo) * $dir <= 0} continue
+                set edge [expr {$yo - $dir * $wo / 2.0}]
+                if {($stop - $edge) * $dir > 0} {set stop $edge}
+            }
+        }
+        set m4len [expr {min(abs($stop - $yt), abs($yb - $yt))}]
+        set wire [expr {[wireohms m3 $m4len 0.4] / 2.0 + [wireohms m3 [expr {abs($yb - $yt) - $m4len}] 0.4]}]
+        rect via3 [expr {$x - 0.2}] [expr {min($yt - $dir * $pv, $stop)}] [expr {$x + 0.2}] [expr {max($yt - $dir * $pv, $stop)}]
+    }
     rect m3 [expr {$x - 0.2}] $ylo [expr {$x + 0.2}] $yhi
     rect via2 [expr {$x - 0.2}] [expr {$yt - $pad}] [expr {$x + 0.2}] [expr {$yt + $pad}]
-    if {$layer eq "m6"} {
-        rect via3 [expr {$x - 0.2}] $ylo [expr {$x + 0.2}] $yhi
-    } else {
-        rect via3 [expr {$x - 0.2}] [expr {$yb - $hv}] [expr {$x + 0.2}] [expr {$yb + $hv}]
-    }
+    rect via3 [expr {$x - 0.2}] [expr {$yb - $hv}] [expr {$x + 0.2}] [expr {$yb + $hv}]
     lappend ::dropx($yb) $x
     set r [expr {$wire + [viaohms via3 0 0 0.4 [expr {2 * $hv}]]}]
     if {$ownvia2} {set r [expr {$r + [viaohms via2 0 0 0.4 [expr {2 * max($pad, 0.2)}]]}]}
