@@ -1816,7 +1816,8 @@ drops there would end on no bus. Note that each generator cell carries
 its own guard ring, so a dummy lies 1 µm and two rings away from the last
 active finger, as in the gm rows. It evens out the metal, well and density
 around the row ends, but the last poly finger still has no poly neighbour
-at the finger pitch.
+at the finger pitch. Section 22.3 later moved the dummy fingers into the
+row's own cell, at the finger pitch.
 
 The route resistance was computed again with the dummies in the rows.
 The dummies are left out by the row names that the resistance section
@@ -2984,3 +2985,313 @@ patches were made again from the edited netlists, the coil patch's changed
 lines now say in their comments that they carry the test bug, and every
 patch in ``tests/faults`` is tried with ``patch -p1 --dry-run`` before a
 commit that touches a netlist or layout script it changes.
+
+22. Pair wiring
+===============
+
+The drains and gates of both gm pairs reach the two TopMetal1 tank buses
+between the PMOS and NMOS rows through drop stacks, one a track. Before
+this work a stack was one cut of Via2, Via3 and Via4 and one TopVia1 on a
+0.4 µm Metal3 drop, so each branch of a pair group carried 4.2 to 6.7 Ω.
+The pair wiring is now drawn as follows.
+
+- The NMOS source and drain bands are swapped, so the drain band faces the
+  tank buses, as the PMOS drain band already did, and no tail drop crosses
+  it.
+- Every pair part carries a Metal3 strip with a Via2 array over its whole
+  drain band (90 cuts on a PMOS part, 72 on an NMOS part). The drain drops
+  leave from the strip.
+- Every gate drop starts from a Via2 tongue of seven cuts (0.4 by 2.8 µm)
+  that reaches 2.4 µm outward from the gate row under the drop only.
+- A drop runs on Metal3 and Metal4, joined by Via3 over its length, from
+  the terminal up to the first TopMetal1 bus that it meets. Past a bus of
+  the other tank line it continues on Metal3 alone.
+- At its own bus every drop ends in Via3 and Via4 arrays of ten cuts and a
+  TopVia1 column of five cuts, which span the 5 µm bus 0.42 µm in from its
+  edges (TopMetal1 enclosure of TopVia1).
+
+Finger count, finger size, total W and L of the pairs are unchanged, and
+every branch line keeps its selector. The route ledger of
+``layout/laitune_core.tcl`` counts the cuts by the squares-grid rules of
+the kit's cifoutput section and takes the sheet and cut values of the
+kit's extraction file, as before. A pair branch adds the TopVia2, a third
+of the TopMetal1 bus, the drop stacks in parallel, the Via2 strips of its
+parts in parallel and the Via1 columns in parallel. A stack counts Metal3
+and Metal4 in parallel where both are drawn, and one bus-wide Via3 array in
+series, which errs high where the two layers are already joined. A count
+of the GDS with KLayout agreed with the ledger on the arrays that it
+checked: 90 and 72 Via2 cuts on a PMOS and an NMOS strip, 7 Via2 cuts
+under a gate drop, 10 Via4 cuts and 5 TopVia1 cuts at a bus. The lateral
+resistance of the strip and of the Metal2 band is left out, as the Metal2
+band was before.
+
+22.1 Pair branches
+------------------
+
+The table below gives every pair branch from the routes file of
+``make layout`` before (commit c519436) and after (commit 57626c8) the
+change.
+
+==========  ================  ==========  ==========
+Net         Branch            Before Ω    After Ω
+==========  ================  ==========  ==========
+tank_p      NMOS drains       5.951       1.349
+tank_p      PMOS drains       4.202       0.800
+tank_p      NMOS gates        6.654       1.431
+tank_p      PMOS gates        4.586       0.828
+tank_n      NMOS drains       5.694       1.047
+tank_n      PMOS drains       4.395       1.027
+tank_n      NMOS gates        5.334       0.935
+tank_n      PMOS gates        4.806       1.087
+==========  ================  ==========  ==========
+
+The highest branch is the NMOS gates on tank_p at 1.431 Ω, against the
+1.5 Ω of the review (design review, DR-27). Its drop stacks take 1.159 Ω,
+because the two NMOS parts have room for five gate drops between them,
+which reach the far bus over about 11 µm, the last 9.5 µm from the edge
+of the tank_n bus on Metal3 alone.
+
+22.2 Route table
+----------------
+
+The table below gives every route line that ``make layout`` wrote to
+``build/layout/laitune_core.routes`` for commit 57626c8. A line without a
+selector is the trunk from the pin.
+
+==============  ==============================================  ========
+Net             Branch                                          Ω
+==============  ==============================================  ========
+tank_p          pin to the pair bus (TopMetal2)                 0.0147
+tank_p          pair NMOS drains                                1.349
+tank_p          pair PMOS drains                                0.7998
+tank_p          pair NMOS gates                                 1.431
+tank_p          pair PMOS gates                                 0.8279
+tank_p          coupling capacitor plates                       0.2067
+tank_p          band capacitor plates                           0.3455
+tank_n          pin to the pair bus (TopMetal2)                 0.0224
+tank_n          pair NMOS drains                                1.047
+tank_n          pair PMOS drains                                1.027
+tank_n          pair NMOS gates                                 0.9352
+tank_n          pair PMOS gates                                 1.087
+tank_n          coupling capacitor plates                       0.2029
+tank_n          band capacitor plates                           0.3378
+xband_node_p    plate strap to the switch                       4.274
+xband_node_n    plate strap to the switch                       4.544
+tail            pair sources                                    1.678
+tail            mirror drains                                   0.5717
+vdd             pin to the spine                                6.521
+vdd             PMOS pair sources                               1.4
+vss             pin to the spine                                3.421
+vss             mirror sources                                  0.6889
+xtail_fast      EN-low switch                                   1.275
+xtail_fast      filter clamp                                    33.26
+xtail_fast      main and trim bypass gates                      1.797
+xtail_fast      filter chain head                               36.69
+xtail_gate      main and trim bypass gates and dummies          1.523
+xtail_gate      filter capacitors                               1.927
+xtail_gate      filter chain tail                               36.24
+xtail_gate      mirror gates                                    2.052
+xtail_bias      follower source                                 2.405
+xtail_bias      EN-low switch                                   3.447
+xtail_bias      follower load                                   2.856
+vtune           pin to the banks (no RF current)                14.89
+vtune           p rows, half of the p-to-n path                 0.173
+vtune           n rows, half of the p-to-n path                 0.173
+xvar_gate_p     capacitor plates to the varactor gates          1.681
+xvar_gate_p     bias resistor head drop and rail                20
+xvar_gate_n     capacitor plates to the varactor gates          1.75
+xvar_gate_n     bias resistor head drop and rail                20
+==============  ==============================================  ========
+
+Against commit c519436 only the pair branches, the pair sources on the
+tail (1.703 to 1.678 Ω, with shorter drops from the swapped source band)
+and the varactor lines moved. The varactor lines
+moved with the dummies of section 22.3 (vtune 0.172 to 0.173 Ω a side,
+xvar_gate_p 1.697 to 1.681 Ω, xvar_gate_n 1.766 to 1.750 Ω).
+
+22.3 Varactor dummies at the finger pitch
+-----------------------------------------
+
+Each varactor row is now one kit cell of 8 more fingers than its active
+device, with four dummy fingers at each end inside the same n-well and
+guard ring, at the active finger pitch (0.56 µm for the 2/0.18 µm rows,
+1.13 µm for the 2/0.75 µm rows). The separate dummy cells of section 16.6,
+each in its own ring 1 µm from the row, are gone. The cell is drawn with
+separate gate contacts and without the kit's gate vias. The script draws
+one Metal1 line over the gate contacts of each group (left dummies,
+active fingers, right dummies) with a Via1 on every contact. The Metal2
+gate rows are split into the same groups, 0.21 µm apart, and each dummy
+group is strapped to the shared centre band, so gate, source, drain and
+well of every dummy finger are on vtune. The reduction leaves them out as
+before (entries of m=96 and m=32 on vtune). The drops of a row stay over
+its active fingers, so the ledger counts the vtune and gate drops of the
+active fingers only, as it did with the separate dummies.
+
+The reduced netlist lost 7.7 fF between vtune and vss (40.3 to 32.6 fF)
+and 3.1 and 3.9 fF between vtune and the two gate nets, where the rings of
+the dummy cells and the gate rows over the dummies were. No capacitance of
+a tank line to a varactor net moved by more than 0.1 fF.
+
+22.4 Coupling between the tank lines
+------------------------------------
+
+The table below sums the capacitors of the reduced netlist between net
+pairs, with route and branch nodes folded into their net, for the pairs
+of a tank line that moved by more than 1 fF (``make layout extract`` at
+each commit).
+
+=====================  ==========  ==========  ==========
+Net pair (fF)          c519436     49f58e3     57626c8
+=====================  ==========  ==========  ==========
+tank_n to tank_p       64.53       107.96      78.03
+tank_p to vss          151.56      156.14      156.28
+tank_n to vss          160.06      165.12      164.90
+tank_p to vdd          72.50       74.13       73.82
+tank_n to vdd          70.37       71.82       71.51
+tail to tank_p         24.26       19.42       19.42
+tail to tank_n         24.50       19.65       19.64
+=====================  ==========  ==========  ==========
+
+The first committed drawing (49f58e3) ran Metal4 beside Metal3 over the
+whole length of every drop and widened the whole gate row to 2.8 µm. The
+43 fF that it added between the tank lines lowered the high band at ff,
+as section 22.7 records. The present drawing keeps 13.5 fF of it, from
+the bus-wide stacks beside drops of the other line and from the tongues.
+The swapped NMOS bands took 4.8 fF off each tank line's coupling to the
+tail.
+
+22.5 Area and sign-off
+----------------------
+
+The core's bounding box stays at 140,316.6 µm², as printed by signoff
+before (CI run of commit c14002d) and after the change, because the pair
+rows and the varactor rows keep their places and the narrower varactor
+rows end inside their channels. ``env -u PDK signoff run
+signoff/laitune_core.toml -j 3`` on commit 0f6759c, which draws as commit
+57626c8, ended SIGNOFF PASS (DRC, LVS, pex, the core-alone row and the
+planted layout fault). The fault's patch was made again because its
+context lines gained the new options of the NMOS parts, and its header
+now gives the widths that LVS reports (65 and 195 µm against 130 µm), where
+it gave those of an earlier pair size. ``env -u PDK make kit-rules``
+found no LU.b and no wide-metal spacing violation.
+
+The table below gives the core-alone amplitude of that run (copied to
+``build/h/signoff_0f6759c``) against the CI run of commit c14002d.
+
+=====================  ==========  ==========
+core_osc (V)           c14002d     57626c8
+=====================  ==========  ==========
+tt                     0.666       0.6874
+ss                     0.732       0.7532
+ff                     0.602       0.6234
+=====================  ==========  ==========
+
+22.6 Runs on the final drawing
+------------------------------
+
+The sim bench ran on commit 57626c8 with ``env -u PDK make sim`` at the
+points below. The figures before the change come from the same command
+on commit c519436, in this worktree for ff (``build/h/before_ff_hi01``) and
+in a scratch copy of that commit for tt and ss (``build/exp/before/build``).
+The tt figures before equal those of section 21.7 (105.7511% clock swing,
+4.58444 mA).
+
+==========================  ==========  ==========  ==========  ==========
+Point and figure            Before      After       Change      Folder
+==========================  ==========  ==========  ==========  ==========
+ff, high band, 0.1 V (GHz)  2.5716      2.5605      −11.1 MHz   ff_hi01
+ff, amplitude (V)           0.75571     0.78586     +3.99%      ff_hi01
+ff, supply current (mA)     4.7982      4.7851      −0.013      ff_hi01
+tt, low band, 0.6 V (GHz)   2.2815      2.2832      +1.7 MHz    tt_lo06
+tt, amplitude (V)           0.68694     0.70954     +3.29%      tt_lo06
+tt, clock swing (%)         105.75      105.86      +0.11       tt_lo06
+tt, supply current (mA)     4.5844      4.5799      −0.005      tt_lo06
+ss, low band, 1.1 V (GHz)   2.3035      2.3036      +0.1 MHz    ss_lo11
+ss, amplitude (V)           0.73136     0.75298     +2.96%      ss_lo11
+==========================  ==========  ==========  ==========  ==========
+
+The amplitude at ff, high band, 0.1 V rose by 30 mV, about 39% of the
+77 mV that the review found between the reduced netlist with and without
+its routes (design review, DR-27). The rest sits in the routes that this
+work left as they were (supplies, tail, coupling capacitors) and in the
+13.5 fF added between the tank lines. These single sim runs read the band
+edges only roughly. The high band at ff ends 40.5 MHz above the
+specification's 2.52 GHz (54.5 MHz in the tune bench of the CI run of
+commit c14002d), and the low band at ss 56.4 MHz below its 2.36 GHz, both
+more than 30 MHz inside. The tune benches were not run.
+
+``env -u PDK make reference REFERENCE=build/h/reference`` on commit
+57626c8 (80 ns at tt, low band, vtune 0.6 V, section 15.3) gave the
+figures below. Both netlists carry the same route resistors.
+
+==================================  ==========  ===========  ========
+Netlist                             f (GHz)     Amp. (V)     Run (s)
+==================================  ==========  ===========  ========
+Reduced                             2.280561    0.70728      47
+Fingers                             2.280560    0.70728      1180
+==================================  ==========  ===========  ========
+
+They differ by 1 kHz (0.4 ppm) in frequency and not at all in the printed
+digits of the amplitude. The runs shared the machine with two other runs,
+so both took longer than those of section 15.3.
+
+22.7 Failures on the way
+------------------------
+
+.. list-table:: The table below lists the failures met in this work.
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First drawing (Via2 strips, swapped NMOS bands, bus-wide stacks,
+       three-cut gate drops on Metal3 alone): NMOS gates on tank_p
+       1.842 Ω and NMOS drains on tank_p 1.428 Ω
+     - an NMOS part has room for two or three drops a terminal, and a
+       0.4 µm Metal3 drop carries 0.22 Ω/µm over up to 14 µm to the far
+       bus
+     - Metal4 beside Metal3 on the drops, and seven-cut gate Via2 on a
+       2.8 µm gate row
+   * - Varactor rows in one kit cell with separate gate contacts and the
+       kit's gate vias: DRC M1.b, 2088 violations
+     - the kit draws each gate via's Metal1 0.43 µm wide, 0.13 µm apart
+       at the 0.56 µm pitch of the short fingers
+     - the cell is drawn without gate vias, and the script draws Metal1
+       and Via1 on every contact
+   * - A 0.29 by 0.21 µm Metal1 pad on every contact: DRC M1.d, 2112
+       violations
+     - 0.061 µm² against the 0.09 µm² minimum area
+     - one Metal1 line over each group of contacts
+   * - With the dummies inside the row, the ledger gave vtune 0.284 Ω
+       from p to n against 0.345 Ω before
+     - the drops over the dummy fingers were counted as paths of the
+       active fingers, although they reach them only along the Metal2
+       band
+     - the drops of a row stay over its active fingers (0.346 Ω)
+   * - Commit 49f58e3 read 2.5415 GHz at ff, high band, vtune 0.1 V
+       (``build/h/attempt1/ff_hi01``), 21.5 MHz above the specification's
+       2.52 GHz, against 2.5716 GHz before
+     - 43 fF more between the tank lines (section 22.4). Scratch copies
+       (``build/exp/e1`` to ``e3``) each undid one part: Metal3 alone on
+       the drops gave back 28 fF, small stacks 10 fF and the 0.93 µm gate
+       row of the first drawing 6 fF
+     - Metal4 stops at the first TopMetal1 bus that a drop meets, and the
+       2.8 µm gate Metal2 is kept to a tongue under each gate drop
+       (commit 57626c8, 78.0 fF, 2.5605 GHz)
+
+The runs of commit 49f58e3 are kept in ``build/h/attempt1``: ff, high band,
+0.1 V 2.5415 GHz and 0.78312 V, tt, low band, 0.6 V 2.2693 GHz, 0.70721 V
+and 4.5772 mA, ss, low band, 1.1 V 2.2895 GHz and 0.75053 V, and its
+sign-off passed with core_osc at 0.6853, 0.7507 and 0.6217 V at tt, ss
+and ff.
+
+22.8 Not done
+-------------
+
+The comparison with Magic's own resistance extraction (section 15.3) was
+not run on the new drawing, so it is not known how much of the 4.2%
+amplitude gap it closes. The coverage and tune benches, the model row and
+the CI run were not run, so the results table (Laitune, section 3) and
+the datasheet still give the figures of commit c14002d. The dummies of the
+gm pair rows still sit in cells of their own, each with its own ring, as
+the varactor dummies did before section 22.3.
