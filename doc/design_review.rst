@@ -281,8 +281,9 @@ made at one tuning point (DR-26) and that the core's own wiring costs a
 tenth of the amplitude (DR-27). A review of the plan to filter the mirror
 gate then found DR-29 to DR-33. The tail's output gate is now filtered by
 an rppd chain and NMOS capacitors to vss, with a level bypass beside the EN
-switch (design notes, section 21). DR-27 and DR-28 belong to later work and
-DR-31 to the amplitude loop, so they stay open here.
+switch (design notes, section 21). The pair routes of DR-27 are now
+widened and stacked. DR-28 belongs to later work and DR-31 to the
+amplitude loop, so they stay open here.
 
 .. list-table:: The table below holds these findings and what covers them.
    :header-rows: 1
@@ -306,8 +307,15 @@ DR-31 to the amplitude loop, so they stay open here.
    * - DR-27
      - The cross-coupling and drain routes carry 4.2 to 6.7 Ω a branch
      - Costs about 9% of the amplitude at ff
-     - Open, later work
-     - Not covered yet
+     - The pair drops are stacked on Metal3 and Metal4 with Via2 strips on
+       the drain bands, seven-cut gate Via2 and bus-wide Via3, Via4 and
+       TopVia1 arrays, so every pair branch is 0.80 to 1.431 Ω (design
+       notes, section 22)
+     - Route table of ``make layout`` on commit 57626c8 (design notes,
+       section 22.2). ``make sim CORNER=ff BAND=hi VTUNE=0.1`` read
+       0.7859 V against 0.7557 V before; the rest of the gap sits in the
+       supply, tail and coupling-capacitor routes and in 13.5 fF added
+       between the tank lines
    * - DR-28
      - With EN low the IP still draws its reference and follower current,
        and it has no power-down state
