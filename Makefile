@@ -226,13 +226,10 @@ model-fit:
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT)/fit || true
 	tclsh scripts/model_report.tcl fit $(MODEL_OUT)/fit/spec/model/$(CORNER)
 
-# Every locked corner, both bands: the row's estimate with the gate bias,
-# the tune line apart, and the tail noise path from bench/datasheet.toml,
-# which runs outside CI on the extracted core. The tail bench took 28 to
-# 32 minutes of one core a corner (make pn-estimate JOBS=4 on commit
-# 1c6e07d), so about 2 CPU-hours for the four corners.
+# The whole phase-noise estimate at every locked corner, both bands and
+# vtune 0.1, 0.45 and 1.1 V, from the model_noise and tail_noise benches of
+# bench/datasheet.toml, outside CI on the extracted core.
 pn-estimate:
 	$(core_netlist)
-	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) $(view_flag) --out $(MODEL_OUT)/noise || true
-	signoff sim bench/datasheet.toml tail_noise --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) $(view_flag) --out $(MODEL_OUT)/tail || true
-	tclsh scripts/model_report.tcl noise --tail $(MODEL_OUT)/tail $(foreach corner,$(LOCKED_CORNERS),$(MODEL_OUT)/noise/spec/model/$(corner))
+	signoff sim bench/datasheet.toml model_noise tail_noise --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) $(view_flag) --out $(MODEL_OUT)/estimate || true
+	tclsh scripts/model_report.tcl estimate $(MODEL_OUT)/estimate $(MODEL_OUT)/estimate $(LOCKED_CORNERS)

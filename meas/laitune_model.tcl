@@ -11,8 +11,9 @@ namespace eval ::laitune::model {
         amplitude_for coil_parallel_g tank_figures leeson eq3 \
         tune_line_term gate_bias_term power_sum step_sensitivity \
         current_noise_term noise_share noise_densities device_density \
-        instance_terms \
-        run_spice write_file figure_text point_name
+        instance_terms node_sensitivity node_noise_term input_gain \
+        figure_of_merit reference_requirement \
+        run_spice write_file figure_text point_name offset_name
 
     variable boltzmann 1.380649e-23
 }
@@ -472,6 +473,73 @@ proc ::laitune::model::instance_terms {noise scope {tolerance 0.01}} {
     return $terms
 }
 
+# ---------------------------------------------------------------------------
+# Band-switch nodes, figure of merit and the reference
+# ---------------------------------------------------------------------------
+
+# Frequency against the sum of the two band-node voltages, from the settled
+# windows before and after a current step into both nodes, one per sign.
+# Returns up and down (Hz/V). A step that leaves the nodes where they were
+# fails, because its slope would be noise.
+proc ::laitune::model::node_sensitivity {f_before f_up f_down v_before v_up v_down {least 1e-3}} {
+    CheckSamples node_sensitivity [list $f_before $f_up $f_down $v_before $v_up $v_down]
+    if {!($f_before > 0 && $f_up > 0 && $f_down > 0)} {
+        error "node_sensitivity: frequencies $f_before, $f_up and $f_down Hz"
+    }
+    set rise [expr {$v_up - $v_before}]
+    set fall [expr {$v_down - $v_before}]
+    if {abs($rise) < $least || abs($fall) < $least} {
+        error [format "node_sensitivity: the nodes moved by %.4g and %.4g V, at least %.4g V needed" \
+            $rise $fall $least]
+    }
+    dict create up [expr {($f_up - $f_before) / $rise}] down [expr {($f_down - $f_before) / $fall}]
+}
+
+# Frequency modulation by a noise voltage of density density (V/sqrt(Hz))
+# through the sensitivity (Hz/V), L = (K v_n)^2 / (2 df^2)
+proc ::laitune::model::node_noise_term {sensitivity density offset} {
+    CheckSamples node_noise_term [list $sensitivity $density $offset]
+    if {!($density > 0) || !($offset > 0)} {
+        error "node_noise_term: density $density V/sqrt(Hz) at $offset Hz"
+    }
+    if {$sensitivity == 0} {
+        error "node_noise_term: zero sensitivity"
+    }
+    expr {10 * log10(($sensitivity * $density) ** 2 / (2 * $offset ** 2))}
+}
+
+# Gain from a .noise log's input source to its output, onoise / inoise
+proc ::laitune::model::input_gain {text} {
+    if {![regexp -line {^inoise_spectrum\s*=\s*(\S+)\s*$} $text -> input]} {
+        error "input_gain: no inoise_spectrum"
+    }
+    if {![string is double -strict $input] || !($input > 0)} {
+        error "input_gain: inoise_spectrum is not a density ($input)"
+    }
+    set output [dict get [noise_densities $text] total]
+    expr {$output / $input}
+}
+
+# FoM = L(df) - 20 log10(f0/df) + 10 log10(P / 1 mW), power in W
+proc ::laitune::model::figure_of_merit {pn offset frequency power} {
+    CheckSamples figure_of_merit [list $pn $offset $frequency $power]
+    if {!($offset > 0 && $frequency > 0 && $power > 0)} {
+        error "figure_of_merit: offset $offset Hz, f0 $frequency Hz, power $power W"
+    }
+    expr {$pn - 20 * log10($frequency / $offset) + 10 * log10($power / 1e-3)}
+}
+
+# Input noise density (A/sqrt(Hz)) at the reference pin whose term through
+# gain (A/A) and sensitivity (Hz/A) raises the total by rise dB
+proc ::laitune::model::reference_requirement {total sensitivity gain offset {rise 1.0}} {
+    CheckSamples reference_requirement [list $total $sensitivity $gain $offset $rise]
+    if {$sensitivity == 0 || !($gain > 0) || !($offset > 0) || !($rise > 0)} {
+        error "reference_requirement: sensitivity $sensitivity Hz/A, gain $gain, offset $offset Hz, rise $rise dB"
+    }
+    set term [expr {$total + 10 * log10(10 ** ($rise / 10.0) - 1)}]
+    expr {sqrt(2) * $offset * 10 ** ($term / 20.0) / (abs($sensitivity) * $gain)}
+}
+
 package provide laitune::model 1.0
 
 # ngspice in batch mode on DECK in WORK, returning its log. A run fails on
@@ -513,4 +581,9 @@ proc ::laitune::model::figure_text {value} {
 # The point's name in printed figures: lo_0p45
 proc ::laitune::model::point_name {band vtune} {
     return ${band}_[string map {. p} [format %.2f $vtune]]
+}
+
+# An offset's name in printed figures: 100khz, 1mhz
+proc ::laitune::model::offset_name {offset} {
+    expr {$offset >= 1e6 ? "[figure_text [expr {$offset / 1e6}]]mhz" : "[figure_text [expr {$offset / 1e3}]]khz"}
 }

@@ -32,12 +32,29 @@ close $handle
 # Comparison points: band, vtune and hold. Each band's transistor run starts
 # at its first point and steps to the next by continuation. The holds are
 # set by the varactor gates' recovery, and the low band at 1.1 V, where the
-# C-V is flat, settles soonest.
-set points {
-    lo 1.1  180e-9
-    lo 0.45 180e-9
-    hi 0.1  180e-9
-    hi 0.45 180e-9
+# C-V is flat, settles soonest. The argument noise selects the six points
+# of make pn-estimate, which no row reads.
+set mode [lindex $argv 0]
+if {[llength $argv] > 1 || $mode ni {{} noise}} {
+    puts stderr "usage: bench.tcl \[noise\]"
+    exit 2
+}
+if {$mode eq {noise}} {
+    set points {
+        lo 1.1  180e-9
+        lo 0.45 180e-9
+        lo 0.1  180e-9
+        hi 0.1  180e-9
+        hi 0.45 180e-9
+        hi 1.1  180e-9
+    }
+} else {
+    set points {
+        lo 1.1  180e-9
+        lo 0.45 180e-9
+        hi 0.1  180e-9
+        hi 0.45 180e-9
+    }
 }
 
 # Coil, from the architecture's table of blocks. These values are kept
@@ -62,6 +79,7 @@ set kvco_step         0.05
 # Noise estimate
 set r_tune            10e3
 set offset            1e6
+set noise_offsets     {100e3 1e6 3e6}
 
 # ---------------------------------------------------------------- helpers
 proc preamble {title} {
@@ -459,6 +477,19 @@ proc main {} {
         puts "pn_total_eq3_dbc_hz_$name = [figure_text $pn_total_eq3]"
         puts "pn_excluded_tune_line_dbc_hz_$name = [figure_text $pn_tune]"
         puts "model: $name parameters [join $parameters { }]"
+        if {$::mode eq {noise}} {
+            foreach point_offset $::noise_offsets {
+                set label [offset_name $point_offset]
+                set term_leeson [leeson $f_model $point_offset $a_model [dict get $tank r_p_ohm] \
+                    [dict get $tank q_loaded] $factor $temp_c]
+                set term_gate [gate_bias_term $kvco $point_offset $r_gate $temp_c]
+                puts "pn_leeson_${label}_dbc_hz_$name = [figure_text $term_leeson]"
+                puts "pn_gate_bias_${label}_dbc_hz_$name = [figure_text $term_gate]"
+                puts "pn_row_${label}_dbc_hz_$name = [figure_text [power_sum $term_leeson $term_gate]]"
+                puts "pn_tune_line_${label}_dbc_hz_$name = [figure_text \
+                    [tune_line_term $kvco $point_offset $r_tune $temp_c]]"
+            }
+        }
 
         # estimate against offset, for the datasheet's plot
         foreach decade {1e5 2e5 5e5 1e6 2e6 5e6 1e7} {

@@ -5,8 +5,10 @@
 #   tclsh scripts/model_report.tcl fit RUN_FOLDER
 #   tclsh scripts/model_report.tcl noise [--tail TAIL_OUT] RUN_FOLDER...
 #   tclsh scripts/model_report.tcl tail TAIL_OUT CORNER...
-# A run folder is OUT/spec/model/CORNER of a signoff sim run, and TAIL_OUT
-# the --out of the tail_noise bench of bench/datasheet.toml.
+#   tclsh scripts/model_report.tcl estimate MODEL_OUT TAIL_OUT CORNER...
+# A run folder is OUT/spec/model/CORNER of a signoff sim run, TAIL_OUT
+# the --out of the tail_noise bench of bench/datasheet.toml and MODEL_OUT
+# that of its model_noise bench.
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] meas]
 package require laitune::model
@@ -15,6 +17,7 @@ namespace eval ::model_report {
     variable points      {lo_1p10 lo_0p45 hi_0p10 hi_0p45}
     variable tail_points {lo_0p10 lo_0p45 lo_1p10 hi_0p10 hi_0p45 hi_1p10}
     variable offsets     {100khz 1mhz}
+    variable estimate_offsets {100khz 1mhz 3mhz}
 }
 
 # Figures ("name = value") and parameter lines of one run's log
@@ -216,6 +219,150 @@ proc ::model_report::terms {figures point folder} {
     puts [format "%-10s %10.2f %10.2f" sum [expr {sqrt([lindex $sums 0])}] [expr {sqrt([lindex $sums 1])}]]
 }
 
+# ---------------------------------------------------------------- whole estimate
+# Every source inside the IP at the six points of each corner: the row's
+# terms from the model_noise bench, the tail path and the band switch from
+# the tail_noise bench. The tune-line resistor is printed apart.
+proc ::model_report::estimate {model_root tail_root corners} {
+    variable tail_points
+    variable estimate_offsets
+    set rows [dict create]
+    foreach corner $corners {
+        set model_folder [file join $model_root spec model_noise $corner]
+        set tail_folder [file join $tail_root spec tail_noise $corner]
+        set model [lindex [read_run $model_folder] 0]
+        set tail [lindex [read_run $tail_folder] 0]
+        foreach point $tail_points {
+            # Both benches must have run the same point of the same netlist
+            set f_model [figure $model f_transistor_ghz_$point $model_folder]
+            set f_tail [figure $tail f0_ghz_$point $tail_folder]
+            if {abs($f_model - $f_tail) > 0.01 * $f_tail} {
+                error [format "model_report: %s at %s reads %.5f GHz in the model run and %.5f GHz\
+                       in the tail run" $point $corner $f_model $f_tail]
+            }
+            set row [dict create f0 $f_tail]
+            foreach label $estimate_offsets {
+                set leeson [figure $model pn_leeson_${label}_dbc_hz_$point $model_folder]
+                set gate [figure $model pn_gate_bias_${label}_dbc_hz_$point $model_folder]
+                set path [figure $tail pn_tail_${label}_dbc_hz_$point $tail_folder]
+                set band [figure $tail pn_band_${label}_dbc_hz_$point $tail_folder]
+                dict set row $label [dict create leeson $leeson gate $gate \
+                    row [::laitune::model::power_sum $leeson $gate] tail $path band $band \
+                    total [::laitune::model::power_sum $leeson $gate $path $band] \
+                    tune [figure $model pn_tune_line_${label}_dbc_hz_$point $model_folder] \
+                    tail_pa [figure $tail tail_noise_${label}_pa_rthz_$point $tail_folder] \
+                    band_nv [figure $tail band_noise_${label}_nv_rthz_$point $tail_folder]]
+            }
+            foreach {key name} {dfdi_up dfdi_up_mhz_ma dfdi_down dfdi_down_mhz_ma dfdv_up dfdv_up_mhz_v
+                                dfdv_down dfdv_down_mhz_v nodes band_nodes_v current supply_current_ma
+                                supply supply_v gain tail_gain_1mhz} {
+                dict set row $key [figure $tail ${name}_$point $tail_folder]
+            }
+            set power [expr {[dict get $row supply] * [dict get $row current] * 1e-3}]
+            dict set row power $power
+            dict set row fom [::laitune::model::figure_of_merit [dict get $row 1mhz total] 1e6 \
+                [expr {$f_tail * 1e9}] $power]
+            dict set rows $corner $point $row
+        }
+    }
+
+    puts "Whole phase-noise estimate, every source inside the IP (dBc/Hz). It is an estimate, not a"
+    puts "noise simulation of the oscillator. The total sums in power the row's terms from the fitted"
+    puts "model (Leeson's form and the varactor gate-bias resistors), the tail path and the band-switch"
+    puts "bias resistors. The 10 kohm tune-line resistor lies outside the IP and is printed apart, not"
+    puts "in the total."
+    foreach label $estimate_offsets {
+        puts ""
+        puts "At [offset_text $label] offset"
+        puts [format "%-7s %-8s %8s %7s %7s %7s %7s %7s %7s   %7s" corner point f0_ghz leeson gate row \
+            tail band total tune]
+        set worst {-1e9 {} {}}
+        foreach corner $corners {
+            set corner_worst {-1e9 {}}
+            foreach point $tail_points {
+                set row [dict get $rows $corner $point]
+                set terms [dict get $row $label]
+                set total [dict get $terms total]
+                puts [format "%-7s %-8s %8.4f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f   %7.1f" $corner $point \
+                    [dict get $row f0] {*}[lmap key {leeson gate row tail band total tune} {dict get $terms $key}]]
+                if {$total > [lindex $corner_worst 0]} {
+                    set corner_worst [list $total $point]
+                }
+                if {$total > [lindex $worst 0]} {
+                    set worst [list $total $corner $point]
+                }
+            }
+            puts [format "Worst at %s: %.1f dBc/Hz at %s" $corner {*}$corner_worst]
+        }
+        puts [format "Worst total at %s: %.1f dBc/Hz at %s, %s" [offset_text $label] {*}$worst]
+        if {$label eq {1mhz}} {
+            set worst_1mhz $worst
+        }
+    }
+
+    puts ""
+    puts "Band-switch nodes: the sum of both node voltages in the VCO, df/d(V_p + V_n) from a step of"
+    puts "current into both nodes (both signs, the larger is taken) and the band switch's .noise at"
+    puts "that sum, in nV/rtHz"
+    puts [format "%-7s %-8s %8s %9s %9s %8s %8s %8s" corner point nodes_v up_mhz_v dn_mhz_v nv_100k nv_1m nv_3m]
+    foreach corner $corners {
+        foreach point $tail_points {
+            set row [dict get $rows $corner $point]
+            puts [format "%-7s %-8s %8.4f %9.3f %9.3f %8.2f %8.2f %8.2f" $corner $point \
+                [dict get $row nodes] [dict get $row dfdv_up] [dict get $row dfdv_down] \
+                {*}[lmap label $estimate_offsets {dict get $row $label band_nv}]]
+        }
+    }
+
+    puts ""
+    puts "Figure of merit at 1 MHz, FoM = L - 20 log10(f0/df) + 10 log10(P/1 mW), with every source"
+    puts "counted. P is the IP's supply power, the vdd pin's voltage times the current into it in the"
+    puts "tail_noise run before its steps (core, tail, both buffers and the 50 uA reference)."
+    puts [format "%-7s %-8s %8s %8s %7s %8s %8s" corner point f0_ghz i_ma vdd_v p_mw fom]
+    set worst_fom {-1e9 {} {}}
+    foreach corner $corners {
+        set corner_worst {-1e9 {}}
+        foreach point $tail_points {
+            set row [dict get $rows $corner $point]
+            set fom [dict get $row fom]
+            puts [format "%-7s %-8s %8.4f %8.3f %7.4f %8.3f %8.1f" $corner $point [dict get $row f0] \
+                [dict get $row current] [dict get $row supply] [expr {[dict get $row power] * 1e3}] $fom]
+            if {$fom > [lindex $corner_worst 0]} {
+                set corner_worst [list $fom $point]
+            }
+            if {$fom > [lindex $worst_fom 0]} {
+                set worst_fom [list $fom $corner $point]
+            }
+        }
+        puts [format "Worst FoM at %s: %.1f dBc/Hz at %s" $corner {*}$corner_worst]
+    }
+    puts [format "Worst FoM: %.1f dBc/Hz at %s, %s" {*}$worst_fom]
+
+    # Reference: the density whose tail-path term adds 1 dB to the worst total
+    lassign $worst_1mhz total corner point
+    set row [dict get $rows $corner $point]
+    set slope [expr {max(abs([dict get $row dfdi_up]), abs([dict get $row dfdi_down])) * 1e9}]
+    set gain [dict get $row gain]
+    set density [::laitune::model::reference_requirement $total $slope $gain 1e6]
+    puts ""
+    puts [format "Reference requirement: the iref input noise at 1 MHz must stay below %.2f pA/rtHz, which" \
+        [expr {$density * 1e12}]]
+    puts [format "would add 1 dB to the worst total (%.1f dBc/Hz at %s, %s) through the tail's gain %.3f" \
+        $total $corner $point $gain]
+    puts [format "(onoise/inoise of its .noise) and df/dI_tail %.2f MHz/mA." [expr {$slope / 1e9}]]
+    puts "iref_noise_1mhz_pa_rthz = [format %.4g [expr {$density * 1e12}]]"
+    puts ""
+    puts "Left out of the totals: the tune-line resistor (printed apart), the pairs' flicker noise and"
+    puts "the tail's noise near 2 f0 (no cyclostationary analysis is run), the difference of the two"
+    puts "band nodes, the buffers, the supply and the reference's own noise, and any correlation"
+    puts "between the terms."
+}
+
+proc ::model_report::offset_text {label} {
+    regsub {^(\d+)(k|m)hz$} $label {\1 \2Hz} text
+    string map {{ k} { k} { m} { M}} $text
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set mode [lindex $argv 0]
     set folders [lrange $argv 1 end]
@@ -224,18 +371,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set tail_root [lindex $folders 1]
         set folders [lrange $folders 2 end]
     }
-    if {$mode ni {fit noise tail} || [llength $folders] == 0 || ($mode eq "fit" && [llength $folders] != 1)
-            || ($mode eq "tail" && [llength $folders] < 2)
+    if {$mode ni {fit noise tail estimate} || [llength $folders] == 0 || ($mode eq "fit" && [llength $folders] != 1)
+            || ($mode eq "tail" && [llength $folders] < 2) || ($mode eq "estimate" && [llength $folders] < 3)
             || ($tail_root eq {} && [lsearch $argv --tail] >= 0)} {
         puts stderr "usage: model_report.tcl fit RUN_FOLDER | noise \[--tail TAIL_OUT\] RUN_FOLDER...\
-                     | tail TAIL_OUT CORNER..."
+                     | tail TAIL_OUT CORNER... | estimate MODEL_OUT TAIL_OUT CORNER..."
         exit 2
     }
     if {[catch {
         switch $mode {
-            fit   {::model_report::fit [lindex $folders 0]}
-            noise {::model_report::noise $folders $tail_root}
-            tail  {::model_report::tail [lindex $folders 0] [lrange $folders 1 end]}
+            fit      {::model_report::fit [lindex $folders 0]}
+            noise    {::model_report::noise $folders $tail_root}
+            tail     {::model_report::tail [lindex $folders 0] [lrange $folders 1 end]}
+            estimate {::model_report::estimate [lindex $folders 0] [lindex $folders 1] [lrange $folders 2 end]}
         }
     } message]} {
         puts stderr $message

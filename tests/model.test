@@ -619,6 +619,108 @@ test model-7.48 {two devices of one name fail} -body {
     model::device_density {n.x_a.xmd.nsg13_lv_nmos 1e-10 n.x_b.xmd.nsg13_lv_nmos 2e-10} xmd
 } -returnCodes error -result {device_density: 2 devices named xmd, 1 expected}
 
+# ---------------------------------------------------------------------------
+# Terms of the whole estimate, known answers
+# ---------------------------------------------------------------------------
+
+# The reference paper on the complementary -Gm VCO, Section II: R_eff
+# 24.7 ohm, A = 2.3, V_A = 2.58 V, 2.5 GHz and 100 kHz give about -102
+# dBc/Hz at 300 K
+test model-8.1 {equation 3 with the reference paper's worked example} -body {
+    model::eq3 2.5e9 100e3 2.58 24.7 3.3 26.85
+} -match near -result {-102.0 0.1}
+
+test model-8.2 {Leeson at a known tank, 2.25 GHz, 193 ohm, 0.77 V, F 3.2} -body {
+    model::leeson 2.25e9 1e6 0.77 193.0 [expr {193.0 / (2 * $pi * 2.25e9 * 2e-9)}] 3.2 27
+} -match near -result {-123.30 0.05}
+
+test model-8.3 {gate-bias term, 480 MHz/V and 2.25 kohm at 1 MHz} -body {
+    model::gate_bias_term 480e6 1e6 2.25e3 27
+} -match near -result {-116.68 0.05}
+
+test model-8.4 {tune-line term, 480 MHz/V and 10 kohm at 1 MHz} -body {
+    model::tune_line_term 480e6 1e6 10e3 27
+} -match near -result {-107.20 0.05}
+
+test model-8.5 {tail term, 60 MHz/mA and 200 pA/rtHz at 3 MHz} -body {
+    model::current_noise_term 6e10 200e-12 3e6
+} -match near -result {-110.97 0.05}
+
+# Sum of 1.34 V, +0.23 V and -0.23 V after the steps
+test model-8.10 {band-node slopes of both signs} -body {
+    misses [model::node_sensitivity 2.6e9 [expr {2.6e9 - 0.2e6}] [expr {2.6e9 + 0.22e6}] 1.34 1.57 1.11] \
+        {up -869565.2 1e-6 down -956521.7 1e-6}
+} -result {}
+
+test model-8.11 {nodes that did not move fail} -body {
+    model::node_sensitivity 2.6e9 2.6e9 2.6e9 1.34 1.3405 1.11
+} -returnCodes error -match glob -result {node_sensitivity: the nodes moved by 0.0005 and -0.23 V*}
+
+test model-8.12 {missing node voltage fails} -body {
+    model::node_sensitivity 2.6e9 2.6e9 2.6e9 1.34 {} 1.11
+} -returnCodes error -match glob -result {node_sensitivity: non-numeric sample*}
+
+test model-8.13 {dead window fails} -body {
+    model::node_sensitivity 2.6e9 0 2.6e9 1.34 1.57 1.11
+} -returnCodes error -match glob -result {node_sensitivity: frequencies*}
+
+test model-8.14 {band-node term, 2 MHz/V and 50 nV/rtHz at 1 MHz} -body {
+    model::node_noise_term 2e6 50e-9 1e6
+} -match near -result {-143.01 0.05}
+
+test model-8.15 {band-node term at 100 kHz is 20 dB up} -body {
+    model::node_noise_term 2e6 50e-9 100e3
+} -match near -result {-123.01 0.05}
+
+test model-8.16 {zero band-node density fails} -body {
+    model::node_noise_term 2e6 0 1e6
+} -returnCodes error -match glob -result {node_noise_term: density 0*}
+
+test model-8.17 {zero band-node slope fails} -body {
+    model::node_noise_term 0 50e-9 1e6
+} -returnCodes error -result {node_noise_term: zero sensitivity}
+
+test model-8.20 {gain from the reference to the tail current} -body {
+    model::input_gain [noise_case]
+} -match relative -result {53.2103 1e-5}
+
+test model-8.21 {log without inoise_spectrum fails} -body {
+    model::input_gain [regsub -line {^inoise_spectrum.*$} [noise_case] {}]
+} -returnCodes error -result {input_gain: no inoise_spectrum}
+
+test model-8.22 {garbled inoise_spectrum fails} -body {
+    model::input_gain [string map {"inoise_spectrum = 4.5897227732e-12" "inoise_spectrum = 4.58x7e-12"} [noise_case]]
+} -returnCodes error -match glob -result {input_gain: inoise_spectrum is not a density*}
+
+test model-8.30 {figure of merit, -115 dBc/Hz at 1 MHz, 2.5 GHz, 5.4 mW} -body {
+    model::figure_of_merit -115 1e6 2.5e9 5.4e-3
+} -match near -result {-175.63 0.01}
+
+test model-8.31 {zero power fails} -body {
+    model::figure_of_merit -115 1e6 2.5e9 0
+} -returnCodes error -match glob -result {figure_of_merit: offset 1e6 Hz, f0 2.5e9 Hz, power 0 W}
+
+test model-8.32 {missing total fails} -body {
+    model::figure_of_merit {} 1e6 2.5e9 5.4e-3
+} -returnCodes error -match glob -result {figure_of_merit: non-numeric sample*}
+
+test model-8.40 {reference density that adds 1 dB to -115 dBc/Hz} -body {
+    model::reference_requirement -115 6e10 50 1e6
+} -match relative -result {4.2656e-13 1e-4}
+
+test model-8.41 {that density adds exactly 1 dB} -body {
+    set density [model::reference_requirement -115 6e10 50 1e6]
+    model::power_sum -115 [model::current_noise_term 6e10 [expr {50 * $density}] 1e6]
+} -match near -result {-114.0 1e-9}
+
+test model-8.42 {zero gain fails} -body {
+    model::reference_requirement -115 6e10 0 1e6
+} -returnCodes error -match glob -result {reference_requirement: *gain 0*}
+
+test model-8.43 {offset names} -body {
+    lmap offset {100e3 1e6 3e6} {model::offset_name $offset}
+} -result {100khz 1mhz 3mhz}
+
 # ---------------------------------------------------------------- ngspice runs
 test model-spice-1 {a clean batch run returns its log} -setup {
     write_text $scratch/divider.sp "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"

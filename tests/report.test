@@ -208,6 +208,173 @@ test report-tail-without-folder {--tail alone is a usage error} -body {
 } -result 1
 
 # ---------------------------------------------------------------------------
+# Whole estimate
+# ---------------------------------------------------------------------------
+
+# Figures of one corner's model_noise and tail_noise runs at every point.
+# At 1 MHz the terms are Leeson -121, gate -118, tail -118 and band -140
+# dBc/Hz, which sum to -114.0; 100 kHz is 20 dB up and 3 MHz 9.5 dB down.
+# overrides is a dict of figure names and values, a value of {} drops it.
+proc estimate_run {root corner {overrides {}}} {
+    set model {}
+    set tail {}
+    foreach point $::allPoints {
+        foreach {label shift} {100khz 20 1mhz 0 3mhz -9.5} {
+            foreach {name value} {pn_leeson -121 pn_gate_bias -118 pn_tune_line -107} {
+                dict set model ${name}_${label}_dbc_hz_$point [expr {$value + $shift}]
+            }
+            foreach {name value} {pn_tail -118 pn_band -140} {
+                dict set tail ${name}_${label}_dbc_hz_$point [expr {$value + $shift}]
+            }
+            dict set tail tail_noise_${label}_pa_rthz_$point 200
+            dict set tail band_noise_${label}_nv_rthz_$point 40
+        }
+        dict set model f_transistor_ghz_$point 2.5
+        foreach {name value} {f0_ghz 2.5 dfdi_up_mhz_ma -56.7 dfdi_down_mhz_ma -56.5 dfdv_up_mhz_v -0.87
+                              dfdv_down_mhz_v -0.96 band_nodes_v 1.34 supply_current_ma 4.5 supply_v 1.1955
+                              tail_gain_1mhz 50} {
+            dict set tail ${name}_$point $value
+        }
+    }
+    foreach {bench figures} [list model_noise $model tail_noise $tail] {
+        dict for {name value} $overrides {
+            if {[dict exists $figures $name]} {
+                if {$value eq {}} {
+                    dict unset figures $name
+                } else {
+                    dict set figures $name $value
+                }
+            }
+        }
+        set folder [file join $root spec $bench $corner]
+        file mkdir $folder
+        set channel [open [file join $folder command.log] w]
+        dict for {name value} $figures {
+            puts $channel "$name = $value"
+        }
+        close $channel
+    }
+}
+
+proc estimate {args} {
+    set channel [open |[list [info nameofexecutable] $::reportScript estimate {*}$args 2>@1] r]
+    set text [read $channel]
+    set status [expr {[catch {close $channel}] ? 1 : 0}]
+    list $status $text
+}
+
+test report-estimate-columns {each term, the total and the tune line apart at each offset} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt
+} -body {
+    lassign [estimate $scratch $scratch tt] status text
+    list $status \
+        [regexp -line {^tt\s+lo_0p45\s+2\.5000\s+-121\.0\s+-118\.0\s+-116\.2\s+-118\.0\s+-140\.0\s+-114\.0\s+-107\.0$} $text] \
+        [regexp -line {^tt\s+hi_1p10\s+2\.5000\s+-101\.0\s+-98\.0\s+-96\.2\s+-98\.0\s+-120\.0\s+-94\.0\s+-87\.0$} $text] \
+        [regexp -line {^tt\s+lo_0p10\s+2\.5000\s+-130\.5\s+-127\.5\s+-125\.7\s+-127\.5\s+-149\.5\s+-123\.5\s+-116\.5$} $text] \
+        [regexp {every source inside the IP} $text] [regexp {not\s+in the total} $text]
+} -result {0 1 1 1 1 1}
+
+test report-estimate-band {the band-switch table prints the nodes, slopes and densities} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt [list band_noise_1mhz_nv_rthz_hi_0p45 33.5 dfdv_up_mhz_v_hi_0p45 -1.25]
+} -body {
+    lassign [estimate $scratch $scratch tt] status text
+    list $status [regexp -line {^tt\s+hi_0p45\s+1\.3400\s+-1\.250\s+-0\.960\s+40\.00\s+33\.50\s+40\.00$} $text]
+} -result {0 1}
+
+# At 1 MHz, hi_0p10 with the tail at -110 dBc/Hz sums to -109.07 and ss
+# lo_1p10 at -112 to -110.61. At 3 MHz, ss lo_0p45 at -120 sums to -118.97.
+test report-estimate-worst {the worst point is named per corner and overall at each offset} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt [list pn_tail_1mhz_dbc_hz_hi_0p10 -110]
+    estimate_run $scratch ss [list pn_tail_1mhz_dbc_hz_lo_1p10 -112 pn_tail_3mhz_dbc_hz_lo_0p45 -120]
+} -body {
+    lassign [estimate $scratch $scratch tt ss] status text
+    list $status \
+        [regexp -line {^Worst at tt: -109\.1 dBc/Hz at hi_0p10$} $text] \
+        [regexp -line {^Worst at ss: -110\.6 dBc/Hz at lo_1p10$} $text] \
+        [regexp -line {^Worst total at 1 MHz: -109\.1 dBc/Hz at tt, hi_0p10$} $text] \
+        [regexp -line {^Worst total at 3 MHz: -119\.0 dBc/Hz at ss, lo_0p45$} $text] \
+        [regexp -line {^Worst total at 100 kHz: -94\.0 dBc/Hz at tt, lo_0p10$} $text]
+} -result {0 1 1 1 1 1}
+
+# P = 1.1955 V x 4.5 mA = 5.380 mW, FoM -174.66 and -169.72 at the worst
+test report-estimate-fom {the figure of merit at every point and the worst} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt [list pn_tail_1mhz_dbc_hz_hi_0p10 -110]
+} -body {
+    lassign [estimate $scratch $scratch tt] status text
+    list $status \
+        [regexp -line {^tt\s+lo_0p10\s+2\.5000\s+4\.500\s+1\.1955\s+5\.380\s+-174\.7$} $text] \
+        [regexp -line {^Worst FoM: -169\.7 dBc/Hz at tt, hi_0p10$} $text] \
+        [regexp {vdd pin's voltage times the current} $text]
+} -result {0 1 1 1}
+
+# -109.07 dBc/Hz, 56.7 MHz/mA and a gain of 50 need 0.893 pA/rtHz
+test report-estimate-reference {the iref requirement at the worst total} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt [list pn_tail_1mhz_dbc_hz_hi_0p10 -110]
+} -body {
+    lassign [estimate $scratch $scratch tt] status text
+    list $status \
+        [regexp -line {^iref_noise_1mhz_pa_rthz = 0\.893\d$} $text] \
+        [regexp {worst total \(-109\.1 dBc/Hz at tt, hi_0p10\) through the tail's gain 50\.000} $text]
+} -result {0 1 1}
+
+test report-estimate-reference-gain {twice the gain halves the requirement} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt [list pn_tail_1mhz_dbc_hz_hi_0p10 -110 tail_gain_1mhz_hi_0p10 100]
+} -body {
+    lassign [estimate $scratch $scratch tt] status text
+    list $status [regexp -line {^iref_noise_1mhz_pa_rthz = 0\.446\d$} $text]
+} -result {0 1}
+
+test report-estimate-missing-band {a run without a band-switch term fails} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt [list pn_band_3mhz_dbc_hz_lo_1p10 {}]
+} -body {
+    lassign [estimate $scratch $scratch tt] status text
+    list $status [string match "*printed no pn_band_3mhz_dbc_hz_lo_1p10*" $text]
+} -result {1 1}
+
+test report-estimate-missing-row-term {a model run without a point's Leeson term fails} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt [list pn_leeson_100khz_dbc_hz_hi_1p10 {}]
+} -body {
+    lassign [estimate $scratch $scratch tt] status text
+    list $status [string match "*printed no pn_leeson_100khz_dbc_hz_hi_1p10*" $text]
+} -result {1 1}
+
+test report-estimate-garbled-current {a garbled supply current fails} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt [list supply_current_ma_lo_0p45 4.5mA]
+} -body {
+    lassign [estimate $scratch $scratch tt] status text
+    list $status [string match "*supply_current_ma_lo_0p45 is not a number*" $text]
+} -result {1 1}
+
+test report-estimate-other-point {runs of different points fail} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt [list f_transistor_ghz_hi_0p45 2.45]
+} -body {
+    lassign [estimate $scratch $scratch tt] status text
+    list $status [string match "*hi_0p45 at tt reads 2.45000 GHz in the model run and 2.50000 GHz*" $text]
+} -result {1 1}
+
+test report-estimate-missing-corner {a corner without its model run fails} -setup {
+    file delete -force $scratch
+    estimate_run $scratch tt
+} -body {
+    lassign [estimate $scratch $scratch tt ff] status text
+    list $status [string match "*model_noise/ff/command.log does not exist*" $text]
+} -result {1 1}
+
+test report-estimate-usage {estimate without corners is a usage error} -body {
+    lindex [estimate $scratch $scratch] 0
+} -result 1
+
+# ---------------------------------------------------------------------------
 # Ripple report
 # ---------------------------------------------------------------------------
 
