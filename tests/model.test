@@ -721,6 +721,36 @@ test model-8.43 {offset names} -body {
     lmap offset {100e3 1e6 3e6} {model::offset_name $offset}
 } -result {100khz 1mhz 3mhz}
 
+proc band_case {} {
+    set channel [open [case band_noise.log] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test model-8.50 {band-switch log: total at the node sum, the bias resistors nearly all of it} -body {
+    set noise [model::noise_densities [band_case]]
+    set terms [model::instance_terms $noise x_band]
+    set power 0.0
+    foreach device {xrb_p xrb_n xrd_t xrd_b} {
+        set power [expr {$power + [dict get $terms $device] ** 2}]
+    }
+    list [dict get $noise total] [expr {$power / [dict get $noise total] ** 2 > 0.97}]
+} -result {4.1796184439e-08 1}
+
+# A node resistor of 12 kohm gives sqrt(4kT R) = 14.1 nV/rtHz at 27 C, and
+# the divider's 40 kohm about 14.3 nV/rtHz at the bias node, so 28.6 at the sum
+test model-8.51 {band-switch resistors against their thermal noise} -body {
+    set terms [model::instance_terms [model::noise_densities [band_case]] x_band]
+    list [relative [list [expr {sqrt(4 * $kT * 12e3)}] 0.05] [dict get $terms xrb_p]] \
+        [relative [list [expr {sqrt(4 * $kT * 12e3)}] 0.05] [dict get $terms xrb_n]] \
+        [relative [list [expr {2 * sqrt(4 * $kT * 40e3) * 50 / 90.0}] 0.1] [dict get $terms xrd_t]]
+} -result {1 1 1}
+
+test model-8.52 {band-switch log without a bias resistor fails} -body {
+    model::instance_terms [model::noise_densities [regsub -line {^onoise_n.x_band.xrd_b.*$} [band_case] {}]] x_band
+} -returnCodes error -match glob -result {instance_terms: the devices add up to *}
+
 # ---------------------------------------------------------------- ngspice runs
 test model-spice-1 {a clean batch run returns its log} -setup {
     write_text $scratch/divider.sp "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
