@@ -228,7 +228,9 @@ model-fit:
 
 # The whole phase-noise estimate at every locked corner, both bands and
 # vtune 0.1, 0.45 and 1.1 V, from the model_noise and tail_noise benches of
-# bench/datasheet.toml, outside CI on the extracted core.
+# bench/datasheet.toml, outside CI on the extracted core. At tt the tail
+# bench took 52 minutes of one core and the model bench 12 (build/n, commit
+# 4dfb4d2); the other corners have not been run with these benches.
 pn-estimate:
 	$(core_netlist)
 	signoff sim bench/datasheet.toml model_noise tail_noise --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) -j $(JOBS) $(view_flag) --out $(MODEL_OUT)/estimate || true

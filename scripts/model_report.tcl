@@ -345,11 +345,12 @@ proc ::model_report::estimate {model_root tail_root corners} {
     set gain [dict get $row gain]
     set density [::laitune::model::reference_requirement $total $slope $gain 1e6]
     puts ""
-    puts [format "Reference requirement: the iref input noise at 1 MHz must stay below %.2f pA/rtHz, which" \
+    puts [format "Reference requirement: iref input noise of %.2f pA/rtHz at 1 MHz adds 1 dB to the" \
         [expr {$density * 1e12}]]
-    puts [format "would add 1 dB to the worst total (%.1f dBc/Hz at %s, %s) through the tail's gain %.3f" \
+    puts [format "worst total (%.1f dBc/Hz at %s, %s) through the tail's gain %.3f (onoise/inoise of" \
         $total $corner $point $gain]
-    puts [format "(onoise/inoise of its .noise) and df/dI_tail %.2f MHz/mA." [expr {$slope / 1e9}]]
+    puts [format "its .noise) and df/dI_tail %.2f MHz/mA, so the reference must stay below it." \
+        [expr {$slope / 1e9}]]
     puts "iref_noise_1mhz_pa_rthz = [format %.4g [expr {$density * 1e12}]]"
     puts ""
     puts "Left out of the totals: the tune-line resistor (printed apart), the pairs' flicker noise and"

@@ -319,7 +319,7 @@ test report-estimate-reference {the iref requirement at the worst total} -setup 
     lassign [estimate $scratch $scratch tt] status text
     list $status \
         [regexp -line {^iref_noise_1mhz_pa_rthz = 0\.893\d$} $text] \
-        [regexp {worst total \(-109\.1 dBc/Hz at tt, hi_0p10\) through the tail's gain 50\.000} $text]
+        [regexp {worst total \(-109\.1 dBc/Hz at tt, hi_0p10\) through the tail's gain 50\.000 } $text]
 } -result {0 1 1}
 
 test report-estimate-reference-gain {twice the gain halves the requirement} -setup {
