@@ -2984,3 +2984,150 @@ patches were made again from the edited netlists, the coil patch's changed
 lines now say in their comments that they carry the test bug, and every
 patch in ``tests/faults`` is tried with ``patch -p1 --dry-run`` before a
 commit that touches a netlist or layout script it changes.
+
+23. The whole noise estimate
+============================
+
+``make pn-estimate`` sums, at every locked corner, both bands and vtune
+0.1, 0.45 and 1.1 V, every noise source inside the IP into one estimate
+at 100 kHz, 1 MHz and 3 MHz offset. The row's terms come from the
+``model_noise`` bench of ``bench/datasheet.toml``, the model bench with
+the argument ``noise`` at six points. The tail path and the band switch
+come from its ``tail_noise`` bench, whose VCO transient on the extracted
+core steps a current into the tail node and then into both band nodes.
+``scripts/model_report.tcl estimate`` adds the terms in power, names the
+worst point per corner and overall, and prints the figure of merit and
+the reference's noise requirement. The model bench of
+``signoff/laitune.toml`` keeps its four points, so the CI rows are
+unchanged.
+
+23.1 Terms
+----------
+
+The table below lists how each term is formed and what it leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Formed as
+     - Left out
+   * - Tank and core (Leeson's form)
+     - the fitted model's amplitude, R_p and loaded Q with F = 1 plus
+       the start-up ratio (datasheet, section 10)
+     - F is assumed, not simulated. The form is white, so the pairs'
+       flicker noise converted near the carrier is missing
+   * - Varactor gate-bias resistors
+     - 2 (K/2)² 4kT R_b / (2 df²), with K the model's KVCO and R_b
+       measured on the kit's rppd at the corner
+     - the gate's own pole near 5 MHz, so the term errs high, most at
+       3 MHz. K is the model's slope, about 2 MHz/V at vtune 1.1 V
+   * - Tail path
+     - ``.noise`` of the tail schematic alone with its output held at the
+       VCO's mean tail voltage, times the larger df/dI_tail of a
+       ±100 µA step
+     - the tail node's swing at 2 f0 and the tail's noise near 2 f0,
+       which a stationary ``.noise`` at a held node cannot see
+   * - Band-switch bias resistors
+     - ``.noise`` of the band-switch schematic with both tank ports held
+       at the VCO's mean tank voltage and the band pin at its level,
+       output v(node_p) + v(node_n), times the larger df/d(V_p + V_n)
+       of a ±2 µA step into both nodes of the extracted VCO
+     - the drawn nodes' route resistance and parasitics in the
+       ``.noise`` (only the step sees them), the difference of the two
+       nodes, which moves the frequency only at second order, and the
+       switch's noise under the RF swing
+   * - Tune-line resistor (printed apart)
+     - 4kT · 10 kΩ through the full KVCO
+     - it lies outside the IP, and the pin's pole is left out
+
+Two further quantities are printed from the same runs. The figure of merit
+takes P as the vdd pin's voltage times the current into it in the
+``tail_noise`` transient before its steps, which covers the core, the
+tail, both buffers and the 50 µA reference that the bench draws from
+vdd. The reference requirement is the iref input density whose tail-path
+term equals the worst total times (10^0.1 − 1), through the tail's gain
+from iref (onoise/inoise of its ``.noise``) and its df/dI_tail at that
+point, so it would raise the worst total by 1 dB.
+
+The band-node slopes are read against the window before the tail steps,
+600 to 800 ns ahead of the band windows. The VCO drifts by 0.03 to
+0.2 MHz in that time, so the two signs differ by up to two times in the
+low band, and the larger slope lies up to 1.32 times above the slope
+between the two band windows (1.29 to 3.21 MHz/V at tt). The term lies
+20 dB or more below the total at every point at tt, so the error does not
+show in it.
+
+23.2 Figures at tt
+------------------
+
+The benches ran at tt only, on the extracted core, with the code of
+commit 4dfb4d2:
+
+::
+
+    env -u PDK signoff sim bench/datasheet.toml model_noise --corner tt --out build/n/model
+    env -u PDK signoff sim bench/datasheet.toml tail_noise --corner tt --out build/n/tail
+    tclsh scripts/model_report.tcl estimate build/n/model build/n/tail tt
+
+The other three corners were not run. The table below gives the terms at
+1 MHz (dBc/Hz), the totals at the three offsets and the figure of merit.
+
+======  =======  ========  ========  ========  ========  =========  ========  ========  =======
+Band    vtune    Row       Tail      Band      Total     Total at   Total     Tune      FoM
+        (V)                          switch    1 MHz     100 kHz    3 MHz     (apart)
+======  =======  ========  ========  ========  ========  =========  ========  ========  =======
+low     0.1      −120.1    −120.4    −138.5    −117.2    −85.3      −127.6    −114.2    −177.6
+low     0.45     −116.9    −125.3    −144.3    −116.3    −89.5      −126.1    −106.3    −176.4
+low     1.1      −121.5    −125.7    −145.6    −120.1    −90.4      −130.1    −156.3    −179.8
+high    0.1      −119.4    −118.4    −144.9    −115.9    −83.4      −126.5    −112.2    −176.8
+high    0.45     −116.3    −123.0    −146.3    −115.4    −87.4      −125.3    −105.4    −175.9
+high    1.1      −121.5    −123.6    −147.7    −119.4    −88.4      −129.6    −153.2    −179.5
+======  =======  ========  ========  ========  ========  =========  ========  ========  =======
+
+The worst total at 1 MHz is −115.4 dBc/Hz in the high band at vtune
+0.45 V, 3.4 dB inside the −112 dBc/Hz stretch row. There the row's terms
+read −121.2 (Leeson) and −118.0 dBc/Hz (gate bias) at 1 MHz, the tail
+path −123.0 and the band switch −146.3. At 100 kHz that point reads
+−101.2, −98.0, −88.0 and −125.6 dBc/Hz, a total of −87.4, and at 3 MHz
+−130.8, −127.5, −134.6 and −158.1, a total of −125.3. The worst figure of
+merit is −175.9 dBc/Hz at the same point, with 4.657 mA from a 1.1953 V
+pin (5.57 mW). The reference requirement is 121.9 pA/√Hz at 1 MHz,
+through the tail's gain of 0.314 and 31.7 MHz/mA.
+
+At 100 kHz the tail path sets the total at every point (−83.4 dBc/Hz at
+worst, high band, vtune 0.1 V). Its output current there reads
+177 pA/√Hz, about 83 pA/√Hz from each of the four filter resistors,
+because above the filter's corner a resistor's noise falls only as 1/f
+(design review, DR-29), ten times its 1 MHz figure. The band switch's
+node sum reads 41.1 to 41.8 nV/√Hz at 1 MHz, nearly all from the two
+12 kΩ node resistors and the 40 and 50 kΩ divider, and its slopes lie
+between 0.9 and 4.1 MHz/V.
+
+At tt the ``tail_noise`` bench took 54.5 minutes of wall time and
+51.5 minutes of processor time (its first 8 minutes beside a CI run of
+the project), and ``model_noise`` 11.9 minutes and 11.8 minutes.
+The six points of the model agree with the transistors within 0.281%.
+Before it, a scratch copy of the tail bench at the high band's 0.1 V
+point alone (``build/scratch/one``) ran beside the CI run, with its
+session's autogroup at nice 19 as section 21.6 asks, and took 45.6
+minutes of wall time for 9.4 minutes of processor time. Its figures
+matched the real run's at that point to the last printed digit.
+
+23.3 Failed attempts
+--------------------
+
+.. list-table:: The table below lists the failures met while building the estimate.
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Three cases of the first draft failed: the tail term at 3 MHz
+       (model-8.5), and the worst totals of ss at 1 MHz and of 3 MHz in
+       report-estimate-worst
+     - their expected values had been worked by hand wrongly (−117.55
+       against −110.97 dBc/Hz, −110.5 against −110.6, −119.1 against
+       −119.0). The code was right
+     - the values were worked again by hand and the cases now carry them
+       with the sums in their comments
