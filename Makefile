@@ -11,7 +11,7 @@ OUT    ?= build/$@/$(CORNER)
 
 band_sel = $(if $(filter hi,$(BAND)),1,0)
 
-.PHONY: reference sim tune-curve core-iv block ripple idle restart tune-return plots oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
+.PHONY: reference sim tune-curve core-iv block ripple idle restart tune-return plots estimate-plot oxide-rail test test-meas signoff layout extract kit-rules layout-png model-fit pn-estimate crossings
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -104,6 +104,15 @@ plots:
 	signoff sim $(CONFIG) startup --corner tt --out build/plots/startup
 	signoff sim $(CONFIG) model --corner tt,ss,ff,ss_hot -j 2 --out build/plots/model || true
 	python3 scripts/plots.py build/plots doc
+
+# The whole estimate against offset at its worst point, from the runs of
+# make pn-estimate, which must have run first
+estimate-plot: MODEL_OUT ?= build/model
+estimate-plot:
+	@for module in $(PLOT_MODULES); do \
+	  python3 -c "import $$module" 2>/dev/null || { echo "make: estimate-plot needs the Python module $$module (pip install matplotlib numpy pillow)" >&2; exit 1; }; \
+	done
+	python3 scripts/plots.py --estimate $(MODEL_OUT)/estimate doc
 
 # Peak oxide voltage with vtune held at the supply, as an unlocked loop
 # leaves it, on the extracted core. It has no row, so CI leaves it out.

@@ -4,6 +4,7 @@
 # Tcl has no plotting library here, so this script is Python with
 # matplotlib, as layout/plot.py is Python for KLayout's renderer.
 #   python3 scripts/plots.py build/plots doc
+#   python3 scripts/plots.py --estimate build/model/estimate doc
 
 import csv
 import glob
@@ -289,6 +290,76 @@ def plot_phase_noise(root, target):
     save(figure, os.path.join(target, "laitune_phase_noise.png"))
 
 
+# ---------------------------------------------------------------- whole estimate
+ESTIMATE_OFFSETS = [("100khz", 1e5), ("1mhz", 1e6), ("3mhz", 3e6)]
+ESTIMATE_TERMS = [("pn_leeson_{label}_dbc_hz_{point}", "model_noise", "tank and core (Leeson)"),
+                  ("pn_gate_bias_{label}_dbc_hz_{point}", "model_noise", "varactor gate bias"),
+                  ("pn_tail_{label}_dbc_hz_{point}", "tail_noise", "tail path"),
+                  ("pn_band_{label}_dbc_hz_{point}", "tail_noise", "band-switch bias")]
+TUNE_TERM = "pn_tune_line_{label}_dbc_hz_{point}"
+
+
+def power_sum(values):
+    return 10 * np.log10(sum(10 ** (value / 10) for value in values))
+
+
+def estimate_points(root):
+    models = run_folders(root, "model_noise")
+    tails = run_folders(root, "tail_noise")
+    if not models or set(models) != set(tails):
+        sys.exit(f"plots.py: {root} needs model_noise and tail_noise runs at the same corners")
+    points = {}
+    for corner in models:
+        figures = {bench: read_figures(os.path.join(folder[corner], "command.log"))
+                   for bench, folder in (("model_noise", models), ("tail_noise", tails))}
+        names = {re.sub(r"^pn_tail_1mhz_dbc_hz_", "", key)
+                 for key in figures["tail_noise"] if key.startswith("pn_tail_1mhz_dbc_hz_")}
+        if len(names) != 6:
+            sys.exit(f"plots.py: the tail_noise run at {corner} printed {len(names)} points, 6 expected")
+        for point in sorted(names):
+            terms = []
+            for pattern, bench, _ in ESTIMATE_TERMS + [(TUNE_TERM, "model_noise", "")]:
+                row = []
+                for label, _ in ESTIMATE_OFFSETS:
+                    key = pattern.format(label=label, point=point)
+                    if key not in figures[bench]:
+                        sys.exit(f"plots.py: the {bench} run at {corner} printed no {key}")
+                    row.append(figures[bench][key])
+                terms.append(row)
+            points[(corner, point)] = np.array(terms)
+    return points
+
+
+# The point with the highest total at 1 MHz is drawn with every term, and
+# the worst point of each other corner with its total only.
+def plot_estimate(root, target):
+    points = estimate_points(root)
+    totals = {key: [power_sum(column) for column in terms[:-1].T] for key, terms in points.items()}
+    worst = max(totals, key=lambda key: totals[key][1])
+    offsets = [offset for _, offset in ESTIMATE_OFFSETS]
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    terms = points[worst]
+    for row, (_, _, label) in zip(terms[:-1], ESTIMATE_TERMS):
+        axes.semilogx(offsets, row, "o-", markersize=3, label=label)
+    axes.semilogx(offsets, terms[-1], "o:", color="grey", markersize=3,
+                  label="tune-line resistor (apart)")
+    axes.semilogx(offsets, totals[worst], "ks-", linewidth=2, markersize=4,
+                  label=f"total, {worst[0]}, {worst[1]}")
+    for corner in sorted({key[0] for key in points} - {worst[0]}, key=corner_order):
+        key = max((key for key in totals if key[0] == corner), key=lambda key: totals[key][1])
+        axes.semilogx(offsets, totals[key], "--", color=COLOURS.get(corner),
+                      label=f"total, {corner}, {key[1]}")
+    axes.plot([1e6], [-112], "kx", markersize=8, label="−112 dBc/Hz at 1 MHz (stretch)")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title("Whole phase-noise estimate, worst point")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    print(f"estimate: worst point {worst[0]}, {worst[1]}, {totals[worst][1]:.1f} dBc/Hz at 1 MHz")
+    save(figure, os.path.join(target, "laitune_noise_terms.png"))
+
+
 # ---------------------------------------------------------------- output
 # A 128-colour palette keeps a plot near a third of its full-colour size.
 def save(figure, path):
@@ -301,12 +372,18 @@ def save(figure, path):
 
 
 def main(arguments):
+    estimate = arguments[:1] == ["--estimate"]
+    if estimate:
+        arguments = arguments[1:]
     if len(arguments) != 2:
-        sys.exit("usage: plots.py RUN_ROOT OUT_DIR")
+        sys.exit("usage: plots.py [--estimate] RUN_ROOT OUT_DIR")
     root, target = arguments
     if not os.path.isdir(root):
         sys.exit(f"plots.py: no folder {root}")
     os.makedirs(target, exist_ok=True)
+    if estimate:
+        plot_estimate(root, target)
+        return
     plot_tuning(root, target)
     plot_startup(root, target)
     plot_phase_noise(root, target)
