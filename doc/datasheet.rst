@@ -938,8 +938,14 @@ capacitors the p and n rows are paired around one channel that holds
 gate_p, vtune and gate_n, so the differential RF current turns in the vtune
 bus of its own row pair and stays local. The path from p to n through
 vtune is 0.34 Ω, against 54 Ω with the vias counted on the former drawing
-(review item DR-22). Every varactor row ends in a four-finger dummy on
-vtune at each side. The Metal4 buses of the supplies, the tail and the band
+(review item DR-22). Every varactor row carries four dummy fingers on
+vtune at each end, at the active finger pitch inside the row's own well
+and guard ring. The drains and gates of both pairs reach the TopMetal1
+tank buses through drop stacks of Metal3 and Metal4 with Via2 strips on
+the drain bands, seven-cut Via2 under each gate drop and bus-wide Via3,
+Via4 and TopVia1 arrays, so every pair branch is 0.80 to 1.431 Ω, against
+4.2 to 6.7 Ω before (review item DR-27, design notes, section 22). The
+Metal4 buses of the supplies, the tail and the band
 switch meet their Metal5 spines through Via4 arrays (design notes,
 sections 16 and 18.1). The tail's filter, bypass and timer sit in a band
 below the core. The filter's eight NMOS capacitors lie under its rppd
@@ -974,7 +980,7 @@ no density and no antenna rules on the core.
 .. figure:: laitune_core.png
 
    The drawn core with the filtered tail in its lower band (``make
-   layout-png`` on the layout of commit 1c6e07d).
+   layout-png`` on the layout of commit 57626c8, the pair wiring).
 
 13. Model agreement
 ===================

@@ -227,7 +227,8 @@ The other calls are listed below.
 | `make test-meas`                     | The tcltest cases alone (the reduced-netlist case needs `make extract` first) |
 | `SCHEMATIC=1`                        | Runs `ripple`, `restart`, `tune-return` or `pn-estimate` on the schematic core instead of the extracted one |
 | `make model-fit CORNER=ss`           | Fits the tank model at one corner and prints its parameters beside the agreement |
-| `make pn-estimate JOBS=2`            | Runs the model bench and the tail noise bench (`bench/datasheet.toml`) at the four corners, and prints the phase-noise estimate, the tune-line term apart and the tail path beside it |
+| `make pn-estimate JOBS=8`            | Runs the model_noise and tail_noise benches (`bench/datasheet.toml`) at the four corners and prints the whole phase-noise estimate at six points and three offsets, the tune-line term apart, the figure of merit and the iref noise requirement |
+| `make estimate-plot`                 | Draws every term of the whole estimate against offset at its worst point from the runs of `make pn-estimate` (`doc/laitune_noise_terms.png`) |
 | `make reference`                     | Simulates 80 ns of the sim bench on the reduced netlist and on Magic's finger-by-finger netlist with the same routes, outside CI |
 | `make plots`                         | Reruns the tune, start-up and model benches and redraws the datasheet plots, outside CI |
 
