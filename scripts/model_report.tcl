@@ -134,8 +134,8 @@ proc ::model_report::noise {folders {tail_root {}}} {
     }
     puts [format "Worst total %.1f dBc/Hz against the -112 dBc/Hz stretch row" $worst]
     puts "Left out of these totals: the tail path (printed apart below when its runs are given),"
-    puts "the band-switch bias resistors (not estimated yet), and the low band at 0.1 V and the"
-    puts "high band at 1.1 V, where the model bench does not run."
+    puts "the band-switch bias resistors (left to the estimate mode), and the low band at 0.1 V and the"
+    puts "high band at 1.1 V, where the model bench does not run (make pn-estimate prints them)."
     if {$tail_root eq {}} {
         return
     }
@@ -151,7 +151,7 @@ proc ::model_report::tail {tail_root corners {totals {}}} {
     puts "VCO's mean tail voltage times df/dI_tail from a 100 uA step into the tail node, both signs"
     puts "(the larger slope is taken). Noise in pA/rtHz, phase noise in dBc/Hz at 100 kHz and 1 MHz."
     puts "The last column adds the 1 MHz figure to the row's total where the model has the point;"
-    puts "it still leaves out the band-switch bias resistors, which are not estimated yet."
+    puts "it still leaves out the band-switch bias resistors, which only the estimate mode adds."
     puts [format "%-7s %-8s %7s %7s %8s %8s %8s %8s %8s %8s %8s %9s" corner point v_tail i_ma \
         up_mhz_ma dn_mhz_ma amp_v pa_100k pn_100k pa_1m pn_1m with_tail]
     set worst_tail -1e9

@@ -96,9 +96,9 @@ test report-left-out {the report names the sources and points that its totals le
     lassign [report --tail [file join $scratch tail] [file join $scratch model tt]] status text
     list $status \
         [regexp {Left out of these totals: the tail path} $text] \
-        [regexp {the band-switch bias resistors \(not estimated yet\)} $text] \
+        [regexp {the band-switch bias resistors \(left to the estimate mode\)} $text] \
         [regexp {low band at 0\.1 V and the\nhigh band at 1\.1 V} $text] \
-        [regexp {it still leaves out the band-switch bias resistors} $text]
+        [regexp {it still leaves out the band-switch bias resistors, which only the estimate mode adds} $text]
 } -result {0 1 1 1 1}
 
 test report-tail-worst-first {the worst tail point is named, worst in the first corner} -setup {
