@@ -36,6 +36,9 @@ v_mark   fit_mark  0 pwl(0 0 {t_fit} 0 {t_fit + 10p} {ripple_hz*1e-6})
 * A fixed 4 ps step, so that the integration error does not follow the
 * ripple.
 .option method=gear reltol=1e-4
+* Only the written vectors are kept. With every node of the extracted core
+* kept, the 100 kHz run grew past 9 GB.
+.save v(tank_p) v(tank_n) v(vdd) v(fit_mark)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3453,3 +3453,19 @@ matched the real run's at that point to the last printed digit.
        −119.0). The code was right
      - the values were worked again by hand and the cases now carry them
        with the sums in their comments
+
+24. Records on the wired core
+=============================
+
+24.1 Ripple run killed for memory
+---------------------------------
+
+Cause: ``make ripple CORNER=ss`` on the layout of commit 57626c8 lost its
+100 kHz run to the kernel's out-of-memory killer after about 70 minutes,
+at 9.6 GB, while seven other runs shared the 23 GB machine. ngspice kept
+every node and branch of the extracted core over some 2.6 million fixed
+4 ps steps. Fix: ``bench/ripple.sp`` keeps only the four vectors that it
+writes (``.save``). The tt 5 MHz run read the same figures with and
+without it (26.538 MHz/V, 0.52934 MHz deviation, ``build/savetest`` in a
+scratch worktree of commit 57626c8), in 7.8 minutes, and the ss 100 kHz
+run was started again with it.
