@@ -719,181 +719,257 @@ and the two are uncorrelated:
 
 R_b is the resistance that the model bench measures on the kit's rppd at
 the corner (1098 Ω at tt, 991 Ω at ss and 1209 Ω at ff and ss_hot in the
-model runs of ``make pn-estimate`` on commit 1c6e07d, as in the CI run of
-commit 22fcec3). The row's figure is the sum of Leeson's form and
+``model_noise`` runs of ``make pn-estimate`` on commit 705667e, as in the
+CI run of commit 22fcec3). The row's figure is the sum of Leeson's form and
 the gate-bias term, at the worst point of a corner. The thermal noise of
 the 10 kΩ tune-line resistance is the one contribution left out, and it is
 printed apart for the loop design.
 
-The model bench evaluates each band at two points: the band edge (vtune
-1.1 V in the low band, 0.1 V in the high band) and vtune 0.45 V, next to
-the KVCO peak. The other band ends (0.1 V in the low band, 1.1 V in the
-high band) are not evaluated for the row's terms, and the band-switch bias
-resistors are not estimated at all; both stand in ``signoff/pending``
-(``noise_every_source``), and the report prints them as left out. The table below gives the model's tank figures there, from
-the ``model`` bench run by ``make pn-estimate JOBS=4`` on the extracted
-core of commit 1c6e07d (outside CI, the same bench and netlist as that
-commit's CI run; the phase-noise row read that run's worst total at each
-corner, and the model row its least and largest figures, 0.172 and
-0.291%), as the project's phase-noise report
-(``scripts/model_report.tcl noise``) prints them. R_p is the coil's
+The ``model_noise`` bench of ``bench/datasheet.toml`` evaluates the row's
+terms at six points a corner, both bands at vtune 0.1, 0.45 and 1.1 V, at
+100 kHz, 1 MHz and 3 MHz offset. The ``model`` bench of the CI run keeps
+its four points (the band edge and 0.45 V of each band), and the stretch
+row takes the largest of its totals. The table below gives the model's
+tank figures at the six points, from ``make pn-estimate JOBS=8`` on commit
+705667e, which carries the layout of commit 57626c8 (outside CI, the
+extracted core, run folder ``build/model/estimate``). R_p is the coil's
 parallel resistance with the loss that the sine drive shows beyond the
 core's DC I-V (the varactor, band switch and bias resistors, and what the
 core loses at the oscillation frequency), and the start-up ratio is the
-core's small-signal conductance from the DC I-V times R_p.
+core's small-signal conductance from the DC I-V times R_p. The six model
+points agree with the transistors within 0.298% at every corner in that
+run.
 
 ======  =====  =========  =========  ========  ========  ===============
 Corner  Band   vtune (V)  f0 (GHz)   A (V)     R_p (Ω)   Start-up ratio
 ======  =====  =========  =========  ========  ========  ===============
-tt      low    1.1        2.2489     0.672     210.0     3.00
-tt      low    0.45       2.3547     0.719     224.6     3.20
-tt      high   0.1        2.6415     0.838     262.0     3.74
-tt      high   0.45       2.5025     0.789     247.2     3.53
-ss      low    1.1        2.3047     0.742     230.8     2.82
-ss      low    0.45       2.4495     0.808     252.4     3.08
-ss      high   0.1        2.6967     0.917     283.8     3.46
-ss      high   0.45       2.5854     0.880     272.5     3.33
-ff      low    1.1        2.1931     0.606     189.6     2.41
-ff      low    0.45       2.2544     0.632     197.5     2.51
-ff      high   0.1        2.5731     0.758     239.5     3.04
-ff      high   0.45       2.4077     0.699     217.8     2.77
-ss_hot  low    1.1        2.2402     0.668     205.9     2.68
-ss_hot  low    0.45       2.3537     0.724     223.8     2.91
-ss_hot  high   0.1        2.6543     0.868     267.9     3.48
-ss_hot  high   0.45       2.5234     0.815     250.9     3.26
+tt      low    0.1        2.4753     0.789     248.0     3.55
+tt      low    0.45       2.3548     0.743     232.0     3.32
+tt      low    1.1        2.2498     0.694     216.3     3.10
+tt      high   0.1        2.6307     0.865     272.2     3.90
+tt      high   0.45       2.4987     0.817     257.0     3.68
+tt      high   1.1        2.3741     0.764     240.5     3.44
+ss      low    0.1        2.5416     0.867     271.7     3.33
+ss      low    0.45       2.4468     0.832     259.9     3.18
+ss      low    1.1        2.3047     0.765     237.6     2.91
+ss      high   0.1        2.6838     0.948     298.0     3.65
+ss      high   0.45       2.5773     0.911     281.7     3.45
+ss      high   1.1        2.4186     0.836     259.9     3.19
+ff      low    0.1        2.3985     0.710     222.2     2.84
+ff      low    0.45       2.2567     0.657     204.2     2.61
+ff      low    1.1        2.1943     0.628     195.3     2.49
+ff      high   0.1        2.5632     0.787     249.1     3.18
+ff      high   0.45       2.4075     0.728     226.7     2.89
+ff      high   1.1        2.3291     0.690     215.1     2.74
+ss_hot  low    0.1        2.4672     0.797     247.7     3.23
+ss_hot  low    0.45       2.3539     0.750     230.5     3.01
+ss_hot  low    1.1        2.2413     0.690     212.8     2.78
+ss_hot  high   0.1        2.6444     0.899     277.0     3.61
+ss_hot  high   0.45       2.5196     0.847     260.0     3.39
+ss_hot  high   1.1        2.3839     0.781     240.9     3.14
 ======  =====  =========  =========  ========  ========  ===============
 
-The table below gives the estimate at 1 MHz offset (dBc/Hz) with the
-model's KVCO (MHz/V) that converts the gate-bias and tune-line terms. The
-total is Leeson's form with the gate bias, and the stretch row takes the
-largest total of a corner, against −112 dBc/Hz. The figures come from the
-same model runs (``make pn-estimate`` on commit 1c6e07d, model against
-the extracted core).
+10.1 Every source inside the IP
+-------------------------------
 
-======  =====  =========  ========  ========  ==========  =========  ========  ============  =================
-Corner  Band   vtune (V)  KVCO      Leeson    Equation 3  Gate bias  Total     Eq. 3 + gate  Tune line (apart)
-======  =====  =========  ========  ========  ==========  =========  ========  ============  =================
-tt      low    1.1        2         −121.5    −118.5      −168.9     −121.5    −118.5        −156.3
-tt      low    0.45       533       −121.4    −118.4      −118.9     −116.9    −115.6        −106.3
-tt      high   0.1        270       −120.9    −117.8      −124.8     −119.4    −117.0        −112.2
-tt      high   0.45       591       −121.2    −118.2      −118.0     −116.3    −115.1        −105.4
-ss      low    1.1        2         −123.7    −120.6      −169.9     −123.7    −120.6        −156.8
-ss      low    0.45       495       −123.4    −120.4      −121.1     −119.1    −117.7        −108.0
-ss      high   0.1        156       −123.0    −120.0      −131.1     −122.4    −119.6        −118.0
-ss      high   0.45       533       −123.3    −120.3      −120.4     −118.6    −117.4        −107.4
-ff      low    1.1        0         −120.5    −117.5      −183.3     −120.5    −117.5        −171.1
-ff      low    0.45       406       −120.5    −117.5      −120.1     −117.3    −115.6        −107.9
-ff      high   0.1        376       −120.0    −117.0      −120.7     −117.3    −115.4        −108.5
-ff      high   0.45       499       −120.3    −117.3      −118.3     −116.2    −114.8        −106.1
-ss_hot  low    1.1        7         −121.0    −118.0      −155.6     −121.0    −118.0        −143.4
-ss_hot  low    0.45       501       −121.0    −118.0      −118.2     −116.4    −115.1        −106.0
-ss_hot  high   0.1        251       −120.6    −117.6      −124.2     −119.1    −116.8        −112.0
-ss_hot  high   0.45       557       −120.9    −117.9      −117.3     −115.7    −114.6        −105.1
-======  =====  =========  ========  ========  ==========  =========  ========  ============  =================
+The whole estimate adds in power four terms at each point: Leeson's form
+and the gate-bias term of the row, the tail path and the band-switch bias
+resistors. The tune-line resistor lies outside the IP and is printed
+apart. The tail path is the tail's output noise current from ``.noise`` of
+``laitune_tail`` alone, with its output held at the VCO's mean tail
+voltage, times the larger df/dI of a ±100 µA step into the tail node of the
+VCO on the extracted core (L = (K i_n)² / (2 df²)). The band-switch term is
+``.noise`` of ``laitune_band_switch`` alone at the sum of its two node
+voltages, with the tank ports held at the VCO's mean tank voltage, times
+the larger df/d(V_p + V_n) of a ±2 µA step into both band nodes of the
+same VCO run. Both come from the ``tail_noise`` bench. The figure of merit
+is FoM = L − 20 log10(f0/df) + 10 log10(P / 1 mW), with P the vdd pin's
+voltage times the current into it in that VCO run before its steps, which
+covers the core, the tail, both buffers and the 50 µA reference. The
+table below gives the terms at 1 MHz offset (dBc/Hz) with the model's KVCO
+(MHz/V), from the same run.
 
-The high band at 0.45 V sets the row at every corner. The estimate meets
-the −112 dBc/Hz stretch row by 3.7 dB at the worst point (ss_hot), where
-the former netlist with R_b of 2.25 kΩ had left 1.5 dB (``make
-pn-estimate`` on commit 14822f9). At the high band's 0.45 V point the
-gate-bias term lies 2.0 to 3.6 dB above Leeson's form. The tune-line term
-(−105.1 to −108.0 dBc/Hz at 0.45 V) exceeds the total there by 9 to 11 dB,
-so a loop filter must be designed with it in view. Both resistor terms
-leave out the pole of their node, so they err high. The model's KVCO is the
-difference of two model runs 50 mV apart, and it reads up to 12% above the
-tune benches' local slope (591 against 529 MHz/V at tt, high band, 0.45 V,
-the latter the mean of the two fine intervals beside that point in the CI
-run of commit 22fcec3, before the filter), because each drive
-leaves the varactor gates a few millivolts from their settled bias. The
-resistor terms therefore err high by up to 1 dB.
+======  =====  =====  =====  ========  =========  ========  ========  ========  ==========  ========
+Corner  Band   vtune  KVCO   Leeson    Gate bias  Tail      Band      Total     Tune line   FoM
+               (V)                                          switch              (apart)
+======  =====  =====  =====  ========  =========  ========  ========  ========  ==========  ========
+tt      low    0.1    217    −121.4    −126.7     −119.9    −137.3    −117.0    −114.1      −177.5
+tt      low    0.45   517    −121.7    −119.2     −124.9    −142.9    −116.5    −106.6      −176.5
+tt      low    1.1    2      −121.8    −168.3     −125.6    −144.6    −120.3    −155.7      −179.9
+tt      high   0.1    270    −121.2    −124.8     −117.9    −145.1    −115.7    −112.2      −176.6
+tt      high   0.45   560    −121.6    −118.5     −122.4    −146.4    −115.7    −105.9      −176.2
+tt      high   1.1    3      −121.8    −165.0     −123.3    −147.7    −119.5    −152.4      −179.6
+ss      low    0.1    113    −123.5    −133.9     −120.3    −135.2    −118.4    −120.8      −179.2
+ss      low    0.45   474    −123.7    −121.4     −121.9    −137.8    −117.4    −108.4      −177.9
+ss      low    1.1    2      −123.9    −169.0     −125.2    −141.9    −121.5    −155.9      −181.5
+ss      high   0.1    171    −123.4    −130.3     −118.4    −147.6    −117.0    −117.2      −178.2
+ss      high   0.45   508    −123.7    −120.8     −120.2    −148.4    −116.6    −107.8      −177.4
+ss      high   1.1    3      −124.0    −165.6     −123.1    −149.8    −120.5    −152.5      −181.0
+ff      low    0.1    314    −120.5    −122.3     −120.2    −139.3    −116.1    −110.1      −176.0
+ff      low    0.45   410    −120.8    −120.0     −128.0    −147.1    −117.0    −107.8      −176.3
+ff      low    1.1    0      −120.9    −181.8     −125.9    −146.3    −119.7    −169.6      −178.7
+ff      high   0.1    365    −120.4    −121.0     −118.2    −143.6    −114.9    −108.8      −175.3
+ff      high   0.45   494    −120.7    −118.4     −125.1    −145.7    −115.8    −106.2      −175.7
+ff      high   1.1    1      −120.8    −174.4     −123.5    −146.3    −118.9    −162.2      −178.5
+ss_hot  low    0.1    193    −121.1    −126.5     −121.4    −136.0    −117.6    −114.4      −177.7
+ss_hot  low    0.45   487    −121.3    −118.5     −126.5    −141.6    −116.2    −106.3      −176.0
+ss_hot  low    1.1    7      −121.3    −155.4     −127.8    −144.0    −120.4    −143.2      −179.8
+ss_hot  high   0.1    252    −121.0    −124.2     −119.0    −143.7    −116.1    −112.0      −176.8
+ss_hot  high   0.45   530    −121.3    −117.7     −123.5    −145.1    −115.4    −105.6      −175.7
+ss_hot  high   1.1    9      −121.5    −152.7     −124.9    −146.2    −119.8    −140.5      −179.7
+======  =====  =====  =====  ========  =========  ========  ========  ========  ==========  ========
 
-The tail's baseband noise lies outside the row, because the row's estimate
-covers the tank, the core and the varactor bank (review item DR-25). It
-modulates the amplitude, and the amplitude moves the frequency through the
-varactor's large-signal capacitance. The ``tail_noise`` bench of
-``bench/datasheet.toml`` (outside CI) takes df/dI from a ±100 µA step into
-the tail node of the VCO on the extracted core, against the pairs' current,
-and the tail's output noise current from ``.noise`` of ``laitune_tail``
-alone with its output held at the VCO's mean tail voltage. The estimate is
-L = (K i_n)² / (2 df²), with K the larger of the two slopes. The table
-below gives it at all six points at the four corners, as ``make
-pn-estimate JOBS=4`` printed it on the netlist of commit 1c6e07d, outside
-CI. It is an estimate, not a simulation of the oscillator's noise.
+The worst total at 1 MHz is −114.9 dBc/Hz at ff in the high band at vtune
+0.1 V, within the −112 dBc/Hz of the stretch row at every point, and
+0.1 dB short of the −115 dBc/Hz aim at that point only. Equation 3 with
+the same figures reads 3.0 dB above Leeson's form at every point, because
+the two forms differ by exactly a factor of 2 (the model bench prints
+both). The tune-line term, −105.6 to −108.4 dBc/Hz at the 0.45 V points,
+exceeds the total there by 8.8 to 9.9 dB, so a loop filter must be
+designed with it in view. Both resistor terms leave out the pole of their
+node, so they err high, and the model's KVCO, the difference of two model
+runs 50 mV apart, read up to 12% above the tune benches' local slope in
+the CI run of commit 22fcec3, so they may err high by up to 1 dB. The
+table below gives the worst point of each corner and its total at the
+three offsets.
+
+======  ==================  ===========  ===========  ===========  =========
+Corner  Worst at 1 MHz      100 kHz      1 MHz        3 MHz        FoM
+======  ==================  ===========  ===========  ===========  =========
+tt      high band, 0.1 V    −82.9        −115.7       −126.4       −176.6
+ss      high band, 0.45 V   −84.6        −116.6       −127.0       −177.4
+ff      high band, 0.1 V    −83.5        −114.9       −125.2       −175.3
+ss_hot  high band, 0.45 V   −88.4        −115.4       −125.2       −175.7
+======  ==================  ===========  ===========  ===========  =========
+
+The worst figure of merit with every source counted is −175.3 dBc/Hz (ff,
+high band, 0.1 V, 6.01 mW), and the best −181.5 dBc/Hz (ss, low band,
+1.1 V). At 100 kHz the tail path sets the total at every point, −82.9
+dBc/Hz at worst (tt and ss, high band, 0.1 V), because above the filter's
+corner each of the four filter resistors leaves about 83 pA/√Hz at the
+output, ten times its 1 MHz figure. At 1 MHz the row's terms and the tail
+path are within a few dB of each other, and the band switch lies 20 dB or
+more below the total at every point. The row's own figure (Leeson's form
+and the gate bias at the four points of the ``model`` bench) reads
+−116.7 / −119.0 / −116.4 / −116.2 dBc/Hz at tt / ss / ff / ss_hot in
+these runs.
+
+The iref input is not filtered before the mirror, so the reference's own
+noise adds to the tail path through the tail's gain from iref (onoise over
+inoise of its ``.noise``). At the worst point (gain 0.284, 55.85 MHz/mA) an
+iref noise of 81.4 pA/√Hz at 1 MHz adds 1 dB to the worst total, so the
+reference that feeds the IP must stay below that density at 1 MHz.
+
+The table below gives the band-switch figures at vtune 0.1 V of each band
+(the node sum and its noise do not move with vtune, and the slopes fall
+towards 1.1 V). In the low band the switch is on and the nodes sit near
+0 V, and in the high band they sit at the divider's 0.555 vdd each.
+
+======  =====  ================  ====================  ====================
+Corner  Band   V_p + V_n (V)     df/d(V_p + V_n),      Noise at 1 MHz
+                                 +/− step (MHz/V)      (nV/√Hz)
+======  =====  ================  ====================  ====================
+tt      low    0.024             4.67 / 2.55           41.1
+tt      high   1.288             1.87 / 1.34           41.8
+ss      low    0.027             7.05 / 4.00           34.8
+ss      high   1.219             1.65 / 1.65           35.5
+ff      low    0.024             3.30 / 1.57           46.5
+ff      high   1.357             1.99 / 1.13           47.0
+ss_hot  low    0.022             4.82 / 3.20           46.3
+ss_hot  high   1.351             1.68 / 1.95           47.2
+======  =====  ================  ====================  ====================
+
+The two signs of the band-node step differ by up to two times in the low
+band, because the slope is read against a window 600 to 800 ns ahead of
+the band steps and the VCO drifts by 0.03 to 0.2 MHz in that time. The
+larger slope is taken, so the term errs high (design notes, section 23.1).
+
+10.2 Tail path
+--------------
+
+The table below gives the tail path at all six points at the four
+corners from the same run.
 
 ======  =====  =========  ========  =================  ===========  ==========  ==========
 Corner  Band   vtune (V)  Tail (V)  df/dI, +/− step    Tail noise   Tail path   Tail path
                                     (MHz/mA)           1 MHz        100 kHz     1 MHz
                                                        (pA/√Hz)     (dBc/Hz)    (dBc/Hz)
 ======  =====  =========  ========  =================  ===========  ==========  ==========
-tt      low    0.1        0.319     −42.7 / −41.9      31.7         −85.4       −120.4
-tt      low    0.45       0.327     −24.2 / −24.2      31.7         −90.4       −125.3
-tt      low    1.1        0.336     −23.2 / −23.0      31.7         −90.7       −125.7
-tt      high   0.1        0.295     −53.5 / −52.4      31.6         −83.5       −118.4
-tt      high   0.45       0.312     −31.7 / −31.4      31.7         −88.0       −123.0
-tt      high   1.1        0.328     −29.5 / −29.1      31.7         −88.6       −123.6
-ss      low    0.1        0.185     −39.3 / −39.0      32.4         −85.5       −120.9
-ss      low    0.45       0.191     −33.8 / −33.3      32.4         −86.8       −122.2
-ss      low    1.1        0.199     −23.5 / −23.5      32.5         −89.9       −125.4
-ss      high   0.1        0.163     −49.0 / −48.1      32.3         −83.6       −119.0
-ss      high   0.45       0.176     −40.7 / −40.0      32.4         −85.2       −120.6
-ss      high   1.1        0.194     −29.2 / −29.1      32.4         −88.1       −123.5
-ff      low    0.1        0.455     −42.4 / −41.2      31.2         −86.0       −120.6
-ff      low    0.45       0.467     −17.3 / −17.3      31.2         −93.8       −128.4
-ff      low    1.1        0.473     −22.6 / −22.3      31.3         −91.5       −126.0
-ff      high   0.1        0.432     −52.8 / −51.2      31.0         −84.2       −118.7
-ff      high   0.45       0.452     −23.4 / −23.1      31.1         −91.2       −125.8
-ff      high   1.1        0.462     −29.1 / −28.5      31.2         −89.3       −123.9
-ss_hot  low    0.1        0.325     −37.5 / −37.3      30.9         −87.4       −121.7
-ss_hot  low    0.45       0.330     −20.7 / −20.9      31.0         −92.5       −126.8
-ss_hot  low    1.1        0.334     −18.4 / −18.7      31.0         −93.5       −127.8
-ss_hot  high   0.1        0.299     −49.1 / −48.7      30.9         −85.1       −119.4
-ss_hot  high   0.45       0.314     −29.0 / −29.0      30.9         −89.7       −123.9
-ss_hot  high   1.1        0.330     −25.2 / −25.3      31.0         −90.8       −125.1
+tt      low    0.1        0.323     −44.9 / −44.2      31.7         −85.0       −119.9
+tt      low    0.45       0.333     −25.3 / −25.4      31.7         −89.9       −124.9
+tt      low    1.1        0.344     −23.4 / −23.3      31.8         −90.6       −125.6
+tt      high   0.1        0.294     −57.0 / −55.9      31.6         −83.0       −117.9
+tt      high   0.45       0.314     −34.0 / −33.7      31.7         −87.4       −122.4
+tt      high   1.1        0.334     −30.5 / −30.2      31.7         −88.3       −123.3
+ss      low    0.1        0.189     −42.0 / −41.8      32.4         −84.9       −120.3
+ss      low    0.45       0.198     −35.0 / −34.7      32.4         −86.5       −121.9
+ss      low    1.1        0.209     −23.9 / −23.9      32.5         −89.8       −125.2
+ss      high   0.1        0.162     −52.8 / −51.6      32.3         −83.0       −118.4
+ss      high   0.45       0.179     −42.8 / −42.3      32.4         −84.8       −120.2
+ss      high   1.1        0.202     −30.3 / −30.3      32.5         −87.7       −123.1
+ff      low    0.1        0.458     −44.2 / −43.1      31.2         −85.7       −120.2
+ff      low    0.45       0.473     −17.9 / −18.0      31.3         −93.5       −128.0
+ff      low    1.1        0.479     −22.9 / −22.7      31.3         −91.3       −125.9
+ff      high   0.1        0.429     −55.8 / −54.2      31.0         −83.7       −118.2
+ff      high   0.45       0.454     −25.3 / −25.1      31.2         −90.5       −125.1
+ff      high   1.1        0.466     −30.3 / −29.8      31.2         −88.9       −123.5
+ss_hot  low    0.1        0.331     −38.9 / −38.7      31.0         −87.1       −121.4
+ss_hot  low    0.45       0.337     −21.2 / −21.6      31.0         −92.2       −126.5
+ss_hot  low    1.1        0.343     −18.3 / −18.6      31.0         −93.5       −127.8
+ss_hot  high   0.1        0.298     −51.6 / −51.2      30.9         −84.7       −119.0
+ss_hot  high   0.45       0.317     −30.6 / −30.7      30.9         −89.2       −123.5
+ss_hot  high   1.1        0.336     −25.8 / −25.9      31.0         −90.6       −124.9
 ======  =====  =========  ========  =================  ===========  ==========  ==========
 
-The worst point is the high band at vtune 0.1 V at tt, −118.4 dBc/Hz at
-1 MHz, 6.4 dB inside the −112 dBc/Hz of the stretch row, where the tail
-path read −100.4 dBc/Hz before the gate was filtered (tt and ss, review
-item DR-26). The worst point of each corner is the high band at 0.1 V:
-−118.4 / −119.0 / −118.7 / −119.4 dBc/Hz at tt / ss / ff / ss_hot. df/dI
-lies between −17.3 MHz/mA (ff, low band, 0.45 V) and −53.5 MHz/mA (tt,
-high band, 0.1 V). The frequency falls as the pairs' current rises at
-every point, and the two signs of the step agree within 3.2%. Added to
-the row's total where the model has the point, the tail path gives −115.0
-dBc/Hz at worst (ff, high band, 0.1 V), −115.5 / −116.5 / −115.0 / −115.1
-dBc/Hz at tt / ss / ff / ss_hot, which the row itself does not count (the
-band-switch bias resistors are not estimated yet, ``signoff/pending``).
+The worst tail point is the high band at vtune 0.1 V at tt, −117.9 dBc/Hz
+at 1 MHz, where the tail path read −100.4 dBc/Hz before the gate was
+filtered (review item DR-26) and −118.4 on the netlist of commit 1c6e07d.
+df/dI lies between −17.9 MHz/mA (ff, low band, 0.45 V) and −57.0 MHz/mA
+(tt, high band, 0.1 V), 2 to 7% steeper than on the former wiring because
+the amplitude rose by about 3.5%. The frequency falls as the pairs'
+current rises at every point.
 
 Of what could move df/dI, only the pairs' current does. Scratch copies of
-the bench's step deck on the extracted core of commit 1c6e07d at the worst
-point (tt, high band, 0.1 V), run by hand outside any bench, read
-−58.0 and −49.1 MHz/mA with 0.5 mA less and 0.5 mA more in the pairs,
-against −53.5 MHz/mA at 2.55 mA, while both gate-bias resistors doubled
-(−53.7) or the coupling capacitors cut to 80% of their area (−53.6) left
-it where it was (design notes, section 21.4). The supply current leaves
-no room for more pair current, so the design keeps it.
+the bench's step deck on the extracted core of commit 1c6e07d at tt, high
+band, 0.1 V, run by hand outside any bench, read −58.0 and −49.1 MHz/mA
+with 0.5 mA less and 0.5 mA more in the pairs, against −53.5 MHz/mA at
+2.55 mA, while both gate-bias resistors doubled (−53.7) or the coupling
+capacitors cut to 80% of their area (−53.6) left it where it was (design
+notes, section 21.4). The supply current leaves no room for more pair
+current, so the design keeps it.
 
 The table below gives the largest terms of the tail's output noise at the
-worst point (tt, high band, 0.1 V). Above the filter's corner of about
-6 kHz the output device's own channel noise sets the tail, and the four
-filter resistors add the rest, while the reference device, multiplied by
-the 1:50 mirror, no longer shows at 1 MHz. At 100 kHz the filter resistors
-lead.
+worst tail point (tt, high band, 0.1 V) in the same run. Above the
+filter's corner of about 6 kHz the output device's own channel noise sets
+the tail, and the four filter resistors add the rest, while the reference
+device, multiplied by the 1:50 mirror, no longer shows at 1 MHz. At
+100 kHz the filter resistors lead.
 
-=====================================  ================  ==============  ====================
-Device                                 100 kHz (pA/√Hz)  1 MHz (pA/√Hz)  Share at 1 MHz (%)
-=====================================  ================  ==============  ====================
-xmo (output)                           50.2              26.3            69.4
-xrf1 to xrf4 (filter), each            82.7              8.3             6.9
-xcf1 to xcf8 (capacitors), each        9.0               1.8             0.33
-xmd (reference)                        20.7              1.1             0.12
-Total                                  176.4             31.6            100
-=====================================  ================  ==============  ====================
+=====================================  ==========  ==========  ==========  ==========
+Device                                 100 kHz     1 MHz       3 MHz       Share at
+                                       (pA/√Hz)    (pA/√Hz)    (pA/√Hz)    1 MHz (%)
+=====================================  ==========  ==========  ==========  ==========
+xmo (output)                           50.2        26.3        23.7        69.4
+xrf1 to xrf4 (filter), each            82.7        8.3         2.8         6.9
+xcf1 to xcf8 (capacitors), each        9.0         1.8         1.6         0.33
+xmd (reference)                        20.7        1.1         0.35        0.12
+Total                                  176.3       31.6        24.8        100
+=====================================  ==========  ==========  ==========  ==========
 
-``scripts/plots.py`` draws the estimate with the gate bias against offset
-(``laitune_phase_noise.png``) at each corner for the point with the
-highest total at 1 MHz. The plot below was drawn from the model runs of
-the CI run of commit 22fcec3, where that point is the high band at 0.45 V
-at every corner. It leaves out the tail path.
+10.3 Estimate against offset
+----------------------------
+
+``make estimate-plot`` draws every term against offset at the worst point
+of the whole estimate, and the worst total of every other corner, from the
+runs of ``make pn-estimate`` above (``laitune_noise_terms.png``).
+
+.. image:: laitune_noise_terms.png
+
+``scripts/plots.py`` also draws the row's estimate with the gate bias
+against offset (``laitune_phase_noise.png``) at each corner for the point
+with the highest total at 1 MHz. The plot below was drawn from the model
+runs of the CI run of commit 22fcec3, where that point is the high band at
+0.45 V at every corner. It leaves out the tail path and the band switch.
 
 .. image:: laitune_phase_noise.png
 
