@@ -296,6 +296,7 @@ ESTIMATE_TERMS = [("pn_leeson_{label}_dbc_hz_{point}", "model_noise", "tank and 
                   ("pn_gate_bias_{label}_dbc_hz_{point}", "model_noise", "varactor gate bias"),
                   ("pn_tail_{label}_dbc_hz_{point}", "tail_noise", "tail path"),
                   ("pn_band_{label}_dbc_hz_{point}", "tail_noise", "band-switch bias")]
+TERM_COLOURS = ["#8c564b", "#e377c2", "#17becf", "#bcbd22"]
 TUNE_TERM = "pn_tune_line_{label}_dbc_hz_{point}"
 
 
@@ -340,8 +341,8 @@ def plot_estimate(root, target):
 
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     terms = points[worst]
-    for row, (_, _, label) in zip(terms[:-1], ESTIMATE_TERMS):
-        axes.semilogx(offsets, row, "o-", markersize=3, label=label)
+    for row, (_, _, label), colour in zip(terms[:-1], ESTIMATE_TERMS, TERM_COLOURS):
+        axes.semilogx(offsets, row, "o-", color=colour, markersize=3, label=label)
     axes.semilogx(offsets, terms[-1], "o:", color="grey", markersize=3,
                   label="tune-line resistor (apart)")
     axes.semilogx(offsets, totals[worst], "ks-", linewidth=2, markersize=4,
@@ -355,7 +356,9 @@ def plot_estimate(root, target):
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title("Whole phase-noise estimate, worst point")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
+    low = min(terms.min(), min(min(values) for values in totals.values()))
+    axes.set_ylim(low - 30, None)
+    axes.legend(fontsize=7, loc="lower left", ncol=2)
     print(f"estimate: worst point {worst[0]}, {worst[1]}, {totals[worst][1]:.1f} dBc/Hz at 1 MHz")
     save(figure, os.path.join(target, "laitune_noise_terms.png"))
 
