@@ -3469,3 +3469,55 @@ writes (``.save``). The tt 5 MHz run read the same figures with and
 without it (26.538 MHz/V, 0.52934 MHz deviation, ``build/savetest`` in a
 scratch worktree of commit 57626c8), in 7.8 minutes, and the ss 100 kHz
 run was started again with it.
+
+24.2 Whole estimate at the four corners
+---------------------------------------
+
+``make pn-estimate JOBS=8`` ran on commit 705667e, which carries the pair
+wiring of commit 57626c8 and the estimate of section 23, in a worktree of
+its own (run folder ``build/model/estimate``, outside CI, the extracted
+core). Its eight runs took 15,596 s in all by ``scripts/runtimes.tcl``
+(4.33 hours of wall time summed over the runs, the longest 3103 s for the
+tail bench at ss_hot), while ripple, crossing and reference runs shared
+the machine, so these are not clean processor times. The datasheet
+(section 10) gives every term at every point. The table below gives the
+worst total of each corner at 1 MHz.
+
+======  ==================  ===========  ===========
+Corner  Worst point         Total        FoM
+                            (dBc/Hz)     (dBc/Hz)
+======  ==================  ===========  ===========
+tt      high band, 0.1 V    −115.7       −176.6
+ss      high band, 0.45 V   −116.6       −177.4
+ff      high band, 0.1 V    −114.9       −175.3
+ss_hot  high band, 0.45 V   −115.4       −175.7
+======  ==================  ===========  ===========
+
+Every point meets the −112 dBc/Hz goal. The −115 dBc/Hz aim is missed by
+0.1 dB at ff, high band, vtune 0.1 V, where the row's terms (−117.7) and
+the tail path (−118.2) are of equal weight. The reference requirement is
+81.4 pA/√Hz at 1 MHz on the iref input, set at that point. Against the
+tt run of section 23.2 on the former wiring, the totals moved by −0.3 to
++0.2 dB: the amplitude rose by about 3.5%, which lowers Leeson's form, and
+df/dI steepened by 2 to 7%, which raises the tail path.
+
+24.3 Crossings and ripple
+-------------------------
+
+``make crossings JOBS=2`` on the layout of commit 57626c8 (a scratch
+worktree, 58 runs summing 3970 s) gave the same picture as on commit
+1c6e07d. Every printed row is met except the tail testbench's turn-on at
+the three ss crossings, 5.33 / 5.45 / 5.26 ns at ss_cold_low, ss_wcs_cold
+and ss_wcs_hot, the schematic testbench of section 21.1 unchanged. The
+worst start-up is 17.6 ns (ss_wcs_cold), the supply current at most
+4.744 mA (ff_bcs_hot), the least amplitude at the sim point 0.631 V
+(ff_hot_low), the tail loop 68.7° at least, and at the steepest corner
+(ff_steep) the peak KVCO is 476.5 / 507.3 MHz/V in the low / high band,
+coverage 2.2574 to 2.6129 GHz and the amplitude at least 0.695 V.
+
+``make ripple CORNER=tt`` on the same layout read 20.7 / 22.0 / 26.5 MHz/V
+at 100 kHz / 1 MHz / 5 MHz of ripple, so the frozen-gate pushing is
+22.0 MHz/V at tt (21.8 on commit 1c6e07d). ``make ripple CORNER=ss`` read
+38.6 MHz/V at 1 MHz and 30.1 MHz/V at 5 MHz. Its 100 kHz run was lost to
+the memory limit (section 24.1) and was started again with the fixed
+bench. On commit 1c6e07d the ss figures were 35.7 / 35.9 / 34.8 MHz/V.
