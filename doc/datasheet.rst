@@ -925,7 +925,7 @@ The worst tail point is the high band at vtune 0.1 V at tt, −117.9 dBc/Hz
 at 1 MHz, where the tail path read −100.4 dBc/Hz before the gate was
 filtered (review item DR-26) and −118.4 on the netlist of commit 1c6e07d.
 df/dI lies between −17.9 MHz/mA (ff, low band, 0.45 V) and −57.0 MHz/mA
-(tt, high band, 0.1 V), 2 to 7% steeper than on the former wiring because
+(tt, high band, 0.1 V), up to 7% steeper than on the former wiring because
 the amplitude rose by about 3.5%. The frequency falls as the pairs'
 current rises at every point.
 

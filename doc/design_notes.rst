@@ -3499,7 +3499,7 @@ the tail path (−118.2) are of equal weight. The reference requirement is
 81.4 pA/√Hz at 1 MHz on the iref input, set at that point. Against the
 tt run of section 23.2 on the former wiring, the totals moved by −0.3 to
 +0.2 dB: the amplitude rose by about 3.5%, which lowers Leeson's form, and
-df/dI steepened by 2 to 7%, which raises the tail path.
+df/dI steepened by up to 7%, which raises the tail path.
 
 24.3 Crossings and ripple
 -------------------------
