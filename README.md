@@ -112,20 +112,27 @@ pin through its 10 kΩ with a sense drive (design notes, section 13), and
 print the drop that a plain source would have left across the 10 kΩ: at
 most 2.60 mV in that run, under 1.5 MHz at the peak KVCO.
 
-The phase-noise row's figure includes the varactor gate-bias resistors,
-and only the 10 kΩ tune-line resistor is printed apart by `make
-pn-estimate`. That call also prints the tail noise path, an estimate
-outside the row: the tail's `.noise` at the VCO's tail voltage times the
-measured df/dI_tail. With the mirror's output gate filtered it reads
-−118.4 to −128.4 dBc/Hz at 1 MHz at all six points of the four corners
-(`make pn-estimate JOBS=4` on commit 1c6e07d, outside CI, the step on
-the extracted core and `.noise` on the tail's schematic; datasheet,
-section 10), worst at tt in the high band at vtune 0.1 V, against −100.4
-dBc/Hz before the filter, and the output device's own channel noise now
-sets it. Added to the row's total (the model's estimate), it gives −115.0
-dBc/Hz at worst. Neither figure counts the band-switch bias resistors, and
-the row's terms are evaluated at one band end and 0.45 V of each band
-only; both stand in `signoff/pending`.
+The phase-noise row's figure includes the varactor gate-bias resistors.
+`make pn-estimate` prints the whole estimate, every source inside the IP,
+at both bands and vtune 0.1, 0.45 and 1.1 V of every corner, at 100 kHz,
+1 MHz and 3 MHz: the row's terms, the tail path (the tail's `.noise` times
+the measured df/dI_tail) and the band-switch bias resistors (their
+`.noise` at the band nodes times df/dV from a step there), with the 10 kΩ
+tune-line resistor printed apart. On the pair wiring (`make pn-estimate
+JOBS=8` on commit 705667e, outside CI, extracted core; datasheet, section
+10) the worst total at 1 MHz is −114.9 dBc/Hz at ff in the high band at
+vtune 0.1 V, and −115.7 / −116.6 / −114.9 / −115.4 dBc/Hz at tt / ss / ff
+/ ss_hot, within −112 dBc/Hz at all 24 points. The figure of merit with
+every source counted is −175.3 dBc/Hz at worst, with the IP's whole supply
+power (buffers included). An iref noise of 81.4 pA/√Hz at 1 MHz would add
+1 dB to the worst total, so the reference that feeds the IP must stay
+below it. It is an estimate: the pairs' flicker noise, the tail's noise
+near 2 f0 and any correlation between the terms are not counted.
+
+The pairs' cross-coupling and drain routes are now at most 1.431 Ω a
+branch, against 4.2 to 6.7 Ω before (design notes, section 22). At ff, in
+the high band at vtune 0.1 V, `make sim` reads 0.7859 V against 0.7557 V
+on the former wiring, and the core's area stays at 140,317 µm².
 
 The former netlist wrote each group of fingers as one ng = N instance,
 which carries one finger's fringe, and left out the via resistance and
@@ -154,13 +161,15 @@ which runs whatever the state of EN (datasheet, section 9). The
 specification has no EN-low row, and a power-down state is later work.
 
 A 20 mV supply ripple at 100 kHz or 1 MHz, which finds the tail's gate
-held by its filter, moves the low band by 21.8 MHz/V at tt and 35.9 MHz/V
-at ss, against 13.0 and 10.2 MHz/V settled (`make ripple` on commit
-1c6e07d, outside CI, extracted core; datasheet, section 8.2). At the seven crossing
-corners (`make crossings JOBS=6` on commit 1c6e07d, extracted core in
-the VCO benches, the blocks' schematics in the block benches) every
-printed row is met except the tail testbench's turn-on (schematic) at three ss crossings, up to 5.45
-ns against 5 ns, the same miss as at the locked ss corner.
+held by its filter, moves the low band by 22.0 MHz/V at tt and 38.6 MHz/V
+at ss (1 MHz), against 13.0 and 10.2 MHz/V settled (`make ripple` on the
+layout of commit 57626c8, outside CI, extracted core; the ss run at
+100 kHz was lost to the memory limit, design notes, section 24). At the
+seven crossing corners (`make crossings JOBS=2` on the layout of commit
+57626c8, extracted core in the VCO benches, the blocks' schematics in the
+block benches) every printed row is met except the tail testbench's
+turn-on (schematic) at three ss crossings, up to 5.45 ns against 5 ns,
+the same miss as at the locked ss corner.
 
 `.ci/run` on a clean clone of commit c14002d, which changes only
 documents, the pending list and a Makefile comment against commit
