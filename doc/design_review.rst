@@ -268,10 +268,15 @@ open for later work.
      - Measured and printed as an estimate beside the row: the tail's
        ``.noise`` at the VCO's tail voltage times df/dI_tail from a current
        step into the VCO's tail node. The mirror's output gate is now
-       filtered (section 5). The row's own figure still leaves the tail
-       path out; one estimate with every source inside the IP is later
-       work (``signoff/pending``)
-     - ``make pn-estimate``, datasheet noise table
+       filtered (section 5). ``make pn-estimate`` now sums every source
+       inside the IP (the row's terms, the tail path and the band-switch
+       bias resistors) at six points a corner and three offsets, with the
+       figure of merit and the iref noise requirement, and the row's own
+       figure stays the specification's Leeson-form estimate
+     - ``make pn-estimate JOBS=8`` on commit 705667e: worst total
+       −114.9 dBc/Hz at 1 MHz (ff, high band, vtune 0.1 V), FoM −175.3
+       dBc/Hz at worst; tcltest cases of every term (datasheet, section
+       10, design notes, sections 23 and 24.2)
 
 5. Findings on the tail's noise
 ===============================
@@ -301,9 +306,10 @@ amplitude loop, so they stay open here.
      - Understated the IP's phase noise by 2 to 5 dB
      - Every term is evaluated at vtune 0.1, 0.45 and 1.1 V in both bands
        at every corner, and the worst point is named
-     - ``make pn-estimate`` (``bench/tail_noise.tcl``), datasheet tail
-       table. Run at all 24 points on the netlist of commit 1c6e07d: worst
-       −118.4 dBc/Hz at 1 MHz at tt, high band, vtune 0.1 V
+     - ``make pn-estimate`` (``bench/tail_noise.tcl`` and the
+       ``model_noise`` bench), datasheet section 10. Every term at all 24
+       points on commit 705667e: tail path −117.9 dBc/Hz at worst (tt,
+       high band, vtune 0.1 V), whole estimate −114.9 dBc/Hz at worst
    * - DR-27
      - The cross-coupling and drain routes carry 4.2 to 6.7 Ω a branch
      - Costs about 9% of the amplitude at ff
