@@ -104,14 +104,16 @@ is least.
 ================
 
 The table below gives every row of the specification at the four corners.
-The figures come from the CI run of commit 1c6e07d (``.ci/run``, which runs
-``make test`` on a clean clone with an empty HOME, with 8 cores). It exited
-0: the core's configuration ended SIGNOFF PASS and the VCO's SIGNOFF OPEN,
-because the tail's turn-on row (section 7.1) misses at ss and stands in the
-pending list. All three planted faults were caught. Every figure of that run
-that this datasheet shows from the former run of the same design (commit
-fabf1f2, which did not land) read the same to the last printed digit,
-except the model and phase-noise rows, whose bench changed between them. In the column
+The figures come from the CI run of commit 9226fe1, the pair wiring of
+section 12 with the whole noise estimate (``.ci/run``, which runs ``make
+test`` on a clean clone with an empty HOME, with 8 cores). It exited 0:
+the core's configuration ended SIGNOFF PASS and the VCO's SIGNOFF OPEN,
+because the tail's turn-on row (section 7.1) misses at ss and stands in
+the pending list. All three planted faults were caught. The rows of the
+tail testbench and the buffer and tail loops simulate schematics that the
+wiring left as they were, and read as in the CI run of commit 1c6e07d.
+Sections 5 to 9, 11 and 13 give the CI run of commit 1c6e07d, before the
+pair wiring, where they name it. In the column
 Netlist, "extracted" stands for the project's reduced extraction of the
 drawn ``laitune_core`` with the buffers as schematics, and "schematic" for
 a block bench that simulates the named blocks' schematics alone. The
@@ -139,90 +141,90 @@ that configuration holds the extracted core.
      - Status
    * - Clock swing at the prescaler (% of vdd)
      - ≥ 80
-     - 105.8
-     - 109.5
-     - 103.5
+     - 105.9
+     - 109.6
+     - 103.6
      - 105.4
      - extracted
      - met
    * - Low band at vtune 1.1 V (GHz)
      - ≤ 2.36
-     - 2.249
-     - 2.306
-     - 2.194
-     - 2.240
+     - 2.250
+     - 2.305
+     - 2.195
+     - 2.241
      - extracted
      - met
    * - High band at vtune 0.1 V (GHz)
      - ≥ 2.52
-     - 2.645
-     - 2.703
-     - 2.575
-     - 2.657
+     - 2.632
+     - 2.689
+     - 2.563
+     - 2.646
      - extracted
      - met
    * - Band overlap (MHz)
      - ≥ 30
-     - 101.9
-     - 123.2
-     - 71.7
-     - 84.4
+     - 97.9
+     - 119.2
+     - 68.3
+     - 81.5
      - extracted
      - met
    * - Band overlap, 20 mismatch samples (MHz)
      - ≥ 30
      -
      -
-     - 68.5 (least)
+     - 65.1 (least)
      -
      - extracted
      - met
    * - Peak KVCO, low band (MHz/V)
      - ≤ 700
-     - 486
-     - 478
-     - 493
-     - 467
+     - 463
+     - 454
+     - 470
+     - 448
      - extracted
      - met
    * - Peak KVCO, high band (MHz/V)
      - ≤ 700
-     - 530
-     - 513
-     - 545
-     - 509
+     - 495
+     - 478
+     - 512
+     - 479
      - extracted
      - met
    * - Tank amplitude, low band (V peak, diff.)
      - ≥ 0.4
-     - 0.671
-     - 0.737
-     - 0.604
-     - 0.666
+     - 0.694
+     - 0.761
+     - 0.626
+     - 0.688
      - extracted
      - met
    * - Tank amplitude, high band (V peak, diff.)
      - ≥ 0.4
-     - 0.731
-     - 0.797
-     - 0.662
-     - 0.746
+     - 0.757
+     - 0.826
+     - 0.688
+     - 0.774
      - extracted
      - met
    * - Start-up, EN to 90% amplitude (ns)
      - ≤ 100
-     - 11.6
-     - 16.4
-     - 11.0
-     - 13.5
+     - 11.4
+     - 16.0
+     - 10.8
+     - 13.2
      - extracted
      - met
    * - EN to full-swing clock (ns)
      - ≤ 100
      - 11.4
-     - 15.7
-     - 10.9
-     - 13.3
+     - 15.4
+     - 10.7
+     - 13.0
      - extracted
      - met
    * - Buffer self-bias loop phase margin (deg)
@@ -243,10 +245,10 @@ that configuration holds the extracted core.
      - met
    * - Supply pushing at vtune 0.6 V (MHz/V)
      - ≤ 60
-     - 19.1
-     - 18.3
-     - 3.3
-     - 19.9
+     - 19.8
+     - 17.7
+     - 3.1
+     - 20.3
      - extracted
      - met
    * - Supply current at 1.2 V, 27 °C (mA)
@@ -259,17 +261,17 @@ that configuration holds the extracted core.
      - met
    * - Peak gate-oxide voltage (V)
      - ≤ 1.65 (kit)
-     - 1.444
-     - 1.461
-     - 1.417
+     - 1.454
      - 1.473
+     - 1.428
+     - 1.484
      - extracted
      - met
    * - Tank amplitude of the core alone (V peak, diff.)
      - ≥ 0.4
-     - 0.666
-     - 0.732
-     - 0.602
+     - 0.687
+     - 0.753
+     - 0.623
      -
      - extracted
      - met
@@ -283,24 +285,24 @@ that configuration holds the extracted core.
      - missed
    * - Model frequency against transistors (%)
      - ≤ 1
-     - 0.281
-     - 0.225
-     - 0.172
+     - 0.298
+     - 0.232
+     - 0.197
      - 0.291
      - model against extracted
      - met
    * - Phase noise at 1 MHz (dBc/Hz, estimate, stretch)
      - ≤ −112
-     - −116.3
-     - −118.6
+     - −116.7
+     - −119.0
+     - −116.4
      - −116.2
-     - −115.7
      - model
      - met
 
 The tail-loop and oxide rows are the project's own, and the oxide limit is
 the kit's rating of the LV MOS. The tail's own rows are given in section
-7.1. The 20 mismatch samples read 68.5 MHz of overlap at the least. The
+7.1. The 20 mismatch samples read 65.1 MHz of overlap at the least. The
 core-alone row comes from ``signoff/laitune_core.toml``, which runs the
 drawn core with the lumped coil in the low band at vtune 1.1 V at tt, ss
 and ff. The phase-noise row includes the varactor gate-bias term (section
@@ -334,6 +336,28 @@ Phase noise at 1 MHz (dBc/Hz)              −119.8 (ff)     −115.8 (ss_hot)
 The former phase-noise row did not include the gate-bias term. With it,
 ``make pn-estimate`` on commit 14822f9 read −113.5 dBc/Hz at ss_hot on the
 former netlist.
+
+The table below gives the worst figure of the rows that the pair wiring
+moved most, in the CI runs of commit 1c6e07d (pair branches of 4.2 to
+6.7 Ω) and commit 9226fe1 (at most 1.431 Ω, section 12).
+
+=========================================  ==============  ==============
+Row (worst corner)                         1c6e07d         9226fe1
+=========================================  ==============  ==============
+Low band at vtune 1.1 V (GHz, ss)          2.306           2.305
+High band at vtune 0.1 V (GHz, ff)         2.575           2.563
+Band overlap (MHz, ff)                     71.7            68.3
+Band overlap, mismatch least (MHz, ff)     68.5            65.1
+Peak KVCO, high band (MHz/V, ff)           545             512
+Tank amplitude, low band (V, ff)           0.604           0.626
+Tank amplitude, high band (V, ff)          0.662           0.688
+Core alone (V, ff)                         0.602           0.623
+Phase noise at 1 MHz (dBc/Hz, ss_hot)      −115.7          −116.2
+=========================================  ==============  ==============
+
+The amplitude rose by 3.5 to 3.9% at ff, and the 13.5 fF added between the
+tank lines lowered the high band's top by 12 MHz (design notes, section
+22.4).
 
 5. Tuning
 =========

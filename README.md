@@ -61,7 +61,8 @@ resistance of every net that carries RF or tail current with every via
 counted. The buffer-loop and tail-loop margins come from benches of those
 blocks' schematics alone, and the model row compares the fitted tank model
 with the extracted transistors. The figures were made by `.ci/run` on a
-clean clone of commit 1c6e07d with an empty HOME and 8 cores, which exited
+clean clone of commit 9226fe1 (the pair wiring and the whole noise
+estimate) with an empty HOME and 8 cores, which exited
 0 and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the VCO: the
 tail's turn-on misses at ss and stands in the pending list (section 6),
 and every other row passed and all three planted faults were caught. The tail-loop, tail
@@ -72,17 +73,17 @@ varactor, the band switch and both pairs.
 
 | Row | Limit | tt | ss | ff | ss_hot | Status |
 |---|---|---|---|---|---|---|
-| Clock swing at the prescaler (% of vdd) | ≥ 80 | 105.8 | 109.5 | 103.5 | 105.4 | met |
-| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.249 | 2.306 | 2.194 | 2.240 | met |
-| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.645 | 2.703 | 2.575 | 2.657 | met |
-| Band overlap (MHz) | ≥ 30 | 101.9 | 123.2 | 71.7 | 84.4 | met |
-| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 68.5 (least) | | met |
-| Peak KVCO, low band (MHz/V) | ≤ 700 | 486 | 478 | 493 | 467 | met |
-| Peak KVCO, high band (MHz/V) | ≤ 700 | 530 | 513 | 545 | 509 | met |
-| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.671 | 0.737 | 0.604 | 0.666 | met |
-| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.731 | 0.797 | 0.662 | 0.746 | met |
-| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 11.6 | 16.4 | 11.0 | 13.5 | met |
-| EN to full-swing clock (ns) | ≤ 100 | 11.4 | 15.7 | 10.9 | 13.3 | met |
+| Clock swing at the prescaler (% of vdd) | ≥ 80 | 105.9 | 109.6 | 103.6 | 105.4 | met |
+| Low band at vtune 1.1 V (GHz) | ≤ 2.36 | 2.250 | 2.305 | 2.195 | 2.241 | met |
+| High band at vtune 0.1 V (GHz) | ≥ 2.52 | 2.632 | 2.689 | 2.563 | 2.646 | met |
+| Band overlap (MHz) | ≥ 30 | 97.9 | 119.2 | 68.3 | 81.5 | met |
+| Band overlap, 20 mismatch samples (MHz) | ≥ 30 | | | 65.1 (least) | | met |
+| Peak KVCO, low band (MHz/V) | ≤ 700 | 463 | 454 | 470 | 448 | met |
+| Peak KVCO, high band (MHz/V) | ≤ 700 | 495 | 478 | 512 | 479 | met |
+| Tank amplitude, low band (V peak, diff.) | ≥ 0.4 | 0.694 | 0.761 | 0.626 | 0.688 | met |
+| Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.757 | 0.826 | 0.688 | 0.774 | met |
+| Start-up, EN to 90% amplitude (ns) | ≤ 100 | 11.4 | 16.0 | 10.8 | 13.2 | met |
+| EN to full-swing clock (ns) | ≤ 100 | 11.4 | 15.4 | 10.7 | 13.0 | met |
 | Buffer self-bias loop phase margin (deg) | ≥ 60 | 87.1 | 73.7 | 102.2 | 85.9 | met |
 | Tail reference loop phase margin (deg) | ≥ 60 | 71.5 | 71.7 | 75.3 | 73.2 | met |
 | Tail on after EN, worst of four edges (ns) | ≤ 5 | 4.11 | 5.22 | 4.15 | 4.36 | missed at ss |
@@ -90,18 +91,18 @@ varactor, the band switch and both pairs.
 | Bypass timer reset after EN falls (ns) | ≤ 5 | 0.78 | 0.95 | 0.69 | 0.92 | met |
 | Tail gate step at the bypass release (mV) | ≤ 0.3 | 0.179 | 0.086 | 0.023 | 0.020 | met |
 | Output gate-drain against gate-node capacitance (%) | ≤ 1 | 0.70 | 0.56 | 0.95 | 0.97 | met |
-| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 19.1 | 18.3 | 3.3 | 19.9 | met |
+| Supply pushing at vtune 0.6 V (MHz/V) | ≤ 60 | 19.8 | 17.7 | 3.1 | 20.3 | met |
 | Supply current at 1.2 V, 27 °C (mA) | ≤ 5 | 4.58 | | | | met |
-| Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.444 | 1.461 | 1.417 | 1.473 | met |
-| Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.666 | 0.732 | 0.602 | | met |
+| Peak gate-oxide voltage (V) | ≤ 1.65 (kit) | 1.454 | 1.473 | 1.428 | 1.484 | met |
+| Tank amplitude of the core alone (V, `laitune_core.toml`) | ≥ 0.4 | 0.687 | 0.753 | 0.623 | | met |
 | Core area (µm², stretch) | ≤ 50000 | 140317 | | | | missed |
-| Model frequency against transistors (%) | ≤ 1 | 0.281 | 0.225 | 0.172 | 0.291 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate from the model with the gate bias, stretch) | ≤ −112 | −116.3 | −118.6 | −116.2 | −115.7 | met |
+| Model frequency against transistors (%) | ≤ 1 | 0.298 | 0.232 | 0.197 | 0.291 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate from the model with the gate bias, stretch) | ≤ −112 | −116.7 | −119.0 | −116.4 | −116.2 | met |
 
-The bands keep their margins for silicon with the filtered tail: the high
-band at ff ends 54.5 MHz above 2.52 GHz, the low band at ss 54.3 MHz below
-2.36 GHz, the least overlap is 71.7 MHz (68.5 MHz over the mismatch
-samples) and the steepest KVCO 545 MHz/V. The model row reads 0.291% at
+The bands keep their margins for silicon on the pair wiring: the high
+band at ff ends 43.3 MHz above 2.52 GHz, the low band at ss 54.5 MHz below
+2.36 GHz, the least overlap is 68.3 MHz (65.1 MHz over the mismatch
+samples) and the steepest KVCO 512 MHz/V. The model row reads 0.298% at
 worst (0.885% before the filter). Its bench starts each sine drive with
 the tail gate at the level that the transistor run read at the same point,
 because the filter would otherwise hold the gate where the tracking loop
@@ -110,7 +111,7 @@ more than before, mostly in the follower that charges the filter at EN,
 so the supply current at tt is 4.58 mA. The tune benches drive the vtune
 pin through its 10 kΩ with a sense drive (design notes, section 13), and
 print the drop that a plain source would have left across the 10 kΩ: at
-most 2.60 mV in that run, under 1.5 MHz at the peak KVCO.
+most 2.59 mV in that run, under 1.5 MHz at the peak KVCO.
 
 The phase-noise row's figure includes the varactor gate-bias resistors.
 `make pn-estimate` prints the whole estimate, every source inside the IP,
