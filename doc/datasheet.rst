@@ -1228,6 +1228,16 @@ in triode, at 32 mV at −40 °C and 87 mV at 85 °C. Before the filter (CI netl
 22fcec3) every printed row was met, with 545.3 / 505.6 MHz/V at the
 steepest corner.
 
+On the pair wiring (``make crossings JOBS=2`` on the layout of commit
+57626c8, design notes, section 24.3) the same rows were met and the same
+three ss crossings missed the tail's turn-on (5.33, 5.45 and 5.26 ns, the
+testbench unchanged). Start-up read 17.6 ns at worst (ss, wcs, −40 °C),
+the supply current 4.744 mA at most, the least amplitude at the sim point
+0.631 V (ff, 1.14 V, 85 °C) and the tail loop 68.7° at least. At the
+steepest corner the high band gave 507.3 MHz/V and the low band
+476.5 MHz/V, with coverage from 2.2574 to 2.6129 GHz and the amplitude at
+least 0.695 V. The table above was not redrawn from that run.
+
 15. Runs
 ========
 
@@ -1239,11 +1249,27 @@ The table below lists the runs behind the figures of this datasheet.
    * - Run
      - Netlist
      - Sections
+   * - CI run of commit 9226fe1, the pair wiring and the whole estimate,
+       ``make test`` on a clean clone with an empty HOME and 8 cores
+     - extracted core with the pair wiring, buffers as schematics, the
+       tail's testbench on its schematic, and the model
+     - 4, 12, 15 (run time)
+   * - ``make pn-estimate JOBS=8`` (the ``model_noise`` and
+       ``tail_noise`` benches of ``bench/datasheet.toml``) at the four
+       corners, outside CI, on commit 705667e (layout of commit 57626c8)
+     - extracted core and the model, the tail and band-switch schematics
+       alone for ``.noise``
+     - 10
+   * - ``make crossings JOBS=2`` and ``make ripple`` at tt and ss
+       (1 MHz and 5 MHz at ss), outside CI, on the layout of commit
+       57626c8
+     - extracted core, block benches on schematics
+     - 14, 8.2 (design notes, sections 24.3)
    * - CI run of commit 1c6e07d, ``make test`` on a clean clone with an
-       empty HOME and 8 cores
+       empty HOME and 8 cores, before the pair wiring
      - extracted core with the filtered tail, buffers as schematics, the
        tail's testbench on its schematic, and the model
-     - 4, 7, 7.1, 8.1, 9 (EN high), 12
+     - 4 (comparison), 7, 7.1, 8.1, 9 (EN high)
    * - CI run of commit c14002d, the same design, ``make test`` on a clean
        clone with an empty HOME and 8 cores
      - as above
@@ -1253,7 +1279,7 @@ The table below lists the runs behind the figures of this datasheet.
        corners, outside CI, on the netlist of commit 1c6e07d
      - extracted core and the model, the tail schematic alone for
        ``.noise``
-     - 10, 13
+     - 10 (df/dI study), 13
    * - ``make restart`` at ss and ff, ``make tune-return CORNER=ss
        BAND=hi``, ``make idle`` and ``make oxide-rail`` at the four
        corners, outside CI, on the netlist of commit 1c6e07d
@@ -1299,6 +1325,14 @@ The table below lists the runs behind the figures of this datasheet.
    * - ``scripts/plots.py`` on the folders of the CI run of commit 22fcec3
      - extracted core, and the model
      - plots of 5, 7 and 10
+
+The CI run of commit 9226fe1 took 3501 s (58 minutes) for ``make test``,
+and its ngspice runs added up to 21,873 s over 83 runs (6.08 CPU-hours),
+the longest the coil fault's model run with 1015 s. Two record runs at the
+lowest priority (a ripple run and the reference run on Magic's resistance
+extraction) shared the machine for the whole run, so the figures may read
+a few percent high. The run misses the budget of 30 minutes and 4
+CPU-hours (``signoff/pending``).
 
 The CI run of commit c14002d, which changes only documents, the
 pending list and a Makefile comment against commit 1c6e07d, exited 0 with the least and largest

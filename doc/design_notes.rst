@@ -3521,3 +3521,27 @@ at 100 kHz / 1 MHz / 5 MHz of ripple, so the frozen-gate pushing is
 38.6 MHz/V at 1 MHz and 30.1 MHz/V at 5 MHz. Its 100 kHz run was lost to
 the memory limit (section 24.1) and was started again with the fixed
 bench. On commit 1c6e07d the ss figures were 35.7 / 35.9 / 34.8 MHz/V.
+
+24.4 CI of the pair wiring
+--------------------------
+
+``.ci/run`` on a clean clone of commit 9226fe1 (a copy of ``shared``
+beside it, an empty HOME, ``CI=true``, 8 cores) exited 0.
+``laitune_core.toml`` ended SIGNOFF PASS (DRC, LVS with 103 devices and 8
+ports, pex, the core-alone row at 0.687 / 0.753 / 0.623 V, the layout
+fault caught, the area 140,316.6 µm²) and ``laitune.toml`` SIGNOFF OPEN
+with 23 of 24 rows, tail_on missed at ss (5.22 ns) as listed. All three
+planted faults were caught. ``make test`` took 3501 s and the runs summed
+21,873 s over 83 runs (6.08 CPU-hours), the longest 1015 s in the coil
+fault's run. A ripple run and the reference run on Magic's resistance
+extraction shared the machine at the lowest priority for the whole run.
+
+The rows that the wiring moved most read, at their worst corner, 2.563 GHz
+for the high band at vtune 0.1 V (ff, 43.3 MHz inside the specification's
+2.52 GHz), 2.305 GHz for the low band at 1.1 V (ss, 54.5 MHz inside
+2.36 GHz), 68.3 MHz of overlap (ff) and 65.1 MHz over the 20 mismatch
+samples, 512 MHz/V peak KVCO (ff, high band), 0.626 and 0.688 V of
+amplitude in the low and high bands (ff), 0.298% in the model row (tt) and
+−116.2 dBc/Hz in the phase-noise row (ss_hot). Every margin of issue 12
+holds: coverage edges at least 25 MHz inside, overlap at least 45 MHz and
+peak KVCO at most 630 MHz/V.
