@@ -3305,7 +3305,9 @@ amplitude gap it closes. The coverage and tune benches, the model row and
 the CI run were not run, so the results table (Laitune, section 3) and
 the datasheet still give the figures of commit c14002d. The dummies of the
 gm pair rows still sit in cells of their own, each with its own ring, as
-the varactor dummies did before section 22.3.
+the varactor dummies did before section 22.3. The tune benches, the model row and
+the CI run were later run on commit 9226fe1, which carries this layout
+(section 24.4).
 
 23. The whole noise estimate
 ============================

@@ -172,14 +172,12 @@ block benches) every printed row is met except the tail testbench's
 turn-on (schematic) at three ss crossings, up to 5.45 ns against 5 ns,
 the same miss as at the locked ss corner.
 
-`.ci/run` on a clean clone of commit c14002d, which changes only
-documents, the pending list and a Makefile comment against commit
-1c6e07d, exited 0 with the least and largest
-figure of every row as above. With the machine to itself `make test` took
-56 minutes and its simulator runs 5.85 CPU-hours over 83 runs, against the
-run-time budget of section 6. Before the filter, the CI run of commit
-7ff6f4f took 1461 s for `make test` and 9,888 s of runs (2.75
-CPU-hours).
+The CI run of commit 9226fe1 took 58 minutes for `make test` and its
+simulator runs 6.08 CPU-hours over 83 runs, with two record runs at the
+lowest priority beside it. The CI run of commit c14002d, with the machine
+to itself, took 56 minutes and 5.85 CPU-hours. Both miss the run-time
+budget of section 6. Before the filter, the CI run of commit 7ff6f4f took
+1461 s for `make test` and 9,888 s of runs (2.75 CPU-hours).
 
 The datasheet, `doc/datasheet.rst`, gives these figures with the tuning
 points, KVCO, start-up, pushing, current, oxide, phase-noise and model
