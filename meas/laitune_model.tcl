@@ -356,17 +356,22 @@ proc ::laitune::model::step_sensitivity {f_before f_up f_down step} {
     dict create up $up down $down mean [expr {($up + $down) / 2.0}]
 }
 
-# Frequency modulation by a noise current of density density (A/sqrt(Hz))
-# through the sensitivity (Hz/A), L = (K i_n)^2 / (2 df^2)
-proc ::laitune::model::current_noise_term {sensitivity density offset} {
-    CheckSamples current_noise_term [list $sensitivity $density $offset]
+# Frequency modulation by a noise of density density through the
+# sensitivity, L = (K n)^2 / (2 df^2)
+proc ::laitune::model::ModulationTerm {caller unit sensitivity density offset} {
+    CheckSamples $caller [list $sensitivity $density $offset]
     if {!($density > 0) || !($offset > 0)} {
-        error "current_noise_term: density $density A/sqrt(Hz) at $offset Hz"
+        error "$caller: density $density $unit at $offset Hz"
     }
     if {$sensitivity == 0} {
-        error "current_noise_term: zero sensitivity"
+        error "$caller: zero sensitivity"
     }
     expr {10 * log10(($sensitivity * $density) ** 2 / (2 * $offset ** 2))}
+}
+
+# A noise current (A/sqrt(Hz)) through a sensitivity in Hz/A
+proc ::laitune::model::current_noise_term {sensitivity density offset} {
+    ModulationTerm current_noise_term A/sqrt(Hz) $sensitivity $density $offset
 }
 
 # Share of the total power of one contribution, both as densities
@@ -495,17 +500,9 @@ proc ::laitune::model::node_sensitivity {f_before f_up f_down v_before v_up v_do
     dict create up [expr {($f_up - $f_before) / $rise}] down [expr {($f_down - $f_before) / $fall}]
 }
 
-# Frequency modulation by a noise voltage of density density (V/sqrt(Hz))
-# through the sensitivity (Hz/V), L = (K v_n)^2 / (2 df^2)
+# A noise voltage (V/sqrt(Hz)) through a sensitivity in Hz/V
 proc ::laitune::model::node_noise_term {sensitivity density offset} {
-    CheckSamples node_noise_term [list $sensitivity $density $offset]
-    if {!($density > 0) || !($offset > 0)} {
-        error "node_noise_term: density $density V/sqrt(Hz) at $offset Hz"
-    }
-    if {$sensitivity == 0} {
-        error "node_noise_term: zero sensitivity"
-    }
-    expr {10 * log10(($sensitivity * $density) ** 2 / (2 * $offset ** 2))}
+    ModulationTerm node_noise_term V/sqrt(Hz) $sensitivity $density $offset
 }
 
 # Gain from a .noise log's input source to its output, onoise / inoise
