@@ -257,18 +257,19 @@ The other calls are listed below.
 ## 6. Open items
 
 Rows not met and parts not built yet stand in `signoff/pending`, which
-`make test` prints. Six items stand there. The tail's own turn-on row reads
-5.22 ns at ss against its 5 ns budget, on a testbench that holds the tail
-node at 32 mV there (datasheet, section 7.1). The core-area stretch row is
-missed (the drawn core's bounding box is 140,320 µm² with the filtered
-tail, against 50,000 µm²), printed and gating nothing. The model is judged
-only at the vtune points where it is fitted (design review, DR-23). The
-tail noise path is within the stretch row at all 24 points, but the row's
-own figure still leaves it out, and no one estimate counts every source
-inside the IP yet (design review, DR-25). Against Magic's own resistance
-extraction, run once outside CI on the former tail, the reduced netlist
-reads the frequency within 0.2% but the amplitude 4.2% high, past the 3%
-that the comparison allows (design notes, section 15.3). The CI run
-(56 minutes and 5.85 CPU-hours for commit c14002d) exceeds the run-time
-budget of 30 minutes and 4 CPU-hours, because the tail's filter, bypass
-and timer make each VCO run about 1.76 times slower.
+`make test` prints. Eight items stand there. The tail's own turn-on row
+reads 5.22 ns at ss against its 5 ns budget, on a testbench that holds the
+tail node at 32 mV there (datasheet, section 7.1). The core-area stretch
+row is missed (the drawn core's bounding box is 140,317 µm² with the
+filtered tail, against 50,000 µm²), printed and gating nothing. The model
+is judged only at the vtune points where it is fitted (design review,
+DR-23). Against Magic's own resistance extraction, run once outside CI on
+the former wiring, the reduced netlist read the frequency within 0.2% but
+the amplitude 4.2% high, past the 3% that the comparison allows (design
+notes, section 15.3), and that comparison has not been completed on the
+pair wiring. The CI run (58 minutes and 6.08 CPU-hours for commit
+9226fe1) exceeds the run-time budget of 30 minutes and 4 CPU-hours,
+because the tail's filter, bypass and timer make each VCO run about 1.76
+times slower. The amplitude loop of the architecture, a power-down state
+(design review, DR-28) and a placeable macro of the whole VCO are not
+built yet.
