@@ -3522,7 +3522,10 @@ at 100 kHz / 1 MHz / 5 MHz of ripple, so the frozen-gate pushing is
 22.0 MHz/V at tt (21.8 on commit 1c6e07d). ``make ripple CORNER=ss`` read
 38.6 MHz/V at 1 MHz and 30.1 MHz/V at 5 MHz. Its 100 kHz run was lost to
 the memory limit (section 24.1) and was started again with the fixed
-bench. On commit 1c6e07d the ss figures were 35.7 / 35.9 / 34.8 MHz/V.
+bench, beside the CI run at the lowest priority. It had not finished after
+about 67 minutes of processor time when the work closed and was stopped,
+so the frozen-gate figure at ss is the 1 MHz one, 38.6 MHz/V. On commit
+1c6e07d the ss figures were 35.7 / 35.9 / 34.8 MHz/V.
 
 24.4 CI of the pair wiring
 --------------------------
@@ -3547,3 +3550,18 @@ amplitude in the low and high bands (ff), 0.298% in the model row (tt) and
 −116.2 dBc/Hz in the phase-noise row (ss_hot). Every margin of issue 12
 holds: coverage edges at least 25 MHz inside, overlap at least 45 MHz and
 peak KVCO at most 630 MHz/V.
+
+24.5 Magic's resistance extraction of the pair wiring
+-----------------------------------------------------
+
+The comparison of section 15.3 was started on the layout of commit
+57626c8: ``signoff extract`` of a scratch copy of ``laitune_core.toml``
+with ``parasitics = "rc"`` gave 54,098 resistors, twice the 25,247 to
+26,053 of the former layouts, mostly from the new via arrays, and
+``bench/reference.toml`` ran on it at tt with a longer time-out in the
+scratch copy. The run had used 2 hours and 6 minutes of processor time,
+about 55 minutes of it beside the CI run at the lowest priority, without
+reaching its end when the work closed, and it was stopped. No figure came
+from it, so the reference_amplitude row of ``signoff/pending`` keeps the
+4.2% of the former layout. A reduction of Magic's network per net, as in
+section 15.3, would give the pair branches without the full transient.
