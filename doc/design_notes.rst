@@ -3522,10 +3522,11 @@ at 100 kHz / 1 MHz / 5 MHz of ripple, so the frozen-gate pushing is
 22.0 MHz/V at tt (21.8 on commit 1c6e07d). ``make ripple CORNER=ss`` read
 38.6 MHz/V at 1 MHz and 30.1 MHz/V at 5 MHz. Its 100 kHz run was lost to
 the memory limit (section 24.1) and was started again with the fixed
-bench, beside the CI run at the lowest priority. It had not finished after
-about 67 minutes of processor time when the work closed and was stopped,
-so the frozen-gate figure at ss is the 1 MHz one, 38.6 MHz/V. On commit
-1c6e07d the ss figures were 35.7 / 35.9 / 34.8 MHz/V.
+bench, beside the CI run at the lowest priority (``signoff sim
+bench/datasheet.toml ripple --corner ss --at ripple_hz=1e5``, a scratch
+worktree of commit 57626c8), and read 39.7 MHz/V. The frozen-gate pushing
+at ss is therefore 39.7 MHz/V. On commit 1c6e07d the ss figures were
+35.7 / 35.9 / 34.8 MHz/V.
 
 24.4 CI of the pair wiring
 --------------------------

@@ -162,10 +162,10 @@ which runs whatever the state of EN (datasheet, section 9). The
 specification has no EN-low row, and a power-down state is later work.
 
 A 20 mV supply ripple at 100 kHz or 1 MHz, which finds the tail's gate
-held by its filter, moves the low band by 22.0 MHz/V at tt and 38.6 MHz/V
-at ss (1 MHz), against 13.0 and 10.2 MHz/V settled (`make ripple` on the
-layout of commit 57626c8, outside CI, extracted core; the ss run at
-100 kHz was lost to the memory limit, design notes, section 24). At the
+held by its filter, moves the low band by 22.0 MHz/V at tt and 39.7 MHz/V
+at ss, against 13.0 and 10.2 MHz/V settled (`make ripple` on the layout of
+commit 57626c8, outside CI, extracted core; the ss run at 100 kHz was run
+again after the memory limit stopped it, design notes, section 24). At the
 seven crossing corners (`make crossings JOBS=2` on the layout of commit
 57626c8, extracted core in the VCO benches, the blocks' schematics in the
 block benches) every printed row is met except the tail testbench's
