@@ -3560,7 +3560,7 @@ The comparison of section 15.3 was started on the layout of commit
 with ``parasitics = "rc"`` gave 54,098 resistors, twice the 25,247 to
 26,053 of the former layouts, mostly from the new via arrays, and
 ``bench/reference.toml`` ran on it at tt with a longer time-out in the
-scratch copy. The run had used 2 hours and 6 minutes of processor time,
+scratch copy. The run had used 2 hours and 15 minutes of processor time,
 about 55 minutes of it beside the CI run at the lowest priority, without
 reaching its end when the work closed, and it was stopped. No figure came
 from it, so the reference_amplitude row of ``signoff/pending`` keeps the
