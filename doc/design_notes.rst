@@ -3566,3 +3566,12 @@ reaching its end when the work closed, and it was stopped. No figure came
 from it, so the reference_amplitude row of ``signoff/pending`` keeps the
 4.2% of the former layout. A reduction of Magic's network per net, as in
 section 15.3, would give the pair branches without the full transient.
+
+24.6 Gate branches in the routes file
+-------------------------------------
+
+The gate branches of the pairs printed "Via2 strips 0.000, Via1 columns
+0.000", which read as measured zeros. A gate drop starts at its own Via2
+tongue, and the kit's gate vias and the gate poly below it are left to the
+model, as before the pair wiring. The line now says so. ``make layout`` on
+the changed script wrote the same ohms on every route line.

@@ -1712,10 +1712,14 @@ foreach net {tank_p tank_n} side {p n} line [list $tankp $tankn] sign {1 -1} {
             selector [list [list model=sg13_lv_nmos l=$lpairn s=$net] [list model=sg13_lv_pmos l=$lpair d=$net] \
                            [list model=sg13_lv_nmos l=$lpairn g=$net] [list model=sg13_lv_pmos l=$lpair g=$net]] {
         set drops [dropohms $net $yb $pattern parts]
-        route $net [expr {$via + $wire + $drops}] \
-            [format "pair %s: TopVia2 %.3f, TopMetal1 bus %.3f, drop stacks %.3f, Via2 strips %.3f, Via1 columns %.3f" \
-                 $what $via $wire [dict get $parts drops] [dict get $parts strips] [dict get $parts columns]] \
-            $selector
+        if {[string match *gates $what]} {
+            set why [format "pair %s: TopVia2 %.3f, TopMetal1 bus %.3f, drop stacks from the gate Via2 %.3f, the kit's gate vias and poly left to the model" \
+                         $what $via $wire [dict get $parts drops]]
+        } else {
+            set why [format "pair %s: TopVia2 %.3f, TopMetal1 bus %.3f, drop stacks %.3f, Via2 strips %.3f, Via1 columns %.3f" \
+                         $what $via $wire [dict get $parts drops] [dict get $parts strips] [dict get $parts columns]]
+        }
+        route $net [expr {$via + $wire + $drops}] $why $selector
     }
 
     foreach cell [list cci_$side cm_$side] plate [list xvar_gate_$side xband_node_$side] what {coupling band} {
