@@ -132,7 +132,7 @@ near 2 f0 and any correlation between the terms are not counted.
 
 The pairs' cross-coupling and drain routes are now at most 1.431 Ω a
 branch, against 4.2 to 6.7 Ω before (design notes, section 22). At ff, in
-the high band at vtune 0.1 V, `make sim` reads 0.7859 V against 0.7557 V
+the high band at vtune 0.1 V, `make sim` on the extracted core reads 0.7859 V against 0.7557 V
 on the former wiring, and the core's area stays at 140,317 µm².
 
 The former netlist wrote each group of fingers as one ng = N instance,
