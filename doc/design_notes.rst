@@ -3575,3 +3575,8 @@ The gate branches of the pairs printed "Via2 strips 0.000, Via1 columns
 tongue, and the kit's gate vias and the gate poly below it are left to the
 model, as before the pair wiring. The line now says so. ``make layout`` on
 the changed script wrote the same ohms on every route line.
+
+On a clean clone of commit a487807 with an empty HOME, ``make sim
+CORNER=tt BAND=lo VTUNE=0.6`` with nothing built first drew and extracted
+the core and read 2.2832 GHz, 0.70954 V, 105.8626% clock swing and
+4.5799 mA, the figures of the CI run of commit 9226fe1, in 174 s.
