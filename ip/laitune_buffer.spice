@@ -13,7 +13,7 @@ xcc   in     gate   cap_cmim w=8u l=8u                      ; 98 fF, about 6x th
 xtn   gate   en     fb_g   vss  sg13_lv_nmos w=0.5u l=0.13u pre_layout=0 ; in series with 100 kohm, so its resistance hardly matters
 xtp   gate   en_b   fb_g   vdd  sg13_lv_pmos w=1u   l=0.13u pre_layout=0 ; with the NMOS, conducts at mid-supply at every corner
 xrg   fb_g   fb_m1  vss    rppd w=0.5u l=38u                ; 20 kohm end segment
-xrm   fb_m1  fb_m2  vss    rppd w=0.5u l=116u               ; 60 kohm, puts the bias loop crossing at 70 to 140 MHz
+xrm   fb_m1  fb_m2  vss    rppd w=0.5u l=116u               ; 60 kohm, puts the bias loop crossing at 59 to 112 MHz
 xrf   fb_m2  first  vss    rppd w=0.5u l=38u                ; 20 kohm end segment
 
 * ---------------------------------------------------------------- enable

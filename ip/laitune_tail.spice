@@ -10,7 +10,7 @@ xmd   ref    bias   vss    vss  sg13_lv_nmos w=40u    l=1u   ng=4 pre_layout=0 ;
 xmf   vdd    iref   bias   vss  sg13_lv_nmos w=640u   l=0.5u ng=64 pre_layout=0 ; follower, twice the width for the gate charge at the EN edge
 xms   bias   bias   vss    vss  sg13_lv_nmos w=1080u  l=1u   ng=108 pre_layout=0 ; follower load, 1.35 mA at tt, sets how fast the follower charges the gate
 xch1  iref   vss    cap_cmim w=30u l=30u                                        ; 2.7 pF in two units, dominant pole of the reference loop
-xch2  iref   vss    cap_cmim w=30u l=30u                                        ; the tracking raises the loop gain, so 1.35 pF left 53 deg at tt
+xch2  iref   vss    cap_cmim w=30u l=30u                                        ; the tracking raises the loop gain: with one unit the closed-bypass margin reads 68 deg at tt
 
 * ---------------------------------------------------------------- drain tracking
 * The reference drain follows the tail node, so the 1:50 ratio holds while
