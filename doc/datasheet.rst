@@ -51,7 +51,9 @@ The top level ``laitune_vco`` has the pins below.
 Pin             Direction     Description
 ==============  ============  ==============================================
 vdd, vss        supply        1.20 V nominal, 1.14 to 1.26 V
-en              input         High enables the core and the buffers
+en              input         High enables the core and the buffers. Raise
+                              it only after vdd is within 1.14 to 1.26 V
+                              (section 3)
 band            input         High selects the high band (switch open)
 vtune           analog input  0.1 to 1.1 V through the 10 kΩ loop filter
 iref            analog input  50 µA into the mirror
@@ -78,10 +80,16 @@ Coil capacitance per side                100                   fF
 Load per clock output                    30                    fF
 ===========================  ==========  =========  =========  =====
 
+EN must rise only after vdd is within 1.14 to 1.26 V, and the start-up
+time counts from that edge. With EN held high while the supply ramps, the
+bypass can release before the supply is up, and the start-up then fails
+its 100 ns row.
+
 vtune must stay at or below 1.1 V, because with vtune at the supply the
 varactor oxide exceeds the kit's rating (section 11).
 
-The benches feed vdd through 1 Ω, en and band through 200 Ω with 100 ps
+The benches feed vdd through 1 Ω (the two loop benches of section 4 from
+an ideal source), en and band through 200 Ω with 100 ps
 edges, vtune through the 10 kΩ loop-filter resistance and iref from a 50 µA
 source on vdd. The coil model loads the tank, and a 30 fF kit MIM loads
 each clock output. The figures are given at the four corners below. The
@@ -110,8 +118,10 @@ test`` on a clean clone with an empty HOME, with 8 cores). It exited 0:
 the core's configuration ended SIGNOFF PASS and the VCO's SIGNOFF OPEN,
 because the tail's turn-on row (section 7.1) misses at ss and stands in
 the pending list. All three planted faults were caught. The rows of the
-tail testbench and the buffer and tail loops simulate schematics that the
-wiring left as they were, and read as in the CI run of commit 1c6e07d.
+tail testbench simulate schematics that the wiring left as they were, and
+read as in the CI run of commit 1c6e07d. The two loop rows come from
+``signoff sim signoff/laitune.toml bufloop tailloop --corner
+tt,ss,ff,ss_hot`` on commit 41f8729, on the schematics.
 Sections 5 to 9, 11 and 13 give the CI run of commit 1c6e07d, before the
 pair wiring, where they name it. In the column
 Netlist, "extracted" stands for the project's reduced extraction of the
@@ -229,18 +239,18 @@ that configuration holds the extracted core.
      - met
    * - Buffer self-bias loop phase margin (deg)
      - ≥ 60
-     - 87.1
-     - 73.7
-     - 102.2
-     - 85.9
+     - 67.3
+     - 60.4
+     - 75.4
+     - 67.8
      - schematic (buffer)
      - met
    * - Tail reference loop phase margin (deg)
      - ≥ 60
-     - 71.5
-     - 71.7
-     - 75.3
-     - 73.2
+     - 75.8
+     - 79.3
+     - 79.0
+     - 77.5
      - schematic (tail and pair)
      - met
    * - Supply pushing at vtune 0.6 V (MHz/V)
@@ -301,7 +311,20 @@ that configuration holds the extracted core.
      - met
 
 The tail-loop and oxide rows are the project's own, and the oxide limit is
-the kit's rating of the LV MOS. The tail's own rows are given in section
+the kit's rating of the LV MOS. Both loop rows are measured by
+Middlebrook's double injection ("Measurement of loop gain in feedback
+systems", 1975): a series voltage source and a shunt current source at a
+cut, two AC runs, and T = (Tv·Ti − 1)/(Tv + Ti + 2), which holds whatever
+the impedances on the two sides of the cut. Each loop is cut at two places
+(the buffer at the feedback resistor's end beside the first-stage output
+and at the first-stage gates, the tail at its follower's gate and source),
+the two margins must agree within 0.01°, and the row takes the lesser.
+The supply is ideal in these two benches. The buffer is loaded by a 30 fF
+kit MIM and 10 fF. The buffer's loop crosses unity at 59 to 112 MHz. The
+tail row is the lesser of its two bypass states, and the closed bypass
+sets it at every corner; with the bypass open the tail reads 86.9 / 81.9
+/ 89.9 / 87.0° at tt / ss / ff / ss_hot. The buffer row holds by 0.4° at
+ss, and it misses at ss with the supply at 1.26 V (section 14). The tail's own rows are given in section
 7.1. The 20 mismatch samples read 65.1 MHz of overlap at the least. The
 core-alone row comes from ``signoff/laitune_core.toml``, which runs the
 drawn core with the lumped coil in the low band at vtune 1.1 V at tt, ss
@@ -643,14 +666,17 @@ ripple``) holds the low band at vtune 0.6 V and adds a 20 mV peak sine to
 the supply, centred 20 mV inside the supply range (1.16 V at ss, 1.20 V at
 tt). The period-by-period frequency and the supply are both fitted with a
 sine at the ripple frequency plus a linear drift. The phase is positive
-where the frequency lags the supply.
+where the frequency lags the supply. The ripple bench holds the low band
+only. The high band, whose settled pushing is the larger (section 8.1),
+was not run with ripple, so every figure of this section is the low
+band's.
 
 The table below gives the figures of ``make ripple`` at ss and tt, run
 outside CI through ``bench/datasheet.toml`` on the extracted core of commit
 1c6e07d, with the tail's gate filtered. At 100 kHz and 1 MHz the filter
 holds the tail gate against the supply (a time constant of about 25 µs),
-so these are the frozen-gate pushing, and the report prints the larger of
-the two as such: 21.8 MHz/V at tt and 35.9 MHz/V at ss. One period at
+so these are the low band's frozen-gate pushing, and the report prints the
+larger of the two as such: 21.8 MHz/V at tt and 35.9 MHz/V at ss. One period at
 100 kHz took about 90 minutes of one core.
 
 ==========  ===============  ==========  ===============  ==========
@@ -1160,9 +1186,12 @@ half given the series resistance of the whole coil) the CI run of commit
 corners that no locked corner visits, and the tune benches at the steepest
 one, outside CI, with the extracted core of commit 1c6e07d in the VCO
 benches and the blocks' schematics in the block benches (design notes,
-section 21.4). The table below gives its figures. The sim and
-start-up columns are on the extracted core, and the others on the blocks'
-schematics.
+section 21.4). The table below gives its figures, except the two loop
+margins, which come from the double-injection benches of section 4
+(``signoff sim bench/crossings.toml bufloop tailloop`` at the seven
+crossings on commit 41f8729). The tail loop's figure is the lesser of its
+two bypass states. The sim and start-up columns are on the extracted
+core, and the others on the blocks' schematics.
 
 .. list-table::
    :header-rows: 1
@@ -1176,44 +1205,44 @@ schematics.
    * - ss, 1.14 V, −40 °C
      - 2.338, 0.757, 109.1
      - 17.3, 16.7
-     - 72.8, 5.33
-     - 106.9, 73.6
+     - 80.2, 5.33
+     - 106.9, 60.7
      - 48.3, 29.3
    * - ss, 1.26 V, −40 °C
      - 2.340, 0.769, 107.4
      - 12.4, 12.3
-     - 72.1, 4.22
-     - 106.2, 77.8
+     - 77.1, 4.22
+     - 106.2, 60.9
      - 57.9, 33.1
    * - ff, 1.14 V, 85 °C
      - 2.237, 0.609, 104.3
      - 11.2, 11.0
-     - 71.8, 3.76
-     - 104.2, 95.4
+     - 75.8, 3.76
+     - 104.2, 72.4
      - 43.5, 25.4
    * - ff, cap and res bcs, 1.26 V, −40 °C
      - 2.281, 0.689, 105.1
      - 9.7, 9.5
-     - 68.7, 3.66
-     - 104.5, 96.8
+     - 72.8, 3.66
+     - 104.5, 68.4
      - 66.9, 32.7
    * - ff, cap and res bcs, 1.26 V, 85 °C
      - 2.268, 0.639, 103.6
      - 10.3, 9.7
-     - 73.0, 3.98
-     - 103.5, 100.3
+     - 76.9, 3.98
+     - 103.5, 72.9
      - 53.6, 26.0
    * - ss, cap and res wcs, 1.14 V, −40 °C
      - 2.310, 0.742, 108.8
      - 18.3, 17.9
-     - 73.8, 5.45
-     - 106.8, 73.7
+     - 81.0, 5.45
+     - 106.8, 61.1
      - 43.9, 29.3
    * - ss, cap and res wcs, 1.14 V, 85 °C
      - 2.279, 0.683, 106.4
      - 16.3, 15.8
-     - 77.0, 5.26
-     - 105.7, 79.3
+     - 83.7, 5.26
+     - 105.7, 65.4
      - 36.6, 26.7
 
 Tuning is steepest at ff with cap bcs, −40 °C and 1.14 V. There the high
@@ -1224,16 +1253,23 @@ crossings, and the supply current 4.75 mA at most (ff, bcs, 85 °C). Every
 printed row was met except the tail testbench's turn-on at three ss
 crossings (5.33, 5.45 and 5.26 ns against 5 ns), where, as at the locked
 ss corner (section 7.1), the testbench's fixed pair holds the tail node
-in triode, at 32 mV at −40 °C and 87 mV at 85 °C. Before the filter (CI netlist of commit
-22fcec3) every printed row was met, with 545.3 / 505.6 MHz/V at the
-steepest corner.
+in triode, at 32 mV at −40 °C and 87 mV at 85 °C. The buffer loop holds
+by 0.7° at its least crossing (ss, 1.14 V, −40 °C). Before the filter (CI
+netlist of commit 22fcec3, loop margins by the former loop benches) every
+printed row was met, with 545.3 / 505.6 MHz/V at the steepest corner.
+
+The buffer's self-bias loop misses at the locked ss corner with the supply
+at 1.26 V (bcs resistors and MIM, −40 °C), which is not one of the seven
+crossings: it reads 59.9° against 60° (``signoff sim
+signoff/laitune.toml bufloop tailloop --corner ss --at vdd=1.26`` on
+commit 41f8729). The tail loop reads 76.2° there.
 
 On the pair wiring (``make crossings JOBS=2`` on the layout of commit
 57626c8, design notes, section 24.3) the same rows were met and the same
 three ss crossings missed the tail's turn-on (5.33, 5.45 and 5.26 ns, the
 testbench unchanged). Start-up read 17.6 ns at worst (ss, wcs, −40 °C),
-the supply current 4.744 mA at most, the least amplitude at the sim point
-0.631 V (ff, 1.14 V, 85 °C) and the tail loop 68.7° at least. At the
+the supply current 4.744 mA at most, and the least amplitude at the sim point
+0.631 V (ff, 1.14 V, 85 °C). At the
 steepest corner the high band gave 507.3 MHz/V and the low band
 476.5 MHz/V, with coverage from 2.2574 to 2.6129 GHz and the amplitude at
 least 0.695 V. The table above was not redrawn from that run.
@@ -1254,6 +1290,12 @@ The table below lists the runs behind the figures of this datasheet.
      - extracted core with the pair wiring, buffers as schematics, the
        tail's testbench on its schematic, and the model
      - 4, 12, 15 (run time)
+   * - ``signoff sim signoff/laitune.toml bufloop tailloop`` at the four
+       corners and at ss with ``--at vdd=1.26``, and ``signoff sim
+       bench/crossings.toml bufloop tailloop`` at the seven crossings,
+       outside CI, on commit 41f8729
+     - buffer, and tail with the pair and coil, as schematics
+     - 4 (loop rows), 14 (loop margins)
    * - ``make pn-estimate JOBS=8`` (the ``model_noise`` and
        ``tail_noise`` benches of ``bench/datasheet.toml``) at the four
        corners, outside CI, on commit 705667e (layout of commit 57626c8)

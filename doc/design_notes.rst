@@ -3580,3 +3580,156 @@ On a clean clone of commit a487807 with an empty HOME, ``make sim
 CORNER=tt BAND=lo VTUNE=0.6`` with nothing built first drew and extracted
 the core and read 2.2832 GHz, 0.70954 V, 105.8626% clock swing and
 4.5799 mA, the figures of the CI run of commit 9226fe1, in 174 s.
+
+25. Loop benches by double injection
+====================================
+
+25.1 The fault
+--------------
+
+The former ``bench/bufloop.sp`` cut the buffer's self-bias loop between
+the first-stage gate and the first-stage output and forced each side from
+an AC source through 1 F, in two copies of the buffer, then multiplied
+first/gate by gate/first. Forcing the first-stage output in the return copy
+made that stage's gate-drain capacitance a second path into the gate,
+beside the 100 kΩ resistor, and took away its Miller load on the gate;
+forcing the gate in the forward copy put the same capacitance in the
+forward path. The product carried phase lead that the loop does not have,
+and the deck read 87.1 / 73.7 / 102.2 / 85.9° at tt / ss / ff / ss_hot.
+The former ``bench/tailloop.sp`` forced the bias node the same way and read
+the tail loop low (80.0° with the bypass open at tt). Nothing checked
+either bench against a second method or a second cut. Every loop figure in
+the earlier sections of these notes comes from the former benches.
+
+25.2 The method
+---------------
+
+Both loops are now measured by Middlebrook's double injection
+("Measurement of loop gain in feedback systems", 1975). ``bench/loop.tcl``
+runs as a signoff command bench. It cuts the cell's netlist from signoff
+with ``laitune::loop::cut_subckt``, which moves named terminals of one net
+to a new net and brings both sides out as ports, and composes the deck:
+the title of ``bench/bufloop.sp`` or ``bench/tailloop.sp``, the corner,
+the cells, the cut copies, then the deck's body. Each cut holds a series
+voltage source, load side at its positive end, and a current source into
+the driver side. The first AC run drives the voltage sources and gives
+Tv = −v(driver)/v(load); the second drives the current sources and gives
+Ti = −i(driver)/i(load). The loop gain is T = (Tv·Ti − 1)/(Tv + Ti + 2),
+which holds whatever the impedances on the two sides of the cut.
+
+Each loop state is measured at two cuts, and the bench fails when their
+margins differ by more than 0.01°:
+
+- buffer: the end of the feedback resistor beside the first-stage output
+  (xrf node 2 moves), and the first-stage gates (xp1 and xn1 node 2 move);
+- tail, bypass open and bypass closed (timer node held at vss): the
+  follower's gate (xmf node 2 leaves iref) and the follower's source (xmf
+  node 3 leaves bias).
+
+The row's figure is the lesser margin of the two cuts, and the tail row
+holds the lesser of its two bypass states.
+
+``tests/loop.test`` has 29 cases: the cut on a small netlist and its
+failures, Tv, Ti and T against an inverting amplifier with a known loop
+gain, A/(1 + Ro/RL), the margin of a two-pole loop against its closed form,
+an unwrapped phase past −180°, and an ngspice run of
+``tests/cases/loop_two_pole.sp``, where both cuts of a behavioural loop
+give the analytic T within 1e-3 at every frequency and its margin within
+0.01°. The same deck's dual copies add a second path that the cut at the
+input leaves whole; their cuts differ by 4.7°, and the agreement check
+fails there, as it must.
+
+25.3 Failed attempts
+--------------------
+
+- **Supply resistance.** The first decks kept the former benches' 1 Ω
+  in each copy's supply, with a first agreement bound of 0.05°. At tt the
+  tail's two cuts differed by 0.050°, with 3 dB between their DC gains;
+  with the bound raised to 0.2° the ss run failed at 0.356°. The buffer
+  read 71.2° at tt against 67.3° with an ideal supply. The resistance
+  closes a second loop through the rail and the core's current, which no
+  cut at the follower or in the buffer breaks. With the supply ideal
+  (1 mΩ in a first check, then none) the two cuts print the same margin
+  to 0.001° at every corner and crossing. Cause: a bench element that
+  closes a loop of its own. Fix: both decks take an ideal supply, which
+  leaves the supply path to the push and ripple benches, and the bound is
+  0.01°.
+
+25.4 Figures
+------------
+
+``signoff sim signoff/laitune.toml bufloop tailloop --corner
+tt,ss,ff,ss_hot`` on commit 41f8729 (schematics, as before) read:
+
+======  ==============  =========  ==================  ====================
+Corner  Buffer PM (°)   f_u (MHz)  Tail PM open (°)    Tail PM closed (°)
+======  ==============  =========  ==================  ====================
+tt      67.26           112.3      86.94               75.78
+ss      60.38           59.2       81.93               79.34
+ff      75.45           103.4      89.91               79.03
+ss_hot  67.77           97.5       87.05               77.49
+======  ==============  =========  ==================  ====================
+
+The buffer row holds by 0.38° at ss. The tail row is set by the closed
+bypass at every corner (75.78 / 79.34 / 79.03 / 77.49°).
+
+``signoff sim bench/crossings.toml bufloop tailloop`` at the seven
+crossings on the same commit:
+
+=============  ==============  ====================  ====================
+Crossing       Buffer PM (°)   Tail PM open (°)      Tail PM closed (°)
+=============  ==============  ====================  ====================
+ss_cold_low    60.68           82.56                 80.21
+ss_cold_high   60.86           86.37                 77.14
+ff_hot_low     72.45           87.51                 75.81
+ff_bcs_cold    68.36           86.62                 72.85
+ff_bcs_hot     72.86           89.49                 76.93
+ss_wcs_cold    61.11           83.11                 80.97
+ss_wcs_hot     65.38           84.64                 83.67
+=============  ==============  ====================  ====================
+
+The locked ss corner at the upper supply (ss, bcs resistors and MIM,
+−40 °C, 1.26 V; ``signoff sim signoff/laitune.toml bufloop tailloop
+--corner ss --at vdd=1.26``) is not among the seven crossings. There the
+buffer loop reads 59.89°: **missed**, 0.11° under the 60° bound. The tail
+reads 86.06° open and 76.15° closed. The issue that asked for this bench
+asked for no change to the buffer, so none was made, and the miss stands
+in ``signoff/pending`` (buffer_stability_crossing).
+
+With one of the tail's two 1.35 pF iref capacitors removed in a scratch
+edit (reverted), the closed-bypass margin reads 68.03° at tt and 73.28° at
+ss, so the second unit adds 6 to 8°. The tail's comment now says so; the
+53° that it gave came from the former bench on an earlier tail.
+
+25.5 Not done
+-------------
+
+The benches take the buffer and the tail as schematics, as before; the
+drawn core's tail was not measured with its routes. The crossing corners
+were run for these two benches only, not for the rest of ``make
+crossings``.
+
+26. Power-up sequence and the ripple band
+=========================================
+
+The start-up row counts from EN, and no document said whether EN may be
+high while vdd ramps. Runs made for the issue "Documents: the power-up
+sequence, and the band of the dynamic pushing", outside the project's
+benches and not repeated here, found that it may not: with EN tied to a
+supply that ramps from 0 V in 1 µs (the 50 µA reference from a source
+with real compliance, low band, vtune 1.1 V, extracted core), the bypass
+timer runs out before the supply is up and the tail gate then charges
+through its filter. 300 ns after the ramp the tank read 0.395 V at tt and
+did not oscillate at ss. With EN raised 200 ns after the same ramp, t90
+read 9.5 ns at ss, and a 10 ns ramp with EN tied to the supply still
+started within 47 ns. The pin tables (README section 2, datasheet
+section 2) and the datasheet's operating conditions (section 3) now say
+that EN must rise only after vdd is within 1.14 to 1.26 V. No bench of
+the project covers a supply ramp.
+
+The ripple bench holds the low band only, and the datasheet (section 8.2),
+the README and design review DR-30 now say so. The same runs read a 60 mV
+supply step inside one run at ss, vtune 0.6 V, on the extracted core as
+30.3 MHz/V in the high band and 18.3 MHz/V in the low band; the settled
+figures of datasheet section 8.1 show the same order. The high band was
+not run with ripple here.

@@ -348,8 +348,9 @@ amplitude loop, so they stay open here.
        the same time after EN. The output's gate-drain capacitance is held
        to 1% of the gate node's
      - pushing row at every corner, gate_drain_ratio row, ``make ripple``
-       at tt and ss for the frozen-gate pushing (21.8 and 35.9 MHz/V on the
-       netlist of commit 1c6e07d)
+       at tt and ss for the frozen-gate pushing of the low band (21.8 and
+       35.9 MHz/V on the netlist of commit 1c6e07d); the high band was not
+       run with ripple
    * - DR-31
      - The amplitude loop's DAC switches segments behind the filter
      - Would block the loop's rows
@@ -372,3 +373,27 @@ amplitude loop, so they stay open here.
      - tail_on, bypass_window and bypass_reset rows of the tail testbench
        (EN-low gaps of 3, 20 and 60 ns), ``make restart`` at ss and ff
        (t90 at most 15.19 ns after the second edge, commit 1c6e07d)
+
+6. Findings on the loop benches and the power-up sequence
+=========================================================
+
+.. list-table:: The table below holds these findings and what covers them.
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-34
+     - Loop benches forced both sides of the cut through 1 F; the buffer
+       read 13 to 27° high
+     - Hid a 0.4° margin at ss
+     - Double injection at two cuts that must agree, ideal supply
+     - buffer_stability and tail_stability rows, tests/loop.test
+   * - DR-35
+     - EN tied to a ramping supply: the bypass releases before vdd is up
+     - Fails start-up
+     - EN rises only after vdd is within 1.14 to 1.26 V
+     - Datasheet sections 2 and 3; no project bench ramps the supply

@@ -42,7 +42,7 @@ The top level `laitune_vco` has the pins below.
 | Pin            | Direction    | Description                                   |
 |----------------|--------------|-----------------------------------------------|
 | vdd, vss       | supply       | 1.20 V nominal, 1.14 to 1.26 V                |
-| en             | input        | High enables the core and the buffers         |
+| en             | input        | High enables the core and the buffers; raise it only after vdd is within 1.14 to 1.26 V (datasheet, section 3) |
 | band           | input        | High selects the high band (switch open)      |
 | vtune          | analog input | 0.1 to 1.1 V through the 10 kΩ loop filter    |
 | iref           | analog input | 50 µA into the mirror                         |
@@ -59,13 +59,17 @@ with m set to the count, so that it carries every finger's fringe as
 Magic's own netlist does, all of Magic's parasitic capacitance, and the
 resistance of every net that carries RF or tail current with every via
 counted. The buffer-loop and tail-loop margins come from benches of those
-blocks' schematics alone, and the model row compares the fitted tank model
-with the extracted transistors. The figures were made by `.ci/run` on a
-clean clone of commit 9226fe1 (the pair wiring and the whole noise
-estimate) with an empty HOME and 8 cores, which exited
-0 and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the VCO: the
-tail's turn-on misses at ss and stands in the pending list (section 6),
-and every other row passed and all three planted faults were caught. The tail-loop, tail
+blocks' schematics alone, by double injection at two cuts of each loop
+that must agree (datasheet, section 4), and the model row compares the
+fitted tank model with the extracted transistors. The figures were made
+by `.ci/run` on a clean clone of commit 9226fe1 (the pair wiring and the
+whole noise estimate) with an empty HOME and 8 cores, which exited 0 and
+ended SIGNOFF PASS for the core and SIGNOFF OPEN for the VCO: the tail's
+turn-on misses at ss and stands in the pending list (section 6), and
+every other row passed and all three planted faults were caught. The two
+loop rows come from `signoff sim signoff/laitune.toml bufloop tailloop
+--corner tt,ss,ff,ss_hot` on commit 41f8729, whose benches replaced the
+former ones. The tail-loop, tail
 and oxide rows are the project's own, and the tail rows come from the
 tail's testbench on its schematic. The
 oxide limit is the kit's rating of the LV MOS, and the figure covers the
@@ -84,8 +88,8 @@ varactor, the band switch and both pairs.
 | Tank amplitude, high band (V peak, diff.) | ≥ 0.4 | 0.757 | 0.826 | 0.688 | 0.774 | met |
 | Start-up, EN to 90% amplitude (ns) | ≤ 100 | 11.4 | 16.0 | 10.8 | 13.2 | met |
 | EN to full-swing clock (ns) | ≤ 100 | 11.4 | 15.4 | 10.7 | 13.0 | met |
-| Buffer self-bias loop phase margin (deg) | ≥ 60 | 87.1 | 73.7 | 102.2 | 85.9 | met |
-| Tail reference loop phase margin (deg) | ≥ 60 | 71.5 | 71.7 | 75.3 | 73.2 | met |
+| Buffer self-bias loop phase margin (deg) | ≥ 60 | 67.3 | 60.4 | 75.4 | 67.8 | met |
+| Tail reference loop phase margin (deg) | ≥ 60 | 75.8 | 79.3 | 79.0 | 77.5 | met |
 | Tail on after EN, worst of four edges (ns) | ≤ 5 | 4.11 | 5.22 | 4.15 | 4.36 | missed at ss |
 | Bypass release after EN (ns) | 40 to 90 | 64.5 | 57.2 | 76.1 | 80.6 | met |
 | Bypass timer reset after EN falls (ns) | ≤ 5 | 0.78 | 0.95 | 0.69 | 0.92 | met |
@@ -161,6 +165,8 @@ against 0.23 mA before the filter, mostly in the tail follower's load,
 which runs whatever the state of EN (datasheet, section 9). The
 specification has no EN-low row, and a power-down state is later work.
 
+The ripple bench holds the low band only. The high band, whose settled
+pushing is the larger (datasheet, section 8.1), was not run with ripple.
 A 20 mV supply ripple at 100 kHz or 1 MHz, which finds the tail's gate
 held by its filter, moves the low band by 22.0 MHz/V at tt and 39.7 MHz/V
 at ss, against 13.0 and 10.2 MHz/V settled (`make ripple` on the layout of
@@ -170,7 +176,15 @@ seven crossing corners (`make crossings JOBS=2` on the layout of commit
 57626c8, extracted core in the VCO benches, the blocks' schematics in the
 block benches) every printed row is met except the tail testbench's
 turn-on (schematic) at three ss crossings, up to 5.45 ns against 5 ns,
-the same miss as at the locked ss corner.
+the same miss as at the locked ss corner. The buffer's self-bias loop
+reads 59.9° against 60° at the locked ss corner with the supply at 1.26 V
+(`signoff sim ... --corner ss --at vdd=1.26` on commit 41f8729, outside
+CI), which no locked corner or crossing holds (datasheet, section 14).
+
+EN must rise only after vdd is within 1.14 to 1.26 V, and the start-up
+time counts from that edge. With EN held high while the supply ramps, the
+bypass can release before the supply is up, and the start-up then fails
+its 100 ns row.
 
 The CI run of commit 9226fe1 took 58 minutes for `make test` and its
 simulator runs 6.08 CPU-hours over 83 runs, with two record runs at the
@@ -227,7 +241,7 @@ The other calls are listed below.
 | `make kit-rules`                     | Counts LU.b and wide-metal spacing violations on the drawn core |
 | `make layout-png`                    | Writes `doc/laitune_core.png` from the layout      |
 | `make crossings`                     | Runs the short benches at the crossing corners, outside CI |
-| `make ripple CORNER=ss`              | Dynamic pushing at 100 kHz, 1 MHz and 5 MHz of supply ripple, and the frozen-gate pushing at 100 kHz and 1 MHz, on the extracted core |
+| `make ripple CORNER=ss`              | Dynamic pushing of the low band at 100 kHz, 1 MHz and 5 MHz of supply ripple, and its frozen-gate pushing at 100 kHz and 1 MHz, on the extracted core |
 | `make restart CORNER=ff`             | Start-up after EN-low gaps of 3, 20 and 60 ns, t90 after the second edge |
 | `make tune-return CORNER=ss BAND=hi` | The coarse tune sweep, then vtune 0.1 V read again at its end |
 | `make idle CORNER=tt`                | Supply current with EN low, from a transient, on the extracted core |
@@ -247,7 +261,7 @@ The other calls are listed below.
 | `ip/`         | One hand-written SPICE subcircuit per block, the parents and the coil |
 | `layout/`     | Magic script of the core with its route resistance, the finger reduction of its extraction, the gate-capacitance comparison, the kit-rule check and the picture script |
 | `bench/`      | ngspice testbenches of the specification rows, `bench/blocks/` for the blocks, configurations of the runs outside CI |
-| `meas/`       | Tcl packages `laitune::meas` (waveform measurements) and `laitune::model` (tank fit and noise estimate), and the benches' post script |
+| `meas/`       | Tcl packages `laitune::meas` (waveform measurements), `laitune::model` (tank fit and noise estimate) and `laitune::loop` (loop cuts and double injection), and the benches' post script |
 | `model/`      | Verilog-A tank model and the model bench                     |
 | `scripts/`    | Checks of the make variables, sum of the ngspice run times of a sign-off, the model bench's report tables, the reference comparison and the datasheet plots |
 | `tests/`      | tcltest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -257,9 +271,11 @@ The other calls are listed below.
 ## 6. Open items
 
 Rows not met and parts not built yet stand in `signoff/pending`, which
-`make test` prints. Eight items stand there. The tail's own turn-on row
+`make test` prints. Nine items stand there. The tail's own turn-on row
 reads 5.22 ns at ss against its 5 ns budget, on a testbench that holds the
-tail node at 32 mV there (datasheet, section 7.1). The core-area stretch
+tail node at 32 mV there (datasheet, section 7.1). The buffer's self-bias
+loop reads 59.9° against 60° at ss with the supply at 1.26 V, outside the
+locked corners (datasheet, section 14). The core-area stretch
 row is missed (the drawn core's bounding box is 140,317 µm² with the
 filtered tail, against 50,000 µm²), printed and gating nothing. The model
 is judged only at the vtune points where it is fitted (design review,
