@@ -8,9 +8,8 @@
 #     tclsh bench/loop.tcl tailloop    the tail's reference loop
 #
 # The cells' netlist comes from signoff ($SIGNOFF_NETLIST): the buffer, or
-# the tail with the pair. For each cut
-# below, laitune::loop::cut_subckt writes a copy of the cell cut at one net
-# with both sides brought out. The deck holds the sources of each cut: a
+# the tail with the pair. For each cut below, laitune::loop::cut_subckt
+# writes a copy of the cut cell cut at one net with both sides brought out. The deck holds the sources of each cut: a
 # series voltage source with the load side at its positive end, and a
 # current source from ground into the driver side. Its first AC run drives
 # the voltage sources and its second the current sources, and it writes,
@@ -27,10 +26,9 @@ package require laitune::loop
 namespace path {::laitune::model ::laitune::meas ::laitune::loop}
 
 # ---------------------------------------------------------------- loops
-# cell, deck, other blocks the deck needs, figures that the deck prints
-# itself, the cuts (name, net, moved
-# terminals as instance and node position), and each state's two
-# measurements. A state named "" prints pm_deg itself; named states print
+# The cell that is cut, the deck, other blocks that the deck needs, figures
+# that the deck prints itself, the cuts (name, net, moved terminals as
+# instance and node position), and each state's two measurements. A state named "" prints pm_deg itself; named states print
 # pm_STATE_deg and pm_deg holds the least of them.
 set loops {
     bufloop {
