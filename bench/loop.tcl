@@ -9,14 +9,14 @@
 #
 # The cells' netlist comes from signoff ($SIGNOFF_NETLIST): the buffer, or
 # the tail with the pair. For each cut below, laitune::loop::cut_subckt
-# writes a copy of the cut cell cut at one net with both sides brought out. The deck holds the sources of each cut: a
-# series voltage source with the load side at its positive end, and a
-# current source from ground into the driver side. Its first AC run drives
-# the voltage sources and its second the current sources, and it writes,
-# for each measurement M, the vectors M_drv and M_ld (side voltages of the
-# first run) and M_i (branch current of the second run), as real and
-# imaginary parts. Each loop state is measured at two cuts, which must
-# give the same margin.
+# writes a copy of the cell, cut at one net with both sides brought out.
+# The deck holds the sources of each cut: a series voltage source with the
+# load side at its positive end, and a current source from ground into the
+# driver side. Its first AC run drives the voltage sources and its second
+# the current sources, and it writes, for each measurement M, the vectors
+# M_drv and M_ld (side voltages of the first run) and M_i (branch current
+# of the second run), as real and imaginary parts. Each loop state is
+# measured at two cuts, which must give the same margin.
 
 set root [pwd]
 lappend auto_path [file join $root meas]
