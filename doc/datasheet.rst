@@ -121,7 +121,10 @@ the pending list. All three planted faults were caught. The rows of the
 tail testbench simulate schematics that the wiring left as they were, and
 read as in the CI run of commit 1c6e07d. The two loop rows come from
 ``signoff sim signoff/laitune.toml bufloop tailloop --corner
-tt,ss,ff,ss_hot`` on commit 41f8729, on the schematics.
+tt,ss,ff,ss_hot`` on commit 41f8729, on the schematics. The CI run of
+commit fe1fb05 (clean clone, empty HOME, 8 cores) exited 0 with the same
+loop figures and every other row, verdict and fault as in the CI run of
+commit 9226fe1.
 Sections 5 to 9, 11 and 13 give the CI run of commit 1c6e07d, before the
 pair wiring, where they name it. In the column
 Netlist, "extracted" stands for the project's reduced extraction of the
@@ -1290,6 +1293,10 @@ The table below lists the runs behind the figures of this datasheet.
      - extracted core with the pair wiring, buffers as schematics, the
        tail's testbench on its schematic, and the model
      - 4, 12, 15 (run time)
+   * - CI run of commit fe1fb05, the double-injection loop benches,
+       ``make test`` on a clean clone with an empty HOME and 8 cores
+     - as the CI run of commit 9226fe1
+     - 4 (loop rows confirmed), 15 (run time)
    * - ``signoff sim signoff/laitune.toml bufloop tailloop`` at the four
        corners and at ss with ``--at vdd=1.26``, and ``signoff sim
        bench/crossings.toml bufloop tailloop`` at the seven crossings,
@@ -1367,6 +1374,14 @@ The table below lists the runs behind the figures of this datasheet.
    * - ``scripts/plots.py`` on the folders of the CI run of commit 22fcec3
      - extracted core, and the model
      - plots of 5, 7 and 10
+
+The CI run of commit fe1fb05, with the machine to itself, took 7421 s
+(124 minutes) for ``make test``, and its ngspice runs added up to
+48,086 s over 83 runs (13.36 CPU-hours), the longest the coil fault's
+model run with 1901 s. Its machine ran the same decks 1.7 to 1.9 times
+slower than that of the runs below (sim at tt 290 s against 171 s, the
+coil fault 1901 s against 1015 s). It misses the budget of 30 minutes
+and 4 CPU-hours and the 120 minutes that CI allows (``signoff/pending``).
 
 The CI run of commit 9226fe1 took 3501 s (58 minutes) for ``make test``,
 and its ngspice runs added up to 21,873 s over 83 runs (6.08 CPU-hours),

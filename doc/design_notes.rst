@@ -3733,3 +3733,21 @@ supply step inside one run at ss, vtune 0.6 V, on the extracted core as
 30.3 MHz/V in the high band and 18.3 MHz/V in the low band; the settled
 figures of datasheet section 8.1 show the same order. The high band was
 not run with ripple here.
+
+25.6 CI of the loop benches
+---------------------------
+
+``.ci/run`` on a clean clone of commit fe1fb05, with a copy of shared
+beside it, an empty HOME, CI=true, 8 cores and the machine to itself,
+exited 0. laitune_core ended SIGNOFF PASS (DRC, LVS, pex, the layout fault,
+140,316.6 µm²), and laitune SIGNOFF OPEN, 23 of 24 rows, with tail_on at
+ss (5.22 ns) pending as before and all three faults caught. The loop rows
+read as in section 25.4: buffer 67.26 / 60.38 / 75.45 / 67.77°, tail
+75.78 / 79.34 / 79.03 / 77.49°. ``make test`` took 7421 s and its runs
+48,086 s over 83 runs (13.36 CPU-hours), the longest the coil fault with
+1901 s. The same decks ran 1.7 to 1.9 times slower than in the CI run of
+commit 9226fe1 (sim at tt 290 s against 171 s, the coil fault 1901 s
+against 1015 s), on a machine of 2.0 GHz cores; the loop benches
+themselves take 1 to 2 s a corner. The run is past the 120 minutes that
+CI allows on this machine, and the ci_runtime row of ``signoff/pending``
+now says so.

@@ -69,7 +69,8 @@ turn-on misses at ss and stands in the pending list (section 6), and
 every other row passed and all three planted faults were caught. The two
 loop rows come from `signoff sim signoff/laitune.toml bufloop tailloop
 --corner tt,ss,ff,ss_hot` on commit 41f8729, whose benches replaced the
-former ones. The tail-loop, tail
+former ones; the CI run of commit fe1fb05 read the same figures, with
+every other row and fault as in the CI run of commit 9226fe1. The tail-loop, tail
 and oxide rows are the project's own, and the tail rows come from the
 tail's testbench on its schematic. The
 oxide limit is the kit's rating of the LV MOS, and the figure covers the
@@ -189,8 +190,13 @@ its 100 ns row.
 The CI run of commit 9226fe1 took 58 minutes for `make test` and its
 simulator runs 6.08 CPU-hours over 83 runs, with two record runs at the
 lowest priority beside it. The CI run of commit c14002d, with the machine
-to itself, took 56 minutes and 5.85 CPU-hours. Both miss the run-time
-budget of section 6. Before the filter, the CI run of commit 7ff6f4f took
+to itself, took 56 minutes and 5.85 CPU-hours. The CI run of commit
+fe1fb05 (the double-injection loop benches), with the machine to itself,
+took 7421 s (124 minutes) and 13.36 CPU-hours on a machine whose cores
+ran the same decks 1.7 to 1.9 times slower (sim at tt 290 s against
+171 s, the coil fault 1901 s against 1015 s). All three miss the run-time
+budget of section 6, and the last one misses the 120 minutes that CI
+allows. Before the filter, the CI run of commit 7ff6f4f took
 1461 s for `make test` and 9,888 s of runs (2.75 CPU-hours).
 
 The datasheet, `doc/datasheet.rst`, gives these figures with the tuning
@@ -284,7 +290,8 @@ the former wiring, the reduced netlist read the frequency within 0.2% but
 the amplitude 4.2% high, past the 3% that the comparison allows (design
 notes, section 15.3), and that comparison has not been completed on the
 pair wiring. The CI run (58 minutes and 6.08 CPU-hours for commit
-9226fe1) exceeds the run-time budget of 30 minutes and 4 CPU-hours,
+9226fe1, 124 minutes and 13.36 CPU-hours for commit fe1fb05 on a slower
+machine) exceeds the run-time budget of 30 minutes and 4 CPU-hours,
 because the tail's filter, bypass and timer make each VCO run about 1.76
 times slower. The amplitude loop of the architecture, a power-down state
 (design review, DR-28) and a placeable macro of the whole VCO are not
