@@ -123,8 +123,8 @@ read as in the CI run of commit 1c6e07d. The two loop rows come from
 ``signoff sim signoff/laitune.toml bufloop tailloop --corner
 tt,ss,ff,ss_hot`` on commit 41f8729, on the schematics. The CI run of
 commit fe1fb05 (clean clone, empty HOME, 8 cores) exited 0 with the same
-loop figures and every other row, verdict and fault as in the CI run of
-commit 9226fe1.
+loop figures, and with the least and greatest figure of every other row,
+every verdict and every fault as in the CI run of commit 9226fe1.
 Sections 5 to 9, 11 and 13 give the CI run of commit 1c6e07d, before the
 pair wiring, where they name it. In the column
 Netlist, "extracted" stands for the project's reduced extraction of the

@@ -3743,7 +3743,8 @@ exited 0. laitune_core ended SIGNOFF PASS (DRC, LVS, pex, the layout fault,
 140,316.6 µm²), and laitune SIGNOFF OPEN, 23 of 24 rows, with tail_on at
 ss (5.22 ns) pending as before and all three faults caught. The loop rows
 read as in section 25.4: buffer 67.26 / 60.38 / 75.45 / 67.77°, tail
-75.78 / 79.34 / 79.03 / 77.49°. ``make test`` took 7421 s and its runs
+75.78 / 79.34 / 79.03 / 77.49°. The least and greatest figure of every
+other row read as in the CI run of commit 9226fe1. ``make test`` took 7421 s and its runs
 48,086 s over 83 runs (13.36 CPU-hours), the longest the coil fault with
 1901 s. The same decks ran 1.7 to 1.9 times slower than in the CI run of
 commit 9226fe1 (sim at tt 290 s against 171 s, the coil fault 1901 s

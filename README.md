@@ -70,7 +70,8 @@ every other row passed and all three planted faults were caught. The two
 loop rows come from `signoff sim signoff/laitune.toml bufloop tailloop
 --corner tt,ss,ff,ss_hot` on commit 41f8729, whose benches replaced the
 former ones; the CI run of commit fe1fb05 read the same figures, with
-every other row and fault as in the CI run of commit 9226fe1. The tail-loop, tail
+the least and greatest figure of every other row, and every verdict and
+fault, as in the CI run of commit 9226fe1. The tail-loop, tail
 and oxide rows are the project's own, and the tail rows come from the
 tail's testbench on its schematic. The
 oxide limit is the kit's rating of the LV MOS, and the figure covers the
