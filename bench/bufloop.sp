@@ -21,6 +21,9 @@
 v_supply  vdd      0  {vdd}
 v_en      en_src   0  {vdd}
 v_tank    tank_src 0  0.7
+* The input reaches the gate through xcc, open at DC, so its level does not
+* matter. 100 ohm stands for the tank, whose coil is a few ohms at the
+* loop's crossing, so the gate sees xcc to AC ground as in the VCO.
 
 * ---------------------------------------------------------------- cut at the first-stage output
 r_en_first      en_src    en_first    200

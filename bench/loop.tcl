@@ -23,6 +23,7 @@ lappend auto_path [file join $root meas]
 package require laitune::model
 package require laitune::meas
 package require laitune::loop
+package require fileutil
 namespace path {::laitune::model ::laitune::meas ::laitune::loop}
 
 # ---------------------------------------------------------------- loops
@@ -83,19 +84,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set work $env(SIGNOFF_DIR)
 
-proc read_text {name} {
-    set channel [open $name r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
-
 try {
     # ------------------------------------------------------------ cut copies
     set cell [dict get $loop cell]
-    set netlist [read_text $env(SIGNOFF_NETLIST)]
+    set netlist [fileutil::cat $env(SIGNOFF_NETLIST)]
     set cuts {}
     dict for {cut spec} [dict get $loop cuts] {
         lassign $spec net moved
@@ -106,7 +98,7 @@ try {
     # ------------------------------------------------------------ deck
     # The deck's title line, then the corner, the cells, the cut copies and
     # the other blocks, then the deck's body
-    set source [split [read_text [file join $root [dict get $loop deck]]] \n]
+    set source [split [fileutil::cat [file join $root [dict get $loop deck]]] \n]
     set deck [list [lindex $source 0]]
     lappend deck ".include [file normalize $env(SIGNOFF_HEADER)]"
     lappend deck ".include [file normalize $env(SIGNOFF_NETLIST)]"

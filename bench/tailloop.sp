@@ -8,7 +8,10 @@
 *                            for iref_cut, the loop's load side
 *   laitune_tail_cut_source  the follower's source (xmf) leaves the bias
 *                            net for bias_cut, the loop's driver side
-* The loop's paths run through the follower, so each cut breaks the loop.
+* The reference loop runs through the follower, so each cut breaks it.
+* Paths around the follower through device capacitances (xmc's gate-source
+* and xmo's gate-drain) stay whole at both cuts; the two cuts agree within
+* 0.001 deg, so they move nothing that the agreement check resolves.
 * The voltage source sits in series with the load side at its
 * positive end, the current source feeds the driver side, and the two AC
 * runs drive one of them each.

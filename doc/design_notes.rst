@@ -3629,10 +3629,11 @@ margins differ by more than 0.01°:
 The row's figure is the lesser margin of the two cuts, and the tail row
 holds the lesser of its two bypass states.
 
-``tests/loop.test`` has 29 cases: the cut on a small netlist and its
+``tests/loop.test`` has 30 cases: the cut on a small netlist and its
 failures, Tv, Ti and T against an inverting amplifier with a known loop
 gain, A/(1 + Ro/RL), the margin of a two-pole loop against its closed form,
-an unwrapped phase past −180°, and an ngspice run of
+an unwrapped phase past −180°, a resonance that lifts the gain through
+unity again (the least margin, at its second fall, is returned), and an ngspice run of
 ``tests/cases/loop_two_pole.sp``, where both cuts of a behavioural loop
 give the analytic T within 1e-3 at every frequency and its margin within
 0.01°. The same deck's dual copies add a second path that the cut at the
@@ -3752,3 +3753,21 @@ against 1015 s), on a machine of 2.0 GHz cores; the loop benches
 themselves take 1 to 2 s a corner. The run is past the 120 minutes that
 CI allows on this machine, and the ci_runtime row of ``signoff/pending``
 now says so.
+
+25.7 Review of the loop benches
+-------------------------------
+
+A read of the change found that ``phase_margin`` took the first fall of
+the gain through unity only, so a resonance that lifted the gain through
+unity again would have left a worse margin unread. It now reads every
+fall, returns the least margin with its frequency, and fails when the
+gain ends the sweep above unity (tests/loop.test, loop-3.8 and loop-3.4,
+whose expected message changed with it). All 72 measurements of the runs
+of section 25.4 and of the CI run had one crossing, and ``signoff sim
+signoff/laitune.toml bufloop tailloop`` at the four corners read the same
+figures after the change. The bench reads its files with tcllib's
+``fileutil::cat`` instead of a reader of its own, the tail deck says that
+paths around the follower through device capacitances stay whole at both
+cuts, and the buffer deck says why its input source's level and
+resistance do not matter.
+

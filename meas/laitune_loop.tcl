@@ -219,9 +219,10 @@ proc ::laitune::loop::double_injection {tv ti} {
 # Unity-gain frequency and phase margin of a loop gain. FREQUENCIES rise,
 # GAINS are complex loop gains at them. The phase is unwrapped from the
 # lowest frequency, where a negative-feedback loop has its gain above
-# unity and its phase near zero. The margin is read at the first fall
-# through unity, interpolated linearly in the logarithm of frequency.
-# Returns a dict of f_unity, pm_deg and dc_gain_db.
+# unity and its phase near zero, and the gain must end the sweep below
+# unity. The margin is read at every fall through unity, interpolated
+# linearly in the logarithm of frequency, and the least one is returned
+# with its frequency, in a dict of f_unity, pm_deg and dc_gain_db.
 proc ::laitune::loop::phase_margin {frequencies gains} {
     set count [llength $frequencies]
     if {$count < 2 || [llength $gains] != $count} {
@@ -261,27 +262,37 @@ proc ::laitune::loop::phase_margin {frequencies gains} {
     if {abs([lindex $phase 0]) > 90.0} {
         error "phase_margin: the loop gain starts at [format %.1f [lindex $phase 0]] deg, so the loop is not negative feedback or the cut's sides are swapped"
     }
-    for {set index 1} {$index < $count} {incr index} {
-        if {[lindex $db $index] <= 0.0} {
-            break
-        }
-    }
-    if {$index == $count} {
-        error "phase_margin: the loop gain never falls through unity"
+    if {[lindex $db end] > 0.0} {
+        error "phase_margin: the loop gain ends the sweep above unity, so a crossing may lie beyond it"
     }
 
-    # log f against gain in dB, rising in gain for interp-linear
-    set below [expr {$index - 1}]
-    set log_below [expr {log10([lindex $frequencies $below])}]
-    set log_above [expr {log10([lindex $frequencies $index])}]
-    set log_unity [::math::interpolate::interp-linear \
-        [list [lindex $db $index] $log_above [lindex $db $below] $log_below] 0.0]
-    set phase_unity [::math::interpolate::interp-linear \
-        [list $log_below [lindex $phase $below] $log_above [lindex $phase $index]] $log_unity]
-    return [dict create \
-        f_unity [expr {10.0 ** $log_unity}] \
-        pm_deg [expr {180.0 + $phase_unity}] \
-        dc_gain_db $dc_db]
+    # Every fall through unity, the margin at each, and the least of them:
+    # a resonance can lift the gain through unity again after the first
+    # crossing. log f against gain in dB, rising in gain for interp-linear.
+    set result {}
+    for {set index 1} {$index < $count} {incr index} {
+        set below [expr {$index - 1}]
+        if {!([lindex $db $below] > 0.0 && [lindex $db $index] <= 0.0)} {
+            continue
+        }
+        set log_below [expr {log10([lindex $frequencies $below])}]
+        set log_above [expr {log10([lindex $frequencies $index])}]
+        set log_unity [::math::interpolate::interp-linear \
+            [list [lindex $db $index] $log_above [lindex $db $below] $log_below] 0.0]
+        set phase_unity [::math::interpolate::interp-linear \
+            [list $log_below [lindex $phase $below] $log_above [lindex $phase $index]] $log_unity]
+        set margin [expr {180.0 + $phase_unity}]
+        if {$result eq "" || $margin < [dict get $result pm_deg]} {
+            set result [dict create \
+                f_unity [expr {10.0 ** $log_unity}] \
+                pm_deg $margin \
+                dc_gain_db $dc_db]
+        }
+    }
+    if {$result eq ""} {
+        error "phase_margin: the loop gain never falls through unity"
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------------------

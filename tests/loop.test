@@ -198,7 +198,23 @@ test loop-3.3 {a loop gain below unity at the lowest frequency fails} -body {
 
 test loop-3.4 {a loop gain that never reaches unity fails} -body {
     ::laitune::loop::phase_margin [sweep] [two_pole [sweep] 1e9 1e8 1e9]
-} -returnCodes error -result {phase_margin: the loop gain never falls through unity}
+} -returnCodes error -result {phase_margin: the loop gain ends the sweep above unity, so a crossing may lie beyond it}
+
+# One pole at 10 kHz with a gain of 100 crosses unity near 1 MHz with
+# about 90 deg. A resonance at 3 MHz with Q = 5 lifts the gain through
+# unity again, and its second fall, past the resonance, has the least
+# margin, which is the one returned.
+test loop-3.8 {a resonance past the first crossing gives the least margin} -body {
+    set frequencies [sweep]
+    set gains [lmap f $frequencies {
+        set x [expr {$f / 3e6}]
+        ::math::complexnumbers::/ [complex 100.0 0.0] \
+            [::math::complexnumbers::* [complex 1.0 [expr {$f / 1e4}]] \
+                                       [complex [expr {1.0 - $x * $x}] [expr {$x / 5.0}]]]
+    }]
+    set result [::laitune::loop::phase_margin $frequencies $gains]
+    list [expr {[dict get $result f_unity] > 3e6}] [expr {[dict get $result pm_deg] < 30.0}]
+} -result {1 1}
 
 test loop-3.5 {a positive-feedback loop, or swapped sides, fails} -body {
     ::laitune::loop::phase_margin [sweep] [two_pole [sweep] -100.0 1e4 1e6]
