@@ -141,20 +141,32 @@ crossings: $(REDUCED)
 	exit $$status
 
 # ---------------------------------------------------------------- tests
-# The drawn core is built from source before either configuration runs
-test: layout extract kit-rules test-meas signoff
-	@echo "---- signoff/pending"
-	@cat signoff/pending
+# The drawn core is built from source before either configuration runs.
+# The tcltest cases take one core for about two minutes, so they run beside
+# the sign-off, and their report is printed when it ends.
+test: layout extract kit-rules
+	@status=0; mkdir -p build; \
+	tclsh tests/all.tcl > build/test-meas.out 2>&1 & meas=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$meas || status=1; \
+	echo "---- tcltest"; cat build/test-meas.out; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 test-meas:
 	tclsh tests/all.tcl
 
-CONFIGS = signoff/laitune_core.toml signoff/laitune.toml
-
-# Both configurations run even when the first fails, so CI prints both
+# Both configurations run even when one fails, so CI prints both. The
+# core's own checks (DRC, LVS, extraction and its oscillator deck) need a
+# few cores for about seven minutes, so they run beside the VCO's benches,
+# which keep every core busy for most of an hour; the core's report is
+# printed when the VCO's ends.
 signoff:
-	status=0; \
-	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
+	status=0; mkdir -p build/signoff; \
+	signoff run signoff/laitune_core.toml -j $(JOBS) > build/signoff/laitune_core.out 2>&1 & core=$$!; \
+	signoff run signoff/laitune.toml -j $(JOBS) || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff/laitune_core.out; \
 	tclsh scripts/runtimes.tcl build/signoff || status=1; \
 	exit $$status
 

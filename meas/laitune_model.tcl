@@ -13,7 +13,7 @@ namespace eval ::laitune::model {
         current_noise_term noise_share noise_densities device_density \
         instance_terms node_sensitivity node_noise_term input_gain \
         figure_of_merit reference_requirement \
-        run_spice write_file figure_text point_name offset_name
+        run_spice run_parallel write_file figure_text point_name offset_name
 
     variable boltzmann 1.380649e-23
 }
@@ -543,24 +543,102 @@ package provide laitune::model 1.0
 # a non-zero exit and on any error line in its log, so a failed analysis
 # never passes. A singular-matrix warning at the
 # operating point is resolved by gmin stepping, and one that is not
-# resolved aborts the run, which the patterns catch.
+# resolved aborts the run, which the patterns catch. Inside a coroutine
+# (run_parallel) the run yields until ngspice ends, so that other runs go on
+# beside it; elsewhere it blocks.
 proc ::laitune::model::run_spice {work deck caller} {
     set log [file rootname $deck].log
-    set status [catch {
-        exec ngspice -b [file join $work $deck] >[file join $work $log] 2>@1
-    } message]
-    set channel [open [file join $work $log] r]
-    set text [read $channel]
-    close $channel
+    if {[info coroutine] eq {}} {
+        set status [catch {
+            exec ngspice -b [file join $work $deck] >[file join $work $log] 2>@1
+        } message]
+    } else {
+        set status [catch {
+            WaitSpice [file join $work $deck] [file join $work $log]
+        } message]
+    }
     if {$status} {
         error "$caller: ngspice failed on $deck ($message), see $log"
     }
+    set channel [open [file join $work $log] r]
+    set text [read $channel]
+    close $channel
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small} $line]} {
             error "$caller: $deck: $line"
         }
     }
     return $text
+}
+
+# One ngspice run from the calling coroutine: its output is gathered from
+# the pipe and written to LOG when it ends, and close raises its exit
+# status as exec would.
+proc ::laitune::model::WaitSpice {deck log} {
+    set pipe [open |[list ngspice -b $deck 2>@1] r]
+    fconfigure $pipe -blocking 0 -translation binary
+    set output {}
+    fileevent $pipe readable [list [info coroutine]]
+    while {1} {
+        yield
+        append output [read $pipe]
+        if {[eof $pipe]} {
+            break
+        }
+    }
+    fileevent $pipe readable {}
+    set handle [open $log wb]
+    puts -nonewline $handle $output
+    close $handle
+    fconfigure $pipe -blocking 1
+    close $pipe
+}
+
+# Runs each command of COMMANDS as a coroutine, so that their ngspice runs
+# (run_spice) go on side by side, and returns their results in order. Every
+# command is waited for before the first error, in the order given, is
+# raised, so no run is left behind.
+proc ::laitune::model::run_parallel {commands} {
+    variable parallel_serial
+    variable parallel_pending
+    variable parallel_result
+    if {![info exists parallel_serial]} {
+        set parallel_serial 0
+    }
+    set batch [incr parallel_serial]
+    set parallel_pending($batch) [llength $commands]
+    set index 0
+    foreach command $commands {
+        coroutine ::laitune::model::Parallel${batch}_$index \
+            ::laitune::model::ParallelTask $batch $index $command
+        incr index
+    }
+    while {$parallel_pending($batch) > 0} {
+        vwait ::laitune::model::parallel_pending($batch)
+    }
+    unset parallel_pending($batch)
+    set results {}
+    set failures {}
+    for {set index 0} {$index < [llength $commands]} {incr index} {
+        lassign $parallel_result($batch,$index) code value
+        unset parallel_result($batch,$index)
+        if {$code} {
+            lappend failures $value
+        }
+        lappend results $value
+    }
+    if {[llength $failures]} {
+        return -code error [lindex $failures 0]
+    }
+    return $results
+}
+
+proc ::laitune::model::ParallelTask {batch index command} {
+    variable parallel_pending
+    variable parallel_result
+    set code [catch {uplevel #0 $command} value]
+    set parallel_result($batch,$index) [list [expr {$code == 1}] $value]
+    incr parallel_pending($batch) -1
 }
 
 # ---------------------------------------------------------------- bench helpers

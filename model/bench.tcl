@@ -143,17 +143,17 @@ wrdata iv.dat i_core v(cm)
 # on the VCO without its coil. The varactor gates recover from the common
 # mode step at the start with a time constant near 30 ns, so the common
 # mode is first read in a short run and then held by .ic in the operating
-# point of the run that is fitted.
-proc drive_deck {name band vtune amplitude frequency stop {cm_ic {}}} {
-    global work drive_step drive_gate tail_gate
+# point of the run that is fitted. ngspice's KLU solver, which the sign-off
+# sets, takes no .ic of a node in the operating point ("KLU mode cannot
+# create a new element"), so this deck sets the Sparse solver.
+proc drive_deck {name band vtune amplitude frequency stop gate {cm_ic {}}} {
+    global work drive_step tail_gate
     set ic [expr {$cm_ic eq {} ? {} : ".ic v(cm)=$cm_ic\n"}]
 
     # The filtered tail gate keeps its operating-point level through the
     # drive, and without oscillation the tracking loop sets it for a lower
     # tail node, so it is started at the transistor VCO's level instead.
-    if {[info exists drive_gate]} {
-        append ic ".ic v($tail_gate)=[figure_text $drive_gate]\n"
-    }
+    append ic ".ic v($tail_gate)=[figure_text $gate]\n"
     write_file [file join $work $name.sp] "[preamble "sine drive, band $band, vtune $vtune V"]
 .param tune_sense_gain = 10
 v_supply vdd_src   0 {vdd}
@@ -163,7 +163,7 @@ v_tune   vtune_src 0 $vtune
 v_diff   vd        0 sin(0 $amplitude $frequency 0 0 0)
 e_p      tank_p    cm vd 0 0.5
 e_n      cm        tank_n vd 0 0.5
-$ic.option method=trap reltol=1e-4
+$ic.option method=trap reltol=1e-4 sparse
 .control
 set wr_singlescale
 set wr_vecnames
@@ -186,10 +186,10 @@ proc common_mode {data window} {
     average $time [column $data vcm] [expr {$t_end - $window}] $t_end
 }
 
-proc drive_fit {name band vtune amplitude frequency cm_ic} {
+proc drive_fit {name band vtune amplitude frequency gate cm_ic} {
     global fit_cycles charge_orders conduction_orders drive_settle
     set stop [expr {$drive_settle + $fit_cycles / $frequency}]
-    set data [drive_deck $name $band $vtune $amplitude $frequency $stop $cm_ic]
+    set data [drive_deck $name $band $vtune $amplitude $frequency $stop $gate $cm_ic]
     set fit [charge_fit [column $data time] [column $data vdrive] [column $data itank] \
         $frequency $fit_cycles $charge_orders $conduction_orders]
     dict set fit cm_v [common_mode $data [expr {$fit_cycles / $frequency}]]
@@ -313,10 +313,107 @@ wrdata vco_$band.dat v(tank_p) v(tank_n) v($tail_gate)
     return $result
 }
 
+# ---------------------------------------------------------------- points
+# Drives and model runs at one point, after the transistor VCO has given
+# its frequency, amplitude and tail-gate level there. Returns the point's
+# row.
+proc fit_point {band vtune transistor iv osdi slope_zero} {
+    global kvco_step l_half r_half iv_limit charge_orders passes balance_match frequency_match
+    set name [point_name $band $vtune]
+    lassign $transistor f_transistor a_transistor gate
+
+    # The first drive is at the amplitude that the DC I-V gives against
+    # the coil alone, at most 0.8 V, because the other tank losses bring
+    # the amplitude down to 0.7 to 0.9 V. The second is at the model's
+    # amplitude from the first. Later drives take the secant root, over
+    # the last two, of the drive's fundamental conductance plus the
+    # coil's at the model's frequency: the amplitude at which a sine on
+    # the tank holds itself. The model's own amplitude settles 1 to 3%
+    # lower, so it is printed but not iterated on.
+    set frequency 2.44e9
+    if {[catch {
+        amplitude_for $iv [coil_parallel_g $frequency $l_half $r_half] $iv_limit
+    } amplitude]} {
+        set amplitude [expr {0.8 * $iv_limit}]
+    }
+    set amplitude [expr {min($amplitude, 0.8 * $iv_limit)}]
+    set start [drive_deck ${name}_cm $band $vtune $amplitude $frequency 8e-9 $gate]
+    set cm [common_mode $start 3e-9]
+    set history {}
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        if {[llength $history] >= 4} {
+            lassign [lrange $history end-3 end] a1 h1 a2 h2
+            if {$h1 == $h2} {
+                error "model: $name: the drives at $a1 and $a2 V gave the same conductance"
+            }
+            set amplitude [expr {$a2 - $h2 * ($a2 - $a1) / ($h2 - $h1)}]
+            if {$amplitude < 0.3 * $iv_limit || $amplitude > $iv_limit} {
+                error "model: $name: the secant amplitude [figure_text $amplitude] V lies outside\
+                       [expr {0.3 * $iv_limit}] to $iv_limit V"
+            }
+        }
+        set fit [drive_fit ${name}_drive$pass $band $vtune $amplitude $frequency $gate $cm]
+        set parameters [model_parameters $fit $slope_zero $vtune]
+        lassign [run_model ${name}_model$pass $osdi $parameters $vtune [dict get $fit cm_v] \
+            $amplitude] f_model a_model
+        puts [format "model: %s pass %d, drive %.4f GHz %.4f V, c_eff %.4f pF, g_eff %.4f mS,\
+                      model %.4f GHz %.4f V" $name $pass [expr {$frequency / 1e9}] $amplitude \
+                      [expr {[dict get $fit c_eff] * 1e12}] [expr {[dict get $fit g_eff] * 1e3}] \
+                      [expr {$f_model / 1e9}] $a_model]
+        set drive_amplitude $amplitude
+        set drive_frequency $frequency
+        set cm [dict get $fit cm_v]
+        if {$a_model == 0} {
+            # The core could not hold this amplitude: step down and
+            # leave the pass out of the secant.
+            set amplitude [expr {0.85 * $amplitude}]
+            continue
+        }
+        set g_coil [coil_parallel_g $f_model $l_half $r_half]
+        set balance [expr {[dict get $fit g_eff] + $g_coil}]
+        lappend history $amplitude $balance
+        set frequency $f_model
+        set amplitude $a_model
+        if {abs($balance) <= $balance_match * $g_coil
+                && abs($f_model - $drive_frequency) <= $frequency_match * $drive_frequency} {
+            break
+        }
+    }
+    if {$a_model == 0} {
+        error "model: $name: the model does not oscillate after $passes drives"
+    }
+    if {abs($balance) > $balance_match * $g_coil
+            || abs($f_model - $drive_frequency) > $frequency_match * $drive_frequency} {
+        puts "note: model $name, the model's amplitude or frequency is still apart from\
+              the drive's after $passes drives"
+    }
+
+    # charge slope in vtune, for the model's KVCO
+    set step [drive_fit ${name}_slope $band [expr {$vtune + $kvco_step}] $drive_amplitude \
+        $drive_frequency $gate $cm]
+    set slope [dict create]
+    foreach k $charge_orders {
+        dict set slope q$k [expr {([dict get $step q$k] - [dict get $fit q$k]) / $kvco_step}]
+    }
+    set parameters [model_parameters $fit $slope $vtune]
+    lassign [run_model ${name}_kvco $osdi $parameters [expr {$vtune + $kvco_step}] $cm \
+        $drive_amplitude] f_step
+    if {$f_step == 0} {
+        error "model: $name: the model does not oscillate at vtune [expr {$vtune + $kvco_step}] V"
+    }
+    set kvco [expr {abs($f_step - $f_model) / $kvco_step}]
+
+    # Tank loss: the coil, and what the drive's fundamental conductance
+    # shows beyond the DC I-V's describing function at that amplitude
+    set g_loss [expr {[dict get $fit g_eff] - [describing_g1 $iv $drive_amplitude]}]
+    dict create band $band vtune $vtune f_model $f_model a_model $a_model \
+        kvco $kvco g_loss $g_loss parameters $parameters \
+        f_transistor $f_transistor a_transistor $a_transistor
+}
+
 # ---------------------------------------------------------------- run
 proc main {} {
-    global points kvco_step l_half r_half iv_limit temp_c corner r_tune offset work
-    global charge_orders passes balance_match frequency_match
+    global points l_half r_half iv_limit temp_c corner r_tune offset work charge_orders
 
     # ngspice writes its data files where it runs
     cd $work
@@ -338,107 +435,28 @@ proc main {} {
     foreach {band vtune hold} $points {
         dict lappend bands $band $vtune $hold
     }
-    set transistors {}
+    set commands {}
     dict for {band holds} $bands {
-        foreach {vtune figures} [transistor_run $band $holds] {
+        lappend commands [list transistor_run $band $holds]
+    }
+    set transistors {}
+    foreach {band holds} $bands result [run_parallel $commands] {
+        foreach {vtune figures} $result {
             dict set transistors [point_name $band $vtune] $figures
         }
     }
 
-    set rows {}
+    # Each point is fitted on its own, and the points' drives run side by
+    # side.
+    set commands {}
     foreach {band vtune hold} $points {
-        set name [point_name $band $vtune]
-        lassign [dict get $transistors $name] f_transistor a_transistor ::drive_gate
-
-        # The first drive is at the amplitude that the DC I-V gives against
-        # the coil alone, at most 0.8 V, because the other tank losses bring
-        # the amplitude down to 0.7 to 0.9 V. The second is at the model's
-        # amplitude from the first. Later drives take the secant root, over
-        # the last two, of the drive's fundamental conductance plus the
-        # coil's at the model's frequency: the amplitude at which a sine on
-        # the tank holds itself. The model's own amplitude settles 1 to 3%
-        # lower, so it is printed but not iterated on.
-        set frequency 2.44e9
-        if {[catch {
-            amplitude_for $iv [coil_parallel_g $frequency $l_half $r_half] $iv_limit
-        } amplitude]} {
-            set amplitude [expr {0.8 * $iv_limit}]
-        }
-        set amplitude [expr {min($amplitude, 0.8 * $iv_limit)}]
-        set start [drive_deck ${name}_cm $band $vtune $amplitude $frequency 8e-9]
-        set cm [common_mode $start 3e-9]
-        set history {}
-        for {set pass 1} {$pass <= $passes} {incr pass} {
-            if {[llength $history] >= 4} {
-                lassign [lrange $history end-3 end] a1 h1 a2 h2
-                if {$h1 == $h2} {
-                    error "model: $name: the drives at $a1 and $a2 V gave the same conductance"
-                }
-                set amplitude [expr {$a2 - $h2 * ($a2 - $a1) / ($h2 - $h1)}]
-                if {$amplitude < 0.3 * $iv_limit || $amplitude > $iv_limit} {
-                    error "model: $name: the secant amplitude [figure_text $amplitude] V lies outside\
-                           [expr {0.3 * $iv_limit}] to $iv_limit V"
-                }
-            }
-            set fit [drive_fit ${name}_drive$pass $band $vtune $amplitude $frequency $cm]
-            set parameters [model_parameters $fit $slope_zero $vtune]
-            lassign [run_model ${name}_model$pass $osdi $parameters $vtune [dict get $fit cm_v] \
-                $amplitude] f_model a_model
-            puts [format "model: %s pass %d, drive %.4f GHz %.4f V, c_eff %.4f pF, g_eff %.4f mS,\
-                          model %.4f GHz %.4f V" $name $pass [expr {$frequency / 1e9}] $amplitude \
-                          [expr {[dict get $fit c_eff] * 1e12}] [expr {[dict get $fit g_eff] * 1e3}] \
-                          [expr {$f_model / 1e9}] $a_model]
-            set drive_amplitude $amplitude
-            set drive_frequency $frequency
-            set cm [dict get $fit cm_v]
-            if {$a_model == 0} {
-                # The core could not hold this amplitude: step down and
-                # leave the pass out of the secant.
-                set amplitude [expr {0.85 * $amplitude}]
-                continue
-            }
-            set g_coil [coil_parallel_g $f_model $l_half $r_half]
-            set balance [expr {[dict get $fit g_eff] + $g_coil}]
-            lappend history $amplitude $balance
-            set frequency $f_model
-            set amplitude $a_model
-            if {abs($balance) <= $balance_match * $g_coil
-                    && abs($f_model - $drive_frequency) <= $frequency_match * $drive_frequency} {
-                break
-            }
-        }
-        if {$a_model == 0} {
-            error "model: $name: the model does not oscillate after $passes drives"
-        }
-        if {abs($balance) > $balance_match * $g_coil
-                || abs($f_model - $drive_frequency) > $frequency_match * $drive_frequency} {
-            puts "note: model $name, the model's amplitude or frequency is still apart from\
-                  the drive's after $passes drives"
-        }
-
-        # charge slope in vtune, for the model's KVCO
-        set step [drive_fit ${name}_slope $band [expr {$vtune + $kvco_step}] $drive_amplitude \
-            $drive_frequency $cm]
-        set slope [dict create]
-        foreach k $charge_orders {
-            dict set slope q$k [expr {([dict get $step q$k] - [dict get $fit q$k]) / $kvco_step}]
-        }
-        set parameters [model_parameters $fit $slope $vtune]
-        lassign [run_model ${name}_kvco $osdi $parameters [expr {$vtune + $kvco_step}] $cm \
-            $drive_amplitude] f_step
-        if {$f_step == 0} {
-            error "model: $name: the model does not oscillate at vtune [expr {$vtune + $kvco_step}] V"
-        }
-        set kvco [expr {abs($f_step - $f_model) / $kvco_step}]
-
-        # Tank loss: the coil, and what the drive's fundamental conductance
-        # shows beyond the DC I-V's describing function at that amplitude
-        set g_loss [expr {[dict get $fit g_eff] - [describing_g1 $iv $drive_amplitude]}]
-        dict set rows $name [dict create band $band vtune $vtune f_model $f_model a_model $a_model \
-            kvco $kvco g_loss $g_loss parameters $parameters \
-            f_transistor $f_transistor a_transistor $a_transistor]
+        lappend commands [list fit_point $band $vtune [dict get $transistors [point_name $band $vtune]] \
+            $iv $osdi $slope_zero]
     }
-
+    set rows {}
+    foreach {band vtune hold} $points row [run_parallel $commands] {
+        dict set rows [point_name $band $vtune] $row
+    }
 
     # figures
     puts [format "%-9s %10s %10s %8s %9s %9s %9s %9s %9s %9s %9s %9s" point f_tr_ghz f_model_ghz \

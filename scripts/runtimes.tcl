@@ -4,9 +4,12 @@
 # ============================================================================
 # Each deck run leaves run.log.cmd when it starts and run.log when it ends,
 # and a command bench command.log.cmd and command.log, so a run takes the
-# difference of their modification times. A deck run is one thread, and
-# the model bench runs its ngspice runs one after another, so the sum is
-# the CPU time that the runs need on any machine.
+# difference of their modification times. A deck run is one thread. A
+# command bench may run its ngspice runs side by side (the model bench
+# does), each leaving NAME.sp when it starts and NAME.log when it ends, so
+# it takes the sum of those runs and the time that none of them covers,
+# which its own single-threaded work fills. The sum is then the CPU time
+# that the runs need on any machine.
 
 namespace eval ::laitune::runtimes {}
 
@@ -22,6 +25,36 @@ proc ::laitune::runtimes::find {folder} {
     return $found
 }
 
+# A command bench's time from START to END: its ngspice runs (NAME.sp and
+# NAME.log in FOLDER), each within the bench's span, added up, and the
+# part of the span that no run covers
+proc ::laitune::runtimes::command_seconds {folder start end} {
+    set spans {}
+    foreach log [glob -nocomplain -directory $folder *.log] {
+        set deck [file rootname $log].sp
+        if {[file tail $log] eq "command.log" || ![file exists $deck]} {
+            continue
+        }
+        set from [expr {max($start, [file mtime $deck])}]
+        set to [expr {min($end, [file mtime $log])}]
+        if {$to > $from} {
+            lappend spans [list $from $to]
+        }
+    }
+    set sum 0
+    set covered 0
+    set reach $start
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span from to
+        incr sum [expr {$to - $from}]
+        if {$to > $reach} {
+            incr covered [expr {$to - max($from, $reach)}]
+            set reach $to
+        }
+    }
+    expr {$sum + ($end - $start) - $covered}
+}
+
 proc ::laitune::runtimes::collect {folder} {
     if {![file isdirectory $folder]} {
         error "no folder $folder"
@@ -32,9 +65,15 @@ proc ::laitune::runtimes::collect {folder} {
         if {![file exists $log]} {
             error "run $run has no [file tail $log], so it never ended"
         }
-        set seconds [expr {[file mtime $log] - [file mtime $log.cmd]}]
-        if {$seconds < 0} {
+        set start [file mtime $log.cmd]
+        set end [file mtime $log]
+        if {$end < $start} {
             error "run $run ended before it started"
+        }
+        if {[file tail $log] eq "command.log"} {
+            set seconds [command_seconds $run $start $end]
+        } else {
+            set seconds [expr {$end - $start}]
         }
         lappend runs $run $seconds
     }

@@ -764,5 +764,38 @@ test model-spice-2 {an error line in the log fails the run} -setup {
     ::laitune::model::run_spice $scratch broken.sp test
 } -returnCodes error -match glob -result {test: *broken.sp*}
 
+# Runs side by side: results come back in the order given, ngspice runs
+# inside them yield to each other, and a failure is raised only after every
+# command has ended.
+test model-spice-3 {side-by-side commands return their results in order} -body {
+    ::laitune::model::run_parallel {{expr {1 + 1}} {string toupper a} {list}}
+} -result {2 A {}}
+
+test model-spice-4 {two batch runs side by side each return their log} -setup {
+    write_text $scratch/first.sp "* first\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    write_text $scratch/second.sp "* second\nv1 a 0 1\nr1 a b 3k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+} -body {
+    lassign [::laitune::model::run_parallel [list \
+        [list ::laitune::model::run_spice $scratch first.sp test] \
+        [list ::laitune::model::run_spice $scratch second.sp test]]] first second
+    list [regexp {v\(b\) = 7\.50*e-01} $first] [regexp {v\(b\) = 2\.50*e-01} $second] \
+        [file exists $scratch/first.log] [file exists $scratch/second.log]
+} -result {1 1 1 1}
+
+test model-spice-5 {an error line fails a run inside a side-by-side command} -setup {
+    write_text $scratch/broken.sp "* broken\nv1 a 0 1\nr1 a b 1k\nxq a b nosuchcell\n.control\nop\nprint v(b)\n.endc\n.end\n"
+} -body {
+    ::laitune::model::run_parallel [list [list ::laitune::model::run_spice $scratch broken.sp test]]
+} -returnCodes error -match glob -result {test: *broken.sp*}
+
+test model-spice-6 {the first failure is raised after the other commands have ended} -setup {
+    file delete -force $scratch/later.log
+    write_text $scratch/later.sp "* later\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+} -body {
+    list [catch {::laitune::model::run_parallel [list {error first} \
+        [list ::laitune::model::run_spice $scratch later.sp test] {error second}]} message] \
+        $message [file exists $scratch/later.log]
+} -result {1 first 1}
+
 file delete -force $scratch
 cleanupTests

@@ -63,6 +63,43 @@ test runtimes-command-unfinished {a command bench without its log fails} -setup 
     ::laitune::runtimes::collect $scratch
 } -returnCodes error -match glob -result {*has no command.log, so it never ended}
 
+# Made-up ngspice run of a command bench: NAME.sp at its start, NAME.log at
+# its end
+proc make_subrun {folder name start end} {
+    file mkdir $folder
+    foreach {extension time} [list sp $start log $end] {
+        close [open [file join $folder $name.$extension] w]
+        file mtime [file join $folder $name.$extension] $time
+    }
+}
+
+test runtimes-command-side-by-side {runs side by side inside a command bench add up} -setup {
+    file delete -force $scratch
+    make_run [file join $scratch model tt] 1000 1200 command
+    make_subrun [file join $scratch model tt] vco_lo 1010 1110
+    make_subrun [file join $scratch model tt] vco_hi 1010 1120
+    make_subrun [file join $scratch model tt] lo_0p45_drive1 1130 1150
+} -body {
+    dict get [::laitune::runtimes::summary [::laitune::runtimes::collect $scratch]] total
+} -result [expr {100 + 110 + 20 + 10 + 10 + 50}]
+
+test runtimes-command-serial {runs one after another inside a command bench count once} -setup {
+    file delete -force $scratch
+    make_run [file join $scratch model tt] 1000 1200 command
+    make_subrun [file join $scratch model tt] vco_lo 1000 1100
+    make_subrun [file join $scratch model tt] vco_hi 1100 1200
+} -body {
+    dict get [::laitune::runtimes::summary [::laitune::runtimes::collect $scratch]] total
+} -result 200
+
+test runtimes-command-no-deck {a log without its deck is not a run of the bench} -setup {
+    file delete -force $scratch
+    make_run [file join $scratch bufloop tt] 1000 1002 command
+    close [open [file join $scratch bufloop tt post.log] w]
+} -body {
+    dict get [::laitune::runtimes::summary [::laitune::runtimes::collect $scratch]] total
+} -result 2
+
 test runtimes-empty {a folder with no run fails} -setup {
     file delete -force $scratch
     file mkdir $scratch

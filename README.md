@@ -230,10 +230,11 @@ extracts the core first when the reduced netlist is missing or older than
 its sources, as every target that simulates the core does. CORNER, BAND
 and VTUNE (0.1 to 1.1 V) are checked before anything starts, and
 `OUT=build/NAME` gives a run its own folder, so that two runs can go side
-by side. The second runs
-the tcltest cases, draws and extracts the core, measures the two kit rules on
-it, runs `signoff run` on `signoff/laitune_core.toml` and
-`signoff/laitune.toml`, prints the sum of the ngspice run times and then
+by side. The second draws and extracts the core and measures the two kit
+rules on it. It then runs `signoff run` on `signoff/laitune.toml`, and
+beside it the tcltest cases and `signoff run` on
+`signoff/laitune_core.toml`, whose reports it prints when the first ends.
+Last it prints the sum of the ngspice run times, the tcltest report and
 `signoff/pending`.
 
 The other calls are listed below.
