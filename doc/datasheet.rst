@@ -1297,6 +1297,11 @@ The table below lists the runs behind the figures of this datasheet.
        ``make test`` on a clean clone with an empty HOME and 8 cores
      - as the CI run of commit 9226fe1
      - 4 (loop rows confirmed), 15 (run time)
+   * - CI run of commit b1a34e5, the KLU solver and the model bench's runs
+       side by side, ``make test`` on a clean clone with an empty HOME and
+       8 cores
+     - as the CI run of commit 9226fe1
+     - 15 (run time; every row's figures as in the run of commit fe1fb05)
    * - ``signoff sim signoff/laitune.toml bufloop tailloop`` at the four
        corners and at ss with ``--at vdd=1.26``, and ``signoff sim
        bench/crossings.toml bufloop tailloop`` at the seven crossings,
@@ -1374,6 +1379,19 @@ The table below lists the runs behind the figures of this datasheet.
    * - ``scripts/plots.py`` on the folders of the CI run of commit 22fcec3
      - extracted core, and the model
      - plots of 5, 7 and 10
+
+The CI run of commit b1a34e5, with the machine to itself, took 5578 s
+(93 minutes) for ``make test`` on the same kind of machine as the run of
+commit fe1fb05 below, within the 120 minutes that CI allows. It sets
+ngspice's KLU solver, runs the model bench's ngspice runs side by side,
+and runs the core's sign-off and the tcltest cases beside the VCO's
+sign-off. The rows took 4614 s against 5058 s and the faults 882 s against
+1902 s, and every row's least and greatest figure read as below to the
+printed digits, but for the clock swing at tt (105.8412 against
+105.8626%). Its runs summed 46,941 s over 83 runs (13.04 CPU-hours), the
+longest push at ss with 1590 s; the sum reads high where more runs than
+cores shared the machine (design notes, section 27.5). It misses the
+budget of 30 minutes and 4 CPU-hours (``signoff/pending``).
 
 The CI run of commit fe1fb05, with the machine to itself, took 7421 s
 (124 minutes) for ``make test``, and its ngspice runs added up to

@@ -3710,31 +3710,6 @@ drawn core's tail was not measured with its routes. The crossing corners
 were run for these two benches only, not for the rest of ``make
 crossings``.
 
-26. Power-up sequence and the ripple band
-=========================================
-
-The start-up row counts from EN, and no document said whether EN may be
-high while vdd ramps. Runs made for the issue "Documents: the power-up
-sequence, and the band of the dynamic pushing", outside the project's
-benches and not repeated here, found that it may not: with EN tied to a
-supply that ramps from 0 V in 1 µs (the 50 µA reference from a source
-with real compliance, low band, vtune 1.1 V, extracted core), the bypass
-timer runs out before the supply is up and the tail gate then charges
-through its filter. 300 ns after the ramp the tank read 0.395 V at tt and
-did not oscillate at ss. With EN raised 200 ns after the same ramp, t90
-read 9.5 ns at ss, and a 10 ns ramp with EN tied to the supply still
-started within 47 ns. The pin tables (README section 2, datasheet
-section 2) and the datasheet's operating conditions (section 3) now say
-that EN must rise only after vdd is within 1.14 to 1.26 V. No bench of
-the project covers a supply ramp.
-
-The ripple bench holds the low band only, and the datasheet (section 8.2),
-the README and design review DR-30 now say so. The same runs read a 60 mV
-supply step inside one run at ss, vtune 0.6 V, on the extracted core as
-30.3 MHz/V in the high band and 18.3 MHz/V in the low band; the settled
-figures of datasheet section 8.1 show the same order. The high band was
-not run with ripple here.
-
 25.6 CI of the loop benches
 ---------------------------
 
@@ -3771,3 +3746,236 @@ paths around the follower through device capacitances stay whole at both
 cuts, and the buffer deck says why its input source's level and
 resistance do not matter.
 
+26. Power-up sequence and the ripple band
+=========================================
+
+The start-up row counts from EN, and no document said whether EN may be
+high while vdd ramps. Runs made for the issue "Documents: the power-up
+sequence, and the band of the dynamic pushing", outside the project's
+benches and not repeated here, found that it may not: with EN tied to a
+supply that ramps from 0 V in 1 µs (the 50 µA reference from a source
+with real compliance, low band, vtune 1.1 V, extracted core), the bypass
+timer runs out before the supply is up and the tail gate then charges
+through its filter. 300 ns after the ramp the tank read 0.395 V at tt and
+did not oscillate at ss. With EN raised 200 ns after the same ramp, t90
+read 9.5 ns at ss, and a 10 ns ramp with EN tied to the supply still
+started within 47 ns. The pin tables (README section 2, datasheet
+section 2) and the datasheet's operating conditions (section 3) now say
+that EN must rise only after vdd is within 1.14 to 1.26 V. No bench of
+the project covers a supply ramp.
+
+The ripple bench holds the low band only, and the datasheet (section 8.2),
+the README and design review DR-30 now say so. The same runs read a 60 mV
+supply step inside one run at ss, vtune 0.6 V, on the extracted core as
+30.3 MHz/V in the high band and 18.3 MHz/V in the low band; the settled
+figures of datasheet section 8.1 show the same order. The high band was
+not run with ripple here.
+
+27. CI run time
+===============
+
+27.1 The time-out
+-----------------
+
+The tracker's CI of commit a310083 did not finish within its 7200 s. The
+CI run of commit fe1fb05 here (section 25.6) took 7421 s for ``make
+test``. Its run folders gave, from the modification times of each run's
+command and log files, these sums of one-core seconds:
+
+=========  ======  ==========================================
+Bench      s       Runs
+=========  ======  ==========================================
+overlap    12,781  4 corners and the 20 mismatch samples at ff
+push        6,300  4 corners, 1526 to 1607 s each
+tune_hi     6,107  4 corners
+tune_lo     5,796  4 corners
+model       4,088  4 corners, 991 to 1069 s each
+oxide       1,823  4 corners
+startup     1,369  4 corners
+sim         1,149  4 corners
+tail          240  4 corners
+loops          11  bufloop and tailloop, 4 corners each
+=========  ======  ==========================================
+
+The 39,664 s of the specification's rows took 5058 s on 8 cores, 7.84
+cores busy on average. The faults then took 1902 s more, nearly all of it
+the coil fault, whose four model runs went two at a time (901 to 978 s
+each) while the other two faults had ended after 475 s. Drawing,
+extraction, the tcltest cases and the core's own sign-off took the other
+461 s on one core.
+
+27.2 Where a run's time goes
+----------------------------
+
+A 60 ns slice of the tune deck at tt (trapezoidal at 4 ps, extracted
+core), with ngspice's ``rusage all``, took 59.8 s: 15,014 time points, none
+rejected, and 47,331 Newton iterations (3.15 a point); 42.7 s of it loaded
+the devices and 10.9 s factored the matrix. A deck of 100 kit NMOS alone
+takes 1.0 ms to load each Newton iteration, 10 µs for each PSP instance,
+and the VCO has 72 MOS instances (61 cards in the reduced core and 11 in
+each buffer), 0.72 ms of the 0.90 ms that the slice took to load each
+iteration. The
+same slice with ``.option klu`` took 47.0 s, with the same points and
+iterations and 4.3 s of factoring. The decks keep their steps and
+tolerances; only the solver changed.
+
+``signoff sim signoff/laitune.toml BENCH --corner tt --samples 0`` with
+``klu`` in the ``[spice]`` options, on commit a310083, against the CI run
+of commit fe1fb05:
+
+==========================  ===========  ===========
+Figure                      KLU          Sparse (CI)
+==========================  ===========  ===========
+sim frequency (GHz)         2.283182     2.283182
+sim amplitude (V)           0.7095424    0.7095426
+clock swing (% of vdd)      105.8412     105.8626
+supply current (mA)         4.579906     4.5799
+low band bottom (GHz)       2.249983     2.249983
+KVCO low (MHz/V)            463.1561     463.1589
+high band top (GHz)         2.632124     2.632124
+KVCO high (MHz/V)           495.0235     495.0455
+overlap (MHz)               97.86805     97.86802
+pushing (MHz/V)             19.7892      19.78946
+start-up t90 (ns)           11.41783     11.41783
+oxide peak (V)              1.45367      1.45367
+tail_on (ns)                4.1051       4.1051
+buffer loop margin (°)      67.2622      67.2622
+tail loop margin (°)        75.7768      75.7768
+model frequency error (%)   0.298304     0.298297
+phase-noise row (dBc/Hz)    −116.731     −116.731
+==========================  ===========  ===========
+
+The clock swing is read from a gear run with a changing step, whose steps
+the solver's rounding moves, and differs by 0.02 points; every other
+figure agrees to its fourth significant digit or better. The model row was
+read after the change of section 27.4 (its drive decks on Sparse).
+
+27.3 Failed attempts
+--------------------
+
+- **KLU in the model's drive decks.** The first KLU run of the model
+  bench failed on its first drive deck: "KLU mode cannot create a new
+  element. Please specify an existing element for .ic", then "out of
+  memory". The drive decks hold the common mode and the tail gate by
+  ``.ic`` in the operating point. Cause: ngspice's KLU path takes no such
+  ``.ic``. Fix: the drive decks set ``.option sparse`` after the header,
+  which a rerun showed to select Sparse; the model's own runs (``uic``) and
+  the transistor VCO runs keep KLU.
+- **Overlap with the low band first.** A run of 900 ns at ff and tt from EN
+  in the low band at 0.1 V, then the high band at 0.1 V, then 1.1 V, was
+  meant to shorten the overlap deck, which the mismatch samples run 20
+  times. The low band settled within 180 ns, but after the band switch
+  turned off, the high band at 0.1 V still drifted by 0.012 MHz between two
+  50-cycle windows 300 ns later (ff), against the band switch's turn-on in
+  the present order, which the deck holds 200 ns. Cause: the switch's
+  turn-off settles slower than its turn-on. The deck keeps its order.
+- **Longest benches first.** The CI run of the change listed the benches
+  longest first in ``signoff/laitune.toml``, so that the four push runs,
+  which started after 55 minutes in the CI run of commit fe1fb05, would
+  start first. The sign-off still started sim and tune_lo first, then
+  tune_hi: it takes the benches in the order of the rows that read them,
+  the locked rows first. Cause: the bench list does not set the order.
+  The list is back in its former order. In the CI run of commit fe1fb05 the
+  cores were busy 7.84 of 8 on average through the rows, so the order
+  costs little.
+- **Fewer stored vectors, a looser tolerance, device bypass.** ``.save``
+  of the five written vectors only, ``reltol=1e-3`` and ``.option
+  bypass=1`` were each run on the 60 ns slice with KLU. ``.save`` and
+  bypass gave no shorter run; ``reltol=1e-3`` saved 8.5% of the
+  iterations, and the tolerance was kept.
+
+27.4 Changes
+------------
+
+- The ``[spice]`` options of ``signoff/laitune.toml`` set ``klu``.
+- The model bench runs the two bands' transistor VCO runs side by side,
+  and then the four points' drives and model runs, each point in its own
+  coroutine (``laitune::model::run_parallel``; ``run_spice`` yields inside a
+  coroutine until its ngspice run ends). The tail-gate level of each point
+  is passed to its drives instead of a global. At tt, with the two
+  tune benches running beside it, the bench took 402 s against 1069 s in the CI run
+  of commit fe1fb05, with the figures of section 27.2. ``tests/model.test``
+  has four new cases (model-spice-3 to -6): order of results, two ngspice
+  runs side by side, a failing run inside one, and the first failure raised
+  only after every command has ended.
+- ``scripts/runtimes.tcl`` counts a command bench as the sum of its
+  ngspice runs (each ``NAME.sp`` and ``NAME.log`` in its folder) and the
+  part of its span that no run covers, so the sum stays the CPU time
+  (``tests/runtimes.test``, three new cases).
+- ``make test`` runs the core's sign-off and the tcltest cases beside the
+  VCO's sign-off, and prints their reports when it ends.
+- The push bench keeps an hour before the sign-off gives up on it, as the
+  tune benches do, for a slower machine.
+
+No deck changed its step, tolerance, holds or points, and no row, corner,
+sample count or fault changed.
+
+27.5 CI of the change
+---------------------
+
+``.ci/run`` on a clean clone of commit b1a34e5, with a copy of shared
+beside it, an empty HOME, CI=true, 8 cores and the machine to itself,
+exited 0. laitune_core ended SIGNOFF PASS (DRC, LVS, pex, the layout fault,
+140,316.6 µm²), and laitune SIGNOFF OPEN, 23 of 24 rows, with tail_on at
+ss (5.22 ns) pending as before and all three faults caught. The least and
+greatest figure of every row read as in the CI run of commit fe1fb05 to
+the printed digits but for the clock swing at tt (105.8412 against
+105.8626%): high band 2.563289 GHz at ff, low band 2.305476 GHz at ss,
+overlap 68.26917 MHz, least mismatch sample 65.06554 MHz, KVCO
+511.7413 MHz/V, amplitudes 0.626168 / 0.687813 V, model 0.298304%, phase
+noise −116.16 dBc/Hz, pushing 20.29831 MHz/V, oxide 1.48428 V, supply
+current 4.579906 mA, buffer loop 60.3754° and tail loop 75.7768° at the
+least.
+
+``make test`` took 5578 s (93 minutes) against 7421 s. The rows took
+4614 s against 5058 s and the faults 882 s against 1902 s; the coil
+fault's four model runs took 881 s against 1901 s. Each run's span, from
+its folders:
+
+=========  ====  ======  =========  ======================
+Bench      Runs  s       Each (s)   Each in fe1fb05 (s)
+=========  ====  ======  =========  ======================
+overlap    24    10,160  345–469    460–610
+push       4     6,251   1537–1590  1526–1607
+tune_lo    4     5,899   1463–1496  1431–1440
+tune_hi    4     5,232   1282–1361  1458–1579
+model      4     2,580   612–677    991–1069
+oxide      4     1,729   424–439    417–492
+sim        4     1,489   334–387    257–307
+startup    4     1,080   253–285    302–358
+=========  ====  ======  =========  ======================
+
+The model row gives each bench's whole span; ``scripts/runtimes.tcl``
+adds up its side-by-side runs instead, 6071 s for the four. The
+overlap, tune_hi and startup runs, which had the cores to themselves, ran
+13 to 25% shorter. sim and tune_lo started beside the core's sign-off and
+the tcltest cases, and push beside the four model benches' side-by-side
+runs (up to 20 runs on 8 cores), so their spans grew by the time they
+waited, and so did the sum: ``scripts/runtimes.tcl`` read 46,941 s over
+83 runs (13.04 CPU-hours), the longest 1590 s (push at ss). Eight copies
+of a 30 ns slice of the tune deck run at once each took 20 to 26 s, against
+25 s for one alone, so the machine's 8 cores are whole cores. The push
+runs started 50 minutes into the rows, after the 24 overlap runs, and ran
+alone for their last 6 minutes.
+
+The run is within the 120 minutes that CI allows on this machine, and
+misses the budget of 30 minutes and 4 CPU-hours (ci_runtime in
+``signoff/pending``). The rows kept the 8 cores busy but for those 6
+minutes, and the faults' runs add about 5200 s of one core, so with every
+core busy for the whole run its work would still take about 85 minutes
+here: the VCO's 72 MOS instances set the time of every step.
+
+27.6 Noticed: the overlap's holds
+---------------------------------
+
+The overlap deck's folders of the CI run of commit fe1fb05 show that its
+low-band point at 0.1 V and its high-band point at 1.1 V are still moving
+when their holds end: the two 50-cycle windows of ``settled_frequency``
+read 0.092 and 0.165 MHz apart at ff (0.086 and 0.125 MHz at tt), inside
+the 0.5 MHz that the function allows, and shrink by a third every 20 ns.
+An exponential drawn through the last windows leaves about 0.2 MHz to come
+at the low band and 0.4 MHz at the high band, in the directions that lower
+the overlap, so the overlap rows may read about 0.6 MHz high against
+68.27 MHz at ff and 65.07 MHz for the least mismatch sample (limit
+30 MHz). This was read off the waveforms, not simulated with longer
+holds, and the deck is unchanged.

@@ -397,3 +397,34 @@ amplitude loop, so they stay open here.
      - Fails start-up
      - EN rises only after vdd is within 1.14 to 1.26 V
      - Datasheet sections 2 and 3; no project bench ramps the supply
+
+7. Findings on the CI run time
+==============================
+
+.. list-table:: The table below holds these findings and what covers them.
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-36
+     - The tracker's CI stopped at its 7200 s on a machine of 2.0 GHz
+       cores; the runs summed 13.36 CPU-hours there
+     - Nothing lands
+     - KLU solver, the model bench's runs side by side, longest benches
+       first, the core's sign-off beside the VCO's (design notes, section
+       27)
+     - The CI run of commit b1a34e5: 93 minutes on the same kind of
+       machine; ci_runtime in ``signoff/pending``, open against 30 minutes
+       and 4 CPU-hours
+   * - DR-37
+     - The overlap deck's low-band and high-band bottom points end their
+       holds 0.09 and 0.17 MHz apart between windows at ff; the overlap
+       may read about 0.6 MHz high
+     - Minor: 65 MHz least against 30 MHz
+     - Open: longer holds, or a settling bound in the overlap's post
+     - Design notes, section 27.5; no bench yet
+

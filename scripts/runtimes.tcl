@@ -8,8 +8,12 @@
 # command bench may run its ngspice runs side by side (the model bench
 # does), each leaving NAME.sp when it starts and NAME.log when it ends, so
 # it takes the sum of those runs and the time that none of them covers,
-# which its own single-threaded work fills. The sum is then the CPU time
-# that the runs need on any machine.
+# which its own single-threaded work fills. A run's span is its CPU time
+# while no more runs than cores share the machine. The model bench's runs
+# side by side, and the core's sign-off and the tcltest cases that make
+# test starts beside the VCO's, can pass that while the sign-off's jobs
+# fill every core, and the sum then reads high by the time that runs
+# waited.
 
 namespace eval ::laitune::runtimes {}
 

@@ -195,10 +195,15 @@ to itself, took 56 minutes and 5.85 CPU-hours. The CI run of commit
 fe1fb05 (the double-injection loop benches), with the machine to itself,
 took 7421 s (124 minutes) and 13.36 CPU-hours on a machine whose cores
 ran the same decks 1.7 to 1.9 times slower (sim at tt 290 s against
-171 s, the coil fault 1901 s against 1015 s). All three miss the run-time
-budget of section 6, and the last one misses the 120 minutes that CI
-allows. Before the filter, the CI run of commit 7ff6f4f took
-1461 s for `make test` and 9,888 s of runs (2.75 CPU-hours).
+171 s, the coil fault 1901 s against 1015 s), past the 120 minutes that
+CI allows. On the same kind of machine, the CI run of commit b1a34e5
+(the KLU solver, the model bench's runs side by side, the core's sign-off
+beside the VCO's) took 5578 s (93 minutes), within the 120 minutes, and
+its runs summed 13.04 CPU-hours, a sum that reads high where more runs
+than cores shared the machine (design notes, section 27). All four miss
+the run-time budget of section 6. Before the filter, the CI run of commit
+7ff6f4f took 1461 s for `make test` and 9,888 s of runs (2.75
+CPU-hours).
 
 The datasheet, `doc/datasheet.rst`, gives these figures with the tuning
 points, KVCO, start-up, pushing, current, oxide, phase-noise and model
@@ -292,9 +297,9 @@ the former wiring, the reduced netlist read the frequency within 0.2% but
 the amplitude 4.2% high, past the 3% that the comparison allows (design
 notes, section 15.3), and that comparison has not been completed on the
 pair wiring. The CI run (58 minutes and 6.08 CPU-hours for commit
-9226fe1, 124 minutes and 13.36 CPU-hours for commit fe1fb05 on a slower
-machine) exceeds the run-time budget of 30 minutes and 4 CPU-hours,
-because the tail's filter, bypass and timer make each VCO run about 1.76
-times slower. The amplitude loop of the architecture, a power-down state
+9226fe1; 93 minutes and 13.04 CPU-hours for commit b1a34e5 on a slower
+machine, where commit fe1fb05 took 124 minutes) exceeds the run-time
+budget of 30 minutes and 4 CPU-hours, because the tail's filter, bypass
+and timer make each VCO run about 1.76 times slower. The amplitude loop of the architecture, a power-down state
 (design review, DR-28) and a placeable macro of the whole VCO are not
 built yet.
