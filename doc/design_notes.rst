@@ -3857,8 +3857,11 @@ read after the change of section 27.4 (its drive decks on Sparse).
   bench failed on its first drive deck: "KLU mode cannot create a new
   element. Please specify an existing element for .ic", then "out of
   memory". The drive decks hold the common mode and the tail gate by
-  ``.ic`` in the operating point. Cause: ngspice's KLU path takes no such
-  ``.ic``. Fix: the drive decks set ``.option sparse`` after the header,
+  ``.ic`` in the operating point. Cause: ngspice's KLU path could not add
+  the matrix element that one of those ``.ic`` lines needs; the common-mode
+  node ``cm`` meets only the two controlled sources' branches, which may
+  leave it without one, but which line stopped the run was not isolated.
+  Fix: the drive decks set ``.option sparse`` after the header,
   which a rerun showed to select Sparse; the model's own runs (``uic``) and
   the transistor VCO runs keep KLU.
 - **Overlap with the low band first.** A run of 900 ns at ff and tt from EN

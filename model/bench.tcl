@@ -143,9 +143,9 @@ wrdata iv.dat i_core v(cm)
 # on the VCO without its coil. The varactor gates recover from the common
 # mode step at the start with a time constant near 30 ns, so the common
 # mode is first read in a short run and then held by .ic in the operating
-# point of the run that is fitted. ngspice's KLU solver, which the sign-off
-# sets, takes no .ic of a node in the operating point ("KLU mode cannot
-# create a new element"), so this deck sets the Sparse solver.
+# point of the run that is fitted. Under ngspice's KLU solver, which the
+# sign-off sets, these .ic lines stopped the run ("KLU mode cannot create a
+# new element"), so this deck sets the Sparse solver.
 proc drive_deck {name band vtune amplitude frequency stop gate {cm_ic {}}} {
     global work drive_step tail_gate
     set ic [expr {$cm_ic eq {} ? {} : ".ic v(cm)=$cm_ic\n"}]
